@@ -1,0 +1,85 @@
+"""3T gain cell."""
+
+from dataclasses import dataclass
+
+from rhips.layout import DeviceSpec, Rect
+
+SUBCKT_PORTS = "D WG RS RL SN VSS"
+
+
+def subckt(sizing):
+    write, read, select = sizing["write"], sizing["read"], sizing["select"]
+    return "\n".join([
+        f".subckt gain_cell {SUBCKT_PORTS}",
+        f"xwrite D WG SN VSS sky130_fd_pr__nfet_g5v0d10v5 w={write.w:g} l={write.l:g}",
+        f"xread MID SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={read.w:g} l={read.l:g}",
+        f"xselect RL RS MID VSS sky130_fd_pr__nfet_g5v0d10v5 w={select.w:g} l={select.l:g}",
+        ".ends gain_cell",
+    ])
+
+
+def specs(sizing):
+    write, read, select = sizing["write"], sizing["read"], sizing["select"]
+    return [DeviceSpec("nfet", write.w, write.l), DeviceSpec("nfet", read.w, read.l, gate="bottom"),
+            DeviceSpec("nfet", select.w, select.l)]
+
+
+@dataclass
+class GainCellPins:
+    """Contact centres of one drawn gain cell."""
+    data: tuple
+    write_gate: tuple
+    select_gate: tuple
+    read_line: tuple
+    ground: tuple
+    storage: Rect
+    bbox: Rect
+
+
+def draw(layout, sizing, x, y, name):
+    """Draw one gain cell with its lower-left corner at (x, y)."""
+    write_spec, read_spec, select_spec = specs(sizing)
+    library = layout.library
+    write_shape = library.shape(write_spec)
+    read_shape = library.shape(read_spec)
+
+    # Put the read gate level with the write source, so that one strip of
+    # local interconnect joins them, and keep diffusions 0.3 um apart so
+    # that the thick-oxide marker merges without notches
+    read_x = x + write_shape.bbox.width + 60
+    read_y = y + (write_shape.diffusions[1].cy - write_shape.bbox.y0) \
+        - (read_shape.gates[0].cy - read_shape.bbox.y0)
+    write = layout.device(f"{name}_write", write_spec, x, y)
+    read = layout.device(f"{name}_read", read_spec, read_x, read_y)
+    select_x = read.bbox.x1 + 64
+    select_y = read.diffusions[1].y0 + 30 - (select_spec_centre(library, select_spec))
+    select = layout.device(f"{name}_select", select_spec, select_x, select_y)
+
+    # Join the write source to the read gate
+    source = write.diffusions[1]
+    gate = read.gates[0]
+    layout.paint("locali", Rect(source.x0, gate.y0, gate.x0 + 1, gate.y1))
+    storage = Rect(source.x0, gate.y0, gate.x0, gate.y1)
+
+    # Join the read drain to the select source
+    drain = read.diffusions[1]
+    select_source = select.diffusions[0]
+    layout.paint("locali", Rect(drain.x0, select_source.y0, select_source.x1, select_source.y1))
+
+    def centre(rect):
+        return (rect.cx, rect.cy)
+
+    return GainCellPins(
+        data=centre(write.diffusions[0]),
+        write_gate=centre(write.gates[0]),
+        select_gate=centre(select.gates[0]),
+        read_line=centre(select.diffusions[1]),
+        ground=(read.diffusions[0].cx, read.diffusions[0].y0 + 30),
+        storage=storage,
+        bbox=write.bbox.union(read.bbox).union(select.bbox),
+    )
+
+
+def select_spec_centre(library, spec):
+    shape = library.shape(spec)
+    return shape.diffusions[0].cy - shape.bbox.y0

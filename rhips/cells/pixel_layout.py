@@ -1,0 +1,222 @@
+"""PWM pixel layout."""
+
+from pathlib import Path
+
+from rhips.cells import comparator, fire_latch, gain_cell
+from rhips.layout import DeviceLibrary, DeviceSpec, Layout, Rect, microns, units
+from rhips.magic import draw
+
+# Pixel outline and the photodiode's corner, in layout units
+MARGIN = 140
+WIDTH = 5400
+HEIGHT = 6100
+
+# Column lines (metal 2), by x
+COLUMN_X = {"D3": 2760, "D2": 2860, "D1": 2960, "D0": 3060, "VSS": 3665, "VDD": 3950,
+            "RBL0": 4432, "RBL1": 4532, "RBL2": 4632, "RBL3": 4732, "PRDY": 4832}
+
+# Row lines (metal 3), by y; WWL is the pixel's own track to the memory
+ROW_Y = {"WWL": 3780, "VSS": 3940, "VDD": 4100, "RST_B": 4260, "RST": 4420,
+         "VBN": 4580, "VREF": 4740, "RMRE": 4900, "CCLK": None, "RRRE": None}
+
+# Local drops from the row lines to the comparator, and the COMP track
+VREF_X = 5150
+VBN_X = 5250
+COMP_X = 4995
+BIAS_X = 4190
+
+MEMORY_X = 3160
+MEMORY_PITCH = 540
+LATCH_X = 880
+RESET_DIFF_X = 300
+
+LINE_WIDTH = {"metal2": 40, "metal3": 60}
+
+
+def stack(layout, x, y, top="metal3", bottom="locali"):
+    """Contacts from one layer down to another at a point."""
+    order = ["locali", "metal1", "metal2", "metal3"]
+    cuts = {"locali": "mcon", "metal1": "via1", "metal2": "via2"}
+    for layer in order[order.index(bottom):order.index(top)]:
+        layout.contact(cuts[layer], x, y)
+
+
+def build(sizing, build_folder):
+    library = DeviceLibrary((build_folder / "devices").resolve())
+    layout = Layout("pwm_pixel", library)
+    layout.boundary = Rect(0, 0, WIDTH, HEIGHT)
+    side = units(sizing.photodiode_side)
+
+    # Photodiode, with one contact at each corner that the routing reaches
+    photodiode = Rect(MARGIN, MARGIN, MARGIN + side, MARGIN + side)
+    layout.paint("ndiode", photodiode)
+    top_contact = (RESET_DIFF_X + 187, photodiode.y1 - 60)
+    side_contact = (photodiode.x1 - 60, 0)
+
+    # Comparator right of the photodiode, with its substrate tap
+    comp_x = photodiode.x1 + 180
+    comp = comparator.draw(layout, sizing, comp_x, 260)
+    layout.tap("p", Rect(comp_x, 120, comp.bbox.x1 - 40, 204))
+    layout.contact("mcon", COLUMN_X["VSS"], comp.vss_y)
+    layout.contact("via1", COLUMN_X["VSS"], comp.vss_y)
+    layout.contact("via1", COLUMN_X["VDD"], comp.vdd_y)
+
+    # Latch and word-line driver above the photodiode
+    latch_y = photodiode.y1 + 232
+    latch = fire_latch.draw(layout, sizing, LATCH_X, latch_y)
+    pmos_row = latch_y + fire_latch.PMOS_ROW
+
+    # Reset and charge-cancel devices in the latch's well
+    reset_size, cancel_size = sizing["reset"], sizing["cancel"]
+    reset_spec = DeviceSpec("pfet", reset_size.w, reset_size.l, gate="bottom")
+    cancel_spec = DeviceSpec("pfet", cancel_size.w, cancel_size.l, gate="bottom")
+    shift = library.shape(reset_spec).diffusions[0].x0 - library.shape(reset_spec).bbox.x0 - 12
+    reset = layout.device("reset", reset_spec, RESET_DIFF_X - shift, pmos_row)
+    cancel_shift = library.shape(cancel_spec).diffusions[0].x0 - library.shape(cancel_spec).bbox.x0 - 12
+    cancel = layout.device("cancel", cancel_spec, reset.diffusions[1].x1 + 12 + 72 - cancel_shift, pmos_row)
+    layout.paint("nwell", Rect(RESET_DIFF_X - 70, pmos_row, latch.nwell.x0 + 10,
+                               reset.diffusions[0].y1 + 12 + 70))
+
+    # Tie the reset drain and both cancel diffusions to PD
+    reset_drain, cancel_left, cancel_right = reset.diffusions[1], cancel.diffusions[0], cancel.diffusions[1]
+    layout.paint("locali", Rect(reset_drain.x0, cancel_left.y0, cancel_left.x1, cancel_left.y0 + 60))
+    layout.paint("locali", Rect(cancel_left.x0, cancel_left.y1 - 40, cancel_right.x1, cancel_right.y1 + 40))
+
+    # Reset source to the latch's VDD strap
+    vdd_strap_y = latch.vdd_y
+    layout.wire("metal1", (reset.diffusions[0].cx, vdd_strap_y), (latch.vdd_strap.x0 + 40, vdd_strap_y), 84)
+    layout.contact("mcon", reset.diffusions[0].cx, vdd_strap_y)
+
+    # Join the cancel gate to the latch's RST column
+    cancel_gate = cancel.gates[0]
+    layout.paint("locali", Rect(cancel_gate.x0, cancel_gate.y0, latch.rst_gate[0] + 34, cancel_gate.y1))
+
+    # Route PD from the reset drain to the photodiode and on to the comparator input
+    pd_x = reset_drain.cx
+    layout.contact("mcon", pd_x, reset_drain.y0 + 30)
+    pd_turn_y = photodiode.y1 + 50
+    layout.paint("ndiodec", Rect(pd_x - 17, top_contact[1] - 17, pd_x + 17, top_contact[1] + 17))
+    layout.paint("locali", Rect(pd_x - 17, top_contact[1] - 40, pd_x + 17, top_contact[1] + 40))
+    layout.contact("mcon", pd_x, top_contact[1])
+    layout.wire("metal1", (pd_x, reset_drain.y0 + 30), (pd_x, top_contact[1]))
+    gap_x = photodiode.x1 + 70
+    layout.wire("metal1", (pd_x, pd_turn_y), (gap_x, pd_turn_y))
+    layout.wire("metal1", (gap_x, pd_turn_y), (gap_x, comp.inp_gate[1]))
+    layout.wire("metal1", (gap_x, comp.inp_gate[1]), (comp.inp_gate[0], comp.inp_gate[1]))
+    layout.contact("mcon", *comp.inp_gate)
+    layout.label("PD", "metal1", Rect(gap_x - 10, comp.inp_gate[1] + 100, gap_x + 10, comp.inp_gate[1] + 120))
+
+    # Memory: four data bits and the cycle register on top
+    memory_y = comp.bbox.y1 + 200 + 84 + 74 - 26
+    cells = [gain_cell.draw(layout, sizing, MEMORY_X, memory_y + bit * MEMORY_PITCH,
+                            f"mem{bit}" if bit < 4 else "cycle") for bit in range(5)]
+    memory_right = max(cell.bbox.x1 for cell in cells)
+    memory_tap = Rect(MEMORY_X, memory_y + 26 - 74 - 84, memory_right, memory_y + 26 - 74)
+    layout.tap("p", memory_tap)
+
+    # Memory straps: ground, write word line and memory read enable
+    ground_x = cells[0].ground[0]
+    layout.wire("metal1", (ground_x, memory_tap.cy), (ground_x, cells[-1].ground[1]))
+    layout.contact("mcon", ground_x, memory_tap.cy)
+    layout.contact("via1", ground_x, memory_tap.cy)
+    for cell in cells:
+        layout.contact("mcon", *cell.ground)
+    wwl_x = cells[0].write_gate[0]
+    layout.wire("metal1", (wwl_x, min(ROW_Y["WWL"], cells[0].write_gate[1])),
+                (wwl_x, max(ROW_Y["WWL"], cells[3].write_gate[1])))
+    rmre_x = cells[0].select_gate[0]
+    layout.wire("metal1", (rmre_x, cells[0].select_gate[1]), (rmre_x, cells[3].select_gate[1]))
+    for cell in cells:
+        layout.contact("mcon", *cell.write_gate)
+        layout.contact("mcon", *cell.select_gate)
+
+    # Data and read-line stubs to the columns
+    for bit, cell in enumerate(cells):
+        data_net = f"D{bit}" if bit < 4 else None
+        line_net = f"RBL{bit}" if bit < 4 else "PRDY"
+        layout.contact("mcon", *cell.data)
+        layout.contact("mcon", *cell.read_line)
+        if data_net:
+            layout.wire("metal1", cell.data, (COLUMN_X[data_net], cell.data[1]))
+            layout.contact("via1", COLUMN_X[data_net], cell.data[1])
+        layout.wire("metal1", cell.read_line, (COLUMN_X[line_net], cell.read_line[1]))
+        layout.contact("via1", COLUMN_X[line_net], cell.read_line[1])
+        label = f"SN{bit}" if bit < 4 else "SNR"
+        layout.label(label, "locali", cell.storage)
+
+    # Cycle register gates go straight up to their rows
+    cycle = cells[4]
+    ROW_Y["CCLK"] = cycle.write_gate[1]
+    ROW_Y["RRRE"] = cycle.select_gate[1] + 100
+    layout.wire("metal1", cycle.select_gate, (cycle.select_gate[0], ROW_Y["RRRE"]), 58)
+    stack(layout, cycle.write_gate[0], ROW_Y["CCLK"], bottom="metal1")
+    stack(layout, cycle.select_gate[0], ROW_Y["RRRE"], bottom="metal1")
+    stack(layout, rmre_x, ROW_Y["RMRE"], bottom="metal1")
+    stack(layout, wwl_x, ROW_Y["WWL"], bottom="metal1")
+
+    # FIRED from the latch's left end up to the cycle register's data input
+    fired_x, fired_y = latch.fired
+    layout.wire("metal2", (fired_x, fired_y), (fired_x, cycle.data[1]), 52)
+    layout.contact("via1", fired_x, cycle.data[1])
+    layout.wire("metal1", (fired_x, cycle.data[1]), cycle.data)
+    layout.label("FIRED", "metal2", Rect(fired_x - 10, fired_y + 200, fired_x + 10, fired_y + 220))
+
+    # WWL from the driver up to its track
+    wwl_bottom_x, wwl_bottom_y = latch.wwl
+    layout.contact("via1", wwl_bottom_x, wwl_bottom_y)
+    layout.wire("metal2", (wwl_bottom_x, wwl_bottom_y), (wwl_bottom_x, ROW_Y["WWL"]), 52)
+    layout.contact("via2", wwl_bottom_x, ROW_Y["WWL"])
+    layout.wire("metal3", (wwl_bottom_x, ROW_Y["WWL"]), (wwl_x, ROW_Y["WWL"]))
+    layout.label("WWL", "metal3", Rect(wwl_x - 10, ROW_Y["WWL"] - 10, wwl_x + 10, ROW_Y["WWL"] + 10))
+
+    # Reset gates up to RST_B and RST
+    for gate, net in ((reset.gates[0], "RST_B"), (cancel_gate, "RST")):
+        stack(layout, gate.cx, gate.cy, top="metal2")
+        layout.wire("metal2", (gate.cx, gate.cy), (gate.cx, ROW_Y[net]), 52)
+        layout.contact("via2", gate.cx, ROW_Y[net])
+
+    # Latch supplies up to the VSS and VDD rows
+    for strap, net, x in ((latch.vss_strap, "VSS", latch.vss_strap.x0 + 60),
+                          (latch.vdd_strap, "VDD", latch.vdd_strap.x1 - 200)):
+        layout.contact("via1", x, strap.cy)
+        layout.wire("metal2", (x, strap.cy), (x, ROW_Y[net]), 52)
+        layout.contact("via2", x, ROW_Y[net])
+
+    # COMP from the comparator's driver to the latch
+    comp_gate_x = latch.comp_gate[0]
+    comp_y = latch.fired[1]
+    stack(layout, comp_gate_x, comp_y)
+    layout.wire("metal3", (comp_gate_x, comp_y), (COMP_X, comp_y))
+    layout.contact("via2", COMP_X, comp_y)
+    layout.wire("metal2", (COMP_X, comp_y), (COMP_X, comp.drive_drain[1]), 52)
+    layout.contact("via1", COMP_X, comp.drive_drain[1])
+    layout.wire("metal1", (COMP_X, comp.drive_drain[1]), comp.drive_drain)
+    layout.label("COMP", "metal3", Rect(comp_gate_x + 200, comp_y - 10, comp_gate_x + 220, comp_y + 10))
+
+    # VREF and VBN down the right edge to the comparator
+    bias_point = (BIAS_X, comp.bias.cy)
+    for net, x, target in (("VREF", VREF_X, comp.inm_gate), ("VBN", VBN_X, bias_point)):
+        layout.wire("metal2", (x, ROW_Y[net]), (x, target[1]), 52)
+        layout.contact("via2", x, ROW_Y[net])
+        layout.contact("via2", x, target[1])
+        layout.wire("metal3", (x, target[1]), target)
+        stack(layout, *target)
+
+    # Row and column lines across the whole cell, with their port labels
+    for net, x in COLUMN_X.items():
+        layout.paint("metal2", Rect(x - 20, 0, x + 20, HEIGHT))
+        layout.label(net, "metal2", Rect(x - 20, HEIGHT - 40, x + 20, HEIGHT), port=True)
+    for net, y in ROW_Y.items():
+        if net == "WWL":
+            continue
+        layout.paint("metal3", Rect(0, y - 30, WIDTH, y + 30))
+        if net not in COLUMN_X:
+            layout.label(net, "metal3", Rect(0, y - 30, 40, y + 30), port=True)
+    for net in ("VSS", "VDD"):
+        layout.contact("via2", COLUMN_X[net], ROW_Y[net])
+
+    gds = draw(layout, build_folder)
+    area = microns(WIDTH) * microns(HEIGHT)
+    diode = microns(photodiode.width) * microns(photodiode.height)
+    return (f"drew {gds}: {microns(WIDTH):.2f} x {microns(HEIGHT):.2f} um = {area:.1f} um2, "
+            f"photodiode {diode:.1f} um2 ({100 * diode / area:.1f} %)")

@@ -1,0 +1,5 @@
+"""Errors that the tool reports."""
+
+
+class RhipsError(Exception):
+    """A failure with a message that names the file, run or field at fault."""

@@ -1,0 +1,73 @@
+"""Pixel sizing file."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from rhips.errors import RhipsError
+
+DEFAULT_SIZING = Path("sizing/pwm_pixel.toml")
+
+DEVICES = ("reset", "cancel", "pair", "load", "tail", "stage2_p", "stage2_n",
+           "latch", "write", "read", "select")
+
+# Smallest drawable thick-oxide device and the longest that the model bins cover
+MIN_WIDTH = 0.42
+MIN_LENGTH = 0.5
+MAX_LENGTH = 20.0
+
+
+@dataclass(frozen=True)
+class Size:
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
+class Sizing:
+    devices: dict
+    photodiode_side: float
+    source: Path
+
+    def __getitem__(self, name):
+        return self.devices[name]
+
+
+def _number(table, key, where):
+    if key not in table:
+        raise RhipsError(f"{where}: missing field '{key}'")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise RhipsError(f"{where}: field '{key}' is not a number")
+    if value <= 0:
+        raise RhipsError(f"{where}: field '{key}' must be positive, got {value}")
+    return float(value)
+
+
+def load_sizing(path=DEFAULT_SIZING):
+    path = Path(path)
+    if not path.is_file():
+        raise RhipsError(f"sizing file {path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise RhipsError(f"{path}: garbled sizing file ({error})") from None
+
+    devices = {}
+    for name in DEVICES:
+        if name not in data or not isinstance(data[name], dict):
+            raise RhipsError(f"{path}: missing table [{name}]")
+        where = f"{path} [{name}]"
+        size = Size(_number(data[name], "w", where), _number(data[name], "l", where))
+        if size.w < MIN_WIDTH - 1e-9 or size.l < MIN_LENGTH - 1e-9:
+            raise RhipsError(f"{where}: {size.w}/{size.l} is below the smallest device "
+                             f"{MIN_WIDTH}/{MIN_LENGTH}")
+        if size.l > MAX_LENGTH + 1e-9:
+            raise RhipsError(f"{where}: L = {size.l} um is beyond the model bins "
+                             f"({MAX_LENGTH} um); draw a series stack instead")
+        devices[name] = size
+
+    if "photodiode" not in data or not isinstance(data["photodiode"], dict):
+        raise RhipsError(f"{path}: missing table [photodiode]")
+    side = _number(data["photodiode"], "side", f"{path} [photodiode]")
+    return Sizing(devices=devices, photodiode_side=side, source=path)

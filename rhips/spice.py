@@ -1,0 +1,98 @@
+"""ngspice batch runner."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from rhips.errors import RhipsError
+
+RUNS = Path("build/runs")
+CORNERS = ("tt", "ss", "ff")
+
+# Safety net only, because every deck bounds its own run with tstop and a maximum step
+TIMEOUT_SECONDS = 1800
+
+SPICEINIT = """\
+set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+"""
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.()\[\]#]*)\s*=\s*({NUMBER})(?:\s|$)")
+FAILURE = re.compile(r"^\s*error\b|simulation interrupted|simulation\(s\) aborted|"
+                     r"timestep too small|failed!\s*$", re.IGNORECASE)
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def model_library():
+    path = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise RhipsError(f"model library {path} is missing (check PDK_ROOT)")
+    return path
+
+
+def lib_line(corner):
+    """The .lib line that loads one process corner."""
+    if corner not in CORNERS:
+        raise RhipsError(f"unknown corner or kit '{corner}', expected one of {', '.join(CORNERS)}")
+    return f".lib {model_library()} {corner}"
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def failures(text):
+    return [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+
+
+def run(deck_text, name, folder_root=RUNS, expect=()):
+    """Run one deck in its own folder and return the figures that it printed."""
+    # Start from an empty folder
+    folder = Path(folder_root) / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(deck_text)
+
+    # Run with stdin closed, so that a deck that waits for input cannot hang
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "run.log"], cwd=folder,
+                                stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                                timeout=TIMEOUT_SECONDS)
+    except FileNotFoundError:
+        raise RhipsError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise RhipsError(f"run {folder} passed the {TIMEOUT_SECONDS} s safety timeout") from None
+
+    # Judge the log
+    log_path = folder / "run.log"
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    output = log + "\n" + result.stdout + "\n" + result.stderr
+
+    errors = failures(output)
+    if result.returncode != 0:
+        first = f": {errors[0]}" if errors else ""
+        raise RhipsError(f"run {folder} failed with exit code {result.returncode}{first} "
+                         f"(see {log_path})")
+    if errors:
+        raise RhipsError(f"run {folder} reported an error: {errors[0]} (see {log_path})")
+
+    # Collect the figures
+    figures = parse_figures(output)
+    missing = [figure for figure in expect if figure.lower() not in figures]
+    if missing:
+        raise RhipsError(f"run {folder} printed no {', '.join(missing)} (see {log_path})")
+    return figures
