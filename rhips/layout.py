@@ -206,6 +206,7 @@ CONTACTS = {
     "mcon": {"size": 34, "below": ("locali", 0, 0), "above": ("metal1", 12, 20)},
     "via1": {"size": 52, "below": ("metal1", 0, 10), "above": ("metal2", 10, 0)},
     "via2": {"size": 56, "below": ("metal2", 0, 10), "above": ("metal3", 10, 6)},
+    "via3": {"size": 64, "below": ("metal3", 10, 10), "above": ("metal4", 2, 2)},
 }
 
 WIDTH = {"locali": 34, "metal1": 32, "metal2": 32, "metal3": 60, "poly": 100}

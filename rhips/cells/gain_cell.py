@@ -36,45 +36,59 @@ class GainCellPins:
     bbox: Rect
 
 
-def draw(layout, sizing, x, y, name):
-    """Draw one gain cell with its lower-left corner at (x, y)."""
+def draw(layout, sizing, x, y, name, mirrored=False):
+    """Draw one gain cell with its lower-left corner at (x, y).
+
+    The plain cell runs write, read, select from left to right; the mirrored
+    cell runs select, read, write, so that its read line leaves on the left.
+    """
     write_spec, read_spec, select_spec = specs(sizing)
     library = layout.library
     write_shape = library.shape(write_spec)
     read_shape = library.shape(read_spec)
+    select_shape = library.shape(select_spec)
 
     # Put the read gate level with the write source, so that one strip of
     # local interconnect joins them, and keep diffusions 0.3 um apart so
     # that the thick-oxide marker merges without notches
-    read_x = x + write_shape.bbox.width + 60
     read_y = y + (write_shape.diffusions[1].cy - write_shape.bbox.y0) \
         - (read_shape.gates[0].cy - read_shape.bbox.y0)
-    write = layout.device(f"{name}_write", write_spec, x, y)
-    read = layout.device(f"{name}_read", read_spec, read_x, read_y)
-    select_x = read.bbox.x1 + 64
-    select_y = read.diffusions[1].y0 + 30 - (select_spec_centre(library, select_spec))
-    select = layout.device(f"{name}_select", select_spec, select_x, select_y)
+    read_drain_y = read_y + read_shape.diffusions[0].y0 - read_shape.bbox.y0 + 30
+    select_y = read_drain_y - (select_shape.diffusions[0].cy - select_shape.bbox.y0)
+    if mirrored:
+        select = layout.device(f"{name}_select", select_spec, x, select_y)
+        read = layout.device(f"{name}_read", read_spec, select.bbox.x1 + 64, read_y)
+        write = layout.device(f"{name}_write", write_spec, read.bbox.x1 + 60, y)
+        data, source = write.diffusions[1], write.diffusions[0]
+        drain, ground = read.diffusions[0], read.diffusions[1]
+        select_source, read_line = select.diffusions[1], select.diffusions[0]
+    else:
+        write = layout.device(f"{name}_write", write_spec, x, y)
+        read = layout.device(f"{name}_read", read_spec, write.bbox.x1 + 60, read_y)
+        select = layout.device(f"{name}_select", select_spec, read.bbox.x1 + 64, select_y)
+        data, source = write.diffusions[0], write.diffusions[1]
+        drain, ground = read.diffusions[1], read.diffusions[0]
+        select_source, read_line = select.diffusions[0], select.diffusions[1]
 
     # Join the write source to the read gate
-    source = write.diffusions[1]
     gate = read.gates[0]
-    layout.paint("locali", Rect(source.x0, gate.y0, gate.x0 + 1, gate.y1))
-    storage = Rect(source.x0, gate.y0, gate.x0, gate.y1)
+    storage = Rect(min(source.x1, gate.x1), gate.y0, max(source.x0, gate.x0), gate.y1)
+    layout.paint("locali", Rect(min(source.x0, gate.x1 - 1), gate.y0,
+                                max(source.x1, gate.x0 + 1), gate.y1))
 
     # Join the read drain to the select source
-    drain = read.diffusions[1]
-    select_source = select.diffusions[0]
-    layout.paint("locali", Rect(drain.x0, select_source.y0, select_source.x1, select_source.y1))
+    layout.paint("locali", Rect(min(drain.x0, select_source.x0), select_source.y0,
+                                max(drain.x1, select_source.x1), select_source.y1))
 
     def centre(rect):
         return (rect.cx, rect.cy)
 
     return GainCellPins(
-        data=centre(write.diffusions[0]),
+        data=centre(data),
         write_gate=centre(write.gates[0]),
         select_gate=centre(select.gates[0]),
-        read_line=centre(select.diffusions[1]),
-        ground=(read.diffusions[0].cx, read.diffusions[0].y0 + 30),
+        read_line=centre(read_line),
+        ground=(ground.cx, ground.y0 + 30),
         storage=storage,
         bbox=write.bbox.union(read.bbox).union(select.bbox),
     )

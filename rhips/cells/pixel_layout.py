@@ -12,8 +12,11 @@ WIDTH = 5400
 HEIGHT = 6100
 
 # Column lines (metal 2), by x
-COLUMN_X = {"D3": 2760, "D2": 2860, "D1": 2960, "D0": 3060, "VSS": 3665, "VDD": 3950,
-            "RBL0": 4432, "RBL1": 4532, "RBL2": 4632, "RBL3": 4732, "PRDY": 4832}
+# The read lines pass between the photodiode route and the memory because
+# they are quiet while the pixel integrates; the data bus and PRDY, which
+# toggle, stay on the far side of the memory.
+COLUMN_X = {"RBL3": 2760, "RBL2": 2860, "RBL1": 2960, "RBL0": 3060, "VSS": 3827, "VDD": 3950,
+            "D0": 4432, "D1": 4532, "D2": 4632, "D3": 4732, "PRDY": 4832}
 
 # Row lines (metal 3), by y; WWL is the pixel's own track to the memory
 ROW_Y = {"WWL": 3780, "VSS": 3940, "VDD": 4100, "RST_B": 4260, "RST": 4420,
@@ -30,7 +33,8 @@ MEMORY_PITCH = 540
 LATCH_X = 880
 RESET_DIFF_X = 300
 
-LINE_WIDTH = {"metal2": 40, "metal3": 60}
+SHIELD_CLEARANCE = 60
+SHIELD_TIES = (600, 2400, 4300)
 
 
 def stack(layout, x, y, top="metal3", bottom="locali"):
@@ -57,7 +61,6 @@ def build(sizing, build_folder):
     comp_x = photodiode.x1 + 180
     comp = comparator.draw(layout, sizing, comp_x, 260)
     layout.tap("p", Rect(comp_x, 120, comp.bbox.x1 - 40, 204))
-    layout.contact("mcon", COLUMN_X["VSS"], comp.vss_y)
     layout.contact("via1", COLUMN_X["VSS"], comp.vss_y)
     layout.contact("via1", COLUMN_X["VDD"], comp.vdd_y)
 
@@ -109,18 +112,22 @@ def build(sizing, build_folder):
     # Memory: four data bits and the cycle register on top
     memory_y = comp.bbox.y1 + 200 + 84 + 74 - 26
     cells = [gain_cell.draw(layout, sizing, MEMORY_X, memory_y + bit * MEMORY_PITCH,
-                            f"mem{bit}" if bit < 4 else "cycle") for bit in range(5)]
+                            f"mem{bit}" if bit < 4 else "cycle", mirrored=bit < 4)
+             for bit in range(5)]
     memory_right = max(cell.bbox.x1 for cell in cells)
     memory_tap = Rect(MEMORY_X, memory_y + 26 - 74 - 84, memory_right, memory_y + 26 - 74)
     layout.tap("p", memory_tap)
 
     # Memory straps: ground, write word line and memory read enable
     ground_x = cells[0].ground[0]
-    layout.wire("metal1", (ground_x, memory_tap.cy), (ground_x, cells[-1].ground[1]))
+    layout.wire("metal1", (ground_x, memory_tap.cy), (ground_x, cells[3].ground[1]))
     layout.contact("mcon", ground_x, memory_tap.cy)
     layout.contact("via1", ground_x, memory_tap.cy)
     for cell in cells:
         layout.contact("mcon", *cell.ground)
+    cycle_ground = cells[4].ground
+    layout.wire("metal1", cycle_ground, (COLUMN_X["VSS"], cycle_ground[1]))
+    layout.contact("via1", COLUMN_X["VSS"], cycle_ground[1])
     wwl_x = cells[0].write_gate[0]
     layout.wire("metal1", (wwl_x, min(ROW_Y["WWL"], cells[0].write_gate[1])),
                 (wwl_x, max(ROW_Y["WWL"], cells[3].write_gate[1])))
@@ -214,6 +221,14 @@ def build(sizing, build_folder):
             layout.label(net, "metal3", Rect(0, y - 30, 40, y + 30), port=True)
     for net in ("VSS", "VDD"):
         layout.contact("via2", COLUMN_X[net], ROW_Y[net])
+
+    # Shield everything but the photodiode with grounded metal 4, so that
+    # light reaches no storage node
+    window = photodiode.grown(SHIELD_CLEARANCE)
+    layout.paint("metal4", Rect(window.x1, 0, WIDTH, HEIGHT))
+    layout.paint("metal4", Rect(0, window.y1, window.x1, HEIGHT))
+    for x in SHIELD_TIES:
+        layout.contact("via3", x, ROW_Y["VSS"])
 
     gds = draw(layout, build_folder)
     area = microns(WIDTH) * microns(HEIGHT)
