@@ -1,6 +1,7 @@
 """Schematic pixel smoke test."""
 
 import math
+import subprocess
 import time
 
 from rhips import cli, spice
@@ -108,16 +109,36 @@ def nibbles_at(frame_time):
     return accepted
 
 
+def extract_layout(repo_root):
+    """The drawn pixel's extracted netlist, written by signoff from build/gds."""
+    if not (repo_root / "build" / "gds" / "pwm_pixel.gds").is_file():
+        raise AssertionError("build/gds/pwm_pixel.gds is missing: run make cells first")
+    result = subprocess.run(["signoff", "extract", "signoff/pwm_pixel.toml", "pwm_pixel"],
+                            cwd=repo_root, capture_output=True, text=True, timeout=600)
+    netlist = repo_root / "build" / "extracted" / "pwm_pixel.spice"
+    assert result.returncode == 0 and netlist.is_file(), result.stdout + result.stderr
+    return netlist
+
+
 def test_pixel_fires_and_reads_back(tmp_path, repo_root):
-    # Write the schematic netlist
     print(flush=True)
     netlist = write_netlist(tmp_path / "build", repo_root / "sizing" / "pwm_pixel.toml")
-    print(f"netlist {netlist}", flush=True)
+    print(f"schematic netlist {netlist}", flush=True)
+    check_pixel(netlist, "smoke_pixel", repo_root)
 
+
+def test_extracted_pixel_fires_and_reads_back(repo_root):
+    print(flush=True)
+    netlist = extract_layout(repo_root)
+    print(f"extracted netlist {netlist}", flush=True)
+    check_pixel(netlist, "smoke_pixel_extracted", repo_root)
+
+
+def check_pixel(netlist, run_name, repo_root):
     # Simulate the frame start
     started = time.monotonic()
     text = deck(netlist)
-    figures = spice.run(text, "smoke_pixel", repo_root / "build" / "runs", expect=measures(text))
+    figures = spice.run(text, run_name, repo_root / "build" / "runs", expect=measures(text))
     print(f"simulated in {time.monotonic() - started:.1f} s", flush=True)
 
     # Check the fire

@@ -1,0 +1,104 @@
+Design review
+=============
+
+Three reviewers hunted faults in the plan before any layout existed, and worked each case with a short ngspice deck on the kit's models and the first-pass sizes. Each finding below names its failing case, the fix that the plan took, and the test or run that covers it in this repository. Where that test is not written yet, the row says so, and the item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - A target at step 3999 (tt, 27 C). The 200 ns RST_B edge leaves PD 1.6 to 1.8 mV above VDD, so PD reaches VREF about 3 us late, 3 LSB before any other error.
+     - A charge-cancel PMOS with both diffusions on PD, driven by RST with matched edges (2.1/0.5 reset with 0.42/0.5 cancel left 0.2 to 0.3 mV). The code-error model gets a reset-kick term.
+     - The cancel device is in the drawn pixel and passes LVS. The code bench and the reset-kick comparison with the model are not written yet.
+   * - DR2
+     - high
+     - On the 0.5 mV/us ramp of a 4 ms crossing the two-stage comparator fires 1.6 to 3.5 us after PD crosses VREF, while its 20 mV step delay is 0.4 to 0.9 us. Step 3999 decodes as 4003 or 4004.
+     - The delay bench prints ``ramp_lag_us``. The code-error model and the sizer include the lag, trading stage currents against the current row. A third stage is allowed.
+     - Not written yet: delay bench, code bench, sizer prediction check.
+   * - DR3
+     - medium
+     - The same dim frame decodes one step apart with default tolerances and with ``reltol`` of 1e-4, because the reset edge is integrated differently (0.5 mV on PD).
+     - A breakpoint and a 5 ns maximum step across the RST_B edge, ``reltol`` 1e-4 and a tightened ``chgtol`` in the code bench, compared once with a run at half the step.
+     - Not written yet: code bench and its half-step comparison.
+   * - DR4
+     - high
+     - The retention bench held the bus at 1111 from DC, so SN started at 2.47 V. A bit that rose 1 us before WWL fell reaches only 2.01 V, so a cell that passes at 5 ms holds a real 1 for 2 to 3 ms.
+     - The bench writes the weakest 1 that a stable bit can get, rising exactly one step before WWL falls. Retention is sized at 3.0 V and printed as the stretch row ``retention_low_supply``.
+     - Not written yet: retention bench. The smoke test reads back a written word but does not judge retention.
+   * - DR5
+     - medium
+     - A long write device leaks 0.2 to 2 fA at 27 C while ``gmin`` of 1e-15 adds about 2 fA at SN. The hold comes out 3 to 8 times short and the least-leaky-corner fault can escape the 40 % check.
+     - ``gmin`` of 1e-18 or lower for leakage tables and hold benches, with a test that halving it moves the hold by under 5 %.
+     - Not written yet: gmin-halving test. The second review's probe (case 4) found that halving ``gmin`` changed the ff hold by less than its print resolution.
+   * - DR6
+     - medium
+     - At 27 C the first-pass cell holds about 70, 170 and 32 ms (tt, ss, ff), beyond the last read at 20 ms, so ``hold_ms`` reads 20 everywhere and a 32 ms prediction looks 60 % off.
+     - ``rhips size --verify`` compares the predicted hold with the simulated time at which SN reaches the lowest level that still reads 1, run long enough to reach it.
+     - Not written yet: prediction check.
+   * - DR7
+     - high
+     - The tail fault on a 1/4 tail gives L = 40 um, outside the model bins, so ngspice stops and the fault is caught only by a crash. Where W/10 applied, the VBN diode shrank with the tail and the delay stayed at 0.45 to 0.97 us.
+     - The VBN reference device is a fixed bench constant (4.2/2). The fault divides W/L by ten within the bins. The first-pass tail is 8.4/2.
+     - The smoke and recovery tests use the fixed 4.2/2 reference. The sizing loader refuses a length beyond 20 um. The fault entries for ``spec:delay`` and ``spec:code`` are not written yet.
+   * - DR8
+     - high
+     - A full-frame pixel run costs about 90 s of one core. Eight targets at three corners is 35 core-minutes, and the tail fault repeats them.
+     - Code runs stop 20 us after the cycle of their target. Delay points and offset samples of a corner share one process. Every bench records its run time.
+     - ``.ci/run`` prints its run time. The code bench is not written yet.
+   * - DR9
+     - medium
+     - At ss and 85 C the pre-layout delay is 0.88 us and each fF on the first-stage output adds about 0.1 us, so 1 to 2 fF of extracted wiring breaks the 1 us row.
+     - The sizer holds the delay to 0.8 us before layout, with wiring capacitance estimated from the area model.
+     - Not written yet: delay bench on the extracted pixel, sizer.
+   * - DR10
+     - high for function
+     - At 85 C the 144 um2 photodiode leaks about 80 pA, so a dark pixel crosses VREF at 2.5 to 3.3 ms and reports a code.
+     - Stretch row ``dark_hot``. The sizer may add leak-free capacitance on PD. The datasheet states the dark-limited integration time.
+     - Not written yet: dark bench.
+   * - DR11
+     - medium, stretch
+     - At 85 C a stored 1 with the bus low loses 0.37 V/ms at tt and 0.74 V/ms at ff, so it reads 0 after 3.5 and 1.8 ms.
+     - The sizer reports the 85 C hold, and the stretch row ``retention_hot`` prints it.
+     - Not written yet: retention bench at 85 C.
+   * - DR12
+     - medium
+     - Steps 15 and 16 share the nibble 1000, so 16 pixels cannot cover all nibbles and both sides of the boundary. The 30 ns tolerance never applied at a cycle boundary.
+     - The tile covers all 16 nibbles over two cycles, and the array bench takes the boundary. The tolerance applies at any change of the counter word, including the fall of CCLK.
+     - Not written yet: pattern and array benches. The smoke test's nibble check already accepts either neighbour within 30 ns of a bus edge.
+
+Second review
+-------------
+
+A second review of the plan, made by reading it, gave four cases. Each was run as the shortest probe that would show it, with the first-pass sizes (decks in ``doc/probes/review2``). Two cases held, and they are entered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2-1
+     - high
+     - Light on the memory. A storage node's n+ diffusion collects photocurrent of its own. In ``case1/hold_light`` at tt, a stored 1 written to 2.10 V reads 0 after 94 us with 90 pA on SN, and holds 5 ms only below about 1.55 pA (SN capacitance 7.06 fF).
+     - A metal-4 plate tied to VSS covers the whole pixel except the photodiode, and the project row ``pd_cover`` keeps metal off the junction. The retention bench gets a lit variant with 0.5 pA on every storage node, project row ``retention_lit``.
+     - The shield is in the drawn pixel (DRC and LVS clean). ``pd_cover`` is measured by the fill bench. The lit retention bench is not written yet. An n-well ring between photodiode and memory was not drawn.
+   * - R2-2
+     - high
+     - Data-bus coupling into PD. Step 3999 has the nibble 0000, so the longest code target sees no coupling, while at step 4010 (nibble 1111) 4.4 aF per line costs 1 LSB (``case2/pd_coupling``: PD is 140 fF at 1.31 V and ramps 0.41 mV/us there).
+     - The read lines, which are quiet during integration, run between the PD route and the memory, and the data bus and PRDY run on the far side of the memory. Project row ``bus_coupling`` limits the extracted capacitance from D0 to D3, CCLK, RRRE and PRDY to PD to 4.4 aF. The code bench must add a target on a 1111 step, and the code-error model a coupling term.
+     - ``bus_coupling`` is measured on the extracted pixel by the coupling bench and reads 0 aF (no capacitance listed by the extraction). The code bench and the model term are not written yet.
+
+The other two cases did not hold for the first-pass pixel. A fired pixel recovers within the 2 us reset: COMP falls 1.93 us before RST_B rises at tt, ss and ff, and FIRED stays below 0.1 mV afterwards (``tests/test_recovery.py``). This must be run again if the comparator is later gated off by FIRED. Retention with mismatch holds at 27 C: a write device 3.3 sigma leakier than nominal still holds 21.4 ms at ff (``case4/hold_ff``), more than four times the 5 ms row. Mismatch still costs 43 % of the hold, so the sizer must size retention with that shift (pending row ``rhips:case:retention_mismatch``).
