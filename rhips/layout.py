@@ -111,7 +111,10 @@ def parse_mag(text):
             layer = heading.group(1)
             continue
         if line.startswith("rect ") and layer is not None:
-            x0, y0, x1, y1 = (int(v) for v in line.split()[1:5])
+            try:
+                x0, y0, x1, y1 = (int(v) for v in line.split()[1:5])
+            except ValueError:
+                raise RhipsError(f"garbled rect line '{line.strip()}'") from None
             layers.setdefault(layer, []).append(Rect(x0, y0, x1, y1))
     return layers
 

@@ -1,7 +1,6 @@
 """Schematic pixel smoke test."""
 
 import math
-import subprocess
 import time
 
 from rhips import cli, spice
@@ -109,17 +108,6 @@ def nibbles_at(frame_time):
     return accepted
 
 
-def extract_layout(repo_root):
-    """The drawn pixel's extracted netlist, written by signoff from build/gds."""
-    if not (repo_root / "build" / "gds" / "pwm_pixel.gds").is_file():
-        raise AssertionError("build/gds/pwm_pixel.gds is missing: run make cells first")
-    result = subprocess.run(["signoff", "extract", "signoff/pwm_pixel.toml", "pwm_pixel"],
-                            cwd=repo_root, capture_output=True, text=True, timeout=600)
-    netlist = repo_root / "build" / "extracted" / "pwm_pixel.spice"
-    assert result.returncode == 0 and netlist.is_file(), result.stdout + result.stderr
-    return netlist
-
-
 def test_pixel_fires_and_reads_back(tmp_path, repo_root):
     print(flush=True)
     netlist = write_netlist(tmp_path / "build", repo_root / "sizing" / "pwm_pixel.toml")
@@ -127,11 +115,9 @@ def test_pixel_fires_and_reads_back(tmp_path, repo_root):
     check_pixel(netlist, "smoke_pixel", repo_root)
 
 
-def test_extracted_pixel_fires_and_reads_back(repo_root):
-    print(flush=True)
-    netlist = extract_layout(repo_root)
-    print(f"extracted netlist {netlist}", flush=True)
-    check_pixel(netlist, "smoke_pixel_extracted", repo_root)
+def test_extracted_pixel_fires_and_reads_back(extracted_netlist, repo_root):
+    print(f"\nextracted netlist {extracted_netlist}", flush=True)
+    check_pixel(extracted_netlist, "smoke_pixel_extracted", repo_root)
 
 
 def check_pixel(netlist, run_name, repo_root):

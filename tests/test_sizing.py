@@ -1,0 +1,143 @@
+"""Sizing file."""
+
+import json
+import re
+import tomllib
+
+import pytest
+
+from rhips import cli
+from rhips.errors import RhipsError
+from rhips.sizing import DEVICES, MAX_LENGTH, MIN_WIDTH, Size, load_sizing
+
+
+@pytest.fixture
+def committed(repo_root):
+    return repo_root / "sizing" / "pwm_pixel.toml"
+
+
+def write_toml(path, data):
+    lines = []
+    for table, fields in data.items():
+        lines.append(f"[{table}]")
+        lines += [f"{key} = {json.dumps(value)}" for key, value in fields.items()]
+        lines.append("")
+    path.write_text("\n".join(lines))
+    return path
+
+
+def edited(committed, tmp_path, change):
+    """A copy of the committed sizing with one change applied to its tables."""
+    data = tomllib.loads(committed.read_text())
+    change(data)
+    return write_toml(tmp_path / "sizing.toml", data)
+
+
+def rejects(path, pattern=""):
+    with pytest.raises(RhipsError, match=re.escape(str(path))) as caught:
+        load_sizing(path)
+    print(f"\nrejected: {caught.value}", flush=True)
+    assert re.search(pattern, str(caught.value))
+
+
+def test_committed_sizing_loads(committed):
+    sizing = load_sizing(committed)
+    print(f"\nloaded {len(sizing.devices)} devices, photodiode side {sizing.photodiode_side} um",
+          flush=True)
+    assert set(sizing.devices) == set(DEVICES)
+    assert sizing["read"] == Size(1.5, 1.5)
+    assert sizing["tail"] == Size(8.4, 2.0)
+    assert sizing.photodiode_side == 12.0
+    assert sizing.source == committed
+
+
+def test_copy_loads_unchanged(committed, tmp_path):
+    path = edited(committed, tmp_path, lambda data: None)
+    assert load_sizing(path).devices == load_sizing(committed).devices
+
+
+def test_missing_file_fails(tmp_path):
+    rejects(tmp_path / "absent.toml", "missing")
+
+
+def test_garbled_toml_fails(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text("[reset\nw = 2.1\n")
+    rejects(path, "garbled")
+
+
+@pytest.mark.parametrize("table", ["latch", "photodiode"])
+def test_missing_table_fails(committed, tmp_path, table):
+    path = edited(committed, tmp_path, lambda data: data.pop(table))
+    rejects(path, rf"missing table \[{table}\]")
+
+
+@pytest.mark.parametrize("table, key", [("reset", "l"), ("write", "w"), ("photodiode", "side")])
+def test_missing_field_fails(committed, tmp_path, table, key):
+    path = edited(committed, tmp_path, lambda data: data[table].pop(key))
+    rejects(path, f"missing field '{key}'")
+
+
+@pytest.mark.parametrize("value", ["wide", True, [1.0]])
+def test_non_number_fails(committed, tmp_path, value):
+    path = edited(committed, tmp_path, lambda data: data["pair"].update(w=value))
+    rejects(path, "not a number")
+
+
+@pytest.mark.parametrize("table, key", [("load", "l"), ("cancel", "w"), ("photodiode", "side")])
+def test_negative_value_fails(committed, tmp_path, table, key):
+    path = edited(committed, tmp_path, lambda data: data[table].update({key: -0.5}))
+    rejects(path, "must be positive")
+
+
+@pytest.mark.parametrize("width, good", [(0.42, True), (0.41, False)])
+def test_width_limit(committed, tmp_path, width, good):
+    assert MIN_WIDTH == 0.42
+    path = edited(committed, tmp_path, lambda data: data["select"].update(w=width))
+    if good:
+        assert load_sizing(path)["select"].w == width
+    else:
+        rejects(path, "below the smallest device")
+
+
+@pytest.mark.parametrize("length, good", [(20.0, True), (20.01, False), (25.0, False)])
+def test_length_limit(committed, tmp_path, length, good):
+    assert MAX_LENGTH == 20.0
+    path = edited(committed, tmp_path, lambda data: data["load"].update(l=length))
+    if good:
+        assert load_sizing(path)["load"].l == length
+    else:
+        rejects(path, "beyond the model bins")
+
+
+def test_cells_rejects_bad_sizing(committed, tmp_path, capsys):
+    path = edited(committed, tmp_path, lambda data: data["select"].update(w=0.41))
+    code = cli.main(["cells", "--netlist-only", "--sizing", str(path),
+                     "--build", str(tmp_path / "build")])
+    error = capsys.readouterr().err
+    print(f"\nrhips cells exit {code}: {error.strip()}", flush=True)
+    assert code != 0
+    assert str(path) in error
+    assert not (tmp_path / "build" / "spice" / "pwm_pixel.spice").exists()
+
+
+def test_netlist_from_committed_sizing(committed, tmp_path):
+    # Write the netlist through the command line
+    build = tmp_path / "build"
+    assert cli.main(["cells", "--netlist-only", "--sizing", str(committed),
+                     "--build", str(build)]) == 0
+    lines = (build / "spice" / "pwm_pixel.spice").read_text().splitlines()
+
+    # Check that no instance uses a multiplier
+    instances = [line.split() for line in lines if line[:1].lower() == "x"]
+    print(f"\n{len(instances)} instances", flush=True)
+    assert instances
+    assert not [fields for fields in instances
+                if any(field.lower().startswith("m=") for field in fields)]
+
+    # Check the photodiode geometry against the 12 um side
+    diodes = [fields for fields in instances if "sky130_fd_pr__diode_pw2nd_05v5" in fields]
+    print(f"photodiode: {' '.join(diodes[0])}", flush=True)
+    assert len(diodes) == 1
+    assert diodes[0][1:3] == ["VSS", "PD"]
+    assert "area=144" in diodes[0] and "perim=48" in diodes[0]
