@@ -1,7 +1,6 @@
 """Coupling to the photodiode node."""
 
 import re
-import subprocess
 import time
 import tomllib
 
