@@ -210,6 +210,7 @@ CONTACTS = {
     "via1": {"size": 52, "below": ("metal1", 0, 10), "above": ("metal2", 10, 0)},
     "via2": {"size": 56, "below": ("metal2", 0, 10), "above": ("metal3", 10, 6)},
     "via3": {"size": 64, "below": ("metal3", 10, 10), "above": ("metal4", 2, 2)},
+    "via4": {"size": 236, "below": ("metal4", 2, 2), "above": ("metal5", 24, 24)},
 }
 
 WIDTH = {"locali": 34, "metal1": 32, "metal2": 32, "metal3": 60, "poly": 100}

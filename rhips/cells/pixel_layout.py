@@ -33,8 +33,17 @@ MEMORY_PITCH = 540
 LATCH_X = 880
 RESET_DIFF_X = 300
 
+# Light shield: metal-5 stripes centred on every multiple of the pitch and
+# metal-4 stripes over their gaps, overlapping by 0.3 um, so that no light
+# gets through while each layer stays inside the kit's density window
+# (metal 4 at most 60 %, metal 5 at most 76 %). A metal-4 spine at the
+# right edge joins the metal-4 stripes and carries the metal-5 vias.
 SHIELD_CLEARANCE = 60
-SHIELD_TIES = (600, 2400, 4300)
+SHIELD_PITCH = 1220
+SHIELD_METAL5 = 720
+SHIELD_OVERLAP = 60
+SHIELD_SPINE = 300
+SHIELD_TIE_Y = 5400
 
 
 def stack(layout, x, y, top="metal3", bottom="locali"):
@@ -43,6 +52,34 @@ def stack(layout, x, y, top="metal3", bottom="locali"):
     cuts = {"locali": "mcon", "metal1": "via1", "metal2": "via2"}
     for layer in order[order.index(bottom):order.index(top)]:
         layout.contact(cuts[layer], x, y)
+
+
+def shield_stripes(window):
+    """Metal-5 and metal-4 stripes as (layer, y0, y1), before the window is cut out."""
+    stripes = []
+    half = SHIELD_METAL5 // 2
+    for centre in range(0, HEIGHT + 1, SHIELD_PITCH):
+        stripes.append(("metal5", max(0, centre - half), min(HEIGHT, centre + half)))
+    for centre in range(0, HEIGHT, SHIELD_PITCH):
+        stripes.append(("metal4", centre + half - SHIELD_OVERLAP,
+                        centre + SHIELD_PITCH - half + SHIELD_OVERLAP))
+    return stripes
+
+
+def draw_shield(layout, window):
+    spine = Rect(WIDTH - SHIELD_SPINE, 0, WIDTH, HEIGHT)
+    layout.paint("metal4", spine)
+    stripes = shield_stripes(window)
+    for layer, y0, y1 in stripes:
+        # Keep stripes that meet the photodiode's window to its right
+        x0 = window.x1 if y0 < window.y1 and y1 > window.y0 else 0
+        layout.paint(layer, Rect(x0, y0, WIDTH, y1))
+        if layer == "metal5":
+            layout.contact("via4", spine.cx, (y0 + y1) // 2)
+
+    # Close the band between the window and the first full-width metal-4 stripe
+    above = min(y0 for layer, y0, y1 in stripes if layer == "metal4" and y0 >= window.y1)
+    layout.paint("metal4", Rect(0, window.y1, window.x1, above + SHIELD_OVERLAP))
 
 
 def build(sizing, build_folder):
@@ -222,13 +259,13 @@ def build(sizing, build_folder):
     for net in ("VSS", "VDD"):
         layout.contact("via2", COLUMN_X[net], ROW_Y[net])
 
-    # Shield everything but the photodiode with grounded metal 4, so that
-    # light reaches no storage node
+    # Shield everything but the photodiode with grounded metal
     window = photodiode.grown(SHIELD_CLEARANCE)
-    layout.paint("metal4", Rect(window.x1, 0, WIDTH, HEIGHT))
-    layout.paint("metal4", Rect(0, window.y1, window.x1, HEIGHT))
-    for x in SHIELD_TIES:
-        layout.contact("via3", x, ROW_Y["VSS"])
+    draw_shield(layout, window)
+    stack(layout, COLUMN_X["VSS"], SHIELD_TIE_Y, top="metal3", bottom="metal2")
+    layout.contact("via3", COLUMN_X["VSS"], SHIELD_TIE_Y)
+    layout.paint("metal3", Rect(COLUMN_X["VSS"] - 60, SHIELD_TIE_Y - 120,
+                                COLUMN_X["VSS"] + 60, SHIELD_TIE_Y + 120))
 
     gds = draw(layout, build_folder)
     area = microns(WIDTH) * microns(HEIGHT)

@@ -43,7 +43,7 @@ Every generator reads its device sizes from `sizing/pwm_pixel.toml`, which still
 
 The inner nets PD, COMP, FIRED, WWL, SN0 to SN3 and SNR are labelled so that a testbench can probe them as `xdut.pd` and so on.
 
-The drawn pixel is 27.0 um by 30.5 um (823.5 um2) with a 12 um by 12 um photodiode, a fill factor of 17.5 %. The read lines RBL0 to RBL3 run between the photodiode's route and the memory, because they are quiet while the pixel integrates, and the data bus and PRDY run on the far side of the memory. Everything but the photodiode is covered by a metal-4 plate tied to VSS, so that light reaches no storage node.
+The drawn pixel is 27.0 um by 30.5 um (823.5 um2) with a 12 um by 12 um photodiode, a fill factor of 17.5 %. The read lines RBL0 to RBL3 run between the photodiode's route and the memory, because they are quiet while the pixel integrates, and the data bus and PRDY run on the far side of the memory. Everything but the photodiode is covered by a light shield tied to VSS, so that light reaches no storage node. The shield is drawn as metal-5 stripes with metal-4 stripes over their gaps, overlapping by 0.3 um, which keeps each layer inside the kit's density window (45 % of the pixel each).
 
 Magic's own generators draw every transistor. The photodiode is painted as an `ndiode` junction with one contact, because the kit's diode generator covers the whole junction with contacts and local interconnect, which would block the light.
 
