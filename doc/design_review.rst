@@ -102,3 +102,40 @@ A second review of the plan, made by reading it, gave four cases. Each was run a
      - ``bus_coupling`` is measured on the extracted pixel by the coupling bench and reads 0 aF (no capacitance listed by the extraction). The code bench and the model term are not written yet.
 
 The other two cases did not hold for the first-pass pixel. A fired pixel recovers within the 2 us reset: COMP falls 1.93 us before RST_B rises at tt, ss and ff, and FIRED stays below 0.1 mV afterwards (``tests/test_recovery.py``). This must be run again if the comparator is later gated off by FIRED. Retention with mismatch holds at 27 C: a write device 3.3 sigma leakier than nominal still holds 21.4 ms at ff (``case4/hold_ff``), more than four times the 5 ms row. Mismatch still costs 43 % of the hold, so the sizer must size retention with that shift (pending row ``rhips:case:retention_mismatch``).
+
+Review of the layout rules
+--------------------------
+
+The light shield, the column order and the rows ``bus_coupling``, ``pd_cover`` and ``retention_lit`` were given to a fresh reviewer with only the plan and the locked specification. The decks are in ``doc/probes/review_layout``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1-1
+     - high
+     - The read lines float through the frame at the level of the last readout row, and off select devices leak about 4 pA each. With 16 cells holding a 1 on a line, the line sinks to 1.55 V at tt and 0.01 V at ff by 4 ms, and its 0.08 to 0.37 fF to PD moves a step-4010 crossing by 2.3 to 19.5 LSB (``decks/pd_rbl.sp``).
+     - RBL_FIX
+     - RBL_COVER
+   * - R1-2
+     - medium
+     - ``bus_coupling`` bounds the largest single capacitance, while the code error follows the sum of C times the swing over every net that moves. Four data lines at 4.4 aF give 1.14 LSB at ff, and PRDY and SN0 to SN3 add to it.
+     - BUS_FIX
+     - BUS_COVER
+   * - R1-3
+     - medium
+     - A pixel that fires at step 2 carries about 112 nA, and its PD settles at -0.43 V for the rest of the frame (``decks/pd_forward.sp``). The forward-biased junction injects that current into the p-well of the gain cells. A collection fraction of 1e-5 at a storage node uses the whole 1.5 pA budget of a stored 1. The fraction is argued, since SPICE has no carrier transport.
+     - Clamp PD once the pixel has fired and size ``retention_lit`` from the brightest photocurrent and a stated collection ratio. A clamp from VDD would add the photocurrent to the pixel's supply current, so the fix needs a design of its own.
+     - Open, pending row ``rhips:case:forward_bias``.
+   * - R1-4
+     - low
+     - A solid metal-4 plate puts 82 % of a 900 um2 pixel under metal 4, above the kit's 60 % density limit, which an array of 24 pixels or more breaks at chip level.
+     - The shield is drawn as metal-5 stripes with metal-4 stripes over their gaps, overlapping by 0.3 um. Each layer covers 45 % of the pixel.
+     - ``tests/test_shield.py`` checks both densities and that only two 0.4 um bands at the pixel's own edges are left open outside the photodiode window.
+
+The reviewer found no fault in the RST and RST_B wiring (0.09 mV more reset kick, 0.2 LSB), the static VBN coupling, the COMP and FIRED coupling (the COMP crossing moves 16 ns), or the shield's width, spacing and latch-up. The shield adds about 1.4 fF per pixel to each read line, so the 100 fF line load of the pixel benches should grow by about 23 fF for a 16-row column. Note that the extraction already writes every coupling capacitance (its threshold is 0), so a net missing from the list has none within Magic's coupling halo.

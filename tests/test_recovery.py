@@ -4,12 +4,10 @@ import time
 
 import pytest
 
-from rhips import cli, spice
+from rhips import spice
+from rhips.bench import header, pixel, supplies, write_netlist
 from rhips.stimulus import FRAME_OFFSET, RESET_EDGE, VDD, reset_sources, sim_time, source
 
-VREF = 1.3
-BIAS_CURRENT = 50e-9
-BIAS_DEVICE = "w=4.2 l=2"
 TEMPERATURE = 27
 
 AFTER_RESET = 3e-6
@@ -25,27 +23,15 @@ LOW_INPUTS = ("D0", "D1", "D2", "D3", "CCLK", "RMRE", "RRRE")
 READ_LINES = ("RBL0", "RBL1", "RBL2", "RBL3", "PRDY")
 
 
-def write_netlist(build, sizing):
-    assert cli.main(["cells", "--netlist-only", "--build", str(build), "--sizing", str(sizing)]) == 0
-    return build / "spice" / "pwm_pixel.spice"
-
-
 def deck(netlist, corner):
     lines = [
-        f"* pwm_pixel reset recovery testbench, {corner} {TEMPERATURE} C",
-        spice.lib_line(corner),
-        f".include {netlist}",
-        f".temp {TEMPERATURE}",
+        *header(f"pwm_pixel reset recovery testbench, {corner} {TEMPERATURE} C", netlist, corner,
+                TEMPERATURE),
         "",
-        "* supplies and bias",
-        f"vdd VDD 0 {VDD}",
-        f"vref VREF 0 {VREF}",
-        f"ibias VDD VBN {BIAS_CURRENT:g}",
-        f"xbias VBN VBN 0 0 sky130_fd_pr__nfet_g5v0d10v5 {BIAS_DEVICE}",
+        *supplies(),
         "",
         "* pixel without light",
-        "xdut VDD 0 RST_B RST VREF VBN D0 D1 D2 D3 CCLK RMRE RRRE "
-        "RBL0 RBL1 RBL2 RBL3 PRDY pwm_pixel",
+        pixel(),
         "",
         "* reset, static bus and read lines",
         *reset_sources(),

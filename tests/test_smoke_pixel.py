@@ -3,13 +3,11 @@
 import math
 import time
 
-from rhips import cli, spice
+from rhips import spice
+from rhips.bench import VREF, header, pixel, supplies, write_netlist
 from rhips.stimulus import (CYCLE_STEPS, EDGE, STEP, VDD, bus_sources, cclk_source, enable_source, gray,
                             precharge_source, reset_sources, sense_time, sim_time)
 
-VREF = 1.3
-BIAS_CURRENT = 50e-9
-BIAS_DEVICE = "w=4.2 l=2"
 LINE_LOAD = 100e-15
 PRECHARGE_DEVICE = "w=1 l=0.5"
 
@@ -29,30 +27,17 @@ MEMORY_LINES = ("RBL0", "RBL1", "RBL2", "RBL3")
 EDGE_MARGIN = 30e-9
 
 
-def write_netlist(build, sizing):
-    assert cli.main(["cells", "--netlist-only", "--sizing", str(sizing), "--build", str(build)]) == 0
-    return build / "spice" / "pwm_pixel.spice"
-
-
 def deck(netlist):
     read_times = sorted(R0_READS + MEMORY_READS)
     pfet = "sky130_fd_pr__pfet_g5v0d10v5"
     lines = [
-        "* pwm_pixel smoke testbench",
-        spice.lib_line("tt"),
-        f".include {netlist}",
-        ".temp 27",
+        *header("pwm_pixel smoke testbench", netlist, "tt"),
         ".option reltol=1e-4",
         "",
-        "* supplies and bias",
-        f"vdd VDD 0 {VDD}",
-        f"vref VREF 0 {VREF}",
-        f"ibias VDD VBN {BIAS_CURRENT:g}",
-        f"xbias VBN VBN 0 0 sky130_fd_pr__nfet_g5v0d10v5 {BIAS_DEVICE}",
+        *supplies(),
         "",
         "* pixel and light",
-        "xdut VDD 0 RST_B RST VREF VBN D0 D1 D2 D3 CCLK RMRE RRRE "
-        "RBL0 RBL1 RBL2 RBL3 PRDY pwm_pixel",
+        pixel(),
         f"iph xdut.pd 0 pwl(0 {PHOTOCURRENT:g} {sim_time(LIGHT_OFF):g} {PHOTOCURRENT:g} "
         f"{sim_time(LIGHT_OFF + EDGE):g} 0)",
         "",
