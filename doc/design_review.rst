@@ -90,23 +90,23 @@ A second review of the plan, made by reading it, gave four cases. Each was run a
      - Failing case
      - Fix
      - Covered by
-   * - R2-1
+   * - SR1
      - high
      - Light on the memory. A storage node's n+ diffusion collects photocurrent of its own. In ``case1/hold_light`` at tt, a stored 1 written to 2.10 V reads 0 after 94 us with 90 pA on SN, and holds 5 ms only below about 1.55 pA (SN capacitance 7.06 fF).
      - A metal-4 plate tied to VSS covers the whole pixel except the photodiode, and the project row ``pd_cover`` keeps metal off the junction. The retention bench gets a lit variant with 0.5 pA on every storage node, project row ``retention_lit``.
      - The shield is in the drawn pixel (DRC and LVS clean). ``pd_cover`` is measured by the fill bench. The lit retention bench is not written yet. An n-well ring between photodiode and memory was not drawn.
-   * - R2-2
+   * - SR2
      - high
      - Data-bus coupling into PD. Step 3999 has the nibble 0000, so the longest code target sees no coupling, while at step 4010 (nibble 1111) 4.4 aF per line costs 1 LSB (``case2/pd_coupling``: PD is 140 fF at 1.31 V and ramps 0.41 mV/us there).
-     - The read lines, which are quiet during integration, run between the PD route and the memory, and the data bus and PRDY run on the far side of the memory. Project row ``bus_coupling`` limits the extracted capacitance from D0 to D3, CCLK, RRRE and PRDY to PD to 4.4 aF. The code bench must add a target on a 1111 step, and the code-error model a coupling term.
-     - ``bus_coupling`` is measured on the extracted pixel by the coupling bench and reads 0 aF (no capacitance listed by the extraction). The code bench and the model term are not written yet.
+     - The read lines, which the column holds at VDD during integration, run between the PD route and the memory, and the data bus and PRDY run on the far side of the memory. Project row ``bus_charge`` limits the charge that moving nets can couple into PD (see LR2 and RR3). The code bench must add a target on a 1111 step, and the code-error model a coupling term.
+     - ``bus_charge`` is measured on the extracted pixel by the coupling bench and reads 0 aC, which bounds only the coupling that the extraction models (RR1). The code bench and the model term are not written yet.
 
 The other two cases did not hold for the first-pass pixel. A fired pixel recovers within the 2 us reset: COMP falls 1.93 us before RST_B rises at tt, ss and ff, and FIRED stays below 0.1 mV afterwards (``tests/test_recovery.py``). This must be run again if the comparator is later gated off by FIRED. Retention with mismatch holds at 27 C: a write device 3.3 sigma leakier than nominal still holds 21.4 ms at ff (``case4/hold_ff``), more than four times the 5 ms row. Mismatch still costs 43 % of the hold, so the sizer must size retention with that shift (pending row ``rhips:case:retention_mismatch``).
 
 Review of the layout rules
 --------------------------
 
-The light shield, the column order and the rows ``bus_coupling``, ``pd_cover`` and ``retention_lit`` were given to a fresh reviewer with only the plan and the locked specification. The decks are in ``doc/probes/review_layout``.
+The light shield, the column order and the rows ``bus_coupling``, ``pd_cover`` and ``retention_lit`` were given to a fresh reviewer with only the plan and the locked specification. The decks are in ``doc/probes/review_layout``, whose own IDs R1-1 to R1-4 are LR1 to LR4 here.
 
 .. list-table::
    :header-rows: 1
@@ -117,25 +117,72 @@ The light shield, the column order and the rows ``bus_coupling``, ``pd_cover`` a
      - Failing case
      - Fix
      - Covered by
-   * - R1-1
+   * - LR1
      - high
      - The read lines float through the frame at the level of the last readout row, and off select devices leak about 4 pA each. With 16 cells holding a 1 on a line, the line sinks to 1.55 V at tt and 0.01 V at ff by 4 ms, and its 0.08 to 0.37 fF to PD moves a step-4010 crossing by 2.3 to 19.5 LSB (``decks/pd_rbl.sp``).
-     - RBL_FIX
-     - RBL_COVER
-   * - R1-2
+     - The column holds each read line at VDD through its precharge device from before RST_B rises until the memory readout, and releases it only around each row's read (RR5, RR6).
+     - The smoke tests hold RBL0 to RBL3 this way and read back the right word on the schematic and the extracted pixel. ``tests/test_spice.py`` checks the held precharge waveform. The array stimulus writer is not built yet.
+   * - LR2
      - medium
      - ``bus_coupling`` bounds the largest single capacitance, while the code error follows the sum of C times the swing over every net that moves. Four data lines at 4.4 aF give 1.14 LSB at ff, and PRDY and SN0 to SN3 add to it.
-     - BUS_FIX
-     - BUS_COVER
-   * - R1-3
+     - Row ``bus_coupling`` became ``bus_charge``: the extracted capacitance to PD from D0 to D3, SN0 to SN3, SNR, CCLK, RRRE and PRDY, summed and multiplied by VDD, at most 48 aC (RR3). A net missing from the netlist fails the bench.
+     - ``tests/test_coupling.py`` checks the sum on either side of 48 aC and compares one extracted coupling (RBL3 to PD, 374 aF) with an ngspice measurement on the extracted pixel (373 aF).
+   * - LR3
      - medium
      - A pixel that fires at step 2 carries about 112 nA, and its PD settles at -0.43 V for the rest of the frame (``decks/pd_forward.sp``). The forward-biased junction injects that current into the p-well of the gain cells. A collection fraction of 1e-5 at a storage node uses the whole 1.5 pA budget of a stored 1. The fraction is argued, since SPICE has no carrier transport.
      - Clamp PD once the pixel has fired and size ``retention_lit`` from the brightest photocurrent and a stated collection ratio. A clamp from VDD would add the photocurrent to the pixel's supply current, so the fix needs a design of its own.
      - Open, pending row ``rhips:case:forward_bias``.
-   * - R1-4
+   * - LR4
      - low
      - A solid metal-4 plate puts 82 % of a 900 um2 pixel under metal 4, above the kit's 60 % density limit, which an array of 24 pixels or more breaks at chip level.
      - The shield is drawn as metal-5 stripes with metal-4 stripes over their gaps, overlapping by 0.3 um. Each layer covers 45 % of the pixel.
      - ``tests/test_shield.py`` checks both densities and that only two 0.4 um bands at the pixel's own edges are left open outside the photodiode window.
 
 The reviewer found no fault in the RST and RST_B wiring (0.09 mV more reset kick, 0.2 LSB), the static VBN coupling, the COMP and FIRED coupling (the COMP crossing moves 16 ns), or the shield's width, spacing and latch-up. The shield adds about 1.4 fF per pixel to each read line, so the 100 fF line load of the pixel benches should grow by about 23 fF for a 16-row column. Note that the extraction already writes every coupling capacitance (its threshold is 0), so a net missing from the list has none within Magic's coupling halo.
+
+Review of the read-line hold and the charge row
+-----------------------------------------------
+
+The held read-line precharge and the ``bus_charge`` row were given to a fresh reviewer with only the plan and the locked specification. The decks are in ``doc/probes/review_readlines``, whose own IDs R2-1 to R2-6 are RR1 to RR6 here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RR1
+     - high
+     - Magic gives no capacitance to a net that sits behind a nearer wire on the same layer. A test layout with PD, RBL and D at minimum pitch on metal 1 extracts 2.26 fF from PD to RBL and nothing from D, while a 2-D field solve gives 15.2 aF/um from D to PD (5.2 aF/um under a ground plane). So 0 aC bounds only nearest-neighbour coupling.
+     - A field-solved bound, or a code target that sees the worst bus state on a netlist that models far coupling.
+     - Open, pending row ``rhips:case:bus_coupling`` with a reason that starts with ``tool:``. In the drawn pixel the data bus runs more than 5 um from every PD shape, behind the held RBL, VSS and VDD lines and under the shield.
+   * - RR2
+     - medium
+     - The row is taken on a lone pixel, while in an array the neighbour's PD, COMP, FIRED, WWL and storage nodes, the next column's PRDY and the next row's RRRE can move 3.3 V during integration.
+     - Take the row on the centre pixel of the extracted ``pwm_tile4``.
+     - Open, pending row ``rhips:case:bus_coupling``, which waits for the tiler.
+   * - RR3
+     - medium
+     - The charge from VDD to VREF is 233.4 fC at tt, 265.2 fC at ss and 198.5 fC at ff (``decks/pd_charge.cir``), so 1 LSB at ff is 49.5 aC at step 4010 and 48.6 aC at step 4085, the last step with nibble 1111. A 51 aC bound is more than 1 LSB there.
+     - The bound is 48 aC.
+     - Row ``bus_charge``.
+   * - RR4
+     - medium
+     - The code bench's last target, step 3999, has nibble 0000, so the bus is never seen at its worst, and a pixel with 2 us of timing error at step 3999 can be 3 LSB off at step 4085.
+     - The code bench adds a target at step 4085 with the bus at 1111 and PRDY pulled low by another row just before the crossing.
+     - Not written yet: pending row ``rhips:bench:code``.
+   * - RR5
+     - low
+     - A precharge that turns on as RMRE falls pulls a line that a stored 1 is discharging back to VDD by the end of the fall, so a sense there reads 0 (``decks/read_edge.cir``).
+     - The precharge turns on 30 ns after RMRE is fully low, and the line is sensed before RMRE falls.
+     - ``held_precharge_source`` in the stimulus writer and ``tests/test_spice.py``.
+   * - RR6
+     - low
+     - A line left at 0 V by the last readout row and held only after PD is released injects 0.37 fF times 3.3 V, about 25 LSB at ff.
+     - The hold starts inside the reset, at least 1 us before RST_B rises, and resumes after the last readout row.
+     - ``held_precharge_source`` is on from the start of every simulation, which lies inside the reset.
+
+The reviewer found no fault in the hold itself. With RMRE low, a stored 1 under a held line ends at 1.9695 V after 5 ms at ff, the same as under a floating line, and the held line supplies about 13 fA per stored 1 from the column, not from the pixel's VDD.

@@ -10,6 +10,10 @@ RESET_LOW = 2e-6
 RESET_EDGE = 200e-9
 READ_PULSE = 200e-9
 PRECHARGE = 300e-9
+
+# A held read-line precharge turns back on only this long after RMRE is fully low,
+# so that it never meets a line that a stored 1 is still pulling down
+RELEASE_GUARD = 30e-9
 VDD = 3.3
 
 # The simulation starts inside the reset, so frame t = 0 (RST_B starts to rise) sits here
@@ -94,3 +98,15 @@ def precharge_source(name, node, read_times, high=VDD):
     for time in sorted(read_times):
         toggles += [sim_time(time - PRECHARGE), sim_time(time) - EDGE]
     return source(name, node, edges(1, toggles, high, EDGE))
+
+
+def held_precharge_source(name, node, read_times, high=VDD):
+    """Active-low precharge gate that holds the memory read lines at VDD.
+
+    It is on from the start of the simulation, which lies inside the reset, and is
+    released only from each read's start until RELEASE_GUARD after its enable falls.
+    """
+    toggles = []
+    for time in sorted(read_times):
+        toggles += [sim_time(time) - EDGE, sim_time(time + READ_PULSE + EDGE + RELEASE_GUARD)]
+    return source(name, node, edges(0, toggles, high, EDGE))

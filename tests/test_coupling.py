@@ -9,7 +9,7 @@ import pytest
 from rhips import spice
 from rhips.errors import RhipsError
 from rhips.measure import coupling
-from rhips.measure.coupling import couplings_to_victim, parse_value, worst_line
+from rhips.measure.coupling import coupled_charge, couplings_to_victim, parse_value, worst_line
 
 
 @pytest.fixture
@@ -18,10 +18,10 @@ def cases(repo_root):
 
 
 @pytest.fixture
-def bus_limit(repo_root):
+def charge_limit(repo_root):
     rows = tomllib.loads((repo_root / "signoff" / "pwm_pixel.toml").read_text())["spec"]
-    most = next(spec["max"] for spec in rows if spec["name"] == "bus_coupling")
-    assert most == 4.4
+    most = next(spec["max"] for spec in rows if spec["name"] == "bus_charge")
+    assert most == 48
     return most
 
 
@@ -59,41 +59,47 @@ def test_worst_line_needs_lines():
         worst_line({})
 
 
-def test_over_limit_sums_pair(cases, bus_limit):
-    totals = attofarads(couplings_to_victim(cases / "coupling_over.spice"))
-    print(f"\nover: {totals}", flush=True)
+def test_over_limit_sums_every_net(cases, charge_limit):
+    totals = couplings_to_victim(cases / "coupling_over.spice")
+    print(f"\nover: {attofarads(totals)}", flush=True)
 
     # Sum 2.5 aF and 0.002 fF between PD and D2, written in both node orders
-    assert totals["D2"] == pytest.approx(4.5, abs=1e-9)
-    assert totals["D1"] == pytest.approx(3.7, abs=1e-9)
+    assert totals["D2"] * 1e18 == pytest.approx(4.5, abs=1e-9)
+    assert totals["D1"] * 1e18 == pytest.approx(3.7, abs=1e-9)
+    assert totals["SN2"] * 1e18 == pytest.approx(6.4, abs=1e-9)
 
     # Ignore RBL3, VSS and a bus line that only reaches SN0
     assert totals["D0"] == 0 and totals["D3"] == 0 and totals["CCLK"] == 0
     assert "RBL3" not in totals and "VSS" not in totals
 
-    # Pick D2 over D1
-    line, value = worst_line(couplings_to_victim(cases / "coupling_over.spice"))
-    assert line == "D2"
-    assert value * 1e18 > bus_limit
+    # Take 14.6 aF at 3.3 V, 48.18 aC, past the limit
+    charge = coupled_charge(totals) * 1e18
+    assert charge == pytest.approx(48.18, abs=1e-6)
+    assert charge > charge_limit
+    assert worst_line(totals)[0] == "SN2"
 
 
-def test_under_limit(cases, bus_limit):
+def test_under_limit(cases, charge_limit):
     totals = couplings_to_victim(cases / "coupling_under.spice")
     print(f"\nunder: {attofarads(totals)}", flush=True)
-    line, value = worst_line(totals)
-    assert line == "D1"
-    assert value * 1e18 == pytest.approx(4.3, abs=1e-9)
-    assert totals["D2"] * 1e18 == pytest.approx(3.7, abs=1e-9)
-    assert value * 1e18 <= bus_limit
+    charge = coupled_charge(totals) * 1e18
+    assert charge == pytest.approx(47.85, abs=1e-6)
+    assert charge <= charge_limit
+    assert worst_line(totals)[0] == "SN1"
 
 
-@pytest.mark.parametrize("fixture, figure", [("coupling_over.spice", "4.500"),
-                                             ("coupling_under.spice", "4.300")])
+def test_charge_by_hand():
+    # Two 10 aF couplings swinging 3.3 V give 66 aC
+    assert coupled_charge({"D0": 10e-18, "PRDY": 10e-18}) == pytest.approx(66e-18, rel=1e-12)
+
+
+@pytest.mark.parametrize("fixture, figure", [("coupling_over.spice", "48.180"),
+                                             ("coupling_under.spice", "47.850")])
 def test_main_prints_figure(cases, capsys, fixture, figure):
     assert coupling.main([str(cases / fixture)]) == 0
     output = capsys.readouterr().out
     print(f"\n{output}", flush=True)
-    assert f"bus_pd_af = {figure}" in output.splitlines()
+    assert f"bus_pd_ac = {figure}" in output.splitlines()
 
 
 def test_missing_file_fails(tmp_path, capsys, monkeypatch):
@@ -112,6 +118,7 @@ def test_missing_file_fails(tmp_path, capsys, monkeypatch):
     pytest.param(lambda text: re.sub(r"\bPD\b", "PX", text), "no net PD", id="no_pd"),
     pytest.param(lambda text: re.sub(r"\bPRDY\b", "PRDZ", text), "no net PRDY", id="no_prdy"),
     pytest.param(lambda text: re.sub(r"\bCCLK\b", "CLK", text), "no net CCLK", id="no_cclk"),
+    pytest.param(lambda text: re.sub(r"\bSNR\b", "SNX", text), "no net SNR", id="no_snr"),
     pytest.param(lambda text: re.sub(r"(?m)^C.*\n", "", text), "no capacitor", id="no_capacitor"),
 ])
 def test_bad_netlist_fails(cases, tmp_path, capsys, edit, message):

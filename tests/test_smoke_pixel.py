@@ -6,7 +6,8 @@ import time
 from rhips import spice
 from rhips.bench import VREF, header, pixel, supplies, write_netlist
 from rhips.stimulus import (CYCLE_STEPS, EDGE, STEP, VDD, bus_sources, cclk_source, enable_source, gray,
-                            precharge_source, reset_sources, sense_time, sim_time)
+                            held_precharge_source, precharge_source, reset_sources, sense_time,
+                            sim_time)
 
 LINE_LOAD = 100e-15
 PRECHARGE_DEVICE = "w=1 l=0.5"
@@ -28,7 +29,6 @@ EDGE_MARGIN = 30e-9
 
 
 def deck(netlist):
-    read_times = sorted(R0_READS + MEMORY_READS)
     pfet = "sky130_fd_pr__pfet_g5v0d10v5"
     lines = [
         *header("pwm_pixel smoke testbench", netlist, "tt"),
@@ -49,10 +49,12 @@ def deck(netlist):
         "* read lines",
         enable_source("vrmre", "RMRE", MEMORY_READS),
         enable_source("vrrre", "RRRE", R0_READS),
-        precharge_source("vpch", "PCH_B", read_times),
+        held_precharge_source("vhold", "HOLD_B", MEMORY_READS),
+        precharge_source("vpch", "PCH_B", R0_READS),
     ]
     for line in MEMORY_LINES + ("PRDY",):
-        lines += [f"xpch_{line.lower()} {line} PCH_B VDD VDD {pfet} {PRECHARGE_DEVICE}",
+        gate = "PCH_B" if line == "PRDY" else "HOLD_B"
+        lines += [f"xpch_{line.lower()} {line} {gate} VDD VDD {pfet} {PRECHARGE_DEVICE}",
                   f"cload_{line.lower()} {line} 0 {LINE_LOAD:g}"]
 
     lines += ["", "* analysis and figures",

@@ -139,3 +139,21 @@ def test_read_pulses():
 
     with pytest.raises(RhipsError, match="overlap"):
         stimulus.precharge_source("vpch", "PCH_B", [1e-6, 1.1e-6])
+
+
+def test_held_precharge_opens_only_around_reads():
+    reads = [20.4e-6, 36.4e-6]
+    hold = stimulus.held_precharge_source("vhold", "HOLD_B", reads)
+    enable = stimulus.enable_source("vrmre", "RMRE", reads)
+
+    # Hold the lines through the reset and the whole integration
+    for frame_time in (-1.9e-6, 0.0, 10e-6, reads[0] - 0.1e-6, 30e-6):
+        assert not level(hold, frame_time)
+
+    # Release for each read, and turn on again only after RMRE is fully low
+    for read in reads:
+        assert level(hold, read) and level(hold, stimulus.sense_time(read))
+        enable_low = stimulus.sense_time(read) + stimulus.EDGE
+        assert not level(enable, enable_low)
+        assert level(hold, enable_low + 0.5 * stimulus.RELEASE_GUARD)
+        assert not level(hold, enable_low + stimulus.RELEASE_GUARD + 2 * stimulus.EDGE)

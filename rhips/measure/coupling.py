@@ -1,4 +1,4 @@
-"""Coupling from switching lines to the photodiode node."""
+"""Charge that moving nets can couple into the photodiode node."""
 
 import argparse
 import os
@@ -7,9 +7,14 @@ from pathlib import Path
 
 from rhips.errors import RhipsError
 
-# Lines that move while a pixel integrates: the data bus, the cycle clock and the R0 scan
-SWITCHING = ("D0", "D1", "D2", "D3", "CCLK", "RRRE", "PRDY")
+# Nets that can move while a pixel integrates: the data bus and the storage nodes that
+# follow it, the cycle clock, the R0 scan and the cycle register. The memory read lines
+# are held at VDD by the column until the readout, so they are left out.
+SWITCHING = ("D0", "D1", "D2", "D3", "SN0", "SN1", "SN2", "SN3", "SNR", "CCLK", "RRRE", "PRDY")
 VICTIM = "PD"
+
+# Every net is taken to swing the whole supply, with all of them in the same direction
+SWING = 3.3
 
 UNIT = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -74,6 +79,11 @@ def couplings_to_victim(netlist_path, victim=VICTIM, lines=SWITCHING):
     return totals
 
 
+def coupled_charge(totals, swing=SWING):
+    """Worst-sign charge in coulombs that the nets can couple between reset and crossing."""
+    return swing * sum(totals.values())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rhips.measure.coupling")
     parser.add_argument("netlist", nargs="?", default=os.environ.get("SIGNOFF_NETLIST"))
@@ -88,8 +98,8 @@ def main(argv=None):
         return 1
     for name, farads in totals.items():
         print(f"{name.lower()}_pd_af = {farads * 1e18:.3f}")
-    print(f"worst line {line if value > 0 else 'none'}")
-    print(f"bus_pd_af = {value * 1e18:.3f}")
+    print(f"largest {line if value > 0 else 'none'}")
+    print(f"bus_pd_ac = {coupled_charge(totals) * 1e18:.3f}")
     return 0
 
 

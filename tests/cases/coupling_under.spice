@@ -1,4 +1,4 @@
-* coupling fixture, D1 just under the limit
+* coupling fixture, 14.5 aF in all, 47.85 aC at 3.3 V, under the limit
 .subckt pixel VDD VSS RST_B D0 D1 D2 D3 CCLK RRRE PRDY RBL3
 X0 PD RST_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.1 l=0.5
 M1 COMP PD TAIL VSS nfet w=4 l=2
@@ -14,4 +14,5 @@ C2 D2 PD 0.0037f
 C4 PD VSS 120f
 C5 RBL3 PD 0.374f
 C6 D0 SN0 1.2f
+C7 SN1 PD 6.5a
 .ends pixel
