@@ -1,7 +1,5 @@
 """PWM pixel layout."""
 
-from pathlib import Path
-
 from rhips.cells import comparator, fire_latch, gain_cell
 from rhips.layout import DeviceLibrary, DeviceSpec, Layout, Rect, microns, units
 from rhips.magic import draw
@@ -13,14 +11,15 @@ HEIGHT = 6100
 
 # Column lines (metal 2), by x
 # The read lines pass between the photodiode route and the memory because
-# they are quiet while the pixel integrates; the data bus and PRDY, which
-# toggle, stay on the far side of the memory.
+# the column holds them at VDD while the pixel integrates. The data bus and
+# PRDY, which move then, stay on the far side of the memory.
 COLUMN_X = {"RBL3": 2760, "RBL2": 2860, "RBL1": 2960, "RBL0": 3060, "VSS": 3827, "VDD": 3950,
             "D0": 4432, "D1": 4532, "D2": 4632, "D3": 4732, "PRDY": 4832}
 
-# Row lines (metal 3), by y; WWL is the pixel's own track to the memory
+# Row lines (metal 3), by y; WWL is the pixel's own track to the memory, and
+# CCLK and RRRE run level with the cycle register's gates
 ROW_Y = {"WWL": 3780, "VSS": 3940, "VDD": 4100, "RST_B": 4260, "RST": 4420,
-         "VBN": 4580, "VREF": 4740, "RMRE": 4900, "CCLK": None, "RRRE": None}
+         "VBN": 4580, "VREF": 4740, "RMRE": 4900}
 
 # Local drops from the row lines to the comparator, and the COMP track
 VREF_X = 5150
@@ -86,13 +85,13 @@ def build(sizing, build_folder):
     library = DeviceLibrary((build_folder / "devices").resolve())
     layout = Layout("pwm_pixel", library)
     layout.boundary = Rect(0, 0, WIDTH, HEIGHT)
+    rows = dict(ROW_Y)
     side = units(sizing.photodiode_side)
 
-    # Photodiode, with one contact at each corner that the routing reaches
+    # Photodiode, with one contact under the reset drain
     photodiode = Rect(MARGIN, MARGIN, MARGIN + side, MARGIN + side)
     layout.paint("ndiode", photodiode)
-    top_contact = (RESET_DIFF_X + 187, photodiode.y1 - 60)
-    side_contact = (photodiode.x1 - 60, 0)
+    contact_y = photodiode.y1 - 60
 
     # Comparator right of the photodiode, with its substrate tap
     comp_x = photodiode.x1 + 180
@@ -135,10 +134,10 @@ def build(sizing, build_folder):
     pd_x = reset_drain.cx
     layout.contact("mcon", pd_x, reset_drain.y0 + 30)
     pd_turn_y = photodiode.y1 + 50
-    layout.paint("ndiodec", Rect(pd_x - 17, top_contact[1] - 17, pd_x + 17, top_contact[1] + 17))
-    layout.paint("locali", Rect(pd_x - 17, top_contact[1] - 40, pd_x + 17, top_contact[1] + 40))
-    layout.contact("mcon", pd_x, top_contact[1])
-    layout.wire("metal1", (pd_x, reset_drain.y0 + 30), (pd_x, top_contact[1]))
+    layout.paint("ndiodec", Rect(pd_x - 17, contact_y - 17, pd_x + 17, contact_y + 17))
+    layout.paint("locali", Rect(pd_x - 17, contact_y - 40, pd_x + 17, contact_y + 40))
+    layout.contact("mcon", pd_x, contact_y)
+    layout.wire("metal1", (pd_x, reset_drain.y0 + 30), (pd_x, contact_y))
     gap_x = photodiode.x1 + 70
     layout.wire("metal1", (pd_x, pd_turn_y), (gap_x, pd_turn_y))
     layout.wire("metal1", (gap_x, pd_turn_y), (gap_x, comp.inp_gate[1]))
@@ -166,8 +165,8 @@ def build(sizing, build_folder):
     layout.wire("metal1", cycle_ground, (COLUMN_X["VSS"], cycle_ground[1]))
     layout.contact("via1", COLUMN_X["VSS"], cycle_ground[1])
     wwl_x = cells[0].write_gate[0]
-    layout.wire("metal1", (wwl_x, min(ROW_Y["WWL"], cells[0].write_gate[1])),
-                (wwl_x, max(ROW_Y["WWL"], cells[3].write_gate[1])))
+    layout.wire("metal1", (wwl_x, min(rows["WWL"], cells[0].write_gate[1])),
+                (wwl_x, max(rows["WWL"], cells[3].write_gate[1])))
     rmre_x = cells[0].select_gate[0]
     layout.wire("metal1", (rmre_x, cells[0].select_gate[1]), (rmre_x, cells[3].select_gate[1]))
     for cell in cells:
@@ -190,13 +189,13 @@ def build(sizing, build_folder):
 
     # Cycle register gates go straight up to their rows
     cycle = cells[4]
-    ROW_Y["CCLK"] = cycle.write_gate[1]
-    ROW_Y["RRRE"] = cycle.select_gate[1] + 100
-    layout.wire("metal1", cycle.select_gate, (cycle.select_gate[0], ROW_Y["RRRE"]), 58)
-    stack(layout, cycle.write_gate[0], ROW_Y["CCLK"], bottom="metal1")
-    stack(layout, cycle.select_gate[0], ROW_Y["RRRE"], bottom="metal1")
-    stack(layout, rmre_x, ROW_Y["RMRE"], bottom="metal1")
-    stack(layout, wwl_x, ROW_Y["WWL"], bottom="metal1")
+    rows["CCLK"] = cycle.write_gate[1]
+    rows["RRRE"] = cycle.select_gate[1] + 100
+    layout.wire("metal1", cycle.select_gate, (cycle.select_gate[0], rows["RRRE"]), 58)
+    stack(layout, cycle.write_gate[0], rows["CCLK"], bottom="metal1")
+    stack(layout, cycle.select_gate[0], rows["RRRE"], bottom="metal1")
+    stack(layout, rmre_x, rows["RMRE"], bottom="metal1")
+    stack(layout, wwl_x, rows["WWL"], bottom="metal1")
 
     # FIRED from the latch's left end up to the cycle register's data input
     fired_x, fired_y = latch.fired
@@ -208,23 +207,23 @@ def build(sizing, build_folder):
     # WWL from the driver up to its track
     wwl_bottom_x, wwl_bottom_y = latch.wwl
     layout.contact("via1", wwl_bottom_x, wwl_bottom_y)
-    layout.wire("metal2", (wwl_bottom_x, wwl_bottom_y), (wwl_bottom_x, ROW_Y["WWL"]), 52)
-    layout.contact("via2", wwl_bottom_x, ROW_Y["WWL"])
-    layout.wire("metal3", (wwl_bottom_x, ROW_Y["WWL"]), (wwl_x, ROW_Y["WWL"]))
-    layout.label("WWL", "metal3", Rect(wwl_x - 10, ROW_Y["WWL"] - 10, wwl_x + 10, ROW_Y["WWL"] + 10))
+    layout.wire("metal2", (wwl_bottom_x, wwl_bottom_y), (wwl_bottom_x, rows["WWL"]), 52)
+    layout.contact("via2", wwl_bottom_x, rows["WWL"])
+    layout.wire("metal3", (wwl_bottom_x, rows["WWL"]), (wwl_x, rows["WWL"]))
+    layout.label("WWL", "metal3", Rect(wwl_x - 10, rows["WWL"] - 10, wwl_x + 10, rows["WWL"] + 10))
 
     # Reset gates up to RST_B and RST
     for gate, net in ((reset.gates[0], "RST_B"), (cancel_gate, "RST")):
         stack(layout, gate.cx, gate.cy, top="metal2")
-        layout.wire("metal2", (gate.cx, gate.cy), (gate.cx, ROW_Y[net]), 52)
-        layout.contact("via2", gate.cx, ROW_Y[net])
+        layout.wire("metal2", (gate.cx, gate.cy), (gate.cx, rows[net]), 52)
+        layout.contact("via2", gate.cx, rows[net])
 
     # Latch supplies up to the VSS and VDD rows
     for strap, net, x in ((latch.vss_strap, "VSS", latch.vss_strap.x0 + 60),
                           (latch.vdd_strap, "VDD", latch.vdd_strap.x1 - 200)):
         layout.contact("via1", x, strap.cy)
-        layout.wire("metal2", (x, strap.cy), (x, ROW_Y[net]), 52)
-        layout.contact("via2", x, ROW_Y[net])
+        layout.wire("metal2", (x, strap.cy), (x, rows[net]), 52)
+        layout.contact("via2", x, rows[net])
 
     # COMP from the comparator's driver to the latch
     comp_gate_x = latch.comp_gate[0]
@@ -240,8 +239,8 @@ def build(sizing, build_folder):
     # VREF and VBN down the right edge to the comparator
     bias_point = (BIAS_X, comp.bias.cy)
     for net, x, target in (("VREF", VREF_X, comp.inm_gate), ("VBN", VBN_X, bias_point)):
-        layout.wire("metal2", (x, ROW_Y[net]), (x, target[1]), 52)
-        layout.contact("via2", x, ROW_Y[net])
+        layout.wire("metal2", (x, rows[net]), (x, target[1]), 52)
+        layout.contact("via2", x, rows[net])
         layout.contact("via2", x, target[1])
         layout.wire("metal3", (x, target[1]), target)
         stack(layout, *target)
@@ -250,14 +249,14 @@ def build(sizing, build_folder):
     for net, x in COLUMN_X.items():
         layout.paint("metal2", Rect(x - 20, 0, x + 20, HEIGHT))
         layout.label(net, "metal2", Rect(x - 20, HEIGHT - 40, x + 20, HEIGHT), port=True)
-    for net, y in ROW_Y.items():
+    for net, y in rows.items():
         if net == "WWL":
             continue
         layout.paint("metal3", Rect(0, y - 30, WIDTH, y + 30))
         if net not in COLUMN_X:
             layout.label(net, "metal3", Rect(0, y - 30, 40, y + 30), port=True)
     for net in ("VSS", "VDD"):
-        layout.contact("via2", COLUMN_X[net], ROW_Y[net])
+        layout.contact("via2", COLUMN_X[net], rows[net])
 
     # Shield everything but the photodiode with grounded metal
     window = photodiode.grown(SHIELD_CLEARANCE)
