@@ -1,6 +1,5 @@
 """Magic batch runs."""
 
-import re
 from pathlib import Path
 
 from rhips.errors import RhipsError
@@ -28,21 +27,3 @@ def draw(layout, build=BUILD):
                          f"see {tcl_folder / (layout.name + '.log')}")
     partial.replace(gds)
     return gds
-
-
-def drc_count(cell, build=BUILD):
-    """Run Magic's full DRC on a drawn cell and return its error list."""
-    mag_folder = (build / "mag").resolve()
-    script = mag_folder / f"drc_{cell}.tcl"
-    script.write_text("\n".join([
-        "drc euclidean on", "drc style drc(full)", f"load {cell}", "select top cell",
-        "drc check", "drc catchup",
-        "set result [drc listall why]",
-        "foreach {why boxes} $result { foreach b $boxes { puts \"DRC $why @ $b\" } }",
-        "puts \"DRCCOUNT [drc list count total]\"",
-        "quit -noprompt"]) + "\n")
-    log = run_magic(script, mag_folder, f"drc_{cell}.log")
-    match = re.search(r"DRCCOUNT (\d+)", log)
-    if not match:
-        raise RhipsError(f"magic DRC of {cell} printed no count, see {mag_folder}")
-    return [line[4:] for line in log.splitlines() if line.startswith("DRC ")]

@@ -92,8 +92,3 @@ def draw(layout, sizing, x, y, name, mirrored=False):
         storage=storage,
         bbox=write.bbox.union(read.bbox).union(select.bbox),
     )
-
-
-def select_spec_centre(library, spec):
-    shape = library.shape(spec)
-    return shape.diffusions[0].cy - shape.bbox.y0
