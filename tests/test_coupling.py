@@ -7,6 +7,8 @@ import tomllib
 import pytest
 
 from rhips import spice
+from rhips.bench import header, pixel
+from rhips.cells.pixel import PORTS
 from rhips.errors import RhipsError
 from rhips.measure import coupling
 from rhips.measure.coupling import coupled_charge, couplings_to_victim, parse_value, worst_line
@@ -149,17 +151,13 @@ def subckt_ports(netlist, name):
     raise AssertionError(f"{netlist} has no .subckt {name}")
 
 
-def coupling_deck(netlist, ports):
-    nodes = ["0" if port == "VSS" else port for port in ports]
-    lines = ["* RBL3 to PD coupling on the extracted pixel",
-             spice.lib_line("tt"),
-             f".include {netlist}",
-             ".temp 27",
+def coupling_deck(netlist):
+    lines = [*header("RBL3 to PD coupling on the extracted pixel", netlist, "tt"),
              "",
              "* quiet ports"]
     lines += [f"v{port.lower()} {port} 0 {volts:g}" for port, volts in QUIET.items() if port != "VSS"]
     lines += [f"vrbl3 RBL3 0 pwl(0 0 {STEP_AT:g} 0 {STEP_AT + STEP_EDGE:g} {STEP_VOLTS:g})",
-              f"xdut {' '.join(nodes)} pwm_pixel",
+              pixel(),
               "",
               "* known charge out of PD",
               f"iinj xdut.pd 0 pwl(0 0 {CHARGE_START:g} 0 {CHARGE_START + CHARGE_EDGE:g} "
@@ -187,8 +185,8 @@ def test_rbl3_coupling_matches_simulation(extracted_netlist, tmp_path):
     # Simulate the charge step and the RBL3 step
     started = time.monotonic()
     ports = subckt_ports(netlist, "pwm_pixel")
-    assert set(ports) == set(QUIET) | {"RBL3"}
-    figures = spice.run(coupling_deck(netlist, ports), "rbl3_coupling", tmp_path,
+    assert ports == list(PORTS) and set(ports) == set(QUIET) | {"RBL3"}
+    figures = spice.run(coupling_deck(netlist), "rbl3_coupling", tmp_path,
                         expect=["pd_before_charge", "pd_after_charge", "pd_before_step", "pd_after_step"])
     print(f"simulated in {time.monotonic() - started:.1f} s", flush=True)
 
