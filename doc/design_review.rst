@@ -19,12 +19,12 @@ First review
      - high
      - A target at step 3999 (tt, 27 C). The 200 ns RST_B edge leaves PD 1.6 to 1.8 mV above VDD, so PD reaches VREF about 3 us late, 3 LSB before any other error.
      - A charge-cancel PMOS with both diffusions on PD, driven by RST with matched edges (2.1/0.5 reset with 0.42/0.5 cancel left 0.2 to 0.3 mV). The code-error model gets a reset-kick term.
-     - The cancel device is in the drawn pixel and passes LVS. The code bench and the reset-kick comparison with the model are not written yet.
+     - The cancel device is in the drawn pixel and passes LVS. ``rhips models --check`` compares the reset-kick model with a simulation of the schematic pixel with 200 ns edges, ``reltol`` 1e-4 and a 5 ns step (tt 27 C: -0.54 mV modelled, -0.37 mV simulated), and the code-error model carries the kick. The code bench is not written yet.
    * - DR2
      - high
      - On the 0.5 mV/us ramp of a 4 ms crossing the two-stage comparator fires 1.6 to 3.5 us after PD crosses VREF, while its 20 mV step delay is 0.4 to 0.9 us. Step 3999 decodes as 4003 or 4004.
      - The delay bench prints ``ramp_lag_us``. The code-error model and the sizer include the lag, trading stage currents against the current row. A third stage is allowed.
-     - Not written yet: delay bench, code bench, sizer prediction check.
+     - ``rhips models --check`` simulates the ramp lag at 0.5 mV/us at every corner and temperature (1.13 to 1.72 us) beside the comparator model, which overstates it by about 60 % (``rhips:case:ramp_lag_model``). The code-error model adds the lag at each target's own ramp rate. Not written yet: delay bench, code bench, sizer prediction check.
    * - DR3
      - medium
      - The same dim frame decodes one step apart with default tolerances and with ``reltol`` of 1e-4, because the reset edge is integrated differently (0.5 mV on PD).
@@ -34,17 +34,17 @@ First review
      - high
      - The retention bench held the bus at 1111 from DC, so SN started at 2.47 V. A bit that rose 1 us before WWL fell reaches only 2.01 V, so a cell that passes at 5 ms holds a real 1 for 2 to 3 ms.
      - The bench writes the weakest 1 that a stable bit can get, rising exactly one step before WWL falls. Retention is sized at 3.0 V and printed as the stretch row ``retention_low_supply``.
-     - Not written yet: retention bench. The smoke test reads back a written word but does not judge retention.
+     - The retention model and the simulation in ``rhips models --check`` both write the bit with a 1 us window through the pixel's own path (tt 27 C: 2.125 V modelled, 2.103 V simulated after WWL falls). Not written yet: retention bench and the 3.0 V stretch row.
    * - DR5
      - medium
      - A long write device leaks 0.2 to 2 fA at 27 C while ``gmin`` of 1e-15 adds about 2 fA at SN. The hold comes out 3 to 8 times short and the least-leaky-corner fault can escape the 40 % check.
      - ``gmin`` of 1e-18 or lower for leakage tables and hold benches, with a test that halving it moves the hold by under 5 %.
-     - Not written yet: gmin-halving test. The second review's probe (case 4) found that halving ``gmin`` changed the ff hold by less than its print resolution.
+     - ``tests/test_gmin.py`` halves ``gmin`` from 1e-18 with ``abstol`` at 1e-18 and requires the simulated ff 27 C hold to move by under 5 % (37.2077 against 37.2079 ms). The leakage tables and the hold simulations set both to 1e-18.
    * - DR6
      - medium
      - At 27 C the first-pass cell holds about 70, 170 and 32 ms (tt, ss, ff), beyond the last read at 20 ms, so ``hold_ms`` reads 20 everywhere and a 32 ms prediction looks 60 % off.
      - ``rhips size --verify`` compares the predicted hold with the simulated time at which SN reaches the lowest level that still reads 1, run long enough to reach it.
-     - Not written yet: prediction check.
+     - ``rhips models --check`` compares the retention model's hold with the simulated time at which SN0 droops to the simulated read threshold, run for up to 0.5 s (tt, ss, ff at 27 C: 80.7, 176 and 37.5 ms modelled against 79.7, 175 and 37.2 ms simulated). The sizer's own check is not written yet.
    * - DR7
      - high
      - The tail fault on a 1/4 tail gives L = 40 um, outside the model bins, so ngspice stops and the fault is caught only by a crash. Where W/10 applied, the VBN diode shrank with the tail and the delay stayed at 0.45 to 0.97 us.
@@ -99,7 +99,7 @@ A second review of the plan, made by reading it, gave four cases. Each was run a
      - high
      - Data-bus coupling into PD. Step 3999 has the nibble 0000, so the longest code target sees no coupling, while at step 4010 (nibble 1111) 4.4 aF per line costs 1 LSB (``case2/pd_coupling``: PD is 140 fF at 1.31 V and ramps 0.41 mV/us there).
      - The read lines, which the column holds at VDD during integration, run between the PD route and the memory, and the data bus and PRDY run on the far side of the memory. Project row ``bus_charge`` limits the charge that moving nets can couple into PD (see LR2 and RR3). The code bench must add a target on a 1111 step, and the code-error model a coupling term.
-     - ``bus_charge`` is measured on the extracted pixel by the coupling bench and reads 0 aC, which bounds only the coupling that the extraction models (RR1). The code bench and the model term are not written yet.
+     - ``bus_charge`` is measured on the extracted pixel by the coupling bench and reads 0 aC, which bounds only the coupling that the extraction models (RR1). The code-error model takes that charge in the direction that delays the fire. The code bench is not written yet.
 
 The other two cases did not hold for the first-pass pixel. A fired pixel recovers within the 2 us reset: COMP falls 1.93 us before RST_B rises at tt, ss and ff, and FIRED stays below 0.1 mV afterwards (``tests/test_recovery.py``). This must be run again if the comparator is later gated off by FIRED. Retention with mismatch holds at 27 C: a write device 3.3 sigma leakier than nominal still holds 21.4 ms at ff (``case4/hold_ff``), more than four times the 5 ms row. Mismatch still costs 43 % of the hold, so the sizer must size retention with that shift (pending row ``rhips:case:retention_mismatch``).
 

@@ -1,6 +1,7 @@
 """Testbench parts shared by the pixel benches."""
 
 from rhips import cli, spice
+from rhips.devices import NFET
 from rhips.cells.pixel import PORTS
 from rhips.stimulus import VDD
 
@@ -8,7 +9,9 @@ VREF = 1.3
 BIAS_CURRENT = 50e-9
 
 # Reference device of the VBN mirror, a bench constant that never follows the sizing file
-BIAS_DEVICE = "w=4.2 l=2"
+BIAS_WIDTH = 4.2
+BIAS_LENGTH = 2.0
+BIAS_DEVICE = f"w={BIAS_WIDTH:g} l={BIAS_LENGTH:g}"
 
 
 def write_netlist(build, sizing):
@@ -28,7 +31,7 @@ def supplies():
             f"vdd VDD 0 {VDD}",
             f"vref VREF 0 {VREF}",
             f"ibias VDD VBN {BIAS_CURRENT:g}",
-            f"xbias VBN VBN 0 0 sky130_fd_pr__nfet_g5v0d10v5 {BIAS_DEVICE}"]
+            f"xbias VBN VBN 0 0 {NFET} {BIAS_DEVICE}"]
 
 
 def pixel(instance="xdut"):

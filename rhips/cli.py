@@ -32,6 +32,22 @@ def command_cells(arguments):
     print(f"cells done in {time.monotonic() - started:.1f} s")
 
 
+def command_tables(arguments):
+    from rhips import tables
+
+    tables.build(arguments.out, Path(arguments.build) / "runs", arguments.jobs, arguments.kit)
+
+
+def command_models(arguments):
+    from rhips.models import check
+
+    if arguments.check:
+        check.run(arguments.tables, arguments.sizing, arguments.build, arguments.jobs, arguments.pending,
+                  arguments.report)
+    else:
+        check.predictions(arguments.tables, arguments.sizing)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rhips")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -40,6 +56,23 @@ def main(argv=None):
     cells.add_argument("--build", default="build")
     cells.add_argument("--netlist-only", action="store_true")
     cells.set_defaults(run=command_cells)
+
+    tables = commands.add_parser("tables", help="measure the device tables")
+    tables.add_argument("--out", default="tables")
+    tables.add_argument("--build", default="build")
+    tables.add_argument("--jobs", type=int, default=None)
+    tables.add_argument("--kit", default="sky130A")
+    tables.set_defaults(run=command_tables)
+
+    models = commands.add_parser("models", help="print the models' predictions, or check them")
+    models.add_argument("--check", action="store_true", help="compare with fresh simulations")
+    models.add_argument("--tables", default="tables")
+    models.add_argument("--sizing", default="sizing/pwm_pixel.toml")
+    models.add_argument("--build", default="build")
+    models.add_argument("--jobs", type=int, default=None)
+    models.add_argument("--pending", default="signoff/pending")
+    models.add_argument("--report", default=None, help="also write the check's table to this file")
+    models.set_defaults(run=command_models)
 
     arguments = parser.parse_args(argv)
     try:

@@ -7,15 +7,13 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from rhips.devices import MODELS
 from rhips.errors import RhipsError
 
 # Magic's sky130A internal grid with magscale 1 2
 UNITS_PER_UM = 200
 
-DEVICE_TEMPLATE = {
-    "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
-    "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
-}
+DEVICE_TEMPLATE = MODELS
 
 
 def units(value_um):

@@ -10,6 +10,8 @@ from rhips.errors import RhipsError
 
 RUNS = Path("build/runs")
 CORNERS = ("tt", "ss", "ff")
+KIT = "sky130A"
+KITS = (KIT,)
 
 # Safety net only, because every deck bounds its own run with tstop and a maximum step
 TIMEOUT_SECONDS = 1800
@@ -30,18 +32,20 @@ def pdk_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
-def model_library():
-    path = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+def model_library(kit=KIT):
+    if kit not in KITS:
+        raise RhipsError(f"unknown kit '{kit}', expected one of {', '.join(KITS)}")
+    path = pdk_root() / kit / "libs.tech" / "combined" / "sky130.lib.spice"
     if not path.is_file():
         raise RhipsError(f"model library {path} is missing (check PDK_ROOT)")
     return path
 
 
-def lib_line(corner):
-    """The .lib line that loads one process corner."""
+def lib_line(corner, mismatch=False, kit=KIT):
+    """The .lib line that loads one process corner, with the kit's mismatch if asked."""
     if corner not in CORNERS:
         raise RhipsError(f"unknown corner or kit '{corner}', expected one of {', '.join(CORNERS)}")
-    return f".lib {model_library()} {corner}"
+    return f".lib {model_library(kit)} {corner}{'_mm' if mismatch else ''}"
 
 
 def parse_figures(text):

@@ -2,6 +2,7 @@
 
 import math
 
+from rhips.devices import mosfet
 from rhips.layout import DeviceSpec
 
 SUBCKT_PORTS = "INP INM VBN OUT VDD VSS"
@@ -15,14 +16,14 @@ def fingers(size):
     return count, round(size.w / count, 3)
 
 
-def device_lines(name, nodes, model, size):
+def device_lines(name, nodes, kind, size):
     count, width = fingers(size)
-    return [f"x{name}{'' if count == 1 else chr(ord('a') + k)} {nodes} {model} w={width:g} l={size.l:g}"
+    return [mosfet(f"x{name}{'' if count == 1 else chr(ord('a') + k)}", nodes, kind, width, size.l)
             for k in range(count)]
 
 
 def subckt(sizing):
-    nfet, pfet = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
+    nfet, pfet = "nfet", "pfet"
     lines = [f".subckt comparator {SUBCKT_PORTS}"]
     lines += device_lines("inp", "MIRROR INP TAIL VSS", nfet, sizing["pair"])
     lines += device_lines("inm", "STAGE1 INM TAIL VSS", nfet, sizing["pair"])

@@ -1,25 +1,21 @@
 """Fire latch and write word line driver."""
 
+from rhips.devices import mosfet
+
 SUBCKT_PORTS = "COMP RST FIRED WWL VDD VSS"
 
 
 def subckt(sizing):
     latch = sizing["latch"]
-    size = f"w={latch.w:g} l={latch.l:g}"
-    nfet, pfet = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
+    devices = (("xset_pa", "SET_MID RST VDD VDD", "pfet"), ("xset_pb", "FIRED HELD SET_MID VDD", "pfet"),
+               ("xset_na", "FIRED RST VSS VSS", "nfet"), ("xset_nb", "FIRED HELD VSS VSS", "nfet"),
+               ("xhold_pa", "HOLD_MID COMP VDD VDD", "pfet"), ("xhold_pb", "HELD FIRED HOLD_MID VDD", "pfet"),
+               ("xhold_na", "HELD COMP VSS VSS", "nfet"), ("xhold_nb", "HELD FIRED VSS VSS", "nfet"),
+               ("xdrive_p", "WWL FIRED VDD VDD", "pfet"), ("xdrive_n", "WWL FIRED VSS VSS", "nfet"))
     return "\n".join([
         f".subckt fire_latch {SUBCKT_PORTS}",
         "* FIRED = NOR(RST, HELD), HELD = NOR(COMP, FIRED)",
-        f"xset_pa SET_MID RST VDD VDD {pfet} {size}",
-        f"xset_pb FIRED HELD SET_MID VDD {pfet} {size}",
-        f"xset_na FIRED RST VSS VSS {nfet} {size}",
-        f"xset_nb FIRED HELD VSS VSS {nfet} {size}",
-        f"xhold_pa HOLD_MID COMP VDD VDD {pfet} {size}",
-        f"xhold_pb HELD FIRED HOLD_MID VDD {pfet} {size}",
-        f"xhold_na HELD COMP VSS VSS {nfet} {size}",
-        f"xhold_nb HELD FIRED VSS VSS {nfet} {size}",
-        f"xdrive_p WWL FIRED VDD VDD {pfet} {size}",
-        f"xdrive_n WWL FIRED VSS VSS {nfet} {size}",
+        *[mosfet(name, nodes, kind, latch.w, latch.l) for name, nodes, kind in devices],
         ".ends fire_latch",
     ])
 

@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass
 
+from rhips.devices import mosfet
 from rhips.layout import DeviceSpec, Rect
 
 SUBCKT_PORTS = "D WG RS RL SN VSS"
@@ -11,9 +12,9 @@ def subckt(sizing):
     write, read, select = sizing["write"], sizing["read"], sizing["select"]
     return "\n".join([
         f".subckt gain_cell {SUBCKT_PORTS}",
-        f"xwrite D WG SN VSS sky130_fd_pr__nfet_g5v0d10v5 w={write.w:g} l={write.l:g}",
-        f"xread MID SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={read.w:g} l={read.l:g}",
-        f"xselect RL RS MID VSS sky130_fd_pr__nfet_g5v0d10v5 w={select.w:g} l={select.l:g}",
+        mosfet("xwrite", "D WG SN VSS", "nfet", write.w, write.l),
+        mosfet("xread", "MID SN VSS VSS", "nfet", read.w, read.l),
+        mosfet("xselect", "RL RS MID VSS", "nfet", select.w, select.l),
         ".ends gain_cell",
     ])
 

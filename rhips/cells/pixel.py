@@ -1,6 +1,7 @@
 """PWM pixel."""
 
 from rhips.cells import comparator, fire_latch, gain_cell
+from rhips.devices import PHOTODIODE, mosfet
 
 PORTS = ("VDD VSS RST_B RST VREF VBN D0 D1 D2 D3 CCLK RMRE RRRE "
          "RBL0 RBL1 RBL2 RBL3 PRDY").split()
@@ -17,11 +18,10 @@ def photodiode_geometry(sizing):
 def subckt(sizing):
     reset, cancel = sizing["reset"], sizing["cancel"]
     area, perimeter = photodiode_geometry(sizing)
-    pfet = "sky130_fd_pr__pfet_g5v0d10v5"
     lines = [f".subckt pwm_pixel {' '.join(PORTS)}",
-             f"xreset PD RST_B VDD VDD {pfet} w={reset.w:g} l={reset.l:g}",
-             f"xcancel PD RST PD VDD {pfet} w={cancel.w:g} l={cancel.l:g}",
-             f"xphotodiode VSS PD sky130_fd_pr__diode_pw2nd_05v5 area={area:g} perim={perimeter:g}",
+             mosfet("xreset", "PD RST_B VDD VDD", "pfet", reset.w, reset.l),
+             mosfet("xcancel", "PD RST PD VDD", "pfet", cancel.w, cancel.l),
+             f"xphotodiode VSS PD {PHOTODIODE} area={area:g} perim={perimeter:g}",
              "xcomp PD VREF VBN COMP VDD VSS comparator",
              "xlatch COMP RST FIRED WWL VDD VSS fire_latch"]
     for bit in range(4):

@@ -1,0 +1,288 @@
+"""Models against fresh simulations of the schematic pixel."""
+
+import math
+import re
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+
+from rhips import reference, tables as device_tables
+from rhips.bench import write_netlist
+from rhips.errors import RhipsError
+from rhips.models import Point, code_error, comparator, current, photodiode, retention
+from rhips.sizing import load_sizing
+
+CORNERS = device_tables.CORNERS
+DELAY_TEMPERATURES = (-40, 27, 85)
+RETENTION_TEMPERATURES = (27, 85)
+NOMINAL = 27
+
+# Retention and delay predictions must land this close to simulation
+BAR = 0.40
+BARRED = ("hold", "delay_20mv")
+
+# Storage node levels swept for the read threshold, which lies near 0.8 to 1 V
+THRESHOLD_SWEEP = {"low": 0.5, "high": 1.3, "step": 0.02}
+
+PENDING = Path("signoff/pending")
+KEY_PREFIX = "rhips:model:"
+
+
+@dataclass
+class Entry:
+    figure: str
+    corner: str
+    temperature: int
+    model: float
+    simulated: object
+    unit: str
+    scale: float
+
+    @property
+    def key(self):
+        return f"{KEY_PREFIX}{self.figure}:{self.corner}_{self.temperature}"
+
+    @property
+    def barred(self):
+        return self.figure in BARRED
+
+    @property
+    def error(self):
+        """Relative error of the model, or None where either side has no finite figure."""
+        if self.simulated is None or math.isinf(self.model) or self.simulated == 0:
+            return None
+        return (self.model - self.simulated) / abs(self.simulated)
+
+    @property
+    def agrees(self):
+        if self.simulated is None:
+            return math.isinf(self.model)
+        if math.isinf(self.model):
+            return False
+        return abs(self.error) <= BAR
+
+    def shown(self, value):
+        if value is None or (isinstance(value, float) and math.isinf(value)):
+            return "never"
+        return f"{value * self.scale:.4g}"
+
+
+def listed_keys(path=PENDING):
+    """Keys of the model rows in the pending list."""
+    path = Path(path)
+    if not path.is_file():
+        raise RhipsError(f"pending list {path} is missing")
+    keys = set()
+    for line in path.read_text().splitlines():
+        if line.startswith(KEY_PREFIX):
+            keys.add(line.split()[0])
+    return keys
+
+
+def judge(entries, listed):
+    """Misses that are not listed, and listed rows that no longer miss."""
+    unlisted, stale = [], []
+    for entry in entries:
+        if not entry.barred:
+            continue
+        if not entry.agrees and entry.key not in listed:
+            unlisted.append(entry)
+        if entry.agrees and entry.key in listed:
+            stale.append(entry)
+    barred = {entry.key for entry in entries if entry.barred}
+    unknown = sorted(key for key in listed if key not in barred)
+    return unlisted, stale, unknown
+
+
+# Simulations
+
+def simulations(netlist, runs, jobs):
+    """Every reference run, shared among jobs, longest first."""
+    tasks = {}
+    for corner in CORNERS:
+        for temperature in RETENTION_TEMPERATURES:
+            tasks[("retention", corner, temperature)] = (retention_runs, corner, temperature)
+    for corner in CORNERS:
+        tasks[("offset", corner, NOMINAL)] = (reference.offset, corner, NOMINAL)
+        tasks[("systematic_offset", corner, NOMINAL)] = (reference.systematic_offset, corner, NOMINAL)
+        tasks[("reset_kick", corner, NOMINAL)] = (reference.reset_kick, corner, NOMINAL)
+        tasks[("supply_current", corner, NOMINAL)] = (reference.supply_current, corner, NOMINAL)
+        for temperature in DELAY_TEMPERATURES:
+            tasks[("delay", corner, temperature)] = (reference.delay, corner, temperature)
+            tasks[("ramp_lag", corner, temperature)] = (reference.ramp_lag, corner, temperature)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {key: pool.submit(function, netlist, corner, temperature, runs)
+                   for key, (function, corner, temperature) in tasks.items()}
+        return {key: future.result() for key, future in futures.items()}
+
+
+def retention_runs(netlist, corner, temperature, runs):
+    threshold = reference.read_threshold(netlist, corner, temperature, runs, **THRESHOLD_SWEEP)["threshold"]
+    one = reference.droop(netlist, corner, temperature, runs, threshold, stored=1)
+    zero = reference.droop(netlist, corner, temperature, runs, threshold, stored=0)
+    return {"threshold": threshold, "one": one, "zero": zero}
+
+
+# Models
+
+def retention_entries(tables, sizing, corner, temperature, simulated):
+    point = Point(corner, temperature)
+    model = retention.predict(tables, point, sizing)
+    one, zero = simulated["one"], simulated["zero"]
+    entries = [Entry("read_threshold", corner, temperature, model.threshold, simulated["threshold"], "V", 1),
+               Entry("written", corner, temperature, model.start, one["written"], "V", 1),
+               Entry("hold", corner, temperature, model.hold, one["hold"], "ms", 1e3),
+               Entry("hold0", corner, temperature, model.hold0, zero["hold"], "ms", 1e3)]
+    # Compare the droop only while the simulated cell still reads 1
+    for name, value in one.items():
+        match = re.fullmatch(r"sn0_([\d.]+)ms", name)
+        if match and value > simulated["threshold"]:
+            hold = float(match.group(1)) * 1e-3
+            entries.append(Entry(f"sn0_at_{match.group(1)}ms", corner, temperature,
+                                 retention.level_after(tables, point, sizing, model.start, hold), value,
+                                 "V", 1))
+    return entries
+
+
+def comparator_entries(tables, sizing, corner, temperature, simulated):
+    point = Point(corner, temperature)
+    model = comparator.build(tables, point, sizing)
+    entries = []
+    for overdrive, value in simulated[("delay", corner, temperature)].items():
+        name = f"delay_{overdrive * 1e3:g}mv"
+        entries.append(Entry(name, corner, temperature, model.delay(overdrive), value, "us", 1e6))
+    entries.append(Entry("ramp_lag", corner, temperature, model.ramp_lag(),
+                         simulated[("ramp_lag", corner, temperature)]["lag"], "us", 1e6))
+    if temperature == NOMINAL:
+        entries.append(Entry("offset", corner, temperature, model.offset(),
+                             simulated[("systematic_offset", corner, temperature)]["offset"], "mV", 1e3))
+        entries.append(Entry("offset_sigma", corner, temperature, model.sigma,
+                             simulated[("offset", corner, temperature)]["sigma"], "mV", 1e3))
+    return entries
+
+
+def pixel_entries(tables, sizing, corner, simulated):
+    point = Point(corner, NOMINAL)
+    kick = photodiode.reset_kick(tables, point, sizing)
+    currents = current.predict(tables, point, sizing)
+    measured = simulated[("supply_current", corner, NOMINAL)]
+    return [Entry("reset_kick", corner, NOMINAL, kick,
+                  simulated[("reset_kick", corner, NOMINAL)]["kick_1us"], "mV", 1e3),
+            Entry("current_dark", corner, NOMINAL, currents.dark_static, measured["dark"], "nA", 1e9),
+            Entry("current_fired", corner, NOMINAL, currents.fired_static, measured["fired"], "nA", 1e9)]
+
+
+# Report
+
+def table(entries):
+    lines = ["| Figure | Corner | Model | Simulation | Unit | Error | Result |",
+             "|---|---|---|---|---|---|---|"]
+    for entry in entries:
+        error = "" if entry.error is None else f"{entry.error * 100:+.1f} %"
+        if entry.barred:
+            result = "within 40 %" if entry.agrees else "MISS"
+        else:
+            result = ""
+        lines.append(f"| {entry.figure} | {entry.corner} {entry.temperature} C | {entry.shown(entry.model)} | "
+                     f"{entry.shown(entry.simulated)} | {entry.unit} | {error} | {result} |")
+    return lines
+
+
+def code_table(tables, sizing):
+    lines = ["| Corner | " + " | ".join(f"step {step}" for step in code_error.target_steps()) + " | worst |",
+             "|---|" + "---|" * (len(code_error.target_steps()) + 1)]
+    for corner in CORNERS:
+        targets = code_error.predict(tables, Point(corner, NOMINAL), sizing)
+        step, worst = code_error.worst_error(targets)
+        lines.append(f"| {corner} 27 C | " + " | ".join(f"{target.error:+d}" for target in targets)
+                     + f" | {worst} LSB at step {step} |")
+    return lines
+
+
+def predictions(tables_folder="tables", sizing_path="sizing/pwm_pixel.toml"):
+    """Print every model's figures at every corner, without simulating."""
+    tables = device_tables.DeviceTables(tables_folder)
+    sizing = load_sizing(sizing_path)
+    lines = ["| Corner | Hold 1 | Hold 0 | Read threshold | Delay 20 mV | Ramp lag | Offset | Sigma | "
+             "Kick | Dark | Fired |", "|---|" + "---|" * 10]
+    for corner in CORNERS:
+        for temperature in DELAY_TEMPERATURES:
+            point = Point(corner, temperature)
+            hold = retention.predict(tables, point, sizing)
+            model = comparator.build(tables, point, sizing)
+            currents = current.predict(tables, point, sizing)
+            kick = photodiode.reset_kick(tables, point, sizing)
+            lines.append(f"| {point} | {retention.format_hold(hold.hold)} | {retention.format_hold(hold.hold0)} | "
+                         f"{hold.threshold:.3f} V | {model.delay(0.02) * 1e6:.3f} us | "
+                         f"{model.ramp_lag() * 1e6:.3f} us | {model.offset() * 1e3:+.2f} mV | "
+                         f"{model.sigma * 1e3:.2f} mV | {kick * 1e3:+.2f} mV | "
+                         f"{currents.dark_static * 1e9:.1f} nA | {currents.fired_static * 1e9:.1f} nA |")
+            print(lines[-1] if len(lines) > 3 else "\n".join(lines), flush=True)
+    print("\n" + "\n".join(code_table(tables, sizing)), flush=True)
+
+
+def commit():
+    try:
+        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    except FileNotFoundError:
+        return "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
+    return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
+def run(tables_folder="tables", sizing_path="sizing/pwm_pixel.toml", build="build", jobs=None,
+        pending=PENDING, report=None):
+    started = time.monotonic()
+    tables = device_tables.DeviceTables(tables_folder)
+    sizing = load_sizing(sizing_path)
+    listed = listed_keys(pending)
+    jobs = jobs or device_tables.default_jobs()
+    folder = Path(build) / "models"
+    netlist = write_netlist(folder, sizing_path).resolve()
+    print(f"model check: schematic {netlist}, {jobs} jobs", flush=True)
+
+    simulated = simulations(netlist, folder / "runs", jobs)
+    print(f"model check: simulations done in {time.monotonic() - started:.0f} s", flush=True)
+
+    entries = []
+    for corner in CORNERS:
+        for temperature in RETENTION_TEMPERATURES:
+            entries += retention_entries(tables, sizing, corner, temperature,
+                                         simulated[("retention", corner, temperature)])
+    for corner in CORNERS:
+        for temperature in DELAY_TEMPERATURES:
+            entries += comparator_entries(tables, sizing, corner, temperature, simulated)
+    for corner in CORNERS:
+        entries += pixel_entries(tables, sizing, corner, simulated)
+
+    unlisted, stale, unknown = judge(entries, listed)
+    lines = [f"# Model check", "",
+             f"Written by `rhips models --check` from `{tables_folder}` and `{sizing_path}` on commit "
+             f"{commit()}, in {time.monotonic() - started:.0f} s on {jobs} jobs. Each model is compared "
+             f"with a fresh ngspice run of the schematic pixel. Retention and the 20 mV delay must land "
+             f"within 40 % of simulation.", "",
+             *table(entries), "",
+             "## Code error of the model", "",
+             "Decoded step minus target step, in LSB, as the code bench will set its photocurrents. "
+             "No simulation stands beside these yet.", "",
+             *code_table(tables, sizing), ""]
+    verdict = []
+    for entry in unlisted:
+        verdict.append(f"miss not in {pending}: {entry.key} model {entry.shown(entry.model)} against "
+                       f"{entry.shown(entry.simulated)} {entry.unit}")
+    for entry in stale:
+        verdict.append(f"listed in {pending} but within 40 %: {entry.key}")
+    for key in unknown:
+        verdict.append(f"listed in {pending} but not a barred figure of the check: {key}")
+    text = "\n".join(lines + verdict) + "\n"
+    print(text, flush=True)
+    if report:
+        Path(report).parent.mkdir(parents=True, exist_ok=True)
+        Path(report).write_text(text)
+    if verdict:
+        raise RhipsError(f"model check: {len(verdict)} problem(s), listed above")
+    print(f"model check: every barred figure is within 40 % or listed in {pending}", flush=True)

@@ -1,0 +1,93 @@
+"""Code error model."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from rhips.bench import VREF
+from rhips.models import comparator, photodiode
+from rhips.stimulus import STEP
+from rhips.worst import greatest
+
+FIRST_TARGET = 2
+LAST_TARGET = 3999
+TARGET_COUNT = 8
+
+
+def target_steps():
+    """Eight steps spread logarithmically from step 2 to step 3999."""
+    steps = np.geomspace(FIRST_TARGET, LAST_TARGET, TARGET_COUNT)
+    return [int(round(step)) for step in steps]
+
+
+def target_time(step):
+    """Middle of a step, measured from RST_B rising."""
+    return (step + 0.5) * STEP
+
+
+@dataclass(frozen=True)
+class Target:
+    step: int
+    photocurrent: float
+    crossing: float
+    lag: float
+    kick: float
+    offset: float
+    decoded: int
+    decoded_no_dark: int
+
+    @property
+    def error(self):
+        return self.decoded - self.step
+
+    @property
+    def error_no_dark(self):
+        return self.decoded_no_dark - self.step
+
+
+def crossing_time(node, photocurrent, start, stop):
+    """Time for PD to fall from start to stop under the photocurrent and its dark current."""
+    voltages = np.linspace(stop, start, 400)
+    rates = np.array([photocurrent + node.dark_current(v) for v in voltages])
+    if (rates <= 0).any():
+        return math.inf
+    integrand = np.array([node.capacitance(v) for v in voltages]) / rates
+    return float(np.trapezoid(integrand, voltages))
+
+
+def predict(tables, point, sizing, steps=None, coupling=0.0):
+    """Decoded step of each target, as the code bench sets its photocurrents.
+
+    The bench takes the charge from VDD to VREF and the dark current at mid-swing, and
+    sets each photocurrent to Q / t - I_dark. The pixel then starts from VDD plus the
+    reset kick, trips at VREF plus the comparator's systematic offset, and fires one
+    ramp lag later, at the ramp rate of that crossing. Charge coupled into PD by nets
+    that moved between the reset and the crossing (coupling, in coulombs, the bus_charge
+    row's figure) is counted in the direction that delays the fire.
+    """
+    node = photodiode.Node(tables, point, sizing)
+    model = comparator.build(tables, point, sizing)
+    kick = photodiode.reset_kick(tables, point, sizing) + abs(coupling) / node.capacitance(VREF)
+    offset = model.offset()
+    charge = node.charge(point.vdd, VREF)
+    dark_middle = node.dark_current((point.vdd + VREF) / 2)
+
+    targets = []
+    for step in steps or target_steps():
+        time = target_time(step)
+        decoded = {}
+        for label, photocurrent in (("dark", charge / time - dark_middle), ("no_dark", charge / time)):
+            crossing = crossing_time(node, photocurrent, point.vdd + kick, VREF + offset)
+            rate = (photocurrent + node.dark_current(VREF)) / node.capacitance(VREF)
+            lag = model.ramp_lag(rate)
+            decoded[label] = (math.floor((crossing + lag) / STEP), photocurrent, crossing, lag)
+        steps_dark, photocurrent, crossing, lag = decoded["dark"]
+        targets.append(Target(step=step, photocurrent=photocurrent, crossing=crossing, lag=lag, kick=kick,
+                              offset=offset, decoded=steps_dark, decoded_no_dark=decoded["no_dark"][0]))
+    return targets
+
+
+def worst_error(targets):
+    """Step and size of the largest error in LSB over the targets."""
+    return greatest({target.step: abs(target.error) for target in targets}, "code errors")

@@ -1,0 +1,47 @@
+"""Pixel supply current model."""
+
+from dataclasses import dataclass
+
+from rhips.models import comparator, photodiode
+from rhips.stimulus import FRAME_STEPS, RESET_LOW, STEP
+
+FRAME = FRAME_STEPS * STEP
+EARLY_FIRE = 2e-6
+
+
+# PD of a fired pixel in the model check's bench, well below VREF
+FIRED_PD = 0.8
+
+
+@dataclass(frozen=True)
+class Current:
+    dark_static: float
+    fired_static: float
+    fired_low: float
+    dark_average: float
+    fired_average: float
+
+    @property
+    def worst(self):
+        return max(self.dark_average, self.fired_average)
+
+
+def predict(tables, point, sizing, fired_pd=FIRED_PD):
+    """Static and frame-average VDD current of a dark pixel and of one that fires at 2 us.
+
+    A dark pixel carries only the tail, through the mirror, because stage 2's driver is
+    off. A fired pixel adds stage 2's sink, with its output at VDD, to a tail that
+    shrinks as PD falls. A pixel that fires at 2 us is bright, so PD reaches ground
+    within a few more microseconds and the tail is starved for the rest of the frame.
+    Each frame also recharges PD from about ground.
+    """
+    model = comparator.build(tables, point, sizing)
+    dark = model.tail_current(point.vdd)
+    sink = model.sink(point.vdd)
+    fired = model.tail_current(fired_pd) + sink
+    low = model.tail_current(0.0) + sink
+    recharge = photodiode.Node(tables, point, sizing).charge(point.vdd, 0.0)
+    length = RESET_LOW + FRAME
+    fired_average = ((RESET_LOW + EARLY_FIRE) * dark + (FRAME - EARLY_FIRE) * low + recharge) / length
+    return Current(dark_static=dark, fired_static=fired, fired_low=low, dark_average=dark,
+                   fired_average=fired_average)

@@ -1,0 +1,507 @@
+"""Reference simulations of the schematic pixel."""
+
+import math
+import statistics
+import time
+from pathlib import Path
+
+from rhips import spice
+from rhips.bench import BIAS_CURRENT, BIAS_DEVICE, VREF, header
+from rhips.cells.pixel import PORTS
+from rhips.devices import NFET, PFET
+from rhips.errors import RhipsError
+from rhips.stimulus import (EDGE, PRECHARGE, READ_PULSE, RESET_EDGE, VDD, edges, reset_sources,
+                            sim_time, source)
+
+HALF = VDD / 2
+LINE_LOAD = 100e-15
+PRECHARGE_DEVICE = "w=1 l=0.5"
+READ_LINES = ("RBL0", "RBL1", "RBL2", "RBL3", "PRDY")
+BUS = ("D0", "D1", "D2", "D3")
+
+# Hold benches measure femtoamperes, so abstol stays at this value whatever gmin a caller picks
+GMIN = 1e-18
+ABSTOL = 1e-18
+
+OVERDRIVES = (0.002, 0.005, 0.01, 0.02, 0.05, 0.1, 0.2)
+HOLD_SAMPLES = (1e-3, 5e-3, 20e-3)
+
+# PD level that fires the pixel in benches that force it
+FIRED_PD = VREF - 0.5
+
+
+# Deck parts
+
+def opening(title, netlist, corner, temperature, mismatch=False):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise RhipsError(f"pixel netlist {netlist} is missing (run make cells)")
+    lines = header(title, netlist, corner, temperature)
+    if mismatch:
+        lines = [spice.lib_line(corner, mismatch=True) if line.startswith(".lib ") else line
+                 for line in lines]
+    return lines
+
+
+def bias(suffix=""):
+    """VBN reference mirror input for one pixel."""
+    return [f"ibias{suffix} VDD VBN{suffix} {BIAS_CURRENT:g}",
+            f"xbias{suffix} VBN{suffix} VBN{suffix} 0 0 {NFET} {BIAS_DEVICE}"]
+
+
+def supplies(samples=("",)):
+    lines = ["* supplies and bias", f"vdd VDD 0 {VDD}", f"vref VREF 0 {VREF}"]
+    for suffix in samples:
+        lines += bias(suffix)
+    return lines
+
+
+def pixel_line(instance, nets=None):
+    """One pixel on the bench nets, with any port moved to the net given for it."""
+    nets = dict(nets or {})
+    nets.setdefault("VSS", "0")
+    return f"{instance} {' '.join(nets.get(port, port) for port in PORTS)} pwm_pixel"
+
+
+def held(levels):
+    return [source(f"v{node.lower()}", node, [(0.0, level)]) for node, level in levels.items()]
+
+
+def quiet_inputs(reset=False, bus=0.0):
+    """Static inputs of a pixel that is neither written through CCLK nor read."""
+    levels = {"CCLK": 0.0, "RMRE": 0.0, "RRRE": 0.0, **{line: VDD for line in READ_LINES}}
+    if bus is not None:
+        levels.update({bit: bus for bit in BUS})
+    lines = held(levels)
+    if reset:
+        lines += reset_sources()
+    else:
+        lines += held({"RST_B": VDD, "RST": 0.0})
+    return lines
+
+
+def control(*commands):
+    return ["", ".control", "set numdgt=10", *commands, ".endc", ".end"]
+
+
+def deck(lines):
+    return "\n".join(lines) + "\n"
+
+
+def run(figure, corner, temperature, runs_folder, text, expect, suffix=""):
+    """Run one deck in <figure>_<corner>_<temperature> and return its figures and wall time."""
+    name = f"{figure}_{corner}_{temperature:g}{suffix}"
+    started = time.monotonic()
+    figures = spice.run(text, name, runs_folder, expect=expect)
+    return figures, time.monotonic() - started
+
+
+def report(figure, corner, temperature, summary, seconds):
+    print(f"{figure} {corner} {temperature:g} C: {summary} ({seconds:.1f} s)", flush=True)
+
+
+def crossing(xs, ys, level):
+    """First x at which y passes level, interpolated linearly, or None."""
+    for index in range(1, len(xs)):
+        low, high = ys[index - 1], ys[index]
+        if (low - level) * (high - level) <= 0 and low != high:
+            return xs[index - 1] + (level - low) * (xs[index] - xs[index - 1]) / (high - low)
+    return None
+
+
+# Read threshold
+
+# Start the precharge right after the operating point, because the sweep repeats this transient
+PRECHARGE_START = 50e-9
+
+
+def read_threshold(netlist, corner, temperature, runs_folder, low=0.4, high=1.8, step=0.01):
+    """SN0 level at which RBL0 ends the read exactly at VDD/2."""
+    if not 0 < step < high - low:
+        raise RhipsError(f"read threshold sweep {low:g} to {high:g} V in {step:g} V steps is empty")
+    count = int(round((high - low) / step)) + 1
+    read = PRECHARGE_START + PRECHARGE
+    sense = read + READ_PULSE
+    stop = sense + 2 * EDGE
+
+    lines = [*opening(f"pwm_pixel read threshold, {corner} {temperature:g} C", netlist, corner,
+                      temperature), "",
+             *supplies(), "",
+             "* fired pixel with SN0 forced",
+             pixel_line("xdut"),
+             f"vpd xdut.pd 0 dc {FIRED_PD:g}",
+             f"vsn xdut.sn0 0 dc {low:g}", "",
+             "* read line 0 with its precharge and load",
+             f"xpch RBL0 PCH_B VDD VDD {PFET} {PRECHARGE_DEVICE}",
+             f"cload RBL0 0 {LINE_LOAD:g}",
+             source("vpch", "PCH_B", edges(1, [PRECHARGE_START, read - EDGE], VDD, EDGE)),
+             source("vrmre", "RMRE", edges(0, [read, sense], VDD, EDGE)), "",
+             "* other inputs",
+             *held({"CCLK": 0.0, "RRRE": 0.0, "RST_B": VDD, "RST": 0.0,
+                    **{bit: 0.0 for bit in BUS}, **{line: VDD for line in READ_LINES[1:]}})]
+    # Sweep SN0 in one process
+    lines += control(
+        "let index = 0",
+        f"while index < {count}",
+        f"  let level = {low:g} + index * {step:g}",
+        "  alter vsn dc = $&level",
+        f"  tran 1n {stop:.10g} 0 2n",
+        f"  meas tran line find v(RBL0) at={sense:.10g}",
+        "  echo \"sn_$&index = $&level\"",
+        "  echo \"line_$&index = $&line\"",
+        "  destroy all",
+        "  let index = index + 1",
+        "end")
+
+    figures, seconds = run("read_threshold", corner, temperature, runs_folder, deck(lines),
+                           [f"line_{count - 1}"])
+
+    # Interpolate the level that leaves the line at VDD/2
+    levels = [low + index * step for index in range(count)]
+    line_ends = [figures[f"line_{index}"] for index in range(count)]
+    threshold = crossing(levels, line_ends, HALF)
+    if threshold is None:
+        raise RhipsError(f"RBL0 never crossed {HALF:g} V for SN0 from {low:g} to {high:g} V "
+                         f"({corner} {temperature:g} C, line ends {line_ends[0]:.3f} to "
+                         f"{line_ends[-1]:.3f} V)")
+    report("read_threshold", corner, temperature, f"{threshold:.4f} V", seconds)
+    return {"threshold": threshold}
+
+
+# Retention
+
+FIRE_AT = sim_time(5e-6)
+FIRE_SEARCH = 3e-6
+WRITE_WINDOW = 1e-6
+BUS_RETURN = 50e-9
+SETTLE = 200e-9
+GRID_STEP = 5e-9
+
+
+def retention_stop(temperature):
+    """Default tstop, past the slowest hold (ss, about 0.2 s at 27 C and 7 ms at 85 C)."""
+    return 0.5 if temperature < 60 else 0.02
+
+
+def grid(start, stop):
+    """Flat source whose breakpoints hold the time step to GRID_STEP between start and stop.
+
+    The hold run needs a long maximum step, which lets the comparator and the write
+    drift by up to 0.1 us and a few mV. The points sit on one absolute grid, so that
+    both passes take the same steps through the fire.
+    """
+    first, last = math.floor(start / GRID_STEP), math.ceil(stop / GRID_STEP)
+    return source("vgrid", "GRID", [(index * GRID_STEP, 0.0) for index in range(first, last + 1)])
+
+
+def retention_deck(title, netlist, corner, temperature, gmin, stored, bus_points, span, analysis):
+    lines = [*opening(title, netlist, corner, temperature),
+             f".option gmin={gmin:g} abstol={ABSTOL:g}", "",
+             *supplies(), "",
+             "* pixel fired by a step on PD",
+             pixel_line("xdut"),
+             source("vpd", "xdut.pd", [(0.0, VDD), (FIRE_AT, VDD), (FIRE_AT + 1e-9, FIRED_PD)]), "",
+             "* reset, bus and quiet inputs",
+             *quiet_inputs(reset=True, bus=None),
+             grid(*span)]
+    if bus_points is None:
+        bus_points = [(0.0, VDD * (1 - stored))]
+    lines += [source(f"v{bit.lower()}", bit, bus_points) for bit in BUS]
+    return deck(lines + control(*analysis))
+
+
+def droop(netlist, corner, temperature, runs_folder, threshold, stored=1, gmin=GMIN, stop=None,
+          max_step=20e-6, samples=HOLD_SAMPLES):
+    """Hold of a stored 1 (or 0) written with a 1 us window, until SN0 reaches threshold."""
+    if stored not in (0, 1):
+        raise RhipsError(f"stored bit must be 0 or 1, not {stored!r}")
+    figure = "droop" if stored else "droop0"
+    suffix = "" if gmin == GMIN else f"_gmin{gmin:g}"
+    stop = retention_stop(temperature) if stop is None else stop
+    title = f"pwm_pixel stored {stored} retention, {corner} {temperature:g} C"
+
+    # Find the WWL fall with the bus held
+    fire_stop = FIRE_AT + FIRE_SEARCH
+    fire_span = (FIRE_AT - WRITE_WINDOW - SETTLE, fire_stop)
+    text = retention_deck(title, netlist, corner, temperature, gmin, stored, None, fire_span, [
+        f"tran 1n {fire_stop:.10g} 0 {max_step:g}",
+        f"meas tran wwl_fall when v(xdut.wwl)={HALF:g} fall=1"])
+    figures, fire_seconds = run(figure, corner, temperature, runs_folder, text, ["wwl_fall"],
+                                suffix + "_fire")
+    planned_fall = figures["wwl_fall"]
+
+    # Write the weakest bit and hold it
+    rise = planned_fall - WRITE_WINDOW
+    back = planned_fall + BUS_RETURN
+    written_at = back + EDGE + SETTLE
+    weak, strong = (VDD, 0.0) if stored else (0.0, VDD)
+    bus_points = edges(0, [rise, back], 1.0, EDGE)
+    bus_points = [(moment, strong + (weak - strong) * level) for moment, level in bus_points]
+    sample_times = [hold for hold in samples if planned_fall + hold < stop]
+    direction = "fall" if stored else "rise"
+    beyond = "<" if stored else ">"
+    analysis = [f"tran 1n {stop:.10g} 0 {max_step:g}",
+                f"meas tran wwl_fall when v(xdut.wwl)={HALF:g} fall=1",
+                f"meas tran written find v(xdut.sn0) at={written_at:.10g}"]
+    analysis += [f"meas tran sample_{index} find v(xdut.sn0) at={planned_fall + hold:.10g}"
+                 for index, hold in enumerate(sample_times)]
+    analysis += ["let final = v(xdut.sn0)[length(v(xdut.sn0)) - 1]",
+                 "let ending = time[length(time) - 1]",
+                 "print final ending",
+                 f"if final {beyond} {threshold:.6g}",
+                 f"  meas tran reached when v(xdut.sn0)={threshold:.6g} {direction}=1 "
+                 f"td={written_at:.10g}",
+                 "end"]
+    span = (rise - SETTLE, written_at + SETTLE)
+    text = retention_deck(title, netlist, corner, temperature, gmin, stored, bus_points, span,
+                          analysis)
+    expect = ["wwl_fall", "written", "final", "ending",
+              *[f"sample_{index}" for index in range(len(sample_times))]]
+    figures, hold_seconds = run(figure, corner, temperature, runs_folder, text, expect, suffix)
+
+    # Collect the figures
+    fall = figures["wwl_fall"]
+    result = {"written": figures["written"], "window": fall - rise,
+              "hold": figures["reached"] - fall if "reached" in figures else None,
+              "final": figures["final"], "final_time": figures["ending"] - fall}
+    for index, hold in enumerate(sample_times):
+        result[f"sn0_{hold * 1e3:g}ms"] = figures[f"sample_{index}"]
+    if result["hold"] is None:
+        summary = (f"SN0 {result['written']:.4f} V after a {result['window'] * 1e6:.3f} us write, "
+                   f"still {result['final']:.4f} V after {result['final_time'] * 1e3:.1f} ms, "
+                   f"never reached {threshold:.4f} V")
+    else:
+        summary = (f"SN0 {result['written']:.4f} V after a {result['window'] * 1e6:.3f} us write, "
+                   f"reached {threshold:.4f} V after {result['hold'] * 1e3:.3f} ms")
+    report(figure, corner, temperature, summary, fire_seconds + hold_seconds)
+    return result
+
+
+# Comparator
+
+STEP_AT = 1e-6
+START_ABOVE = 0.1
+RAMP_START = 1e-6
+RAMP_ABOVE = 0.025
+RAMP_RATE = 0.5e-3 / 1e-6
+
+
+def delay(netlist, corner, temperature, runs_folder, overdrives=OVERDRIVES, window=20e-6,
+          max_step=10e-9):
+    """Delay from a 1 ns PD step to VREF minus each overdrive until COMP crosses VDD/2."""
+    if not overdrives or min(overdrives) <= 0:
+        raise RhipsError(f"overdrives must be positive, got {overdrives!r}")
+    samples = [str(index) for index in range(len(overdrives))]
+    stop = STEP_AT + window
+
+    # Give every overdrive its own pixel and bias, so that one firing never kicks another's VBN
+    lines = [*opening(f"pwm_pixel comparator delay, {corner} {temperature:g} C", netlist, corner,
+                      temperature), "",
+             *supplies(samples), "",
+             "* one pixel per overdrive, PD stepped through VREF"]
+    for index, overdrive in zip(samples, overdrives):
+        lines += [pixel_line(f"xod{index}", {"VBN": f"VBN{index}"}),
+                  source(f"vpd{index}", f"xod{index}.pd",
+                         [(0.0, VREF + START_ABOVE), (STEP_AT, VREF + START_ABOVE),
+                          (STEP_AT + 1e-9, VREF - overdrive)])]
+    lines += ["", "* quiet inputs", *quiet_inputs()]
+
+    # Time each COMP that crossed
+    analysis = [f"tran 1n {stop:.10g} 0 {max_step:g}"]
+    for index in samples:
+        comp = f"v(xod{index}.comp)"
+        analysis += [f"if vecmax({comp}) > {HALF:g}",
+                     f"  meas tran comp_{index} when {comp}={HALF:g} rise=1 td={STEP_AT:.10g}",
+                     "end"]
+    figures, seconds = run("delay", corner, temperature, runs_folder,
+                           deck(lines + control(*analysis)), [])
+
+    # Give None for an overdrive whose COMP never crossed, rather than invent a delay
+    result = {}
+    for index, overdrive in zip(samples, overdrives):
+        crossed = figures.get(f"comp_{index}")
+        result[overdrive] = None if crossed is None else crossed - STEP_AT
+    summary = ", ".join(f"{overdrive * 1e3:g} mV "
+                        + ("never" if value is None else f"{value * 1e6:.3f} us")
+                        for overdrive, value in result.items())
+    report("delay", corner, temperature, summary, seconds)
+    return result
+
+
+def ramp_lag(netlist, corner, temperature, runs_folder, rate=RAMP_RATE, above=RAMP_ABOVE,
+             window=20e-6, max_step=20e-9):
+    """Lag of COMP behind PD crossing VREF on a slow falling ramp."""
+    if rate <= 0 or above <= 0:
+        raise RhipsError(f"ramp needs a positive rate and start, got {rate:g} V/s from {above:g} V")
+    crossing_time = RAMP_START + above / rate
+    stop = crossing_time + window
+    lines = [*opening(f"pwm_pixel comparator ramp lag, {corner} {temperature:g} C", netlist,
+                      corner, temperature), "",
+             *supplies(), "",
+             "* pixel with PD ramping through VREF",
+             pixel_line("xdut"),
+             source("vpd", "xdut.pd", [(0.0, VREF + above), (RAMP_START, VREF + above),
+                                        (stop, VREF + above - rate * (stop - RAMP_START))]), "",
+             "* quiet inputs", *quiet_inputs()]
+    analysis = [f"tran 1n {stop:.10g} 0 {max_step:g}",
+                f"meas tran pd_cross when v(xdut.pd)={VREF:g} fall=1",
+                f"meas tran comp_rise when v(xdut.comp)={HALF:g} rise=1 td={RAMP_START:.10g}"]
+    figures, seconds = run("ramp_lag", corner, temperature, runs_folder,
+                           deck(lines + control(*analysis)), ["pd_cross", "comp_rise"])
+
+    lag = figures["comp_rise"] - figures["pd_cross"]
+    report("ramp_lag", corner, temperature, f"{lag * 1e6:.3f} us at {rate * 1e-3:g} mV/us", seconds)
+    return {"lag": lag}
+
+
+# Offset
+
+OFFSET_SPAN = 0.03
+OFFSET_RATE = 0.2e-3 / 1e-6
+OFFSET_START = 2e-6
+
+
+def trip_points(netlist, corner, temperature, runs_folder, figure, samples, mismatch, seed,
+                span, rate, max_step):
+    """PD at which each sample's COMP crosses VDD/2 on a falling and then a rising sweep."""
+    if span <= 0 or rate <= 0:
+        raise RhipsError(f"offset sweep needs a positive span and rate, "
+                         f"got {span:g} V and {rate:g} V/s")
+    names = [str(index) for index in range(samples)]
+    turn = OFFSET_START + 2 * span / rate
+    stop = turn + 2 * span / rate
+    lines = [*opening(f"pwm_pixel comparator offset, {corner} {temperature:g} C", netlist, corner,
+                      temperature, mismatch)]
+    if mismatch:
+        lines.append(f".option seed={seed:d}")
+    lines += ["", *supplies(names), "",
+              "* triangle through VREF",
+              source("vsweep", "SWEEP", [(0.0, VREF + span), (OFFSET_START, VREF + span),
+                                         (turn, VREF - span), (stop, VREF + span)]), "",
+              "* one pixel per sample, each with its own bias"]
+    for index in names:
+        lines += [pixel_line(f"xs{index}", {"VBN": f"VBN{index}"}),
+                  f"vpd{index} xs{index}.pd SWEEP 0"]
+    lines += ["", "* quiet inputs", *quiet_inputs()]
+
+    # Find the trip points on both sweeps
+    analysis = [f"tran 1n {stop:.10g} 0 {max_step:g}"]
+    for index in names:
+        comp = f"v(xs{index}.comp)"
+        analysis += [f"meas tran down_{index} find v(SWEEP) when {comp}={HALF:g} rise=1",
+                     f"meas tran up_{index} find v(SWEEP) when {comp}={HALF:g} fall=1 "
+                     f"td={turn:.10g}"]
+    expect = [f"{edge}_{index}" for index in names for edge in ("down", "up")]
+    figures, seconds = run(figure, corner, temperature, runs_folder,
+                           deck(lines + control(*analysis)), expect)
+    pairs = [(figures[f"down_{index}"], figures[f"up_{index}"]) for index in names]
+    return pairs, seconds
+
+
+def offset(netlist, corner, temperature, runs_folder, samples=30, seed=1, span=OFFSET_SPAN,
+           rate=OFFSET_RATE, max_step=200e-9):
+    """Input offset of kit mismatch samples, as pixels swept slowly both ways through VREF."""
+    if samples < 2:
+        raise RhipsError(f"offset needs at least two mismatch samples, got {samples}")
+    pairs, seconds = trip_points(netlist, corner, temperature, runs_folder, "offset", samples,
+                                 True, seed, span, rate, max_step)
+    offsets = [(down + up) / 2 - VREF for down, up in pairs]
+    hysteresis = [up - down for down, up in pairs]
+    result = {"offsets": offsets, "mean": statistics.mean(offsets),
+              "sigma": statistics.stdev(offsets), "hysteresis": statistics.mean(hysteresis),
+              "hysteresis_max": max(hysteresis)}
+    report("offset", corner, temperature,
+           f"{samples} samples, mean {result['mean'] * 1e3:+.3f} mV, "
+           f"sigma {result['sigma'] * 1e3:.3f} mV, "
+           f"hysteresis {result['hysteresis'] * 1e3:.3f} mV", seconds)
+    return result
+
+
+def systematic_offset(netlist, corner, temperature, runs_folder, span=OFFSET_SPAN, rate=OFFSET_RATE,
+                      max_step=200e-9):
+    """Offset of the nominal comparator, by the same sweep as the mismatch samples."""
+    pairs, seconds = trip_points(netlist, corner, temperature, runs_folder, "systematic_offset", 1,
+                                 False, None, span, rate, max_step)
+    (down, up), = pairs
+    result = {"offset": (down + up) / 2 - VREF, "hysteresis": up - down}
+    report("systematic_offset", corner, temperature,
+           f"{result['offset'] * 1e3:+.3f} mV, "
+           f"hysteresis {result['hysteresis'] * 1e3:.3f} mV", seconds)
+    return result
+
+
+# Reset kick
+
+KICK_TIMES = (1e-6, 2e-6)
+
+
+def reset_kick(netlist, corner, temperature, runs_folder, max_step=5e-9, reltol=1e-4, gmin=GMIN):
+    """PD minus VDD at 1 and 2 us after the RST_B edge ends, for a dark pixel.
+
+    The default gmin of 1e-12 S leaks a few pA off PD, ten times the photodiode's own
+    dark current at 27 C, and moves the 2 us figure by about 0.07 mV. The bench
+    therefore lowers it unless gmin=None asks for the simulator's default.
+    """
+    edge_end = sim_time(RESET_EDGE)
+    stop = edge_end + max(KICK_TIMES) + 100e-9
+    lines = [*opening(f"pwm_pixel reset kick, {corner} {temperature:g} C", netlist, corner,
+                      temperature),
+             f".option reltol={reltol:g}" + ("" if gmin is None else f" gmin={gmin:g}"), "",
+             *supplies(), "",
+             "* dark pixel",
+             pixel_line("xdut"), "",
+             "* reset and quiet inputs", *quiet_inputs(reset=True)]
+    analysis = [f"tran 1n {stop:.10g} 0 {max_step:g}", "let above = v(xdut.pd) - v(VDD)"]
+    analysis += [f"meas tran kick_{index} find above at={edge_end + after:.10g}"
+                 for index, after in enumerate(KICK_TIMES)]
+    figures, seconds = run("reset_kick", corner, temperature, runs_folder,
+                           deck(lines + control(*analysis)),
+                           [f"kick_{index}" for index in range(len(KICK_TIMES))])
+    result = {f"kick_{after * 1e6:g}us": figures[f"kick_{index}"]
+              for index, after in enumerate(KICK_TIMES)}
+    summary = ", ".join(f"{value * 1e3:+.3f} mV after {after * 1e6:g} us"
+                        for after, value in zip(KICK_TIMES, result.values()))
+    report("reset_kick", corner, temperature, summary, seconds)
+    return result
+
+
+# Supply current
+
+CURRENT_SETTLE = 3e-6
+CURRENT_WINDOW = 5e-6
+
+
+def supply_current(netlist, corner, temperature, runs_folder, max_step=20e-9):
+    """Static VDD current of a dark pixel after reset and of a fired pixel."""
+    start = sim_time(RESET_EDGE + CURRENT_SETTLE)
+    stop = start + CURRENT_WINDOW
+    lines = [*opening(f"pwm_pixel supply current, {corner} {temperature:g} C", netlist, corner,
+                      temperature), "",
+             *supplies(("_dark", "_fired")), "",
+             "* dark pixel after reset, fed through its own ammeter",
+             "vdark VDD VDD_DARK 0",
+             pixel_line("xdark", {"VDD": "VDD_DARK", "VBN": "VBN_dark"}), "",
+             "* fired pixel with PD held below VREF and no reset",
+             "vfired VDD VDD_FIRED 0",
+             pixel_line("xfired", {"VDD": "VDD_FIRED", "VBN": "VBN_fired", "RST_B": "VDD",
+                                   "RST": "0"}),
+             f"vpd xfired.pd 0 dc {FIRED_PD:g}", "",
+             "* reset and quiet inputs", *quiet_inputs(reset=True)]
+    analysis = [f"tran 1n {stop:.10g} 0 {max_step:g}",
+                f"meas tran dark avg i(vdark) from={start:.10g} to={stop:.10g}",
+                f"meas tran fired avg i(vfired) from={start:.10g} to={stop:.10g}",
+                f"meas tran fired_comp find v(xfired.comp) at={start:.10g}",
+                f"meas tran dark_comp find v(xdark.comp) at={start:.10g}"]
+    figures, seconds = run("supply_current", corner, temperature, runs_folder,
+                           deck(lines + control(*analysis)),
+                           ["dark", "fired", "fired_comp", "dark_comp"])
+
+    # Refuse a bench whose pixels are not in the states that they stand for
+    if figures["dark_comp"] > HALF or figures["fired_comp"] < HALF:
+        raise RhipsError(f"supply current bench at {corner} {temperature:g} C: COMP of the dark "
+                         f"pixel {figures['dark_comp']:.3f} V, of the fired pixel "
+                         f"{figures['fired_comp']:.3f} V")
+    result = {"dark": figures["dark"], "fired": figures["fired"]}
+    report("supply_current", corner, temperature,
+           f"dark {result['dark'] * 1e9:.2f} nA, fired {result['fired'] * 1e9:.2f} nA", seconds)
+    return result

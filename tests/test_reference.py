@@ -1,0 +1,117 @@
+"""Reference simulations at tt and 27 C."""
+
+from pathlib import Path
+
+import pytest
+
+from rhips import reference
+from rhips.bench import write_netlist
+from rhips.errors import RhipsError
+
+CORNER = "tt"
+TEMPERATURE = 27
+REPO = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    path = write_netlist(tmp_path_factory.mktemp("build"), REPO / "sizing" / "pwm_pixel.toml")
+    print(f"\nschematic netlist {path}", flush=True)
+    return path
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    return tmp_path_factory.mktemp("runs")
+
+
+@pytest.fixture(scope="module")
+def threshold(netlist, runs):
+    return reference.read_threshold(netlist, CORNER, TEMPERATURE, runs, low=0.7, high=1.1,
+                                    step=0.02)["threshold"]
+
+
+def test_read_threshold(threshold):
+    print(f"read threshold {threshold:.4f} V", flush=True)
+    assert 0.5 < threshold < 2.0
+
+
+def test_delay_grows_as_overdrive_falls(netlist, runs):
+    overdrives = (0.005, 0.02, 0.1)
+    delays = reference.delay(netlist, CORNER, TEMPERATURE, runs, overdrives=overdrives,
+                             window=5e-6)
+    for overdrive in overdrives:
+        print(f"delay at {overdrive * 1e3:g} mV: {delays[overdrive]}", flush=True)
+    assert None not in delays.values(), "COMP never crossed for some overdrive"
+    assert 0.1e-6 < delays[0.02] < 5e-6
+    assert delays[0.005] > delays[0.02] > delays[0.1]
+
+
+def test_ramp_lag(netlist, runs):
+    lag = reference.ramp_lag(netlist, CORNER, TEMPERATURE, runs)["lag"]
+    print(f"ramp lag {lag * 1e6:.3f} us", flush=True)
+    assert 0.1e-6 < lag < 5e-6
+
+
+def test_reset_kick(netlist, runs):
+    kicks = reference.reset_kick(netlist, CORNER, TEMPERATURE, runs)
+    print(", ".join(f"{name} {value * 1e3:+.3f} mV" for name, value in kicks.items()), flush=True)
+    assert set(kicks) == {"kick_1us", "kick_2us"}
+    assert all(abs(value) < 10e-3 for value in kicks.values())
+
+
+def test_supply_current(netlist, runs):
+    current = reference.supply_current(netlist, CORNER, TEMPERATURE, runs)
+    print(f"dark {current['dark'] * 1e9:.2f} nA, fired {current['fired'] * 1e9:.2f} nA", flush=True)
+    assert 10e-9 < current["dark"] < current["fired"] < 1e-6
+
+
+def test_offset_samples(netlist, runs):
+    # Sweep three samples fast, which is enough to see the mismatch in a short run
+    result = reference.offset(netlist, CORNER, TEMPERATURE, runs, samples=3, rate=1e3,
+                              span=0.025)
+    print("offsets " + ", ".join(f"{value * 1e3:+.3f}" for value in result["offsets"])
+          + f" mV, hysteresis {result['hysteresis'] * 1e3:.3f} mV", flush=True)
+    assert len(set(result["offsets"])) == 3, "mismatch samples came out identical"
+    assert all(abs(value) < 0.025 for value in result["offsets"])
+    assert result["sigma"] > 0
+    assert 0 <= result["hysteresis"] < 10e-3
+
+
+def test_systematic_offset(netlist, runs):
+    result = reference.systematic_offset(netlist, CORNER, TEMPERATURE, runs)
+    print(f"systematic offset {result['offset'] * 1e3:+.3f} mV, "
+          f"hysteresis {result['hysteresis'] * 1e3:.3f} mV", flush=True)
+    assert abs(result["offset"]) < 5e-3
+
+
+def test_stored_zero_holds(netlist, runs, threshold):
+    result = reference.droop(netlist, CORNER, TEMPERATURE, runs, threshold, stored=0, stop=2e-3)
+    print(f"stored 0 written at {result['written']:.4f} V, {result['final']:.4f} V after "
+          f"{result['final_time'] * 1e3:.2f} ms", flush=True)
+    assert abs(result["window"] - 1e-6) < 10e-9
+    assert result["written"] < 0.2
+    assert result["hold"] is None and result["final"] < threshold
+
+
+def test_crossing_interpolates():
+    assert reference.crossing([0, 1, 2], [3.0, 2.0, 0.0], 1.0) == pytest.approx(1.5)
+    assert reference.crossing([0, 1, 2], [0.0, 2.0, 3.0], 1.0) == pytest.approx(0.5)
+    assert reference.crossing([0, 1], [3.0, 2.0], 1.0) is None
+
+
+@pytest.mark.parametrize("figure", ["read_threshold", "delay", "ramp_lag", "offset",
+                                    "systematic_offset", "reset_kick", "supply_current"])
+def test_unknown_corner_fails(netlist, runs, figure):
+    with pytest.raises(RhipsError, match="nokit"):
+        getattr(reference, figure)(netlist, "nokit", TEMPERATURE, runs)
+
+
+def test_unknown_corner_fails_retention(netlist, runs):
+    with pytest.raises(RhipsError, match="nokit"):
+        reference.droop(netlist, "nokit", TEMPERATURE, runs, 1.0)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(RhipsError, match="missing"):
+        reference.delay(tmp_path / "absent.spice", CORNER, TEMPERATURE, tmp_path)

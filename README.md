@@ -19,7 +19,7 @@ On a fresh machine of the project's kind (`chip`), from the repository root:
 
 These come with the machine and are not installed by the project: Magic and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, and `signoff`, the sign-off command that judges what the flow builds. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
 
-The Python packages are numpy and klayout, and pytest for the tests, all from PyPI.
+The Python packages are numpy (2 or later) and klayout, and pytest for the tests, all from PyPI.
 
 ## Flow
 
@@ -27,10 +27,44 @@ The Python packages are numpy and klayout, and pytest for the tests, all from Py
 |---|---|---|
 | Netlist only | `make netlist` | `build/spice/pwm_pixel.spice` |
 | Cells | `make cells` | `build/spice/pwm_pixel.spice`, `build/gds/pwm_pixel.gds`, Magic views in `build/mag` |
+| Device tables | `make tables` | the committed `tables/*.csv` |
+| Tables for sign-off | `make tables-rebuilt` | `build/tables/*.csv`, which sign-off compares with `tables/` |
+| Model figures | `make models` | printed table of every model at every corner |
+| Model check | `make models-check` | printed comparison with fresh simulations, `build/models/check.md` |
 | Unit tests | `make unit` | |
 | Sign-off | `make signoff` | `build/signoff/pwm_pixel/report.json` and the spec table |
 
-Every generator reads its device sizes from `sizing/pwm_pixel.toml`, which still holds the first-pass sizes.
+Every generator reads its device sizes from `sizing/pwm_pixel.toml`, which still holds the first-pass sizes. The schematic gives every device the source and drain junctions that Magic's generator draws (0.29 um of diffusion on each side), so that junction leakage and capacitance are present before extraction.
+
+## Device tables
+
+`rhips tables` sweeps both thick-oxide devices and the photodiode with the kit's models at tt, ss and ff and at -40, 27 and 85 C, one ngspice run per corner and temperature for the devices and one for the leakage, and a mismatch run. It writes every file only when all runs have passed. The kit's models are binned in W and L, so the grid holds the bin edges, and the tables are read by interpolating in 1/W and 1/L (gate capacitance in L). A point outside the grid's voltages, or a length below 0.5 um, is refused.
+
+| File | Contents |
+|---|---|
+| `dc_CORNER_TEMP.csv` | ID/W, gm/ID, gds/ID, Cgg/W, Cgd/W and VT against VGS at VDS of 0.1, 0.4, 1.65 and 3.3 V, W of 0.42 to 4.2 um, L of 0.5 to 16 um. The capacitances include overlap, from the gate current at 1 MHz. |
+| `channel_CORNER_TEMP.csv` | gate capacitance to source and drain tied together, against VGS |
+| `body_CORNER_TEMP.csv` | nfet threshold against source-bulk voltage |
+| `off_CORNER_TEMP.csv` | off current per um into a node held by an off device, with the drawn junctions, from a gate-source-bulk at the rail (`drain`) or from a drain at 3.3 V (`source`, a stored 0) |
+| `follower_CORNER_TEMP.csv` | current of a write device charging its storage node as a source follower, gate and drain at 3.0 or 3.3 V |
+| `photodiode_CORNER_TEMP.csv` | leakage and capacitance per um2 and per um of perimeter against reverse voltage |
+| `mismatch.csv` | threshold mismatch coefficient of each device, from 30 fixed-seed pairs at tt |
+
+Leakage runs set `gmin` and `abstol` to 1e-18. Each run has its own folder under `build/runs/` and one ngspice thread. The tables come to about 7 MB, most of it the drain-current tables.
+
+## Models
+
+The models under `rhips/models/` read the tables and the sizing file.
+
+| Model | Predicts |
+|---|---|
+| `retention` | storage node capacitance, the weak write of a bit that rose one step before WWL fell, the step when WWL falls, the lowest level that still reads 1 through a 100 fF read line, and the hold of a 1 and of a 0, by integrating C(V) / I(V) |
+| `comparator` | bias point, delay against step overdrive, lag on a 0.5 mV/us ramp, systematic offset and the random offset from the mismatch coefficients |
+| `current` | static current of a dark and a fired pixel, and the frame average of a dark pixel and of one that fires at 2 us |
+| `photodiode` | PD capacitance and dark current against voltage, and the reset kick, by integrating PD through the reset edge |
+| `code_error` | decoded step of the code bench's eight targets, with the kick, offset, ramp lag, dark current and bus coupling |
+
+`rhips models --check` writes the schematic pixel, runs fresh ngspice simulations of it at tt, ss and ff (retention at 27 and 85 C, comparator at -40, 27 and 85 C), and prints each model against its simulation. Retention and the 20 mV delay must land within 40 %. The command fails when one of them misses and the miss is not listed in `signoff/pending` as `rhips:model:FIGURE:CORNER_TEMP`, and also when a listed row no longer misses.
 
 ## The pixel
 
