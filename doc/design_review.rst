@@ -6,6 +6,8 @@ Three reviewers hunted faults in the plan before any layout existed, and worked 
 First review
 ------------
 
+Figures quoted below from ``rhips models --check`` are those of its report, Model check (``doc/model_check.md``), written on commit e036759.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 10 34 30 20

@@ -83,11 +83,14 @@ Magic's own generators draw every transistor. The photodiode is painted as an `n
 
 ## Run times
 
-These were measured on a clean clone of commit 2c7c655 on an 8-core machine of the project's kind, on 2026-12-22.
+These were measured on 2026-12-22 on a machine of the project's kind, with every run held to two cores by `taskset -c 0,1`, in `.ci/run` on a clean clone of commit e036759 with an empty HOME, unless the row says otherwise.
 
 | Step | Time | Run |
 |---|---|---|
-| `make cells` from an empty `build/` | 9.7 s | `make cells`, of which about 7 s measure Magic's generated devices |
-| Whole `signoff run signoff/pwm_pixel.toml` | 11.9 s | after `make cells`, ending SIGNOFF OPEN |
-| Unit tests | 55 s | `make unit` inside `.ci/run`, 117 tests |
-| `.ci/run` with an empty HOME | 91 s | the whole CI job |
+| `make cells` from an empty `build/` | 8.7 s | `.ci/run` |
+| Unit tests | 198 s | `.ci/run`, 185 tests |
+| `rhips models --check` | 507 s | `.ci/run`, of which 491 s are its 60 reference simulations |
+| `make tables-rebuilt` | 228 s | `.ci/run`, 19 ngspice runs |
+| `make tables` | 91 s on eight cores | `rhips tables --jobs 8` in the working tree of commit e036759, on an 8-core machine; on two cores it is the `make tables-rebuilt` run above |
+| Whole `signoff run signoff/pwm_pixel.toml` | about 20 s | `.ci/run`, after the tables, ending SIGNOFF OPEN |
+| `.ci/run` | 977 s | the whole CI job |
