@@ -26,7 +26,7 @@ Figures quoted below from ``rhips models --check`` are those of its report, Mode
      - high
      - On the 0.5 mV/us ramp of a 4 ms crossing the two-stage comparator fires 1.6 to 3.5 us after PD crosses VREF, while its 20 mV step delay is 0.4 to 0.9 us. Step 3999 decodes as 4003 or 4004.
      - The delay bench prints ``ramp_lag_us``. The code-error model and the sizer include the lag, trading stage currents against the current row. A third stage is allowed.
-     - ``rhips models --check`` simulates the ramp lag at 0.5 mV/us at every corner and temperature (1.13 to 1.72 us) beside the comparator model, which overstates it by about 60 % (``rhips:case:ramp_lag_model``). The code-error model adds the lag at each target's own ramp rate. Not written yet: delay bench, code bench, sizer prediction check.
+     - ``rhips models --check`` simulates the ramp lag at 0.5 mV/us at every corner and temperature (1.13 to 1.72 us) beside the comparator model, which overstates it by 34 to 78 % (``rhips:case:ramp_lag_model``). The code-error model adds the lag at each target's own ramp rate. Not written yet: delay bench, code bench, sizer prediction check.
    * - DR3
      - medium
      - The same dim frame decodes one step apart with default tolerances and with ``reltol`` of 1e-4, because the reset edge is integrated differently (0.5 mV on PD).
@@ -41,7 +41,7 @@ Figures quoted below from ``rhips models --check`` are those of its report, Mode
      - medium
      - A long write device leaks 0.2 to 2 fA at 27 C while ``gmin`` of 1e-15 adds about 2 fA at SN. The hold comes out 3 to 8 times short and the least-leaky-corner fault can escape the 40 % check.
      - ``gmin`` of 1e-18 or lower for leakage tables and hold benches, with a test that halving it moves the hold by under 5 %.
-     - ``tests/test_gmin.py`` halves ``gmin`` from 1e-18 with ``abstol`` at 1e-18 and requires the simulated ff 27 C hold to move by under 5 % (37.2077 against 37.2079 ms). The leakage tables and the hold simulations set both to 1e-18.
+     - ``tests/test_gmin.py`` halves ``gmin`` from 1e-18 with ``abstol`` at 1e-18 and requires the simulated ff 27 C hold to move by under 5 % (37.2077 against 37.2079 ms, printed by ``pytest -s tests/test_gmin.py`` on commit a3deef0). The leakage tables and the hold simulations set both to 1e-18.
    * - DR6
      - medium
      - At 27 C the first-pass cell holds about 70, 170 and 32 ms (tt, ss, ff), beyond the last read at 20 ms, so ``hold_ms`` reads 20 everywhere and a 32 ms prediction looks 60 % off.
