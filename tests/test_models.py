@@ -128,6 +128,14 @@ def test_kick_delays_the_crossing_by_its_charge(tables, sizing):
     assert kicked - plain == pytest.approx(hand, rel=0.10)
 
 
+def test_dark_limited_target_fails(tables, sizing):
+    # At ff and 85 C the dark current alone crosses VREF in about 3 ms
+    steps = code_error.predict(tables, Point("ff", 85), sizing, steps=[2000])
+    print(f"\nff 85 C, step 2000: photocurrent {steps[0].photocurrent * 1e12:.1f} pA", flush=True)
+    with pytest.raises(RhipsError, match="before step 3999"):
+        code_error.predict(tables, Point("ff", 85), sizing, steps=[3999])
+
+
 def test_code_targets_span_the_frame():
     steps = code_error.target_steps()
     print(f"\ntargets {steps}", flush=True)
@@ -139,7 +147,7 @@ def test_code_targets_span_the_frame():
                                               ({2: 3, 3999: 2}, (2, 3))])
 def test_worst_code_error_in_either_order(errors, expected):
     targets = [code_error.Target(step=step, photocurrent=1e-10, crossing=0.0, lag=0.0, kick=0.0, offset=0.0,
-                                 decoded=step + error, decoded_no_dark=step) for step, error in errors.items()]
+                                 decoded=step + error) for step, error in errors.items()]
     assert code_error.worst_error(targets) == expected
 
 

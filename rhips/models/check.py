@@ -207,7 +207,7 @@ def predictions(tables_folder="tables", sizing_path="sizing/pwm_pixel.toml"):
     tables = device_tables.DeviceTables(tables_folder)
     sizing = load_sizing(sizing_path)
     lines = ["| Corner | Hold 1 | Hold 0 | Read threshold | Delay 20 mV | Ramp lag | Offset | Sigma | "
-             "Kick | Dark | Fired |", "|---|" + "---|" * 10]
+             "Kick | Dark | Fired | Frame average |", "|---|" + "---|" * 11]
     for corner in CORNERS:
         for temperature in DELAY_TEMPERATURES:
             point = Point(corner, temperature)
@@ -219,7 +219,8 @@ def predictions(tables_folder="tables", sizing_path="sizing/pwm_pixel.toml"):
                          f"{hold.threshold:.3f} V | {model.delay(0.02) * 1e6:.3f} us | "
                          f"{model.ramp_lag() * 1e6:.3f} us | {model.offset() * 1e3:+.2f} mV | "
                          f"{model.sigma * 1e3:.2f} mV | {kick * 1e3:+.2f} mV | "
-                         f"{currents.dark_static * 1e9:.1f} nA | {currents.fired_static * 1e9:.1f} nA |")
+                         f"{currents.dark_static * 1e9:.1f} nA | {currents.fired_static * 1e9:.1f} nA | "
+                         f"{currents.worst[1] * 1e9:.1f} nA ({currents.worst[0]}) |")
             print(lines[-1] if len(lines) > 3 else "\n".join(lines), flush=True)
     print("\n" + "\n".join(code_table(tables, sizing)), flush=True)
 

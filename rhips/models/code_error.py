@@ -6,6 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from rhips.bench import VREF
+from rhips.errors import RhipsError
 from rhips.models import comparator, photodiode
 from rhips.stimulus import STEP
 from rhips.worst import greatest
@@ -35,15 +36,10 @@ class Target:
     kick: float
     offset: float
     decoded: int
-    decoded_no_dark: int
 
     @property
     def error(self):
         return self.decoded - self.step
-
-    @property
-    def error_no_dark(self):
-        return self.decoded_no_dark - self.step
 
 
 def crossing_time(node, photocurrent, start, stop):
@@ -76,15 +72,15 @@ def predict(tables, point, sizing, steps=None, coupling=0.0):
     targets = []
     for step in steps or target_steps():
         time = target_time(step)
-        decoded = {}
-        for label, photocurrent in (("dark", charge / time - dark_middle), ("no_dark", charge / time)):
-            crossing = crossing_time(node, photocurrent, point.vdd + kick, VREF + offset)
-            rate = (photocurrent + node.dark_current(VREF)) / node.capacitance(VREF)
-            lag = model.ramp_lag(rate)
-            decoded[label] = (math.floor((crossing + lag) / STEP), photocurrent, crossing, lag)
-        steps_dark, photocurrent, crossing, lag = decoded["dark"]
+        photocurrent = charge / time - dark_middle
+        if photocurrent <= 0:
+            raise RhipsError(f"{point}: the dark current alone ({dark_middle * 1e12:.1f} pA) brings PD to "
+                             f"VREF before step {step}, so no photocurrent can place a crossing there")
+        crossing = crossing_time(node, photocurrent, point.vdd + kick, VREF + offset)
+        rate = (photocurrent + node.dark_current(VREF)) / node.capacitance(VREF)
+        lag = model.ramp_lag(rate)
         targets.append(Target(step=step, photocurrent=photocurrent, crossing=crossing, lag=lag, kick=kick,
-                              offset=offset, decoded=steps_dark, decoded_no_dark=decoded["no_dark"][0]))
+                              offset=offset, decoded=math.floor((crossing + lag) / STEP)))
     return targets
 
 

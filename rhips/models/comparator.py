@@ -236,23 +236,3 @@ def build(tables, point, sizing, vref=VREF, wiring=(0.0, 0.0)):
     return Comparator(point=point, vdd=vdd, vbn=vbn, tail=tail_current, tail_node=tail_node, slope=slope,
                       stage1=stage1, output=output, miller=miller, load_ratio=load_ratio,
                       drive=drive_current, sink=sink_current, sigma=sigma, vref=vref, tail_curve=tail_curve)
-
-
-@dataclass(frozen=True)
-class Prediction:
-    delays: dict
-    ramp_lag: float
-    offset: float
-    sigma: float
-    tail: float
-    sink: float
-    stage1: float
-    output: float
-
-
-def predict(tables, point, sizing, wiring=(0.0, 0.0)):
-    comparator = build(tables, point, sizing, wiring=wiring)
-    return Prediction(delays={overdrive: comparator.delay(overdrive) for overdrive in OVERDRIVES},
-                      ramp_lag=comparator.ramp_lag(), offset=comparator.offset(), sigma=comparator.sigma,
-                      tail=comparator.tail, sink=comparator.sink(point.vdd), stage1=comparator.stage1,
-                      output=comparator.output)

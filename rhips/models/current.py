@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 from rhips.models import comparator, photodiode
 from rhips.stimulus import FRAME_STEPS, RESET_LOW, STEP
+from rhips.worst import greatest
 
 FRAME = FRAME_STEPS * STEP
 EARLY_FIRE = 2e-6
@@ -23,7 +24,8 @@ class Current:
 
     @property
     def worst(self):
-        return max(self.dark_average, self.fired_average)
+        """The case and frame average of the pixel that draws more."""
+        return greatest({"dark": self.dark_average, "fired at 2 us": self.fired_average}, "frame currents")
 
 
 def predict(tables, point, sizing, fired_pd=FIRED_PD):

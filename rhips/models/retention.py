@@ -27,11 +27,6 @@ class Retention:
     capacitance: float
     leakage: float
 
-    @property
-    def droop_rate(self):
-        """Droop of a stored 1 just after the write, in V/s."""
-        return self.leakage / self.capacitance
-
 
 def storage_capacitance(tables, point, sizing, v, wiring=0.0):
     """Storage node capacitance at voltage v: read gate, write overlap and write junction."""
