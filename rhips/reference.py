@@ -154,7 +154,7 @@ def read_threshold(netlist, corner, temperature, runs_folder, low=0.4, high=1.8,
         "end")
 
     figures, seconds = run("read_threshold", corner, temperature, runs_folder, deck(lines),
-                           [f"line_{count - 1}"])
+                           [f"line_{index}" for index in range(count)])
 
     # Interpolate the level that leaves the line at VDD/2
     levels = [low + index * step for index in range(count)]
