@@ -2,6 +2,7 @@
 
 from rhips import cli, spice
 from rhips.devices import NFET
+from rhips.errors import RhipsError
 from rhips.cells.pixel import PORTS
 from rhips.stimulus import VDD
 
@@ -17,24 +18,30 @@ BIAS_DEVICE = f"w={BIAS_WIDTH:g} l={BIAS_LENGTH:g}"
 def write_netlist(build, sizing):
     """Write the schematic netlist into a build folder and return its path."""
     if cli.main(["cells", "--netlist-only", "--sizing", str(sizing), "--build", str(build)]) != 0:
-        raise AssertionError(f"rhips cells failed on {sizing}")
+        raise RhipsError(f"rhips cells failed on {sizing}")
     return build / "spice" / "pwm_pixel.spice"
 
 
-def header(title, netlist, corner, temperature=27):
-    return [f"* {title}", spice.lib_line(corner), f".include {netlist}", f".temp {temperature}"]
+def header(title, netlist, corner, temperature=27, mismatch=False):
+    return [f"* {title}", spice.lib_line(corner, mismatch=mismatch), f".include {netlist}",
+            f".temp {temperature}"]
 
 
-def supplies():
-    """VDD, VREF and the VBN reference mirror's input side."""
-    return ["* supplies and bias",
-            f"vdd VDD 0 {VDD}",
-            f"vref VREF 0 {VREF}",
-            f"ibias VDD VBN {BIAS_CURRENT:g}",
-            f"xbias VBN VBN 0 0 {NFET} {BIAS_DEVICE}"]
+def bias(suffix=""):
+    """The VBN reference mirror's input side, one per pixel that the suffix names."""
+    return [f"ibias{suffix} VDD VBN{suffix} {BIAS_CURRENT:g}",
+            f"xbias{suffix} VBN{suffix} VBN{suffix} 0 0 {NFET} {BIAS_DEVICE}"]
 
 
-def pixel(instance="xdut"):
-    """One pixel with its ports on the bench nets of the same names and VSS on ground."""
-    nodes = ["0" if port == "VSS" else port for port in PORTS]
-    return f"{instance} {' '.join(nodes)} pwm_pixel"
+def supplies(samples=("",)):
+    """VDD, VREF and one VBN reference per suffix in samples."""
+    lines = ["* supplies and bias", f"vdd VDD 0 {VDD}", f"vref VREF 0 {VREF}"]
+    for suffix in samples:
+        lines += bias(suffix)
+    return lines
+
+
+def pixel(instance="xdut", nets=None):
+    """One pixel on the bench nets of its port names, VSS on ground, any port moved to nets[port]."""
+    nets = {"VSS": "0", **(nets or {})}
+    return f"{instance} {' '.join(nets.get(port, port) for port in PORTS)} pwm_pixel"

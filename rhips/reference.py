@@ -6,9 +6,8 @@ import time
 from pathlib import Path
 
 from rhips import spice
-from rhips.bench import BIAS_CURRENT, BIAS_DEVICE, VREF, header
-from rhips.cells.pixel import PORTS
-from rhips.devices import NFET, PFET
+from rhips.bench import VREF, header, pixel, supplies
+from rhips.devices import PFET
 from rhips.errors import RhipsError
 from rhips.stimulus import (EDGE, PRECHARGE, READ_PULSE, RESET_EDGE, VDD, edges, reset_sources,
                             sim_time, source)
@@ -36,31 +35,7 @@ def opening(title, netlist, corner, temperature, mismatch=False):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise RhipsError(f"pixel netlist {netlist} is missing (run make cells)")
-    lines = header(title, netlist, corner, temperature)
-    if mismatch:
-        lines = [spice.lib_line(corner, mismatch=True) if line.startswith(".lib ") else line
-                 for line in lines]
-    return lines
-
-
-def bias(suffix=""):
-    """VBN reference mirror input for one pixel."""
-    return [f"ibias{suffix} VDD VBN{suffix} {BIAS_CURRENT:g}",
-            f"xbias{suffix} VBN{suffix} VBN{suffix} 0 0 {NFET} {BIAS_DEVICE}"]
-
-
-def supplies(samples=("",)):
-    lines = ["* supplies and bias", f"vdd VDD 0 {VDD}", f"vref VREF 0 {VREF}"]
-    for suffix in samples:
-        lines += bias(suffix)
-    return lines
-
-
-def pixel_line(instance, nets=None):
-    """One pixel on the bench nets, with any port moved to the net given for it."""
-    nets = dict(nets or {})
-    nets.setdefault("VSS", "0")
-    return f"{instance} {' '.join(nets.get(port, port) for port in PORTS)} pwm_pixel"
+    return header(title, netlist, corner, temperature, mismatch)
 
 
 def held(levels):
@@ -128,7 +103,7 @@ def read_threshold(netlist, corner, temperature, runs_folder, low=0.4, high=1.8,
                       temperature), "",
              *supplies(), "",
              "* fired pixel with SN0 forced",
-             pixel_line("xdut"),
+             pixel("xdut"),
              f"vpd xdut.pd 0 dc {FIRED_PD:g}",
              f"vsn xdut.sn0 0 dc {low:g}", "",
              "* read line 0 with its precharge and load",
@@ -199,7 +174,7 @@ def retention_deck(title, netlist, corner, temperature, gmin, stored, bus_points
              f".option gmin={gmin:g} abstol={ABSTOL:g}", "",
              *supplies(), "",
              "* pixel fired by a step on PD",
-             pixel_line("xdut"),
+             pixel("xdut"),
              source("vpd", "xdut.pd", [(0.0, VDD), (FIRE_AT, VDD), (FIRE_AT + 1e-9, FIRED_PD)]), "",
              "* reset, bus and quiet inputs",
              *quiet_inputs(reset=True, bus=None),
@@ -300,7 +275,7 @@ def delay(netlist, corner, temperature, runs_folder, overdrives=OVERDRIVES, wind
              *supplies(samples), "",
              "* one pixel per overdrive, PD stepped through VREF"]
     for index, overdrive in zip(samples, overdrives):
-        lines += [pixel_line(f"xod{index}", {"VBN": f"VBN{index}"}),
+        lines += [pixel(f"xod{index}", {"VBN": f"VBN{index}"}),
                   source(f"vpd{index}", f"xod{index}.pd",
                          [(0.0, VREF + START_ABOVE), (STEP_AT, VREF + START_ABOVE),
                           (STEP_AT + 1e-9, VREF - overdrive)])]
@@ -339,7 +314,7 @@ def ramp_lag(netlist, corner, temperature, runs_folder, rate=RAMP_RATE, above=RA
                       corner, temperature), "",
              *supplies(), "",
              "* pixel with PD ramping through VREF",
-             pixel_line("xdut"),
+             pixel("xdut"),
              source("vpd", "xdut.pd", [(0.0, VREF + above), (RAMP_START, VREF + above),
                                         (stop, VREF + above - rate * (stop - RAMP_START))]), "",
              "* quiet inputs", *quiet_inputs()]
@@ -380,7 +355,7 @@ def trip_points(netlist, corner, temperature, runs_folder, figure, samples, mism
                                          (turn, VREF - span), (stop, VREF + span)]), "",
               "* one pixel per sample, each with its own bias"]
     for index in names:
-        lines += [pixel_line(f"xs{index}", {"VBN": f"VBN{index}"}),
+        lines += [pixel(f"xs{index}", {"VBN": f"VBN{index}"}),
                   f"vpd{index} xs{index}.pd SWEEP 0"]
     lines += ["", "* quiet inputs", *quiet_inputs()]
 
@@ -449,7 +424,7 @@ def reset_kick(netlist, corner, temperature, runs_folder, max_step=5e-9, reltol=
              f".option reltol={reltol:g}" + ("" if gmin is None else f" gmin={gmin:g}"), "",
              *supplies(), "",
              "* dark pixel",
-             pixel_line("xdut"), "",
+             pixel("xdut"), "",
              "* reset and quiet inputs", *quiet_inputs(reset=True)]
     analysis = [f"tran 1n {stop:.10g} 0 {max_step:g}", "let above = v(xdut.pd) - v(VDD)"]
     analysis += [f"meas tran kick_{index} find above at={edge_end + after:.10g}"
@@ -480,10 +455,10 @@ def supply_current(netlist, corner, temperature, runs_folder, max_step=20e-9):
              *supplies(("_dark", "_fired")), "",
              "* dark pixel after reset, fed through its own ammeter",
              "vdark VDD VDD_DARK 0",
-             pixel_line("xdark", {"VDD": "VDD_DARK", "VBN": "VBN_dark"}), "",
+             pixel("xdark", {"VDD": "VDD_DARK", "VBN": "VBN_dark"}), "",
              "* fired pixel with PD held below VREF and no reset",
              "vfired VDD VDD_FIRED 0",
-             pixel_line("xfired", {"VDD": "VDD_FIRED", "VBN": "VBN_fired", "RST_B": "VDD",
+             pixel("xfired", {"VDD": "VDD_FIRED", "VBN": "VBN_fired", "RST_B": "VDD",
                                    "RST": "0"}),
              f"vpd xfired.pd 0 dc {FIRED_PD:g}", "",
              "* reset and quiet inputs", *quiet_inputs(reset=True)]
