@@ -33,9 +33,9 @@ def bias(suffix=""):
             f"xbias{suffix} VBN{suffix} VBN{suffix} 0 0 {NFET} {BIAS_DEVICE}"]
 
 
-def supplies(samples=("",)):
+def supplies(samples=("",), vdd=VDD):
     """VDD, VREF and one VBN reference per suffix in samples."""
-    lines = ["* supplies and bias", f"vdd VDD 0 {VDD}", f"vref VREF 0 {VREF}"]
+    lines = ["* supplies and bias", f"vdd VDD 0 {vdd:g}", f"vref VREF 0 {VREF}"]
     for suffix in samples:
         lines += bias(suffix)
     return lines

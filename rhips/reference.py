@@ -42,16 +42,16 @@ def held(levels):
     return [source(f"v{node.lower()}", node, [(0.0, level)]) for node, level in levels.items()]
 
 
-def quiet_inputs(reset=False, bus=0.0):
+def quiet_inputs(reset=False, bus=0.0, vdd=VDD):
     """Static inputs of a pixel that is neither written through CCLK nor read."""
-    levels = {"CCLK": 0.0, "RMRE": 0.0, "RRRE": 0.0, **{line: VDD for line in READ_LINES}}
+    levels = {"CCLK": 0.0, "RMRE": 0.0, "RRRE": 0.0, **{line: vdd for line in READ_LINES}}
     if bus is not None:
         levels.update({bit: bus for bit in BUS})
     lines = held(levels)
     if reset:
-        lines += reset_sources()
+        lines += reset_sources(vdd)
     else:
-        lines += held({"RST_B": VDD, "RST": 0.0})
+        lines += held({"RST_B": vdd, "RST": 0.0})
     return lines
 
 
@@ -63,6 +63,16 @@ def deck(lines):
     return "\n".join(lines) + "\n"
 
 
+def supply_suffix(vdd):
+    """Run folder suffix for a supply (3.0 V gives _3v0), empty at the nominal VDD."""
+    if not vdd > 0:
+        raise RhipsError(f"supply must be positive, got {vdd!r} V")
+    if vdd == VDD:
+        return ""
+    whole, _, fraction = f"{vdd:g}".partition(".")
+    return f"_{whole}v{fraction or '0'}"
+
+
 def run(figure, corner, temperature, runs_folder, text, expect, suffix=""):
     """Run one deck in <figure>_<corner>_<temperature> and return its figures and wall time."""
     name = f"{figure}_{corner}_{temperature:g}{suffix}"
@@ -71,8 +81,13 @@ def run(figure, corner, temperature, runs_folder, text, expect, suffix=""):
     return figures, time.monotonic() - started
 
 
-def report(figure, corner, temperature, summary, seconds):
-    print(f"{figure} {corner} {temperature:g} C: {summary} ({seconds:.1f} s)", flush=True)
+def supply_title(vdd):
+    return "" if vdd == VDD else f" {vdd:g} V"
+
+
+def report(figure, corner, temperature, summary, seconds, vdd=VDD):
+    print(f"{figure} {corner} {temperature:g} C{supply_title(vdd)}: {summary} ({seconds:.1f} s)",
+          flush=True)
 
 
 def crossing(xs, ys, level):
@@ -90,8 +105,11 @@ def crossing(xs, ys, level):
 PRECHARGE_START = 50e-9
 
 
-def read_threshold(netlist, corner, temperature, runs_folder, low=0.4, high=1.8, step=0.01):
+def read_threshold(netlist, corner, temperature, runs_folder, low=0.4, high=1.8, step=0.01,
+                   vdd=VDD):
     """SN0 level at which RBL0 ends the read exactly at VDD/2."""
+    suffix = supply_suffix(vdd)
+    half = vdd / 2
     if not 0 < step < high - low:
         raise RhipsError(f"read threshold sweep {low:g} to {high:g} V in {step:g} V steps is empty")
     count = int(round((high - low) / step)) + 1
@@ -99,9 +117,9 @@ def read_threshold(netlist, corner, temperature, runs_folder, low=0.4, high=1.8,
     sense = read + READ_PULSE
     stop = sense + 2 * EDGE
 
-    lines = [*opening(f"pwm_pixel read threshold, {corner} {temperature:g} C", netlist, corner,
-                      temperature), "",
-             *supplies(), "",
+    lines = [*opening(f"pwm_pixel read threshold, {corner} {temperature:g} C{supply_title(vdd)}",
+                      netlist, corner, temperature), "",
+             *supplies(vdd=vdd), "",
              "* fired pixel with SN0 forced",
              pixel("xdut"),
              f"vpd xdut.pd 0 dc {FIRED_PD:g}",
@@ -109,11 +127,11 @@ def read_threshold(netlist, corner, temperature, runs_folder, low=0.4, high=1.8,
              "* read line 0 with its precharge and load",
              f"xpch RBL0 PCH_B VDD VDD {PFET} {PRECHARGE_DEVICE}",
              f"cload RBL0 0 {LINE_LOAD:g}",
-             source("vpch", "PCH_B", edges(1, [PRECHARGE_START, read - EDGE], VDD, EDGE)),
-             source("vrmre", "RMRE", edges(0, [read, sense], VDD, EDGE)), "",
+             source("vpch", "PCH_B", edges(1, [PRECHARGE_START, read - EDGE], vdd, EDGE)),
+             source("vrmre", "RMRE", edges(0, [read, sense], vdd, EDGE)), "",
              "* other inputs",
-             *held({"CCLK": 0.0, "RRRE": 0.0, "RST_B": VDD, "RST": 0.0,
-                    **{bit: 0.0 for bit in BUS}, **{line: VDD for line in READ_LINES[1:]}})]
+             *held({"CCLK": 0.0, "RRRE": 0.0, "RST_B": vdd, "RST": 0.0,
+                    **{bit: 0.0 for bit in BUS}, **{line: vdd for line in READ_LINES[1:]}})]
     # Sweep SN0 in one process
     lines += control(
         "let index = 0",
@@ -129,17 +147,17 @@ def read_threshold(netlist, corner, temperature, runs_folder, low=0.4, high=1.8,
         "end")
 
     figures, seconds = run("read_threshold", corner, temperature, runs_folder, deck(lines),
-                           [f"line_{index}" for index in range(count)])
+                           [f"line_{index}" for index in range(count)], suffix)
 
     # Interpolate the level that leaves the line at VDD/2
     levels = [low + index * step for index in range(count)]
     line_ends = [figures[f"line_{index}"] for index in range(count)]
-    threshold = crossing(levels, line_ends, HALF)
+    threshold = crossing(levels, line_ends, half)
     if threshold is None:
-        raise RhipsError(f"RBL0 never crossed {HALF:g} V for SN0 from {low:g} to {high:g} V "
-                         f"({corner} {temperature:g} C, line ends {line_ends[0]:.3f} to "
-                         f"{line_ends[-1]:.3f} V)")
-    report("read_threshold", corner, temperature, f"{threshold:.4f} V", seconds)
+        raise RhipsError(f"RBL0 never crossed {half:g} V for SN0 from {low:g} to {high:g} V "
+                         f"({corner} {temperature:g} C {vdd:g} V, line ends {line_ends[0]:.3f} "
+                         f"to {line_ends[-1]:.3f} V)")
+    report("read_threshold", corner, temperature, f"{threshold:.4f} V", seconds, vdd)
     return {"threshold": threshold}
 
 
@@ -169,38 +187,40 @@ def grid(start, stop):
     return source("vgrid", "GRID", [(index * GRID_STEP, 0.0) for index in range(first, last + 1)])
 
 
-def retention_deck(title, netlist, corner, temperature, gmin, stored, bus_points, span, analysis):
+def retention_deck(title, netlist, corner, temperature, gmin, stored, bus_points, span, analysis,
+                   vdd=VDD):
     lines = [*opening(title, netlist, corner, temperature),
              f".option gmin={gmin:g} abstol={ABSTOL:g}", "",
-             *supplies(), "",
+             *supplies(vdd=vdd), "",
              "* pixel fired by a step on PD",
              pixel("xdut"),
-             source("vpd", "xdut.pd", [(0.0, VDD), (FIRE_AT, VDD), (FIRE_AT + 1e-9, FIRED_PD)]), "",
+             source("vpd", "xdut.pd", [(0.0, vdd), (FIRE_AT, vdd), (FIRE_AT + 1e-9, FIRED_PD)]), "",
              "* reset, bus and quiet inputs",
-             *quiet_inputs(reset=True, bus=None),
+             *quiet_inputs(reset=True, bus=None, vdd=vdd),
              grid(*span)]
     if bus_points is None:
-        bus_points = [(0.0, VDD * (1 - stored))]
+        bus_points = [(0.0, vdd * (1 - stored))]
     lines += [source(f"v{bit.lower()}", bit, bus_points) for bit in BUS]
     return deck(lines + control(*analysis))
 
 
 def droop(netlist, corner, temperature, runs_folder, threshold, stored=1, gmin=GMIN, stop=None,
-          max_step=20e-6, samples=HOLD_SAMPLES):
+          max_step=20e-6, samples=HOLD_SAMPLES, vdd=VDD):
     """Hold of a stored 1 (or 0) written with a 1 us window, until SN0 reaches threshold."""
     if stored not in (0, 1):
         raise RhipsError(f"stored bit must be 0 or 1, not {stored!r}")
     figure = "droop" if stored else "droop0"
-    suffix = "" if gmin == GMIN else f"_gmin{gmin:g}"
+    suffix = supply_suffix(vdd) + ("" if gmin == GMIN else f"_gmin{gmin:g}")
+    half = vdd / 2
     stop = retention_stop(temperature) if stop is None else stop
-    title = f"pwm_pixel stored {stored} retention, {corner} {temperature:g} C"
+    title = f"pwm_pixel stored {stored} retention, {corner} {temperature:g} C{supply_title(vdd)}"
 
     # Find the WWL fall with the bus held
     fire_stop = FIRE_AT + FIRE_SEARCH
     fire_span = (FIRE_AT - WRITE_WINDOW - SETTLE, fire_stop)
     text = retention_deck(title, netlist, corner, temperature, gmin, stored, None, fire_span, [
         f"tran 1n {fire_stop:.10g} 0 {max_step:g}",
-        f"meas tran wwl_fall when v(xdut.wwl)={HALF:g} fall=1"])
+        f"meas tran wwl_fall when v(xdut.wwl)={half:g} fall=1"], vdd)
     figures, fire_seconds = run(figure, corner, temperature, runs_folder, text, ["wwl_fall"],
                                 suffix + "_fire")
     planned_fall = figures["wwl_fall"]
@@ -209,14 +229,14 @@ def droop(netlist, corner, temperature, runs_folder, threshold, stored=1, gmin=G
     rise = planned_fall - WRITE_WINDOW
     back = planned_fall + BUS_RETURN
     written_at = back + EDGE + SETTLE
-    weak, strong = (VDD, 0.0) if stored else (0.0, VDD)
+    weak, strong = (vdd, 0.0) if stored else (0.0, vdd)
     bus_points = edges(0, [rise, back], 1.0, EDGE)
     bus_points = [(moment, strong + (weak - strong) * level) for moment, level in bus_points]
     sample_times = [hold for hold in samples if planned_fall + hold < stop]
     direction = "fall" if stored else "rise"
     beyond = "<" if stored else ">"
     analysis = [f"tran 1n {stop:.10g} 0 {max_step:g}",
-                f"meas tran wwl_fall when v(xdut.wwl)={HALF:g} fall=1",
+                f"meas tran wwl_fall when v(xdut.wwl)={half:g} fall=1",
                 f"meas tran written find v(xdut.sn0) at={written_at:.10g}"]
     analysis += [f"meas tran sample_{index} find v(xdut.sn0) at={planned_fall + hold:.10g}"
                  for index, hold in enumerate(sample_times)]
@@ -229,7 +249,7 @@ def droop(netlist, corner, temperature, runs_folder, threshold, stored=1, gmin=G
                  "end"]
     span = (rise - SETTLE, written_at + SETTLE)
     text = retention_deck(title, netlist, corner, temperature, gmin, stored, bus_points, span,
-                          analysis)
+                          analysis, vdd)
     expect = ["wwl_fall", "written", "final", "ending",
               *[f"sample_{index}" for index in range(len(sample_times))]]
     figures, hold_seconds = run(figure, corner, temperature, runs_folder, text, expect, suffix)
@@ -248,7 +268,7 @@ def droop(netlist, corner, temperature, runs_folder, threshold, stored=1, gmin=G
     else:
         summary = (f"SN0 {result['written']:.4f} V after a {result['window'] * 1e6:.3f} us write, "
                    f"reached {threshold:.4f} V after {result['hold'] * 1e3:.3f} ms")
-    report(figure, corner, temperature, summary, fire_seconds + hold_seconds)
+    report(figure, corner, temperature, summary, fire_seconds + hold_seconds, vdd)
     return result
 
 

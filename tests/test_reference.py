@@ -1,5 +1,6 @@
-"""Reference simulations at tt and 27 C."""
+"""Reference simulations at 27 C."""
 
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -7,9 +8,14 @@ import pytest
 from rhips import reference
 from rhips.bench import write_netlist
 from rhips.errors import RhipsError
+from rhips.models import Point, retention
+from rhips.sizing import load_sizing
+from rhips.stimulus import VDD
+from rhips.tables import DeviceTables
 
 CORNER = "tt"
 TEMPERATURE = 27
+LOW_SUPPLY = 3.0
 REPO = Path(__file__).resolve().parents[1]
 
 
@@ -26,6 +32,11 @@ def runs(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
+def models():
+    return DeviceTables(REPO / "tables"), load_sizing(REPO / "sizing" / "pwm_pixel.toml")
+
+
+@pytest.fixture(scope="module")
 def threshold(netlist, runs):
     return reference.read_threshold(netlist, CORNER, TEMPERATURE, runs, low=0.7, high=1.1,
                                     step=0.02)["threshold"]
@@ -34,6 +45,57 @@ def threshold(netlist, runs):
 def test_read_threshold(threshold):
     print(f"read threshold {threshold:.4f} V", flush=True)
     assert 0.5 < threshold < 2.0
+
+
+def test_read_threshold_at_low_supply(netlist, runs, models):
+    tables, sizing = models
+    simulated = reference.read_threshold(netlist, CORNER, TEMPERATURE, runs, low=0.7, high=1.1,
+                                         step=0.02, vdd=LOW_SUPPLY)["threshold"]
+    predicted = retention.read_threshold(tables, Point(CORNER, TEMPERATURE, LOW_SUPPLY), sizing)
+    print(f"read threshold at {LOW_SUPPLY:g} V: simulated {simulated:.4f} V, "
+          f"model {predicted:.4f} V", flush=True)
+    assert 0.5 < simulated < 2.0
+    assert simulated == pytest.approx(predicted, rel=0.05)
+
+
+def test_written_level_follows_supply(netlist, runs, models):
+    tables, sizing = models
+
+    def hold_at(vdd):
+        threshold = reference.read_threshold(netlist, "ff", TEMPERATURE, runs, low=0.7, high=1.1,
+                                             step=0.02, vdd=vdd)["threshold"]
+        return reference.droop(netlist, "ff", TEMPERATURE, runs, threshold, stop=0.08, vdd=vdd)
+
+    # Run both supplies at once, which also keeps their run folders apart
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        low, nominal = pool.map(hold_at, (LOW_SUPPLY, VDD))
+    model = retention.predict(tables, Point("ff", TEMPERATURE, LOW_SUPPLY), sizing)
+    hold = "never" if low["hold"] is None else f"{low['hold'] * 1e3:.3g} ms"
+    print(f"ff at {LOW_SUPPLY:g} V: written {low['written']:.4f} V, model {model.start:.4f} V "
+          f"after WWL falls and {model.written:.4f} V before", flush=True)
+    print(f"ff at {LOW_SUPPLY:g} V: hold {hold}, model {retention.format_hold(model.hold)}",
+          flush=True)
+    print(f"ff at {VDD:g} V: written {nominal['written']:.4f} V", flush=True)
+
+    # Compare after the WWL fall, which is where droop samples the written level
+    assert low["written"] == pytest.approx(model.start, rel=0.05)
+    assert low["written"] < nominal["written"]
+    assert (runs / "droop_ff_27_3v0" / "run.log").is_file()
+    assert (runs / "droop_ff_27" / "run.log").is_file()
+
+
+def test_supply_names_its_run_folder():
+    assert reference.supply_suffix(VDD) == ""
+    assert reference.supply_suffix(3.0) == "_3v0"
+    assert reference.supply_suffix(2.75) == "_2v75"
+
+
+@pytest.mark.parametrize("vdd", [0.0, -3.3])
+def test_supply_must_be_positive(netlist, runs, vdd):
+    with pytest.raises(RhipsError, match="supply must be positive"):
+        reference.read_threshold(netlist, CORNER, TEMPERATURE, runs, vdd=vdd)
+    with pytest.raises(RhipsError, match="supply must be positive"):
+        reference.droop(netlist, CORNER, TEMPERATURE, runs, 1.0, vdd=vdd)
 
 
 def test_delay_grows_as_overdrive_falls(netlist, runs):
