@@ -77,7 +77,8 @@ def test_written_level_follows_supply(netlist, runs, models):
           flush=True)
     print(f"ff at {VDD:g} V: written {nominal['written']:.4f} V", flush=True)
 
-    # Compare after the WWL fall, which is where droop samples the written level
+    # Check the model on both sides of the WWL fall, because droop samples after it
+    assert low["written"] == pytest.approx(model.written, rel=0.05)
     assert low["written"] == pytest.approx(model.start, rel=0.05)
     assert low["written"] < nominal["written"]
     assert (runs / "droop_ff_27_3v0" / "run.log").is_file()
