@@ -15,6 +15,8 @@ UNITS_PER_UM = 200
 
 DEVICE_TEMPLATE = MODELS
 
+CACHE_VERSION = 2
+
 
 def units(value_um):
     return int(round(value_um * UNITS_PER_UM))
@@ -100,17 +102,27 @@ class PlacedDevice:
 
 
 def parse_mag(text):
-    """Rectangles of a .mag file by layer."""
+    """Rectangles of a .mag file by layer, in layout units."""
     layers = {}
     layer = None
+    # Magic leaves out the magscale line, and writes in whole lambda (two
+    # layout units), whenever every coordinate of the cell is even
+    scale = 2
     for line in text.splitlines():
+        magscale = re.match(r"magscale (\d+) (\d+)\s*$", line)
+        if magscale:
+            numerator, denominator = int(magscale.group(1)), int(magscale.group(2))
+            if (2 * numerator) % denominator:
+                raise RhipsError(f"magscale {numerator} {denominator} is finer than the layout grid")
+            scale = 2 * numerator // denominator
+            continue
         heading = re.match(r"<< (\S+) >>", line)
         if heading:
             layer = heading.group(1)
             continue
         if line.startswith("rect ") and layer is not None:
             try:
-                x0, y0, x1, y1 = (int(v) for v in line.split()[1:5])
+                x0, y0, x1, y1 = (scale * int(v) for v in line.split()[1:5])
             except ValueError:
                 raise RhipsError(f"garbled rect line '{line.strip()}'") from None
             layers.setdefault(layer, []).append(Rect(x0, y0, x1, y1))
@@ -157,8 +169,10 @@ class DeviceLibrary:
         self.folder = Path(folder)
         self.cache_file = self.folder / "shapes.json"
         self.shapes = {}
-        if self.cache_file.is_file():
-            for key, entry in json.loads(self.cache_file.read_text()).items():
+        cache = json.loads(self.cache_file.read_text()) if self.cache_file.is_file() else {}
+        # Drop shapes cached before views without magscale were read at their own scale
+        if cache.get("version") == CACHE_VERSION:
+            for key, entry in cache["shapes"].items():
                 self.shapes[key] = DeviceShape(
                     bbox=Rect(*entry["bbox"]),
                     diffusions=[Rect(*r) for r in entry["diffusions"]],
@@ -189,11 +203,11 @@ class DeviceLibrary:
                 raise RhipsError(f"magic made no device for {spec.key}, see "
                                  f"{self.folder / 'measure.log'}")
             self.shapes[spec.key] = shape_from_mag(mag.read_text())
-        cache = {key: {"bbox": list(vars(s.bbox).values()),
-                       "diffusions": [list(vars(r).values()) for r in s.diffusions],
-                       "gates": [list(vars(r).values()) for r in s.gates]}
-                 for key, s in self.shapes.items()}
-        self.cache_file.write_text(json.dumps(cache, indent=1))
+        shapes = {key: {"bbox": list(vars(s.bbox).values()),
+                        "diffusions": [list(vars(r).values()) for r in s.diffusions],
+                        "gates": [list(vars(r).values()) for r in s.gates]}
+                  for key, s in self.shapes.items()}
+        self.cache_file.write_text(json.dumps({"version": CACHE_VERSION, "shapes": shapes}, indent=1))
 
     def shape(self, spec):
         if spec.key not in self.shapes:

@@ -45,8 +45,30 @@ def test_rectangles_by_layer(device_text):
 
 
 def test_rect_before_any_heading_is_ignored():
-    layers = parse_mag("magic\nrect 0 0 10 10\n<< poly >>\nrect 1 2 3 4\n")
+    layers = parse_mag("magic\nmagscale 1 2\nrect 0 0 10 10\n<< poly >>\nrect 1 2 3 4\n")
     assert layers == {"poly": [Rect(1, 2, 3, 4)]}
+
+
+def test_view_without_magscale_is_in_lambda(device_text):
+    # Write the view in whole lambda, as Magic does when every coordinate is even
+    lines = []
+    for line in device_text.splitlines():
+        if line.startswith("magscale"):
+            continue
+        if line.startswith("rect "):
+            line = " ".join(["rect"] + [str(int(v) // 2) for v in line.split()[1:5]])
+        lines.append(line)
+    lambda_layers = parse_mag("\n".join(lines) + "\n")
+    print(f"\nmvnmos read without magscale {lambda_layers['mvnmos']}", flush=True)
+
+    # Read it back in layout units, twice the lambda figures
+    for layer, rects in parse_mag(device_text).items():
+        assert lambda_layers[layer] == [Rect(*(2 * (v // 2) for v in vars(r).values())) for r in rects]
+
+
+def test_finer_magscale_fails():
+    with pytest.raises(RhipsError, match="finer than the layout grid"):
+        parse_mag("magic\nmagscale 1 4\n<< poly >>\nrect 1 2 3 4\n")
 
 
 def test_shape_orders_contacts_by_x(device_text):

@@ -3,6 +3,7 @@
 import math
 
 from rhips.devices import mosfet
+from rhips.errors import RhipsError
 from rhips.layout import DeviceSpec
 
 SUBCKT_PORTS = "INP INM VBN OUT VDD VSS"
@@ -53,117 +54,209 @@ class ComparatorPins:
         self.__dict__.update(points)
 
 
-def draw(layout, sizing, x, y):
-    """Draw the comparator with its lower-left corner at (x, y).
+# Lower edge of row A in the pixel
+ROW_A_Y = 260
+
+# Placement, in layout units: row A box to box, pair box to box, row A
+# diffusion to row B diffusion, row B box to row C box, and the overlap of the
+# PMOS boxes in their shared n-well
+SINK_GAP = 64
+PAIR_GAP = 60
+ROW_B_SPACE = 220
+ROW_C_SPACE = 180
+PMOS_SHARE = 12
+
+# Thick-oxide marker (HVI) between rows A and B: 0.72 um apart, with Magic's
+# margin round a diffusion, which is wider round one narrower than 0.84 um
+OXIDE_SPACE = 144
+OXIDE_MARGIN = 37
+NARROW_OXIDE_MARGIN = 42
+NARROW_DIFFUSION = 168
+
+# Taps: diffusion to tap, tap width, n-well beyond the tap and the devices,
+# and the substrate tap below row A
+TAP_SPACE = 74
+TAP_WIDTH = 84
+WELL_OVER_TAP = 70
+WELL_SIDE = 40
+SUBSTRATE_TAP = (140, 56)
+TAP_INSET = 25
+
+# Metal-1 tracks: TAIL above row A's diffusion, the MIRROR jog below row C,
+# OUT beyond rows A and B, and a MIRROR contact's space to the STAGE1 strap
+TAIL_TRACK = 66
+MIRROR_TRACK = 60
+OUT_SPACE = 60
+LANDING_SPACE = 100
+
+# Local interconnect beyond a generated contact, and the height of an mcon's
+# metal-1 pad, which straps take so that no notch opens beside a pad
+LI_OVERHANG = 16
+PAD_HEIGHT = 74
+
+
+def row_b_space(row_a_width, pair_width):
+    """Row A diffusion to row B diffusion, from the widths of the taller row A device and the pair."""
+    def margin(width):
+        return NARROW_OXIDE_MARGIN if width < NARROW_DIFFUSION else OXIDE_MARGIN
+    return max(ROW_B_SPACE, OXIDE_SPACE + margin(row_a_width) + margin(pair_width))
+
+
+def drain_of(placed, single):
+    """Index of the drain contact: the middle one of two fingers, else the given side."""
+    return 1 if len(placed.diffusions) == 3 else single
+
+
+def sources_of(placed, drain):
+    return [contact for index, contact in enumerate(placed.diffusions) if index != drain]
+
+
+def draw(layout, sizing, x, y, inp_x, inm_x, bias_x):
+    """Draw the comparator with row A's lower-left corner at (x, y).
 
     Row A holds the tail and stage-2 sink, row B the input pair, row C the
-    PMOS mirror, load and stage-2 driver inside an n-well.
+    PMOS mirror, load and stage-2 driver inside an n-well. INP leaves in
+    local interconnect to inp_x on the left, INM and VBN to inm_x and bias_x
+    on the right, so that the comparator puts no metal 2 under the columns.
     """
     from rhips.layout import Rect
 
     device = specs(sizing)
-    library = layout.library
-    tail_shape = library.shape(device["tail"])
-    pair_shape = library.shape(device["pair"])
+    for name, spec in device.items():
+        if spec.fingers > 2:
+            raise RhipsError(f"comparator {name}: W = {sizing[name].w} um needs {spec.fingers} "
+                             f"fingers; the layout draws at most 2")
+    pair_shape = layout.library.shape(device["pair"])
 
     # Place row A
     tail = layout.device("comp_tail", device["tail"], x, y)
-    sink = layout.device("comp_sink", device["stage2_n"], tail.bbox.x1 + 64, y)
+    sink = layout.device("comp_sink", device["stage2_n"], tail.bbox.x1 + SINK_GAP, y)
+    row_a_top = max(tail.diffusions[0].y1, sink.diffusions[0].y1) + 12
+    row_a_width = max(placed.diffusions[0].height for placed in (tail, sink)) + 24
 
-    # Place row B 1.1 um above row A's diffusion, so the thick-oxide markers stay apart
-    row_b = tail.diffusions[0].y1 + 12 + 220 - (pair_shape.diffusions[0].y0 - 12 - pair_shape.bbox.y0)
+    # Place row B above the taller of row A, so the thick-oxide markers stay apart
+    space = row_b_space(row_a_width, pair_shape.diffusions[0].height + 24)
+    row_b = row_a_top + space - (pair_shape.diffusions[0].y0 - 12 - pair_shape.bbox.y0)
     inp = layout.device("comp_inp", device["pair"], x, row_b)
-    inm = layout.device("comp_inm", device["pair"], inp.bbox.x1 + 60, row_b)
+    inm = layout.device("comp_inm", device["pair"], inp.bbox.x1 + PAIR_GAP, row_b)
 
     # Place row C above the pair
-    row_c = inp.bbox.y1 + 180
+    row_c = inp.bbox.y1 + ROW_C_SPACE
     mirror = layout.device("comp_mirror", device["load"], x, row_c)
-    load = layout.device("comp_load", device["load"], mirror.bbox.x1 - 12, row_c)
-    drive = layout.device("comp_drive", device["stage2_p"], load.bbox.x1 - 12, row_c)
-    # Put the well tap 0.34 um above the PMOS diffusion and the well around both
-    pdiff_top = mirror.diffusions[0].y1 + 12
-    tap = Rect(x + 40, pdiff_top + 74, drive.bbox.x1 - 40, pdiff_top + 74 + 84)
-    layout.tap("n", tap)
-    nwell = Rect(x - 40, row_c, drive.bbox.x1 + 40, tap.y1 + 70)
+    load = layout.device("comp_load", device["load"], mirror.bbox.x1 - PMOS_SHARE, row_c)
+    drive = layout.device("comp_drive", device["stage2_p"], load.bbox.x1 - PMOS_SHARE, row_c)
+    right = max(sink.bbox.x1, inm.bbox.x1, drive.bbox.x1 + WELL_SIDE)
+
+    # Tap the substrate below row A and the well above row C
+    substrate = Rect(x, y - SUBSTRATE_TAP[0], max(sink.bbox.x1, inm.bbox.x1, drive.bbox.x1),
+                     y - SUBSTRATE_TAP[1])
+    layout.tap("p", substrate)
+    pdiff_top = max(placed.diffusions[0].y1 for placed in (mirror, load, drive)) + 12
+    well_tap = Rect(x + WELL_SIDE, pdiff_top + TAP_SPACE, drive.bbox.x1 - WELL_SIDE,
+                    pdiff_top + TAP_SPACE + TAP_WIDTH)
+    layout.tap("n", well_tap)
+    nwell = Rect(x - WELL_SIDE, row_c, drive.bbox.x1 + WELL_SIDE, well_tap.y1 + WELL_OVER_TAP)
     layout.paint("nwell", nwell)
 
-    # Join the tail and sink gates (VBN) in local interconnect
-    tail_gates = Rect(tail.gates[0].x0, tail.gates[0].y0, tail.gates[-1].x1, tail.gates[0].y1)
-    sink_gates = Rect(sink.gates[0].x0, sink.gates[0].y0, sink.gates[-1].x1, sink.gates[0].y1)
-    layout.paint("locali", tail_gates)
-    layout.paint("locali", sink_gates)
-    drop_x = sink.diffusions[0].x1 + 46
-    layout.paint("locali", Rect(tail_gates.x1, tail_gates.y0, drop_x + 34, tail_gates.y1))
-    layout.paint("locali", Rect(drop_x, sink_gates.y0, drop_x + 34, tail_gates.y1))
+    # Drains: the middle contact of two fingers, else the right one but for INP's
+    tail_drain = tail.diffusions[drain_of(tail, 1)]
+    sink_drain = sink.diffusions[drain_of(sink, 1)]
+    inp_drain_index, inm_drain_index = drain_of(inp, 0), drain_of(inm, 1)
+    inp_drain, inm_drain = inp.diffusions[inp_drain_index], inm.diffusions[inm_drain_index]
+    mirror_drain = mirror.diffusions[drain_of(mirror, 1)]
+    load_drain = load.diffusions[drain_of(load, 1)]
+    drive_drain = drive.diffusions[drain_of(drive, 1)]
 
-    # Join the pair sources (TAIL) and drop to the tail drain
-    tail_drain = tail.diffusions[1]
-    layout.paint("locali", Rect(inp.diffusions[1].x0, inp.diffusions[1].y1 - 60,
-                                inm.diffusions[0].x1, inp.diffusions[1].y1))
-    top = inp.diffusions[1].y1 - 30
-    for point_y in (tail_drain.y1 - 30, top):
-        layout.contact("mcon", tail_drain.cx, point_y)
-    layout.paint("metal1", Rect(tail_drain.cx - 16, tail_drain.y1 - 60, tail_drain.cx + 16, top + 30))
+    # Tie the sources to the taps in local interconnect
+    for placed, drain in ((tail, tail_drain), (sink, sink_drain)):
+        for contact in sources_of(placed, placed.diffusions.index(drain)):
+            layout.paint("locali", Rect(contact.x0, substrate.y1 - TAP_INSET - 10,
+                                        contact.x1, contact.y0 + 10))
+    for placed, drain in ((mirror, mirror_drain), (load, load_drain), (drive, drive_drain)):
+        for contact in sources_of(placed, placed.diffusions.index(drain)):
+            layout.paint("locali", Rect(contact.x0, contact.y1 - 10,
+                                        contact.x1, well_tap.y0 + TAP_INSET + 10))
 
-    # Join mirror and load gates to the mirror drain, and load drain to the driver gate
-    mirror_gate = Rect(mirror.gates[0].x0, mirror.gates[0].y0, load.gates[0].x1, mirror.gates[0].y1)
-    layout.paint("locali", mirror_gate)
-    mirror_drain = mirror.diffusions[1]
-    layout.paint("locali", Rect(mirror_drain.x0, mirror_gate.y0, mirror_drain.x1, mirror_drain.y1))
-    load_drain = load.diffusions[1]
-    drive_gate = drive.gates[0]
-    layout.contact("mcon", drive_gate.cx, drive_gate.cy)
-    layout.wire("metal1", (load_drain.cx, drive_gate.cy), (drive_gate.cx, drive_gate.cy))
-    layout.wire("metal1", (load_drain.cx, drive_gate.cy), (load_drain.cx, load_drain.y0 + 30))
+    # Join the row A gates (VBN) along the taller device's gates and run them out to bias_x
+    gate_row = max(tail.gates[0], sink.gates[0], key=lambda rect: rect.y0)
+    bias = Rect(tail.gates[0].x0, gate_row.y0, bias_x + 17, gate_row.y1)
+    layout.paint("locali", bias)
+    # Cover the gate contacts' own overhang, so that no notch is left under the strip
+    for placed in (tail, sink):
+        layout.paint("locali", Rect(placed.gates[0].x0 - LI_OVERHANG, placed.gates[0].y0,
+                                    placed.gates[-1].x1 + LI_OVERHANG, bias.y1))
 
-    # Drop MIRROR to the PD-side input drain
-    mirror_input = inp.diffusions[0]
-    column = mirror_input.cx
-    layout.contact("mcon", column, mirror_input.y1 - 30)
-    layout.contact("mcon", mirror_drain.cx, mirror_drain.y0 + 30)
-    layout.wire("metal1", (column, mirror_input.y1 - 30), (column, mirror.bbox.y0 - 60))
-    layout.wire("metal1", (column, mirror.bbox.y0 - 60), (mirror_drain.cx, mirror.bbox.y0 - 60))
-    layout.wire("metal1", (mirror_drain.cx, mirror.bbox.y0 - 60), (mirror_drain.cx, mirror_drain.y0 + 30))
+    # Run INP out to the left and INM out to the right
+    inp_gates, inm_gates = inp.gates, inm.gates
+    inp_strip = Rect(inp_x - 17, inp_gates[0].y0, inp_gates[-1].x1, inp_gates[0].y1)
+    inm_strip = Rect(inm_gates[0].x0, inm_gates[0].y0, inm_x + 17, inm_gates[0].y1)
+    layout.paint("locali", inp_strip)
+    layout.paint("locali", inm_strip)
 
-    # Drop STAGE1 to the VREF-side input drain
-    stage1_input = inm.diffusions[1]
-    layout.contact("mcon", stage1_input.cx, stage1_input.y1 - 30)
+    # Join the pair sources and the tail drain (TAIL) on a track above row A
+    track = row_a_top + TAIL_TRACK
+    tail_points = [contact.cx for contact in sources_of(inp, inp_drain_index) + sources_of(inm, inm_drain_index)]
+    for point_x, contact in zip(tail_points, sources_of(inp, inp_drain_index) + sources_of(inm, inm_drain_index)):
+        layout.contact("mcon", point_x, contact.y0 + 30)
+        layout.wire("metal1", (point_x, contact.y0 + 30), (point_x, track))
+    layout.contact("mcon", tail_drain.cx, tail_drain.y1 - 30)
+    layout.wire("metal1", (tail_drain.cx, tail_drain.y1 - 30), (tail_drain.cx, track))
+    tail_points.append(tail_drain.cx)
+    layout.wire("metal1", (min(tail_points), track), (max(tail_points), track))
+
+    # Join the mirror and load gates (MIRROR) and tie the mirror drain down to them
+    gate_y = drive.gates[0].cy
+    landing = min(inp_drain.cx, min(load_drain.cx, inm_drain.cx) - LANDING_SPACE)
+    if landing != inp_drain.cx:
+        landing = min(landing, inp_drain.cx - 60)
+    mirror_gates = Rect(min(mirror.gates[0].x0, landing - 17), mirror.gates[0].y0,
+                        load.gates[-1].x1, mirror.gates[0].y1)
+    layout.paint("locali", mirror_gates)
+    layout.paint("locali", Rect(mirror_drain.x0, mirror_gates.y0, mirror_drain.x1, mirror_drain.y1))
+
+    # Bring MIRROR up from the input drain, round the STAGE1 strap if it is in the way
+    layout.contact("mcon", inp_drain.cx, inp_drain.y1 - 30)
+    if landing == inp_drain.cx:
+        layout.wire("metal1", (inp_drain.cx, inp_drain.y1 - 30), (landing, gate_y))
+    else:
+        jog_y = row_c - MIRROR_TRACK
+        layout.wire("metal1", (inp_drain.cx, inp_drain.y1 - 30), (inp_drain.cx, jog_y))
+        layout.wire("metal1", (inp_drain.cx, jog_y), (landing, jog_y))
+        layout.wire("metal1", (landing, jog_y), (landing, gate_y))
+    layout.contact("mcon", landing, gate_y)
+
+    # Join the load drain, the driver gate and the VREF-side input drain (STAGE1) along row C's gates
+    drive_gates = Rect(drive.gates[0].x0, drive.gates[0].y0, drive.gates[-1].x1, drive.gates[0].y1)
+    layout.paint("locali", drive_gates)
+    drive_gate_x = drive_gates.x0 + 17
+    layout.contact("mcon", drive_gate_x, gate_y)
     layout.contact("mcon", load_drain.cx, load_drain.y0 + 30)
-    layout.wire("metal1", (stage1_input.cx, stage1_input.y1 - 30), (stage1_input.cx, mirror.bbox.y0 - 140))
-    layout.wire("metal1", (stage1_input.cx, mirror.bbox.y0 - 140), (load_drain.cx, mirror.bbox.y0 - 140))
-    layout.wire("metal1", (load_drain.cx, mirror.bbox.y0 - 140), (load_drain.cx, load_drain.y0 + 30))
+    layout.wire("metal1", (load_drain.cx, load_drain.y0 + 30), (load_drain.cx, gate_y))
+    layout.wire("metal1", (min(load_drain.cx, inm_drain.cx), gate_y),
+                (max(drive_gate_x, inm_drain.cx), gate_y), PAD_HEIGHT)
+    layout.contact("mcon", inm_drain.cx, inm_drain.y1 - 30)
+    layout.wire("metal1", (inm_drain.cx, inm_drain.y1 - 30), (inm_drain.cx, gate_y))
 
-    # Bring OUT from the driver drain down to the sink drain
-    drive_drain = drive.diffusions[1]
-    sink_drain = sink.diffusions[1]
-    out_x = max(drive_drain.cx, sink.bbox.x1 + 60)
+    # Bring OUT from the sink drain up to the driver drain, clear of rows A and B
+    out_x = max(drive_drain.cx, sink.bbox.x1 + OUT_SPACE, inm.bbox.x1 + OUT_SPACE)
+    sink_y = sink_drain.y1 - 30
+    layout.contact("mcon", sink_drain.cx, sink_y)
     layout.contact("mcon", drive_drain.cx, drive_drain.cy)
-    layout.contact("mcon", sink_drain.cx, sink_drain.cy)
-    layout.wire("metal1", (drive_drain.cx, drive_drain.cy), (out_x, drive_drain.cy))
-    layout.wire("metal1", (out_x, drive_drain.cy), (out_x, sink_drain.cy))
-    layout.wire("metal1", (out_x, sink_drain.cy), (sink_drain.cx, sink_drain.cy))
+    layout.wire("metal1", (sink_drain.cx, sink_y), (out_x, drive_drain.cy))
+    layout.wire("metal1", (drive_drain.cx, drive_drain.cy), (out_x, drive_drain.cy), PAD_HEIGHT)
 
-    # Strap the sources to VSS and VDD in metal 1
-    vss_y = tail.diffusions[0].y0 + 30
-    for contact in (tail.diffusions[0], tail.diffusions[2], sink.diffusions[0], sink.diffusions[2]):
-        layout.contact("mcon", contact.cx, vss_y)
-    layout.wire("metal1", (tail.diffusions[0].cx, vss_y), (sink.diffusions[2].cx, vss_y), 60)
-    vdd_y = tap.cy
-    layout.wire("metal1", (tap.x0 + 40, vdd_y), (tap.x1 - 40, vdd_y), 84)
-    for point_x in range(tap.x0 + 60, tap.x1 - 60, 200):
-        layout.contact("mcon", point_x, vdd_y)
-    for contact in (mirror.diffusions[0], load.diffusions[0], drive.diffusions[0]):
-        layout.contact("mcon", contact.cx, contact.y1 - 30)
-        layout.wire("metal1", (contact.cx, contact.y1 - 30), (contact.cx, vdd_y))
+    # Strap both taps in metal 1
+    for tap in (substrate, well_tap):
+        layout.wire("metal1", (tap.x0 + 40, tap.cy), (tap.x1 - 40, tap.cy), 84)
+        for point_x in range(tap.x0 + 60, tap.x1 - 60, 200):
+            layout.contact("mcon", point_x, tap.cy)
 
     return ComparatorPins(
-        inp_gate=(inp.gates[0].cx, inp.gates[0].cy),
-        inm_gate=(inm.gates[0].cx, inm.gates[0].cy),
-        bias=sink_gates,
-        drive_drain=(drive_drain.cx, drive_drain.cy),
-        out=(out_x, sink_drain.cy),
-        vss_y=vss_y, vss_span=(tail.diffusions[0].cx, sink.diffusions[2].cx),
-        vdd_y=vdd_y, vdd_span=(tap.x0 + 40, tap.x1 - 40),
+        inp=(inp_x, inp_strip.cy),
+        inm=(inm_x, inm_strip.cy),
+        bias=(bias_x, bias.cy),
+        out=(out_x, drive_drain.cy),
+        vss_strap=substrate, vdd_strap=well_tap,
         nwell=nwell, row_c=row_c,
-        bbox=tail.bbox.union(sink.bbox).union(inm.bbox).union(mirror.bbox).union(drive.bbox).union(nwell),
+        bbox=Rect(x - WELL_SIDE, y, right, nwell.y1),
     )

@@ -33,6 +33,10 @@ PMOS_ROW = 560
 FIRED_TRACK = 300
 HELD_TRACK = 460
 
+# Taps stop short of the last column, and the n-well runs on past them
+TAP_TRIM = 72
+WELL_BEYOND_TAP = 80
+
 # Devices by column: (name, PMOS left, PMOS right, NMOS left, NMOS right, gate)
 COLUMNS = (
     ("set_a", "VDD", "SET_MID", "VSS", "FIRED", "RST"),
@@ -41,6 +45,9 @@ COLUMNS = (
     ("hold_b", "HELD", "HOLD_MID", "VSS", "HELD", "FIRED"),
     ("hold_a", "HOLD_MID", "VDD", "HELD", "VSS", "COMP"),
 )
+
+# Right edge of the n-well from the NMOS row's left end
+WELL_RIGHT = len(COLUMNS) * PITCH - TAP_TRIM + WELL_BEYOND_TAP
 
 
 def draw(layout, sizing, x, y):
@@ -122,12 +129,12 @@ def draw(layout, sizing, x, y):
 
     # Tap the rows and strap the supplies
     ndiff_bottom = nmos[0].diffusions[0].y0 - 12
-    ptap = Rect(x, ndiff_bottom - 74 - 84, x + len(COLUMNS) * PITCH - 72, ndiff_bottom - 74)
+    ptap = Rect(x, ndiff_bottom - 74 - 84, x + len(COLUMNS) * PITCH - TAP_TRIM, ndiff_bottom - 74)
     layout.tap("p", ptap)
     pdiff_top = pmos[0].diffusions[0].y1 + 12
-    ntap = Rect(x, pdiff_top + 74, x + len(COLUMNS) * PITCH - 72, pdiff_top + 74 + 84)
+    ntap = Rect(x, pdiff_top + 74, x + len(COLUMNS) * PITCH - TAP_TRIM, pdiff_top + 74 + 84)
     layout.tap("n", ntap)
-    nwell = Rect(x - pfet_shift - 40, y + PMOS_ROW, ntap.x1 + 80, ntap.y1 + 70)
+    nwell = Rect(x - pfet_shift - 40, y + PMOS_ROW, ntap.x1 + WELL_BEYOND_TAP, ntap.y1 + 70)
     layout.paint("nwell", nwell)
     for strap, devices, net in ((ptap, nmos, "VSS"), (ntap, pmos, "VDD")):
         layout.wire("metal1", (strap.x0 + 40, strap.cy), (strap.x1 - 40, strap.cy), 84)

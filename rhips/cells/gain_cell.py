@@ -7,6 +7,10 @@ from rhips.layout import DeviceSpec, Rect
 
 SUBCKT_PORTS = "D WG RS RL SN VSS"
 
+# Box to box: write to read, and read to select, in layout units
+WRITE_GAP = 60
+SELECT_GAP = 64
+
 
 def subckt(sizing):
     write, read, select = sizing["write"], sizing["read"], sizing["select"]
@@ -58,15 +62,15 @@ def draw(layout, sizing, x, y, name, mirrored=False):
     select_y = read_drain_y - (select_shape.diffusions[0].cy - select_shape.bbox.y0)
     if mirrored:
         select = layout.device(f"{name}_select", select_spec, x, select_y)
-        read = layout.device(f"{name}_read", read_spec, select.bbox.x1 + 64, read_y)
-        write = layout.device(f"{name}_write", write_spec, read.bbox.x1 + 60, y)
+        read = layout.device(f"{name}_read", read_spec, select.bbox.x1 + SELECT_GAP, read_y)
+        write = layout.device(f"{name}_write", write_spec, read.bbox.x1 + WRITE_GAP, y)
         data, source = write.diffusions[1], write.diffusions[0]
         drain, ground = read.diffusions[0], read.diffusions[1]
         select_source, read_line = select.diffusions[1], select.diffusions[0]
     else:
         write = layout.device(f"{name}_write", write_spec, x, y)
-        read = layout.device(f"{name}_read", read_spec, write.bbox.x1 + 60, read_y)
-        select = layout.device(f"{name}_select", select_spec, read.bbox.x1 + 64, select_y)
+        read = layout.device(f"{name}_read", read_spec, write.bbox.x1 + WRITE_GAP, read_y)
+        select = layout.device(f"{name}_select", select_spec, read.bbox.x1 + SELECT_GAP, select_y)
         data, source = write.diffusions[0], write.diffusions[1]
         drain, ground = read.diffusions[1], read.diffusions[0]
         select_source, read_line = select.diffusions[0], select.diffusions[1]

@@ -1,36 +1,15 @@
 """PWM pixel layout."""
 
 from rhips.cells import comparator, fire_latch, gain_cell
-from rhips.layout import DeviceLibrary, DeviceSpec, Layout, Rect, microns, units
+from rhips.errors import RhipsError
+from rhips.layout import DeviceLibrary, DeviceSpec, Layout, Rect, microns
 from rhips.magic import draw
-
-# Pixel outline and the photodiode's corner, in layout units
-MARGIN = 140
-WIDTH = 5400
-HEIGHT = 6100
-
-# Column lines (metal 2), by x
-# The read lines pass between the photodiode route and the memory because
-# the column holds them at VDD while the pixel integrates. The data bus and
-# PRDY, which move then, stay on the far side of the memory.
-COLUMN_X = {"RBL3": 2760, "RBL2": 2860, "RBL1": 2960, "RBL0": 3060, "VSS": 3827, "VDD": 3950,
-            "D0": 4432, "D1": 4532, "D2": 4632, "D3": 4732, "PRDY": 4832}
+from rhips.models.area import HEIGHT, LATCH_SPACE, LATCH_Y, MEMORY_PITCH, MEMORY_TAP, MEMORY_Y, RESET_DIFF_X, plan
 
 # Row lines (metal 3), by y; WWL is the pixel's own track to the memory, and
 # CCLK and RRRE run level with the cycle register's gates
 ROW_Y = {"WWL": 3780, "VSS": 3940, "VDD": 4100, "RST_B": 4260, "RST": 4420,
          "VBN": 4580, "VREF": 4740, "RMRE": 4900}
-
-# Local drops from the row lines to the comparator, and the COMP track
-VREF_X = 5150
-VBN_X = 5250
-COMP_X = 4995
-BIAS_X = 4190
-
-MEMORY_X = 3160
-MEMORY_PITCH = 540
-LATCH_X = 880
-RESET_DIFF_X = 300
 
 # Light shield: metal-5 stripes centred on every multiple of the pitch and
 # metal-4 stripes over their gaps, overlapping by 0.3 um, so that no light
@@ -42,6 +21,7 @@ SHIELD_PITCH = 1220
 SHIELD_METAL5 = 720
 SHIELD_OVERLAP = 60
 SHIELD_SPINE = 300
+SHIELD_GAP = 100
 SHIELD_TIE_Y = 5400
 
 
@@ -65,44 +45,84 @@ def shield_stripes(window):
     return stripes
 
 
-def draw_shield(layout, window):
-    spine = Rect(WIDTH - SHIELD_SPINE, 0, WIDTH, HEIGHT)
+def draw_shield(layout, window, width):
+    spine = Rect(width - SHIELD_SPINE, 0, width, HEIGHT)
     layout.paint("metal4", spine)
     stripes = shield_stripes(window)
     for layer, y0, y1 in stripes:
-        # Keep stripes that meet the photodiode's window to its right
-        x0 = window.x1 if y0 < window.y1 and y1 > window.y0 else 0
-        layout.paint(layer, Rect(x0, y0, WIDTH, y1))
+        # Keep stripes that meet the photodiode's window to its right, and take a metal-4
+        # stripe that stops just short of the window's top on up to it, so that no narrow
+        # gap opens under the band above the window
+        meets = y0 < window.y1 and y1 > window.y0
+        if layer == "metal4" and meets and 0 < window.y1 - y1 < SHIELD_GAP:
+            y1 = window.y1
+        layout.paint(layer, Rect(window.x1 if meets else 0, y0, width, y1))
         if layer == "metal5":
             layout.contact("via4", spine.cx, (y0 + y1) // 2)
 
-    # Close the band between the window and the first full-width metal-4 stripe
+    # Close the band between the window and the first full-width metal-4 stripe, past the
+    # window's corner so that it never meets a cut stripe at a neck
     above = min(y0 for layer, y0, y1 in stripes if layer == "metal4" and y0 >= window.y1)
-    layout.paint("metal4", Rect(0, window.y1, window.x1, above + SHIELD_OVERLAP))
+    layout.paint("metal4", Rect(0, window.y1, window.x1 + SHIELD_OVERLAP, above + SHIELD_OVERLAP))
+
+
+def ground_jog(layout, point, column_x):
+    """A ground contact over to the VSS column, as tall as the pads at its ends."""
+    x, y = point
+    layout.paint("metal1", Rect(min(x - 29, column_x - 26), y - 37, max(x + 29, column_x + 26), y + 37))
+    layout.contact("via1", column_x, y)
+
+
+def check_grid(sizing):
+    """Refuse sizes that Magic would draw other than the netlist says."""
+    drawn = {name: (size.w, size.l) for name, size in sizing.devices.items()}
+    for name, spec in comparator.specs(sizing).items():
+        drawn[name] = (spec.w, spec.l)
+    for name, values in drawn.items():
+        for value in values:
+            if abs(value * 100 - round(value * 100)) > 1e-6:
+                raise RhipsError(f"{sizing.source}: {name} {value:g} um (per finger) is off the "
+                                 f"0.01 um grid, so Magic would draw another size than the netlist")
+
+
+def check_drawn(name, drawn, planned):
+    if drawn != planned:
+        raise RhipsError(f"drawn {name} {drawn} differs from the floorplan model's {planned}; "
+                         f"rhips/models/area.py no longer matches the generators")
 
 
 def build(sizing, build_folder):
+    check_grid(sizing)
+    floor = plan(sizing)
+    failures = floor.failures()
+    if failures:
+        rules = ", ".join(f"{rule} ({microns(value):+.3f} um)" for rule, value in failures.items())
+        raise RhipsError(f"{sizing.source}: the sizes do not fit the pixel floorplan: {rules}")
+    width, columns = floor.width, floor.columns
+
     library = DeviceLibrary((build_folder / "devices").resolve())
     layout = Layout("pwm_pixel", library)
-    layout.boundary = Rect(0, 0, WIDTH, HEIGHT)
+    layout.boundary = Rect(0, 0, width, HEIGHT)
     rows = dict(ROW_Y)
-    side = units(sizing.photodiode_side)
 
     # Photodiode, with one contact under the reset drain
-    photodiode = Rect(MARGIN, MARGIN, MARGIN + side, MARGIN + side)
+    photodiode = floor.photodiode
     layout.paint("ndiode", photodiode)
     contact_y = photodiode.y1 - 60
 
-    # Comparator right of the photodiode, with its substrate tap
-    comp_x = photodiode.x1 + 180
-    comp = comparator.draw(layout, sizing, comp_x, 260)
-    layout.tap("p", Rect(comp_x, 120, comp.bbox.x1 - 40, 204))
-    layout.contact("via1", COLUMN_X["VSS"], comp.vss_y)
-    layout.contact("via1", COLUMN_X["VDD"], comp.vdd_y)
+    # Comparator at the right column's origin, with its supplies run to the columns
+    gap_x = photodiode.x1 + 70
+    comp = comparator.draw(layout, sizing, floor.origin, comparator.ROW_A_Y, gap_x, floor.vref_x, floor.vbn_x)
+    check_drawn("comparator box", comp.bbox.x1, floor.comparator_right)
+    check_drawn("comparator top", comp.bbox.y1, floor.comparator_top)
+    check_drawn("comparator OUT column", comp.out[0], floor.out_x)
+    for strap, net in ((comp.vss_strap, "VSS"), (comp.vdd_strap, "VDD")):
+        layout.wire("metal1", (strap.x0 + 40, strap.cy), (max(strap.x1 - 40, columns[net] + 26), strap.cy), 84)
+        layout.contact("via1", columns[net], strap.cy)
 
-    # Latch and word-line driver above the photodiode
-    latch_y = photodiode.y1 + 232
-    latch = fire_latch.draw(layout, sizing, LATCH_X, latch_y)
+    # Latch and word-line driver above the photodiode, right of reset and cancel
+    latch_y = photodiode.y1 + LATCH_Y
+    latch = fire_latch.draw(layout, sizing, floor.latch_x, latch_y)
     pmos_row = latch_y + fire_latch.PMOS_ROW
 
     # Reset and charge-cancel devices in the latch's well
@@ -111,20 +131,23 @@ def build(sizing, build_folder):
     cancel_spec = DeviceSpec("pfet", cancel_size.w, cancel_size.l, gate="bottom")
     shift = library.shape(reset_spec).diffusions[0].x0 - library.shape(reset_spec).bbox.x0 - 12
     reset = layout.device("reset", reset_spec, RESET_DIFF_X - shift, pmos_row)
-    cancel_shift = library.shape(cancel_spec).diffusions[0].x0 - library.shape(cancel_spec).bbox.x0 - 12
-    cancel = layout.device("cancel", cancel_spec, reset.diffusions[1].x1 + 12 + 72 - cancel_shift, pmos_row)
-    layout.paint("nwell", Rect(RESET_DIFF_X - 70, pmos_row, latch.nwell.x0 + 10,
-                               reset.diffusions[0].y1 + 12 + 70))
+    cancel = layout.device("cancel", cancel_spec, reset.bbox.x1, pmos_row)
+    check_drawn("latch position", cancel.bbox.x1 + LATCH_SPACE, floor.latch_x)
+    pdiff_top = max(reset.diffusions[0].y1, cancel.diffusions[0].y1) + 12
+    layout.paint("nwell", Rect(RESET_DIFF_X - 70, pmos_row, latch.nwell.x0 + 10, pdiff_top + 70))
 
     # Tie the reset drain and both cancel diffusions to PD
     reset_drain, cancel_left, cancel_right = reset.diffusions[1], cancel.diffusions[0], cancel.diffusions[1]
     layout.paint("locali", Rect(reset_drain.x0, cancel_left.y0, cancel_left.x1, cancel_left.y0 + 60))
     layout.paint("locali", Rect(cancel_left.x0, cancel_left.y1 - 40, cancel_right.x1, cancel_right.y1 + 40))
 
-    # Reset source to the latch's VDD strap
+    # Reset source to the latch's VDD strap, reaching up past a short reset
     vdd_strap_y = latch.vdd_y
-    layout.wire("metal1", (reset.diffusions[0].cx, vdd_strap_y), (latch.vdd_strap.x0 + 40, vdd_strap_y), 84)
-    layout.contact("mcon", reset.diffusions[0].cx, vdd_strap_y)
+    reset_source = reset.diffusions[0]
+    if reset_source.y1 < vdd_strap_y + 17:
+        layout.paint("locali", Rect(reset_source.x0, reset_source.y1 - 10, reset_source.x1, vdd_strap_y + 17))
+    layout.wire("metal1", (reset_source.cx, vdd_strap_y), (latch.vdd_strap.x0 + 40, vdd_strap_y), 84)
+    layout.contact("mcon", reset_source.cx, vdd_strap_y)
 
     # Join the cancel gate to the latch's RST column
     cancel_gate = cancel.gates[0]
@@ -138,32 +161,29 @@ def build(sizing, build_folder):
     layout.paint("locali", Rect(pd_x - 17, contact_y - 40, pd_x + 17, contact_y + 40))
     layout.contact("mcon", pd_x, contact_y)
     layout.wire("metal1", (pd_x, reset_drain.y0 + 30), (pd_x, contact_y))
-    gap_x = photodiode.x1 + 70
     layout.wire("metal1", (pd_x, pd_turn_y), (gap_x, pd_turn_y))
-    layout.wire("metal1", (gap_x, pd_turn_y), (gap_x, comp.inp_gate[1]))
-    layout.wire("metal1", (gap_x, comp.inp_gate[1]), (comp.inp_gate[0], comp.inp_gate[1]))
-    layout.contact("mcon", *comp.inp_gate)
-    layout.label("PD", "metal1", Rect(gap_x - 10, comp.inp_gate[1] + 100, gap_x + 10, comp.inp_gate[1] + 120))
+    layout.wire("metal1", (gap_x, pd_turn_y), comp.inp)
+    layout.contact("mcon", *comp.inp)
+    layout.label("PD", "metal1", Rect(gap_x - 10, comp.inp[1] + 100, gap_x + 10, comp.inp[1] + 120))
 
     # Memory: four data bits and the cycle register on top
-    memory_y = comp.bbox.y1 + 200 + 84 + 74 - 26
-    cells = [gain_cell.draw(layout, sizing, MEMORY_X, memory_y + bit * MEMORY_PITCH,
+    memory_x = floor.memory_x
+    cells = [gain_cell.draw(layout, sizing, memory_x, MEMORY_Y + bit * MEMORY_PITCH,
                             f"mem{bit}" if bit < 4 else "cycle", mirrored=bit < 4)
              for bit in range(5)]
     memory_right = max(cell.bbox.x1 for cell in cells)
-    memory_tap = Rect(MEMORY_X, memory_y + 26 - 74 - 84, memory_right, memory_y + 26 - 74)
+    check_drawn("memory right edge", memory_right, floor.memory_right)
+    memory_tap = Rect(memory_x, MEMORY_Y - MEMORY_TAP[0], memory_right, MEMORY_Y - MEMORY_TAP[1])
     layout.tap("p", memory_tap)
 
     # Memory straps: ground, write word line and memory read enable
     ground_x = cells[0].ground[0]
     layout.wire("metal1", (ground_x, memory_tap.cy), (ground_x, cells[3].ground[1]))
     layout.contact("mcon", ground_x, memory_tap.cy)
-    layout.contact("via1", ground_x, memory_tap.cy)
     for cell in cells:
         layout.contact("mcon", *cell.ground)
-    cycle_ground = cells[4].ground
-    layout.wire("metal1", cycle_ground, (COLUMN_X["VSS"], cycle_ground[1]))
-    layout.contact("via1", COLUMN_X["VSS"], cycle_ground[1])
+    for ground in ((ground_x, memory_tap.cy), cells[4].ground):
+        ground_jog(layout, ground, columns["VSS"])
     wwl_x = cells[0].write_gate[0]
     layout.wire("metal1", (wwl_x, min(rows["WWL"], cells[0].write_gate[1])),
                 (wwl_x, max(rows["WWL"], cells[3].write_gate[1])))
@@ -180,10 +200,10 @@ def build(sizing, build_folder):
         layout.contact("mcon", *cell.data)
         layout.contact("mcon", *cell.read_line)
         if data_net:
-            layout.wire("metal1", cell.data, (COLUMN_X[data_net], cell.data[1]))
-            layout.contact("via1", COLUMN_X[data_net], cell.data[1])
-        layout.wire("metal1", cell.read_line, (COLUMN_X[line_net], cell.read_line[1]))
-        layout.contact("via1", COLUMN_X[line_net], cell.read_line[1])
+            layout.wire("metal1", cell.data, (columns[data_net], cell.data[1]))
+            layout.contact("via1", columns[data_net], cell.data[1])
+        layout.wire("metal1", cell.read_line, (columns[line_net], cell.read_line[1]))
+        layout.contact("via1", columns[line_net], cell.read_line[1])
         label = f"SN{bit}" if bit < 4 else "SNR"
         layout.label(label, "locali", cell.storage)
 
@@ -207,7 +227,7 @@ def build(sizing, build_folder):
     # WWL from the driver up to its track
     wwl_bottom_x, wwl_bottom_y = latch.wwl
     layout.contact("via1", wwl_bottom_x, wwl_bottom_y)
-    layout.wire("metal2", (wwl_bottom_x, wwl_bottom_y), (wwl_bottom_x, rows["WWL"]), 52)
+    layout.wire("metal2", (wwl_bottom_x, wwl_bottom_y), (wwl_bottom_x, rows["WWL"]), 72)
     layout.contact("via2", wwl_bottom_x, rows["WWL"])
     layout.wire("metal3", (wwl_bottom_x, rows["WWL"]), (wwl_x, rows["WWL"]))
     layout.label("WWL", "metal3", Rect(wwl_x - 10, rows["WWL"] - 10, wwl_x + 10, rows["WWL"] + 10))
@@ -222,52 +242,51 @@ def build(sizing, build_folder):
     for strap, net, x in ((latch.vss_strap, "VSS", latch.vss_strap.x0 + 60),
                           (latch.vdd_strap, "VDD", latch.vdd_strap.x1 - 200)):
         layout.contact("via1", x, strap.cy)
-        layout.wire("metal2", (x, strap.cy), (x, rows[net]), 52)
+        layout.wire("metal2", (x, strap.cy), (x, rows[net]), 72)
         layout.contact("via2", x, rows[net])
 
-    # COMP from the comparator's driver to the latch
+    # COMP from the comparator's OUT column to the latch
     comp_gate_x = latch.comp_gate[0]
     comp_y = latch.fired[1]
+    comp_x, out_y = floor.comp_x, comp.out[1]
     stack(layout, comp_gate_x, comp_y)
-    layout.wire("metal3", (comp_gate_x, comp_y), (COMP_X, comp_y))
-    layout.contact("via2", COMP_X, comp_y)
-    layout.wire("metal2", (COMP_X, comp_y), (COMP_X, comp.drive_drain[1]), 52)
-    layout.contact("via1", COMP_X, comp.drive_drain[1])
-    layout.wire("metal1", (COMP_X, comp.drive_drain[1]), comp.drive_drain)
+    layout.wire("metal3", (comp_gate_x, comp_y), (comp_x, comp_y))
+    layout.contact("via2", comp_x, comp_y)
+    layout.wire("metal2", (comp_x, comp_y), (comp_x, out_y), 52)
+    layout.wire("metal1", comp.out, (comp_x, out_y))
+    layout.contact("via1", comp_x, out_y)
     layout.label("COMP", "metal3", Rect(comp_gate_x + 200, comp_y - 10, comp_gate_x + 220, comp_y + 10))
 
-    # VREF and VBN down the right edge to the comparator
-    bias_point = (BIAS_X, comp.bias.cy)
-    for net, x, target in (("VREF", VREF_X, comp.inm_gate), ("VBN", VBN_X, bias_point)):
-        layout.wire("metal2", (x, rows[net]), (x, target[1]), 52)
+    # VREF and VBN down the right edge to the comparator's inputs
+    for net, target in (("VREF", comp.inm), ("VBN", comp.bias)):
+        x, y = target
+        layout.wire("metal2", (x, rows[net]), (x, y), 52)
         layout.contact("via2", x, rows[net])
-        layout.contact("via2", x, target[1])
-        layout.wire("metal3", (x, target[1]), target)
-        stack(layout, *target)
+        stack(layout, x, y, top="metal2")
 
     # Row and column lines across the whole cell, with their port labels
-    for net, x in COLUMN_X.items():
+    for net, x in columns.items():
         layout.paint("metal2", Rect(x - 20, 0, x + 20, HEIGHT))
         layout.label(net, "metal2", Rect(x - 20, HEIGHT - 40, x + 20, HEIGHT), port=True)
     for net, y in rows.items():
         if net == "WWL":
             continue
-        layout.paint("metal3", Rect(0, y - 30, WIDTH, y + 30))
-        if net not in COLUMN_X:
+        layout.paint("metal3", Rect(0, y - 30, width, y + 30))
+        if net not in columns:
             layout.label(net, "metal3", Rect(0, y - 30, 40, y + 30), port=True)
     for net in ("VSS", "VDD"):
-        layout.contact("via2", COLUMN_X[net], rows[net])
+        layout.contact("via2", columns[net], rows[net])
 
     # Shield everything but the photodiode with grounded metal
     window = photodiode.grown(SHIELD_CLEARANCE)
-    draw_shield(layout, window)
-    stack(layout, COLUMN_X["VSS"], SHIELD_TIE_Y, top="metal3", bottom="metal2")
-    layout.contact("via3", COLUMN_X["VSS"], SHIELD_TIE_Y)
-    layout.paint("metal3", Rect(COLUMN_X["VSS"] - 60, SHIELD_TIE_Y - 120,
-                                COLUMN_X["VSS"] + 60, SHIELD_TIE_Y + 120))
+    draw_shield(layout, window, width)
+    stack(layout, columns["VSS"], SHIELD_TIE_Y, top="metal3", bottom="metal2")
+    layout.contact("via3", columns["VSS"], SHIELD_TIE_Y)
+    layout.paint("metal3", Rect(columns["VSS"] - 60, SHIELD_TIE_Y - 120,
+                                columns["VSS"] + 60, SHIELD_TIE_Y + 120))
 
     gds = draw(layout, build_folder)
-    area = microns(WIDTH) * microns(HEIGHT)
+    area = microns(width) * microns(HEIGHT)
     diode = microns(photodiode.width) * microns(photodiode.height)
-    return (f"drew {gds}: {microns(WIDTH):.2f} x {microns(HEIGHT):.2f} um = {area:.1f} um2, "
+    return (f"drew {gds}: {microns(width):.2f} x {microns(HEIGHT):.2f} um = {area:.1f} um2, "
             f"photodiode {diode:.1f} um2 ({100 * diode / area:.1f} %)")
