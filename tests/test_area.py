@@ -135,6 +135,7 @@ def test_drawn_outline_equals_floorplan(repo_root, tmp_path, name):
           f"fill {plan.fill_factor_pct:.3f} %", flush=True)
 
     assert boundary.left == 0 and boundary.bottom == 0
+    assert cell.bbox() == boundary, f"shapes reach {cell.dbbox()} beyond the outline"
     assert width == pytest.approx(plan.width_um, abs=GRID)
     assert height == pytest.approx(plan.height_um, abs=GRID)
     assert figures["cell_um2"] == pytest.approx(plan.area_um2, abs=GRID * (plan.width_um + plan.height_um))

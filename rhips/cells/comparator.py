@@ -195,13 +195,13 @@ def draw(layout, sizing, x, y, inp_x, inm_x, bias_x):
 
     # Join the pair sources and the tail drain (TAIL) on a track above row A
     track = row_a_top + TAIL_TRACK
-    tail_points = [contact.cx for contact in sources_of(inp, inp_drain_index) + sources_of(inm, inm_drain_index)]
-    for point_x, contact in zip(tail_points, sources_of(inp, inp_drain_index) + sources_of(inm, inm_drain_index)):
-        layout.contact("mcon", point_x, contact.y0 + 30)
-        layout.wire("metal1", (point_x, contact.y0 + 30), (point_x, track))
+    pair_sources = sources_of(inp, inp_drain_index) + sources_of(inm, inm_drain_index)
+    for contact in pair_sources:
+        layout.contact("mcon", contact.cx, contact.y0 + 30)
+        layout.wire("metal1", (contact.cx, contact.y0 + 30), (contact.cx, track))
     layout.contact("mcon", tail_drain.cx, tail_drain.y1 - 30)
     layout.wire("metal1", (tail_drain.cx, tail_drain.y1 - 30), (tail_drain.cx, track))
-    tail_points.append(tail_drain.cx)
+    tail_points = [contact.cx for contact in pair_sources] + [tail_drain.cx]
     layout.wire("metal1", (min(tail_points), track), (max(tail_points), track))
 
     # Join the mirror and load gates (MIRROR) and tie the mirror drain down to them

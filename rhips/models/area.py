@@ -47,10 +47,11 @@ COLUMN_OFFSET = {"RBL3": 40, "RBL2": 140, "RBL1": 240, "RBL0": 340, "VSS": 1107,
                  "D0": 1712, "D1": 1812, "D2": 1912, "D3": 2012, "PRDY": 2112}
 MEMORY_OFFSET = 440
 
-# Right edge: COMP track beyond the columns, then the VREF and VBN drops and
-# the shield spine
+# Right edge: COMP track beyond the columns, then the VREF and VBN drops,
+# clear of the comparator, and the shield spine
 COMP_OFFSET = 2275
 VREF_SPACE = 155
+VREF_BEYOND_COMPARATOR = 50
 VBN_SPACE = 100
 EDGE_SPACE = 150
 
@@ -245,7 +246,7 @@ def plan(sizing):
     # Comparator at the origin, and the right edge beyond it or beyond the columns
     comparator_right, comparator_top, out_x = comparator_outline(sizing, origin, comparator.ROW_A_Y)
     comp_x = max(out_x, origin + COMP_OFFSET)
-    vref_x = comp_x + VREF_SPACE
+    vref_x = max(comp_x + VREF_SPACE, comparator_right + VREF_BEYOND_COMPARATOR)
     vbn_x = vref_x + VBN_SPACE
     width = vbn_x + EDGE_SPACE
 
