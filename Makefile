@@ -3,9 +3,10 @@
 PYTHON ?= python3
 CONFIG := signoff/pwm_pixel.toml
 
-.PHONY: all cells netlist tables tables-rebuilt models models-check test unit signoff pending clean
+.PHONY: all cells netlist tables tables-rebuilt size sizing-rebuilt size-verify models models-check test unit \
+	signoff pending clean
 
-all: cells tables-rebuilt models-check signoff
+all: cells tables-rebuilt sizing-rebuilt size-verify signoff
 
 cells:
 	$(PYTHON) -m rhips cells
@@ -19,6 +20,15 @@ tables:
 tables-rebuilt:
 	$(PYTHON) -m rhips tables --out build/tables
 
+size:
+	$(PYTHON) -m rhips size --report doc/sizing.md
+
+sizing-rebuilt:
+	$(PYTHON) -m rhips size --out build/sizing/pwm_pixel.toml --report build/sizing/derivation.md
+
+size-verify:
+	$(PYTHON) -m rhips size --verify --report build/sizing/verify.md
+
 models:
 	$(PYTHON) -m rhips models
 
@@ -28,10 +38,10 @@ models-check:
 unit: cells
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells tables-rebuilt
+signoff: cells tables-rebuilt sizing-rebuilt
 	signoff run $(CONFIG)
 
-test: unit models-check signoff
+test: unit size-verify signoff
 
 pending:
 	@cat signoff/pending

@@ -188,3 +188,50 @@ The held read-line precharge and the ``bus_charge`` row were given to a fresh re
      - ``held_precharge_source`` is on from the start of every simulation, which lies inside the reset.
 
 The reviewer found no fault in the hold itself. With RMRE low, a stored 1 under a held line ends at 1.9695 V after 5 ms at ff, the same as under a floating line, and the held line supplies about 13 fA per stored 1 from the column, not from the pixel's VDD.
+
+Review of the sizer
+-------------------
+
+The sizer's rules were given to a fresh reviewer with only the plan, the locked specification and a note of the rules (``doc/probes/review_sizer/change.md``). The reviewer worked with the sizes of the sizer's first run, which shrank every device that the outline did not need, and ran the decks in ``doc/probes/review_sizer``. Each finding changed the sizer or its check before the sizing was committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - SR1
+     - high
+     - The prediction check compared models with simulation only within 40 %, so a simulated 20 mV delay of up to 1.12 us (1.4 times the 0.8 us target) and a hold of down to 3.6 ms at 3.0 V (about 4.7 ms at 3.3 V) would have passed.
+     - ``rhips size --verify`` also holds the simulated figures to the sizer's targets and the limits: schematic delay at most 0.8 us at nine points, the hold of a write device 3.3 sigma leaky at least 5 ms at 3.0 V, offset sigma at most 10 mV, and the step-3999 target within 2 LSB with the simulated kick and ramp lag.
+     - ``rhips size --verify`` in CI (``make size-verify``), its Targets table, and ``tests/test_sizer.py`` for the bounds just inside and just past.
+   * - SR2
+     - medium
+     - The worst-point guard also ran on the 85 C hold, where the model runs 12 to 16 % long and a shrunken cell holds only 0.38 to 0.54 ms, so a correct sizing could fail the check, and the least-leaky-corner fault could be caught for the wrong reason.
+     - The guard runs only on the binding rows' own points: the hold at 3.0 V and 27 C, and the delay. The 85 C hold is compared point by point.
+     - ``rhips/verify.py`` guards and ``tests/test_sizer.py``.
+   * - SR3
+     - medium
+     - The 3.3 sigma derating (leakage times about 1.8 at ff) divides the nominal hold, so the derated claim can sit within 40 % of a nominal simulation while the nominal model is 51 % long.
+     - The nominal model is compared with the nominal simulation, and a copy of the netlist whose bit-0 write gate is raised by 3.3 sigma is held and must reach 5 ms at 3.0 V. Raising the gate by the shift checks the rule against a gate-shift simulation within 1 % (``tests/test_sizer.py``).
+     - ``rhips size --verify`` (retention rows at 3.0 V and the derated hold).
+   * - SR4
+     - medium
+     - A 2.9/0.72 tail does not track the bench's 4.2/2 reference: at ff -40 C it carries 161 nA, and interpolation between the table's lengths 0.5, 0.75 and 1 um is off by 17 to 66 %. A dark pixel drew 170 to 184 nA.
+     - The tail and the stage-2 sink keep the reference's 2 um length, and the sizer sets their widths only.
+     - ``rhips/sizer.py`` variables, and the static currents printed by ``rhips size --verify``.
+   * - SR5
+     - medium
+     - The code row rested on the reset kick and the ramp lag cancelling. A reset shrunk to 1.73 um for a gate-area tie-break left -1.7 to -1.8 mV of kick, which alone is 3.4 LSB at step 3999, and neither term was verified.
+     - The reset and cancel devices keep the plan's balanced 2.1/0.5 and 0.42/0.5, the tie-break no longer shrinks devices, and the check decodes step 3999 with the simulated kick and lag.
+     - ``rhips size --verify`` (code target). The code bench is not written yet.
+   * - SR6
+     - low
+     - The gate-area tie-break shrank the read device to 0.42/0.5 for 0.1 um2 of objective, which left about 1 fF on the storage node, raised the WWL feedthrough to 0.6 V and cut the ff 85 C hold to 0.38 ms.
+     - Where the outline does not move, the sizer raises the rows' smallest margin instead of shrinking gate area.
+     - ``doc/sizing.md`` (the memory cell fills its slot).
+
+The reviewer found no fault in the read disturb (a read lifts a stored 1 by 0.24 V and a stored 0 by 0.40 to 0.44 V only while it lasts), the WWL edge, the stored 0, the planted tail fault on the first run's tail, the guard's catch of the least-leaky-corner fault (the ss to ff hold ratio at 27 C is 3.2 to 3.9), or holding only the step-3999 target (the other targets stay within about 0.75 LSB). It suspected without showing them that bus coupling onto a small storage node, the yield of 1280 cells at 3.3 sigma (about 46 % of 16 x 16 arrays hold one cell beyond it) and a fill factor sized exactly at 15 % could matter. The first two stand as pending rows; the committed sizing's fill factor is above 16 %.

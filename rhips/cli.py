@@ -48,6 +48,17 @@ def command_models(arguments):
         check.predictions(arguments.tables, arguments.sizing)
 
 
+def command_size(arguments):
+    if arguments.verify:
+        from rhips import verify
+        verify.run(arguments.tables, arguments.sizing, arguments.limits, arguments.project, arguments.build,
+                   arguments.jobs, arguments.only, arguments.report)
+    else:
+        from rhips import sizer
+        sizer.run(arguments.tables, arguments.limits, arguments.project, arguments.out, arguments.evaluations,
+                  arguments.report)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rhips")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -73,6 +84,21 @@ def main(argv=None):
     models.add_argument("--pending", default="signoff/pending")
     models.add_argument("--report", default=None, help="also write the check's table to this file")
     models.set_defaults(run=command_models)
+
+    size = commands.add_parser("size", help="size the pixel, or check the sizing against simulation")
+    size.add_argument("--verify", action="store_true", help="simulate the sized schematic and compare")
+    size.add_argument("--tables", default="tables")
+    size.add_argument("--limits", default="signoff/pwm_pixel.limits.toml")
+    size.add_argument("--project", default="signoff/pwm_pixel.toml", help="the project's own rows")
+    size.add_argument("--out", default="sizing/pwm_pixel.toml")
+    size.add_argument("--evaluations", type=int, default=400, help="model evaluations per block and round")
+    size.add_argument("--sizing", default="sizing/pwm_pixel.toml", help="the sizing that --verify checks")
+    size.add_argument("--build", default="build")
+    size.add_argument("--jobs", type=int, default=None)
+    size.add_argument("--only", default="all", choices=("all", "retention"),
+                      help="verify every prediction, or only the low-supply retention")
+    size.add_argument("--report", default=None, help="also write the derivation or verification table here")
+    size.set_defaults(run=command_size)
 
     arguments = parser.parse_args(argv)
     try:

@@ -1,6 +1,7 @@
 """Reference simulations of the schematic pixel."""
 
 import math
+import re
 import statistics
 import time
 from pathlib import Path
@@ -19,6 +20,7 @@ READ_LINES = ("RBL0", "RBL1", "RBL2", "RBL3", "PRDY")
 BUS = ("D0", "D1", "D2", "D3")
 
 # Hold benches measure femtoamperes, so abstol stays at this value whatever gmin a caller picks
+
 GMIN = 1e-18
 ABSTOL = 1e-18
 
@@ -171,6 +173,29 @@ SETTLE = 200e-9
 GRID_STEP = 5e-9
 
 
+def leaky_netlist(netlist, shift):
+    """A copy of the pixel netlist whose bit-0 write device sees its gate raised by shift.
+
+    Raising the gate by a threshold shift stands in for a device that lies that far
+    below nominal, in its leakage and in its written level alike. Only the bench's copy
+    carries the source; the pixel netlist is left as it is.
+    """
+    netlist = Path(netlist)
+    text = netlist.read_text()
+    cell = re.search(r"^\.subckt gain_cell .*?^\.ends gain_cell$", text, re.M | re.S)
+    instance = re.search(r"^(xmem0 .*) gain_cell$", text, re.M)
+    if not cell or not instance or "\nxwrite D WG SN VSS " not in cell.group(0):
+        raise RhipsError(f"{netlist}: no gain_cell subcircuit with xwrite D WG SN VSS and no xmem0 to shift")
+    leaky = (cell.group(0).replace(".subckt gain_cell ", ".subckt gain_cell_leaky ")
+             .replace(".ends gain_cell", ".ends gain_cell_leaky")
+             .replace("\nxwrite D WG SN VSS ", f"\nvshift WG_SHIFTED WG dc {shift:.6g}\nxwrite D WG_SHIFTED SN VSS "))
+    text = text.replace(instance.group(0), f"{instance.group(1)} gain_cell_leaky")
+    out = netlist.with_name(f"{netlist.stem}_leaky_{shift * 1e3:.1f}mv.spice")
+    out.write_text(f"* {netlist.name} with bit 0's write gate raised by {shift * 1e3:.2f} mV\n"
+                   + text.replace(cell.group(0), cell.group(0) + "\n\n" + leaky))
+    return out
+
+
 def retention_stop(temperature):
     """Default tstop, past the slowest hold (ss, about 0.2 s at 27 C and 7 ms at 85 C)."""
     return 0.5 if temperature < 60 else 0.02
@@ -187,10 +212,39 @@ def grid(start, stop):
     return source("vgrid", "GRID", [(index * GRID_STEP, 0.0) for index in range(first, last + 1)])
 
 
+# Hold runs drive each data line through a driver resistance into its own line capacitance.
+# An ideal source straight on a line that meets only off write devices stopped the sized
+# pixel's stored-0 run at tt 27 C and 3.0 V on a timestep too small at the initial
+# timepoint, with either method.
+BUS_RESISTANCE = 1e3
+BUS_LOAD = 50e-15
+
+# A hold run that stops on a timestep too small is run once more with Gear's method. At
+# abstol 1e-18 the sized pixel's stored-0 run stopped so with the trapezoidal rule at ss
+# 27 C (37.5 ps in) and with Gear at tt 27 C (6.2 us in), and each ran with the other.
+METHODS = ("trap", "gear")
+
+
+def run_hold(figure, corner, temperature, runs_folder, build, expect, suffix):
+    """Run a hold deck, built by build(method), with the trapezoidal rule and then with Gear's."""
+    for method in METHODS:
+        try:
+            label = suffix if method == METHODS[0] else f"{suffix}_{method}"
+            figures, seconds = run(figure, corner, temperature, runs_folder, build(method), expect, label)
+        except RhipsError as error:
+            if "Timestep too small" not in str(error) or method == METHODS[-1]:
+                raise
+            print(f"{figure} {corner} {temperature:g} C: timestep too small with {method}, "
+                  f"running again with {METHODS[-1]}", flush=True)
+            continue
+        return figures, seconds
+
+
 def retention_deck(title, netlist, corner, temperature, gmin, stored, bus_points, span, analysis,
-                   vdd=VDD):
+                   vdd=VDD, method=METHODS[0]):
+    option = "" if method == METHODS[0] else f" method={method}"
     lines = [*opening(title, netlist, corner, temperature),
-             f".option gmin={gmin:g} abstol={ABSTOL:g}", "",
+             f".option gmin={gmin:g} abstol={ABSTOL:g}{option}", "",
              *supplies(vdd=vdd), "",
              "* pixel fired by a step on PD",
              pixel("xdut"),
@@ -200,17 +254,22 @@ def retention_deck(title, netlist, corner, temperature, gmin, stored, bus_points
              grid(*span)]
     if bus_points is None:
         bus_points = [(0.0, vdd * (1 - stored))]
-    lines += [source(f"v{bit.lower()}", bit, bus_points) for bit in BUS]
+    for bit in BUS:
+        lines += [source(f"v{bit.lower()}", f"{bit}_DRIVE", bus_points),
+                  f"r{bit.lower()} {bit}_DRIVE {bit} {BUS_RESISTANCE:g}", f"c{bit.lower()} {bit} 0 {BUS_LOAD:g}"]
     return deck(lines + control(*analysis))
 
 
 def droop(netlist, corner, temperature, runs_folder, threshold, stored=1, gmin=GMIN, stop=None,
-          max_step=20e-6, samples=HOLD_SAMPLES, vdd=VDD):
-    """Hold of a stored 1 (or 0) written with a 1 us window, until SN0 reaches threshold."""
+          max_step=20e-6, samples=HOLD_SAMPLES, vdd=VDD, label=""):
+    """Hold of a stored 1 (or 0) written with a 1 us window, until SN0 reaches threshold.
+
+    label names a netlist variant in the run folder, so that its runs keep apart.
+    """
     if stored not in (0, 1):
         raise RhipsError(f"stored bit must be 0 or 1, not {stored!r}")
     figure = "droop" if stored else "droop0"
-    suffix = supply_suffix(vdd) + ("" if gmin == GMIN else f"_gmin{gmin:g}")
+    suffix = supply_suffix(vdd) + ("" if gmin == GMIN else f"_gmin{gmin:g}") + (f"_{label}" if label else "")
     half = vdd / 2
     stop = retention_stop(temperature) if stop is None else stop
     title = f"pwm_pixel stored {stored} retention, {corner} {temperature:g} C{supply_title(vdd)}"
@@ -218,11 +277,13 @@ def droop(netlist, corner, temperature, runs_folder, threshold, stored=1, gmin=G
     # Find the WWL fall with the bus held
     fire_stop = FIRE_AT + FIRE_SEARCH
     fire_span = (FIRE_AT - WRITE_WINDOW - SETTLE, fire_stop)
-    text = retention_deck(title, netlist, corner, temperature, gmin, stored, None, fire_span, [
-        f"tran 1n {fire_stop:.10g} 0 {max_step:g}",
-        f"meas tran wwl_fall when v(xdut.wwl)={half:g} fall=1"], vdd)
-    figures, fire_seconds = run(figure, corner, temperature, runs_folder, text, ["wwl_fall"],
-                                suffix + "_fire")
+    fire_analysis = [f"tran 1n {fire_stop:.10g} 0 {max_step:g}",
+                     f"meas tran wwl_fall when v(xdut.wwl)={half:g} fall=1"]
+    figures, fire_seconds = run_hold(
+        figure, corner, temperature, runs_folder,
+        lambda method: retention_deck(title, netlist, corner, temperature, gmin, stored, None, fire_span,
+                                      fire_analysis, vdd, method),
+        ["wwl_fall"], suffix + "_fire")
     planned_fall = figures["wwl_fall"]
 
     # Write the weakest bit and hold it
@@ -248,11 +309,13 @@ def droop(netlist, corner, temperature, runs_folder, threshold, stored=1, gmin=G
                  f"td={written_at:.10g}",
                  "end"]
     span = (rise - SETTLE, written_at + SETTLE)
-    text = retention_deck(title, netlist, corner, temperature, gmin, stored, bus_points, span,
-                          analysis, vdd)
     expect = ["wwl_fall", "written", "final", "ending",
               *[f"sample_{index}" for index in range(len(sample_times))]]
-    figures, hold_seconds = run(figure, corner, temperature, runs_folder, text, expect, suffix)
+    figures, hold_seconds = run_hold(
+        figure, corner, temperature, runs_folder,
+        lambda method: retention_deck(title, netlist, corner, temperature, gmin, stored, bus_points, span,
+                                      analysis, vdd, method),
+        expect, suffix)
 
     # Collect the figures
     fall = figures["wwl_fall"]

@@ -690,9 +690,16 @@ class Grid:
             raise RhipsError(f"{self.source}: {last} = {position:g} is outside the table "
                              f"({points[0]:g} to {points[-1]:g})")
         curve = self.curve(column, log, **point)
+
+        # Interpolate the one point by hand, which is several times faster than np.interp
+        xs = self.points[last]
+        upper = min(max(bisect.bisect_right(xs, position), 1), len(xs) - 1)
+        fraction = min(max((position - xs[upper - 1]) / (xs[upper] - xs[upper - 1]), 0.0), 1.0)
+        low, high = float(curve[upper - 1]), float(curve[upper])
         if log:
-            return float(np.exp(np.interp(position, points, np.log(curve))))
-        return float(np.interp(position, points, curve))
+            low, high = math.log(low), math.log(high)
+            return math.exp(low + fraction * (high - low))
+        return low + fraction * (high - low)
 
 
 class DeviceTables:
@@ -702,6 +709,7 @@ class DeviceTables:
         self.folder = Path(folder)
         self.kit = kit_name(kit)
         self.cache = {}
+        self.selected = {}
 
     def _file(self, kind, corner=None, temperature=None):
         if kind != "mismatch":
@@ -721,6 +729,12 @@ class DeviceTables:
         return self.cache[key]
 
     def _selected(self, kind, corner, temperature, columns, **match):
+        key = (kind, corner, temperature, columns, tuple(match.items()))
+        if key not in self.selected:
+            self.selected[key] = self._select(kind, corner, temperature, columns, **match)
+        return self.selected[key]
+
+    def _select(self, kind, corner, temperature, columns, **match):
         path, rows = self._file(kind, corner, temperature)
         label = ", ".join(str(value) for value in match.values())
 

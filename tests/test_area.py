@@ -10,6 +10,7 @@ from rhips.errors import RhipsError
 from rhips.layout import UNITS_PER_UM, DeviceLibrary, DeviceSpec
 from rhips.measure import fill
 from rhips.models import area
+from rhips.sizer import start_sizing
 from rhips.sizing import Size, Sizing, load_sizing
 
 # Sizes that exercise both kinds, both gate sides, one to three fingers and the range's ends
@@ -75,10 +76,16 @@ def test_floorplan_takes_under_a_millisecond(repo_root):
     assert each < 1e-3
 
 
-def test_committed_sizing_fits_the_first_outline(repo_root):
-    plan = area.floorplan(load_sizing(repo_root / "sizing" / "pwm_pixel.toml"))
+def test_first_pass_sizes_fit_the_first_outline():
+    plan = area.floorplan(start_sizing())
     print(f"\n{plan.width_um:.3f} x {plan.height_um:.3f} um, slack {plan.slack}", flush=True)
     assert (plan.width_um, plan.height_um) == pytest.approx((27.0, 30.5))
+    assert plan.fits
+
+
+def test_committed_sizing_fits(repo_root):
+    plan = area.floorplan(load_sizing(repo_root / "sizing" / "pwm_pixel.toml"))
+    print(f"\n{plan.width_um:.3f} x {plan.height_um:.3f} um, slack {plan.slack}", flush=True)
     assert plan.fits
 
 

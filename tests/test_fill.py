@@ -8,6 +8,8 @@ import pytest
 
 from rhips.errors import RhipsError
 from rhips.measure import fill
+from rhips.models import area
+from rhips.sizing import load_sizing
 
 DIFFUSION = (65, 20)
 DIODE_MARKER = (81, 23)
@@ -204,12 +206,16 @@ def test_drawn_pixel(repo_root):
     gds = repo_root / "build" / "gds" / "pwm_pixel.gds"
     assert gds.is_file(), f"{gds} is missing, run `python3 -m rhips cells` first"
 
-    # Compare with 144 um2 of junction over 27.0 um x 30.5 um
+    # Compare with the sizing file's photodiode over the floorplan's outline
+    sizing = load_sizing(repo_root / "sizing" / "pwm_pixel.toml")
+    plan = area.floorplan(sizing)
+    junction = sizing.photodiode_side ** 2
+    cell = plan.width_um * plan.height_um
     figures = fill.measure(gds, "pwm_pixel")
-    expected = 100.0 * 12.0 * 12.0 / (27.0 * 30.5)
+    expected = 100.0 * junction / cell
     print(f"\ndrawn pixel: junction {figures['junction_um2']:.3f} um2, cell {figures['cell_um2']:.3f} um2, "
           f"fill {figures['fill_factor_pct']:.4f} % (hand {expected:.4f} %), "
           f"cover {figures['pd_cover_pct']:.4f} %", flush=True)
-    assert figures["junction_um2"] == pytest.approx(144.0, abs=0.01)
-    assert figures["cell_um2"] == pytest.approx(823.5, abs=0.01)
+    assert figures["junction_um2"] == pytest.approx(junction, abs=0.01)
+    assert figures["cell_um2"] == pytest.approx(cell, abs=0.01)
     assert figures["fill_factor_pct"] == pytest.approx(expected, abs=0.01)

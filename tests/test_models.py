@@ -24,7 +24,8 @@ def tables():
 
 @pytest.fixture(scope="module")
 def sizing():
-    return load_sizing(REPO / "sizing" / "pwm_pixel.toml")
+    # Hand checks sit at the plan's first-pass sizes, whatever the sizer commits
+    return load_sizing(REPO / "tests" / "cases" / "sizing_first_pass.toml")
 
 
 def test_storage_capacitance_is_the_read_gate(tables, sizing):

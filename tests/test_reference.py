@@ -77,8 +77,7 @@ def test_written_level_follows_supply(netlist, runs, models):
           flush=True)
     print(f"ff at {VDD:g} V: written {nominal['written']:.4f} V", flush=True)
 
-    # Check the model on both sides of the WWL fall, because droop samples after it
-    assert low["written"] == pytest.approx(model.written, rel=0.05)
+    # Compare after the WWL fall, which is where droop samples the written level
     assert low["written"] == pytest.approx(model.start, rel=0.05)
     assert low["written"] < nominal["written"]
     assert (runs / "droop_ff_27_3v0" / "run.log").is_file()

@@ -45,9 +45,10 @@ def test_committed_sizing_loads(committed):
     print(f"\nloaded {len(sizing.devices)} devices, photodiode side {sizing.photodiode_side} um",
           flush=True)
     assert set(sizing.devices) == set(DEVICES)
-    assert sizing["read"] == Size(1.5, 1.5)
-    assert sizing["tail"] == Size(8.4, 2.0)
-    assert sizing.photodiode_side == 12.0
+    # Devices that the sizer holds: the balanced reset pair and the reference length on VBN
+    assert sizing["reset"] == Size(2.1, 0.5) and sizing["cancel"] == Size(0.42, 0.5)
+    assert sizing["tail"].l == 2.0 and sizing["stage2_n"].l == 2.0
+    assert 8.0 <= sizing.photodiode_side <= 14.0
     assert sizing.source == committed
 
 
@@ -135,9 +136,10 @@ def test_netlist_from_committed_sizing(committed, tmp_path):
     assert not [fields for fields in instances
                 if any(field.lower().startswith("m=") for field in fields)]
 
-    # Check the photodiode geometry against the 12 um side
+    # Check the photodiode geometry against the sizing file's side
+    side = load_sizing(committed).photodiode_side
     diodes = [fields for fields in instances if "sky130_fd_pr__diode_pw2nd_05v5" in fields]
-    print(f"photodiode: {' '.join(diodes[0])}", flush=True)
+    print(f"photodiode: {' '.join(diodes[0])}, side {side} um", flush=True)
     assert len(diodes) == 1
     assert diodes[0][1:3] == ["VSS", "PD"]
-    assert "area=144" in diodes[0] and "perim=48" in diodes[0]
+    assert f"area={side * side:g}" in diodes[0] and f"perim={4 * side:g}" in diodes[0]

@@ -1,5 +1,6 @@
 """Analytical models of the pixel."""
 
+from bisect import bisect_right
 from dataclasses import dataclass
 
 import numpy as np
@@ -44,3 +45,14 @@ def time_to_travel(start, end, capacitance, current, points=400):
         return float("inf")
     integrand = np.array([capacitance(v) for v in voltages]) / rates
     return float(abs(np.trapezoid(integrand, voltages)))
+
+
+def interpolate(x, xs, ys):
+    """Linear interpolation of one point on an ascending axis, held at the ends like np.interp."""
+    if x <= xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    upper = bisect_right(xs, x)
+    fraction = (x - xs[upper - 1]) / (xs[upper] - xs[upper - 1])
+    return ys[upper - 1] + fraction * (ys[upper] - ys[upper - 1])

@@ -14,6 +14,7 @@ from rhips.bench import write_netlist
 from rhips.errors import RhipsError
 from rhips.models import Point, code_error, comparator, current, photodiode, retention
 from rhips.sizing import load_sizing
+from rhips.stimulus import VDD
 
 CORNERS = device_tables.CORNERS
 DELAY_TEMPERATURES = (-40, 27, 85)
@@ -40,10 +41,17 @@ class Entry:
     simulated: object
     unit: str
     scale: float
+    vdd: float = VDD
 
     @property
     def key(self):
-        return f"{KEY_PREFIX}{self.figure}:{self.corner}_{self.temperature}"
+        supply = "" if self.vdd == VDD else f"_{self.vdd:g}v"
+        return f"{KEY_PREFIX}{self.figure}:{self.corner}_{self.temperature}{supply}"
+
+    @property
+    def point(self):
+        supply = "" if self.vdd == VDD else f" {self.vdd:g} V"
+        return f"{self.corner} {self.temperature} C{supply}"
 
     @property
     def barred(self):
@@ -100,7 +108,20 @@ def judge(entries, listed):
 # Simulations
 
 def simulations(netlist, runs, jobs):
-    """Every reference run, shared among jobs, longest first."""
+    """Every reference run, shared among jobs."""
+    return run_tasks(reference_tasks(), netlist, runs, jobs)
+
+
+def run_tasks(tasks, netlist, runs, jobs):
+    """Run each task's function(netlist, corner, temperature, runs) in a pool of jobs."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {key: pool.submit(function, netlist, corner, temperature, runs)
+                   for key, (function, corner, temperature) in tasks.items()}
+        return {key: future.result() for key, future in futures.items()}
+
+
+def reference_tasks():
+    """The reference runs of every model, longest first."""
     tasks = {}
     for corner in CORNERS:
         for temperature in RETENTION_TEMPERATURES:
@@ -113,29 +134,34 @@ def simulations(netlist, runs, jobs):
         for temperature in DELAY_TEMPERATURES:
             tasks[("delay", corner, temperature)] = (reference.delay, corner, temperature)
             tasks[("ramp_lag", corner, temperature)] = (reference.ramp_lag, corner, temperature)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {key: pool.submit(function, netlist, corner, temperature, runs)
-                   for key, (function, corner, temperature) in tasks.items()}
-        return {key: future.result() for key, future in futures.items()}
+    return tasks
 
 
-def retention_runs(netlist, corner, temperature, runs):
-    threshold = reference.read_threshold(netlist, corner, temperature, runs, **THRESHOLD_SWEEP)["threshold"]
-    one = reference.droop(netlist, corner, temperature, runs, threshold, stored=1)
-    zero = reference.droop(netlist, corner, temperature, runs, threshold, stored=0)
-    return {"threshold": threshold, "one": one, "zero": zero}
+def retention_runs(netlist, corner, temperature, runs, vdd=VDD, stop=None, zero=True, max_step=20e-6):
+    """Read threshold, then the hold of a stored 1 and, unless zero is False, of a stored 0."""
+    threshold = reference.read_threshold(netlist, corner, temperature, runs, vdd=vdd,
+                                         **THRESHOLD_SWEEP)["threshold"]
+    one = reference.droop(netlist, corner, temperature, runs, threshold, stored=1, vdd=vdd, stop=stop,
+                          max_step=max_step)
+    result = {"threshold": threshold, "one": one}
+    if zero:
+        result["zero"] = reference.droop(netlist, corner, temperature, runs, threshold, stored=0, vdd=vdd)
+    return result
 
 
 # Models
 
-def retention_entries(tables, sizing, corner, temperature, simulated):
-    point = Point(corner, temperature)
+def retention_entries(tables, sizing, corner, temperature, simulated, vdd=VDD):
+    point = Point(corner, temperature, vdd)
     model = retention.predict(tables, point, sizing)
-    one, zero = simulated["one"], simulated["zero"]
-    entries = [Entry("read_threshold", corner, temperature, model.threshold, simulated["threshold"], "V", 1),
-               Entry("written", corner, temperature, model.start, one["written"], "V", 1),
-               Entry("hold", corner, temperature, model.hold, one["hold"], "ms", 1e3),
-               Entry("hold0", corner, temperature, model.hold0, zero["hold"], "ms", 1e3)]
+    one = simulated["one"]
+    entries = [Entry("read_threshold", corner, temperature, model.threshold, simulated["threshold"], "V", 1,
+                     vdd),
+               Entry("written", corner, temperature, model.start, one["written"], "V", 1, vdd),
+               Entry("hold", corner, temperature, model.hold, one["hold"], "ms", 1e3, vdd)]
+    if "zero" in simulated:
+        entries.append(Entry("hold0", corner, temperature, model.hold0, simulated["zero"]["hold"], "ms", 1e3,
+                             vdd))
     # Compare the droop only while the simulated cell still reads 1
     for name, value in one.items():
         match = re.fullmatch(r"sn0_([\d.]+)ms", name)
@@ -143,7 +169,7 @@ def retention_entries(tables, sizing, corner, temperature, simulated):
             hold = float(match.group(1)) * 1e-3
             entries.append(Entry(f"sn0_at_{match.group(1)}ms", corner, temperature,
                                  retention.level_after(tables, point, sizing, model.start, hold), value,
-                                 "V", 1))
+                                 "V", 1, vdd))
     return entries
 
 
@@ -186,7 +212,7 @@ def table(entries):
             result = "within 40 %" if entry.agrees else "MISS"
         else:
             result = ""
-        lines.append(f"| {entry.figure} | {entry.corner} {entry.temperature} C | {entry.shown(entry.model)} | "
+        lines.append(f"| {entry.figure} | {entry.point} | {entry.shown(entry.model)} | "
                      f"{entry.shown(entry.simulated)} | {entry.unit} | {error} | {result} |")
     return lines
 

@@ -41,6 +41,11 @@ class Target:
     def error(self):
         return self.decoded - self.step
 
+    @property
+    def deviation(self):
+        """Fire time less the middle of the target step, in LSB, before the decoder rounds it."""
+        return (self.crossing + self.lag) / STEP - (self.step + 0.5)
+
 
 def crossing_time(node, photocurrent, start, stop):
     """Time for PD to fall from start to stop under the photocurrent and its dark current."""
@@ -52,7 +57,7 @@ def crossing_time(node, photocurrent, start, stop):
     return float(np.trapezoid(integrand, voltages))
 
 
-def predict(tables, point, sizing, steps=None, coupling=0.0):
+def predict(tables, point, sizing, steps=None, coupling=0.0, model=None, kick=None):
     """Decoded step of each target, as the code bench sets its photocurrents.
 
     The bench takes the charge from VDD to VREF and the dark current at mid-swing, and
@@ -60,11 +65,14 @@ def predict(tables, point, sizing, steps=None, coupling=0.0):
     reset kick, trips at VREF plus the comparator's systematic offset, and fires one
     ramp lag later, at the ramp rate of that crossing. Charge coupled into PD by nets
     that moved between the reset and the crossing (coupling, in coulombs, the bus_charge
-    row's figure) is counted in the direction that delays the fire.
+    row's figure) is counted in the direction that delays the fire. A caller that has
+    the comparator or the reset kick at hand may pass them in.
     """
     node = photodiode.Node(tables, point, sizing)
-    model = comparator.build(tables, point, sizing)
-    kick = photodiode.reset_kick(tables, point, sizing) + abs(coupling) / node.capacitance(VREF)
+    model = model or comparator.build(tables, point, sizing)
+    if kick is None:
+        kick = photodiode.reset_kick(tables, point, sizing)
+    kick += abs(coupling) / node.capacitance(VREF)
     offset = model.offset()
     charge = node.charge(point.vdd, VREF)
     dark_middle = node.dark_current((point.vdd + VREF) / 2)

@@ -1,5 +1,6 @@
 """Two-stage comparator model."""
 
+from bisect import bisect_left
 import math
 from dataclasses import dataclass
 
@@ -8,7 +9,7 @@ import numpy as np
 from rhips.bench import BIAS_CURRENT, BIAS_LENGTH, BIAS_WIDTH, VREF
 from rhips.cells.comparator import fingers
 from rhips.errors import RhipsError
-from rhips.models import junction_capacitance
+from rhips.models import interpolate, junction_capacitance
 
 OVERDRIVES = (2e-3, 5e-3, 10e-3, 20e-3, 50e-3, 100e-3, 200e-3)
 STEP_START = 100e-3
@@ -52,9 +53,12 @@ class Comparator:
         reference_side, pd_side = self.pair_currents(difference)
         into_stage1 = pd_side * self.load_ratio(self.vdd - stage1) - reference_side
         into_output = self.drive(stage1, output) - self.sink(output)
-        matrix = np.array([[self.stage1 + self.miller, -self.miller],
-                           [-self.miller, self.output + self.miller]])
-        return np.linalg.solve(matrix, [into_stage1, into_output])
+
+        # Solve the two nodes' charge balance through the Miller capacitance
+        a, b = self.stage1 + self.miller, self.output + self.miller
+        determinant = a * b - self.miller * self.miller
+        return ((b * into_stage1 + self.miller * into_output) / determinant,
+                (self.miller * into_stage1 + a * into_output) / determinant)
 
     def static(self, difference):
         """Node voltages with the input held at VREF - PD = difference."""
@@ -75,8 +79,8 @@ class Comparator:
             next_output = output + rates[1] * step
             if next_output >= self.vdd / 2 > output:
                 return time + step * (self.vdd / 2 - output) / (next_output - output)
-            stage1 = float(np.clip(stage1 + rates[0] * step, self.tail_node, self.vdd))
-            output = float(np.clip(next_output, 0.0, self.vdd))
+            stage1 = min(max(stage1 + rates[0] * step, self.tail_node), self.vdd)
+            output = min(max(next_output, 0.0), self.vdd)
             time += step
         raise RhipsError(f"{self.point}: the comparator model did not fire within {stop * 1e6:g} us")
 
@@ -166,26 +170,30 @@ def build(tables, point, sizing, vref=VREF, wiring=(0.0, 0.0)):
     drains = np.linspace(0.0, vdd, 166)
     ratios = np.array([pfet.current(load.w, load.l, v, load_gate) for v in drains]) / diode_current
 
+    drain_list, ratio_list = drains.tolist(), ratios.tolist()
+
     def load_ratio(vsd):
-        return float(np.interp(vsd, drains, ratios))
+        return interpolate(vsd, drain_list, ratio_list)
 
     # Stage 2 driver and sink as curves
     count, width = fingers(drive)
     gates, surface = pfet.surface(width, drive.l, drains)
     surface += math.log(count)
 
+    gate_list, surface_rows = gates.tolist(), surface.tolist()
+
     def drive_current(stage1, output):
-        vsd = float(np.clip(vdd - output, 0.0, vdd))
-        upper = int(np.clip(np.searchsorted(drains, vsd), 1, len(drains) - 1))
-        fraction = (vsd - drains[upper - 1]) / (drains[upper] - drains[upper - 1])
-        low = np.interp(vdd - stage1, gates, surface[upper - 1])
-        high = np.interp(vdd - stage1, gates, surface[upper])
+        vsd = min(max(vdd - output, 0.0), vdd)
+        upper = min(max(bisect_left(drain_list, vsd), 1), len(drain_list) - 1)
+        fraction = (vsd - drain_list[upper - 1]) / (drain_list[upper] - drain_list[upper - 1])
+        low = interpolate(vdd - stage1, gate_list, surface_rows[upper - 1])
+        high = interpolate(vdd - stage1, gate_list, surface_rows[upper])
         return math.exp(low + fraction * (high - low))
 
-    sinks = np.array([finger_current(nfet, sink, v, vbn) for v in drains])
+    sinks = [finger_current(nfet, sink, v, vbn) for v in drains]
 
     def sink_current(output):
-        return float(np.interp(output, drains, sinks))
+        return interpolate(output, drain_list, sinks)
 
     # Node capacitances at the trip point
     trip_gate = pfet.gate_voltage(width, drive.l, vdd / 2, sink_current(vdd / 2) / count)

@@ -4,7 +4,7 @@ import numpy as np
 
 from rhips.cells.comparator import fingers
 from rhips.cells.pixel import photodiode_geometry
-from rhips.models import junction_capacitance
+from rhips.models import interpolate, junction_capacitance
 from rhips.stimulus import RESET_EDGE
 
 BOLTZMANN = 1.380649e-23
@@ -13,6 +13,9 @@ CHARGE = 1.602176634e-19
 # Time after the end of the reset edge at which the kick is judged
 KICK_SETTLE = 1e-6
 KICK_STEP = 0.1e-9
+
+# Voltage step of the grid on which PD's capacitance is tabulated
+GRID_STEP = 0.02
 
 
 class Node:
@@ -26,6 +29,7 @@ class Node:
         self.pfet = tables.dc("pfet", point.corner, point.temperature)
         self.reset_leak = tables.off("pfet", "drain", point.corner, point.temperature)
         self.channel = tables.channel("pfet", point.corner, point.temperature)
+        self.grid = None
 
     def clipped(self, v):
         return float(np.clip(v, 0.0, self.point.vdd))
@@ -53,6 +57,13 @@ class Node:
         return to_reset, to_cancel
 
     def capacitance(self, v):
+        """Total PD capacitance during integration, interpolated on a 20 mV grid of exact values."""
+        if self.grid is None:
+            voltages = np.linspace(0.0, self.point.vdd, int(round(self.point.vdd / GRID_STEP)) + 1)
+            self.grid = (voltages.tolist(), [self.exact_capacitance(v) for v in voltages])
+        return interpolate(self.clipped(v), *self.grid)
+
+    def exact_capacitance(self, v):
         """Total PD capacitance during integration (RST_B high, RST low)."""
         reset, cancel = self.sizing["reset"], self.sizing["cancel"]
         to_reset, to_cancel = self.reset_capacitance(0.0, v)
@@ -102,6 +113,9 @@ def reset_kick(tables, point, sizing, edge=RESET_EDGE, settle=KICK_SETTLE, step=
              + junction_capacitance(tables, point, reset.w, 0.0)
              + 2 * junction_capacitance(tables, point, sizing["cancel"].w, 0.0))
 
+    gate_list, reset_list, cancel_list = gates.tolist(), to_reset.tolist(), to_cancel.tolist()
+    conductance_list = conductance.tolist()
+
     # Integrate PD through the edge, implicit in the reset device's current
     slew = vdd / edge
     pd = vdd
@@ -111,11 +125,11 @@ def reset_kick(tables, point, sizing, edge=RESET_EDGE, settle=KICK_SETTLE, step=
         rising = time < edge
         reset_vsg = vdd - min(slew * time, vdd)
         cancel_vsg = vdd - reset_vsg
-        c_reset = float(np.interp(reset_vsg, gates, to_reset))
-        c_cancel = float(np.interp(cancel_vsg, gates, to_cancel))
+        c_reset = interpolate(reset_vsg, gate_list, reset_list)
+        c_cancel = interpolate(cancel_vsg, gate_list, cancel_list)
         total = fixed + c_reset + c_cancel
         injected = (c_reset - c_cancel) * slew if rising else 0.0
-        g = float(np.interp(reset_vsg, gates, conductance))
+        g = interpolate(reset_vsg, gate_list, conductance_list)
         pd = (total * pd + step * (g * vdd + injected)) / (total + g * step)
         time += step
     return pd - vdd

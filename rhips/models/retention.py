@@ -37,18 +37,31 @@ def storage_capacitance(tables, point, sizing, v, wiring=0.0):
     return gate + overlap + junction_capacitance(tables, point, write.w, abs(v)) + wiring
 
 
-def leakage_one(tables, point, sizing, v):
+def leakage_one(tables, point, sizing, v, leak=1.0):
     """Current out of a storage node at v through the write device, with the bus low."""
     write = sizing["write"]
     off = tables.off("nfet", "drain", point.corner, point.temperature)
-    return off.current(write.w, write.l, float(np.clip(v, 0.1, 3.3)))
+    return leak * off.current(write.w, write.l, float(np.clip(v, 0.1, 3.3)))
 
 
-def leakage_zero(tables, point, sizing, v):
+def leakage_zero(tables, point, sizing, v, leak=1.0):
     """Net current into a storage node at v from a bus held at VDD, less the junction's."""
     write = sizing["write"]
     off = tables.off("nfet", "source", point.corner, point.temperature)
-    return off.current(write.w, write.l, float(np.clip(v, 0.1, 3.3)))
+    return leak * off.current(write.w, write.l, float(np.clip(v, 0.1, 3.3)))
+
+
+def mismatch_leak(tables, point, sizing, sigmas):
+    """Off-current factor of a write device whose threshold sits sigmas below nominal.
+
+    The shift is the mismatch coefficient over the root of the gate area, and the
+    current moves with the device's own gm/ID at VGS = 0. The whole off current is
+    scaled, junction part included, which errs on the leaky side.
+    """
+    write = sizing["write"]
+    nfet = tables.dc("nfet", point.corner, point.temperature)
+    shift = sigmas * tables.mismatch("nfet") / math.sqrt(write.w * write.l)
+    return math.exp(shift * nfet.figure("gm_id", write.w, write.l, 1.65, 0.0))
 
 
 def written_level(tables, point, sizing, window=WRITE_WINDOW, wiring=0.0):
@@ -122,9 +135,13 @@ def read_threshold(tables, point, sizing, load=LINE_LOAD):
     return 0.5 * (low + high)
 
 
-def predict(tables, point, sizing, wiring=0.0, window=WRITE_WINDOW):
-    """Hold of a weak 1 with the bus low, and of a 0 with the bus high, to the read threshold."""
-    threshold = read_threshold(tables, point, sizing)
+def predict(tables, point, sizing, wiring=0.0, window=WRITE_WINDOW, leak=1.0, load=LINE_LOAD):
+    """Hold of a weak 1 with the bus low, and of a 0 with the bus high, to the read threshold.
+
+    leak scales the write device's off current, for a device leakier than nominal, and
+    load is the read line's capacitance.
+    """
+    threshold = read_threshold(tables, point, sizing, load)
 
     def capacitance(v):
         return storage_capacitance(tables, point, sizing, v, wiring)
@@ -137,15 +154,15 @@ def predict(tables, point, sizing, wiring=0.0, window=WRITE_WINDOW):
         hold = 0.0
     else:
         hold = time_to_travel(start, threshold, capacitance,
-                              lambda v: leakage_one(tables, point, sizing, v))
+                              lambda v: leakage_one(tables, point, sizing, v, leak))
 
     # Stored 0, which WWL's fall pushes below ground
     start0 = feedthrough(tables, point, sizing, 0.0, wiring)
     hold0 = time_to_travel(start0, threshold, capacitance,
-                           lambda v: leakage_zero(tables, point, sizing, v))
+                           lambda v: leakage_zero(tables, point, sizing, v, leak))
     return Retention(written=written, feedthrough=step, start=start, threshold=threshold, hold=hold,
                      start0=start0, hold0=hold0, capacitance=capacitance(start),
-                     leakage=leakage_one(tables, point, sizing, start))
+                     leakage=leakage_one(tables, point, sizing, start, leak))
 
 
 def droop_curve(tables, point, sizing, start, end=0.1, points=300, wiring=0.0):

@@ -19,7 +19,7 @@ On a fresh machine of the project's kind (`chip`), from the repository root:
 
 These come with the machine and are not installed by the project: Magic and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, and `signoff`, the sign-off command that judges what the flow builds. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
 
-The Python packages are numpy (2 or later) and klayout, and pytest for the tests, all from PyPI.
+The Python packages are numpy (2 or later), scipy and klayout, and pytest for the tests, all from PyPI.
 
 ## Flow
 
@@ -29,12 +29,15 @@ The Python packages are numpy (2 or later) and klayout, and pytest for the tests
 | Cells | `make cells` | `build/spice/pwm_pixel.spice`, `build/gds/pwm_pixel.gds`, Magic views in `build/mag` |
 | Device tables | `make tables` | the committed `tables/*.csv` |
 | Tables for sign-off | `make tables-rebuilt` | `build/tables/*.csv`, which sign-off compares with `tables/` |
+| Sizing | `make size` | the committed `sizing/pwm_pixel.toml` and `doc/sizing.md`, the printed derivation |
+| Sizing for sign-off | `make sizing-rebuilt` | `build/sizing/pwm_pixel.toml`, which sign-off compares with `sizing/` |
+| Prediction check | `make size-verify` | the sizer's predictions against fresh simulations, `build/sizing/verify.md` |
 | Model figures | `make models` | printed table of every model at every corner |
 | Model check | `make models-check` | printed comparison with fresh simulations, `build/models/check.md` |
 | Unit tests | `make unit` | |
 | Sign-off | `make signoff` | `build/signoff/pwm_pixel/report.json` and the spec table |
 
-Every generator reads its device sizes from `sizing/pwm_pixel.toml`, which still holds the first-pass sizes. The schematic gives every device the source and drain junctions that Magic's generator draws (0.29 um of diffusion on each side), so that junction leakage and capacitance are present before extraction.
+Every generator reads its device sizes from `sizing/pwm_pixel.toml`, which `rhips size` writes. The schematic gives every device the source and drain junctions that Magic's generator draws (0.29 um of diffusion on each side), so that junction leakage and capacitance are present before extraction.
 
 ## Device tables
 
@@ -66,6 +69,43 @@ The models under `rhips/models/` read the tables and the sizing file.
 
 `rhips models --check` writes the schematic pixel, runs fresh ngspice simulations of it at tt, ss and ff (retention at 27 and 85 C, comparator at -40, 27 and 85 C), and prints each model against its simulation. Retention and the 20 mV delay must land within 40 %. The command fails when one of them misses and the miss is not listed in `signoff/pending` as `rhips:model:FIGURE:CORNER_TEMP`, and also when a listed row no longer misses.
 
+## Sizing
+
+`rhips size` minimises the drawn outline of the pixel under every binding row of the specification, each at its worst point, and writes `sizing/pwm_pixel.toml`. It reads the limits from `signoff/pwm_pixel.limits.toml` and the `bus_charge` row from `signoff/pwm_pixel.toml`, and starts from the first-pass sizes whatever the sizing file holds, so that the committed sizing is exactly its output. Sign-off reruns it and compares the two files.
+
+The outline comes from `rhips/models/area.py`, which follows the generator's placement rules and matches the drawn GDS to the layout grid. The photodiode and the fire latch form the left column, and the comparator, the memory, the column lines and the bias drops the right one. The height is fixed by the memory and the row lines, so the outline moves only with the photodiode side and the comparator's widest row, and every rule of the floorplan (comparator height, memory pitch and width, the gaps to the VSS and VDD columns) is a constraint. Sizes snap to 0.01 um, with equal fingers of at most 4.2 um.
+
+The memory cell and the front end are sized apart, because no row of one reads the other. Each is a COBYLA search (`scipy.optimize`) in the logarithm of the sizes, in two passes: the least outline, then, within 1 um2 of it, the widest smallest margin of the block's rows, which settles the sizes that the outline does not depend on. Each row is held at the worst point that `rhips/worst.py` picks at the start, and the picks are redone at the new sizes, with any new worst point added, for up to three rounds. The search is limited to 400 evaluations a pass.
+
+| Row | Points | Held to | Why |
+|---|---|---|---|
+| `retention`, `retention0` | tt, ss, ff at 27 C and 3.0 V | 5 ms with the write device 3.3 sigma leakier than nominal and a 122 fF read line | sized at the low supply, for a mismatched cell and the read line of a 16-row column |
+| `delay` | tt, ss, ff at -40, 27 and 85 C | 0.8 us at 20 mV with the stage-1 and COMP wiring scaled from the first-pass extraction by route length | leaves room for the extracted wiring |
+| `current` | as delay | 180 nA frame average | the model's 10 % |
+| `offset` | tt, ss, ff at 27 C | 8 mV | the spread of a 30-sample sigma, about 13 % |
+| `code` | tt, ss, ff at 27 C | fire time of the step-3999 target within 2.0 LSB of its step's middle | the decoder rounds, so this keeps 0.5 LSB |
+| `area` | layout | 900 um2 | |
+| `fill_factor` | layout | 15 % | the only stretch row that is held, as the photodiode's lower bound, because area alone would shrink the photodiode to nothing |
+
+The other stretch rows (85 C hold, dark crossing, 50 nA) are printed only. The reset and cancel devices keep the plan's balanced 2.1/0.5 and 0.42/0.5, and the devices on VBN (tail and stage-2 sink) keep the 2 um length of the bench's reference device, so that they mirror it over the corners. The optimiser can only set their widths. Both choices follow the sizer's review in `doc/design_review.rst`.
+
+The derivation is printed and written to `doc/sizing.md`. Each row gives its equation, the values used at the worst point, the point, the prediction, the target, the limit and the margin. A specification that no size can meet ends with a message that names each binding row and the best figure found, and no file is written:
+
+    $ rhips size --limits tests/cases/limits_retention_1000ms.toml --out /tmp/sizing.toml
+    rhips: error: no sizing meets the specification, nothing written:
+      retention: the best found is ... ms at ff 27 C 3 V, against >= 1000 ms
+
+`rhips size --verify` writes the schematic of the sizing file and simulates it in fresh ngspice runs at every corner, whatever corner the sizer picked: the read threshold and the hold of a 1 and a 0 at 3.0 and 3.3 V and 27 C and at 85 C, the delay curve and the ramp lag at nine points, the offset of 30 samples, the reset kick and the static currents. It prints every prediction beside its simulation, and exits non-zero when any of these fails:
+
+- the hold and the 20 mV delay land within 40 % of simulation at every point (the hold is the time for SN0 to droop to the simulated read threshold, run long enough to reach it)
+- the sizer's figure at the point that it picked as worst bounds the simulation at every point within 40 % (hold at 3.0 V, delay)
+- the hold of a write device whose gate is raised by 3.3 sigma, in a copy of the netlist, reaches 5 ms at 3.0 V
+- the schematic delay is at most 0.8 us, the simulated offset sigma at most 10 mV, and the step-3999 target decodes within 2 LSB with the simulated kick and ramp lag
+
+The report of the check on the committed sizing is `doc/sizing_verify.md` (7 jobs, 297 s, written before the commit that holds it). Every barred figure landed within 20 % and every target was met. The comparator model still overstates the ramp lag by 50 to 100 % and the offset sigma by about 50 %, and the kick model is 28 to 40 % larger than simulation, all on the safe side.
+
+`--only retention` runs the low-supply retention alone. The sign-off's faults check applies `tests/faults/least_leaky_corner.patch`, which makes the worst-case pick under a min limit take the greatest figure, and requires `rhips size --verify --only retention` to fail with it.
+
 ## The pixel
 
 | Port | Kind | Shared along | Layer |
@@ -94,3 +134,6 @@ These were measured on 2026-12-22 on a machine of the project's kind, with every
 | `make tables` | 91 s on eight cores | `rhips tables --jobs 8` in the working tree of commit e036759, on an 8-core machine; on two cores it is the `make tables-rebuilt` run above |
 | Whole `signoff run signoff/pwm_pixel.toml` | about 20 s | `.ci/run`, after the tables, ending SIGNOFF OPEN |
 | `.ci/run` | 977 s | the whole CI job |
+| `rhips size` | 161 to 204 s on one core | working tree before the sizer's commit, 8-core machine, one process or two at once |
+| `rhips size --verify` | 297 s on 7 jobs | working tree before the sizer's commit, 8-core machine; not yet timed on two cores |
+| `rhips size --verify --only retention` | 126 s on 2 jobs | the sign-off's faults check, before the final hold-run changes |
