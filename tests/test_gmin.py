@@ -15,7 +15,7 @@ STOP = 0.1
 def test_halving_gmin_keeps_the_hold(tmp_path, repo_root):
     # Write the schematic netlist
     print(flush=True)
-    netlist = write_netlist(tmp_path / "build", repo_root / "sizing" / "pwm_pixel.toml")
+    netlist = write_netlist(tmp_path / "build", repo_root / "tests" / "cases" / "sizing_first_pass.toml")
     runs = tmp_path / "runs"
 
     # Find the level that still reads 1

@@ -21,7 +21,7 @@ REPO = Path(__file__).resolve().parents[1]
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    path = write_netlist(tmp_path_factory.mktemp("build"), REPO / "sizing" / "pwm_pixel.toml")
+    path = write_netlist(tmp_path_factory.mktemp("build"), REPO / "tests" / "cases" / "sizing_first_pass.toml")
     print(f"\nschematic netlist {path}", flush=True)
     return path
 
@@ -33,7 +33,7 @@ def runs(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def models():
-    return DeviceTables(REPO / "tables"), load_sizing(REPO / "sizing" / "pwm_pixel.toml")
+    return DeviceTables(REPO / "tables"), load_sizing(REPO / "tests" / "cases" / "sizing_first_pass.toml")
 
 
 @pytest.fixture(scope="module")
