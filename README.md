@@ -102,7 +102,7 @@ The derivation is printed and written to `doc/sizing.md`. Each row gives its equ
 - the hold of a write device whose gate is raised by 3.3 sigma, in a copy of the netlist, reaches 5 ms at 3.0 V
 - the schematic delay is at most 0.8 us, the simulated offset sigma at most 10 mV, and the step-3999 target decodes within 2 LSB with the simulated kick and ramp lag
 
-The report of the check on the committed sizing is `doc/sizing_verify.md` (7 jobs, 297 s, written before the commit that holds it). Every barred figure landed within 20 % and every target was met. The comparator model still overstates the ramp lag by 50 to 100 % and the offset sigma by about 50 %, and the kick model is 28 to 40 % larger than simulation, all on the safe side.
+The report of the check on the committed sizing is `doc/sizing_verify.md` (3 jobs, 192 s, written before the commit that holds it). Every barred figure landed within 23 % and every target was met. Holds came out 4 to 19 % long and 20 mV delays 11 to 23 % short. The comparator model still overstates the ramp lag by 50 to 100 % and the offset sigma by about 50 %, and the kick model is 28 to 40 % larger than simulation, all on the safe side.
 
 `--only retention` runs the low-supply retention alone. The sign-off's faults check applies `tests/faults/least_leaky_corner.patch`, which makes the worst-case pick under a min limit take the greatest figure, and requires `rhips size --verify --only retention` to fail with it.
 
@@ -134,6 +134,6 @@ These were measured on 2026-12-22 on a machine of the project's kind, with every
 | `make tables` | 91 s on eight cores | `rhips tables --jobs 8` in the working tree of commit e036759, on an 8-core machine; on two cores it is the `make tables-rebuilt` run above |
 | Whole `signoff run signoff/pwm_pixel.toml` | about 20 s | `.ci/run`, after the tables, ending SIGNOFF OPEN |
 | `.ci/run` | 977 s | the whole CI job |
-| `rhips size` | 161 to 204 s on one core | working tree before the sizer's commit, 8-core machine, one process or two at once |
-| `rhips size --verify` | 297 s on 7 jobs | working tree before the sizer's commit, 8-core machine; not yet timed on two cores |
-| `rhips size --verify --only retention` | 126 s on 2 jobs | the sign-off's faults check, before the final hold-run changes |
+| `rhips size` | 66 s | `.ci/run` on a clean clone of commit f7bfc8c, as `make sizing-rebuilt` |
+| `rhips size --verify` | 279 s on 2 jobs | `.ci/run` on a clean clone of commit f7bfc8c, as `make size-verify`, 39 reference runs |
+| Sign-off faults check | 119 s | `.ci/run` on a clean clone of commit f7bfc8c, both faults caught; its `rhips size --verify --only retention` runs on 2 jobs |
