@@ -17,6 +17,8 @@ DEVICE_TEMPLATE = MODELS
 
 CACHE_VERSION = 2
 
+MAGIC_TIMEOUT = 600
+
 
 def units(value_um):
     return int(round(value_um * UNITS_PER_UM))
@@ -154,9 +156,16 @@ def magic_command(script):
 def run_magic(script, workdir, log_name):
     workdir = Path(workdir)
     log = workdir / log_name
+    command = magic_command(script)
     with open(log, "w") as out:
-        result = subprocess.run(magic_command(script), cwd=workdir, stdin=subprocess.DEVNULL,
-                                stdout=out, stderr=subprocess.STDOUT, timeout=600)
+        try:
+            result = subprocess.run(command, cwd=workdir, stdin=subprocess.DEVNULL,
+                                    stdout=out, stderr=subprocess.STDOUT, timeout=MAGIC_TIMEOUT)
+        except FileNotFoundError:
+            raise RhipsError("magic is not on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise RhipsError(f"magic passed the {MAGIC_TIMEOUT} s safety timeout on {script}, "
+                             f"see {log}") from None
     if result.returncode != 0:
         raise RhipsError(f"magic failed on {script} (exit {result.returncode}), see {log}")
     return log.read_text()

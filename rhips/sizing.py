@@ -1,5 +1,6 @@
 """Pixel sizing file."""
 
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -44,14 +45,47 @@ def _number(table, key, where):
     return float(value)
 
 
+def _line_of(text, table, key=None):
+    """Line number of a table header, or of a key inside that table."""
+    inside = table is None
+    for number, line in enumerate(text.splitlines(), 1):
+        header = re.match(r"\s*\[\s*([^\]]+?)\s*\]", line)
+        if header:
+            inside = header.group(1) == table
+            if inside and key is None:
+                return number
+        elif inside and key is not None and re.match(rf"\s*\"?{re.escape(key)}\"?\s*=", line):
+            return number
+    return "?"
+
+
+def _refuse_unknown(path, text, data):
+    """Refuse tables and keys that no generator reads, so that a misspelt one is never ignored."""
+    known = {name: ("w", "l") for name in DEVICES}
+    known["photodiode"] = ("side",)
+    for table, fields in data.items():
+        if not isinstance(fields, dict):
+            line = _line_of(text, None, table)
+            raise RhipsError(f"{path}:{line}: unknown field '{table}' outside every table")
+        if table not in known:
+            raise RhipsError(f"{path}:{_line_of(text, table)}: unknown table [{table}] "
+                             f"(known: {', '.join(known)})")
+        for key in fields:
+            if key not in known[table]:
+                raise RhipsError(f"{path}:{_line_of(text, table, key)}: unknown field '{key}' in "
+                                 f"[{table}] (known: {', '.join(known[table])})")
+
+
 def load_sizing(path=DEFAULT_SIZING):
     path = Path(path)
     if not path.is_file():
         raise RhipsError(f"sizing file {path} is missing")
+    text = path.read_text()
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise RhipsError(f"{path}: garbled sizing file ({error})") from None
+    _refuse_unknown(path, text, data)
 
     devices = {}
     for name in DEVICES:

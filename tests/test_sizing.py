@@ -143,3 +143,35 @@ def test_netlist_from_committed_sizing(committed, tmp_path):
     assert len(diodes) == 1
     assert diodes[0][1:3] == ["VSS", "PD"]
     assert f"area={side * side:g}" in diodes[0] and f"perim={4 * side:g}" in diodes[0]
+
+
+@pytest.mark.parametrize("table, key", [("tail", "wdith"), ("photodiode", "area")])
+def test_unknown_field_fails_with_line(committed, tmp_path, table, key):
+    text = committed.read_text().replace(f"[{table}]\n", f"[{table}]\n{key} = 9.0\n")
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    line = text.splitlines().index(f"{key} = 9.0") + 1
+    rejects(path, rf":{line}: unknown field '{key}' in \[{table}\]")
+
+
+def test_unknown_table_fails_with_line(committed, tmp_path):
+    text = committed.read_text() + "\n[tial]\nw = 9.0\nl = 2.0\n"
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    line = text.splitlines().index("[tial]") + 1
+    rejects(path, rf":{line}: unknown table \[tial\]")
+
+
+def test_cells_without_magic_fails_in_one_line(committed, tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    code = cli.main(["cells", "--sizing", str(committed), "--build", str(tmp_path / "build")])
+    error = capsys.readouterr().err
+    print(f"\nrhips cells exit {code}: {error.strip()}", flush=True)
+    assert code != 0
+    assert error.strip() == "rhips: error: magic is not on PATH"
+
+
+def test_field_outside_tables_fails_with_line(committed, tmp_path):
+    path = tmp_path / "sizing.toml"
+    path.write_text("# sizing\nscale = 2.0\n\n" + committed.read_text())
+    rejects(path, r":2: unknown field 'scale' outside every table")
