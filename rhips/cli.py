@@ -59,6 +59,14 @@ def command_size(arguments):
                   arguments.report)
 
 
+def command_stimulus(arguments):
+    from rhips import stimulus
+
+    schedule = stimulus.write_frame(arguments.out, arguments.rows, arguments.steps)
+    print(f"wrote {arguments.out}: {schedule.rows} rows, {schedule.steps} steps, "
+          f"{len(schedule.scans)} R0 scans, readout ends at {schedule.end * 1e6:.6g} us of frame time")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rhips")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -99,6 +107,12 @@ def main(argv=None):
                       help="verify every prediction, or only the low-supply retention")
     size.add_argument("--report", default=None, help="also write the derivation or verification table here")
     size.set_defaults(run=command_size)
+
+    frame = commands.add_parser("stimulus", help="write the PWL sources of one frame")
+    frame.add_argument("--rows", type=int, default=16, help="array height, 2 to 16")
+    frame.add_argument("--steps", type=int, default=4096, help="frame length in steps, 1 to 4096")
+    frame.add_argument("--out", default="build/stimulus/frame.spice")
+    frame.set_defaults(run=command_stimulus)
 
     arguments = parser.parse_args(argv)
     try:

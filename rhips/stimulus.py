@@ -1,10 +1,12 @@
 """Counter and read stimulus."""
 
+import math
+from dataclasses import dataclass
+
 from rhips.errors import RhipsError
+from rhips.gray import CYCLE_STEPS, FRAME_STEPS, gray, whole
 
 STEP = 1e-6
-CYCLE_STEPS = 16
-FRAME_STEPS = 4096
 EDGE = 20e-9
 RESET_LOW = 2e-6
 RESET_EDGE = 200e-9
@@ -18,10 +20,6 @@ VDD = 3.3
 
 # The simulation starts inside the reset, so frame t = 0 (RST_B starts to rise) sits here
 FRAME_OFFSET = RESET_LOW
-
-
-def gray(n):
-    return n ^ (n >> 1)
 
 
 def sim_time(frame_time):
@@ -110,3 +108,89 @@ def held_precharge_source(name, node, read_times, high=VDD):
     for time in sorted(read_times):
         toggles += [sim_time(time) - EDGE, sim_time(time + READ_PULSE + EDGE + RELEASE_GUARD)]
     return source(name, node, edges(0, toggles, high, EDGE))
+
+
+# Frame
+
+MIN_ROWS = 2
+MAX_ROWS = 16
+SCAN_DELAY = 100e-9
+SCAN_WINDOW = (CYCLE_STEPS - 1) * STEP
+PRDY_PRECHARGE = "PCH_B"
+MEMORY_PRECHARGE = "HOLD_B"
+
+
+@dataclass(frozen=True)
+class Scan:
+    """One R0 scan, with the RRRE start of each row. A first 1 at this scan records cycle."""
+    cycle: int
+    reads: tuple
+
+
+@dataclass(frozen=True)
+class Schedule:
+    """Read times of one frame, in frame time."""
+    rows: int
+    steps: int
+    scans: tuple
+    readouts: tuple
+    end: float
+
+    def scan_reads(self, row):
+        return [scan.reads[row] for scan in self.scans]
+
+    def prdy_reads(self):
+        return [read for scan in self.scans for read in scan.reads]
+
+
+def frame_schedule(rows, steps=FRAME_STEPS):
+    rows = whole(rows, "array height", MIN_ROWS, MAX_ROWS)
+    steps = whole(steps, "frame length in steps", 1, FRAME_STEPS)
+    spacing = SCAN_WINDOW / rows
+
+    # Scan each whole cycle during the next, and the last one right after the frame's last step.
+    # R0 closes whole cycles only, so a fire after the last whole cycle is read out as dark.
+    whole_cycles = steps // CYCLE_STEPS
+    scans = []
+    for recorded in range(whole_cycles):
+        boundary = (recorded + 1) * CYCLE_STEPS if recorded < whole_cycles - 1 else steps
+        start = boundary * STEP + SCAN_DELAY
+        scans.append(Scan(recorded, tuple(start + row * spacing for row in range(rows))))
+
+    # Read the memory from the first whole microsecond after the last RRRE is low
+    last_low = scans[-1].reads[-1] + READ_PULSE + EDGE if scans else steps * STEP
+    readout_start = math.ceil(last_low / STEP - 1e-6) * STEP
+    readouts = tuple(readout_start + row * STEP + PRECHARGE for row in range(rows))
+    return Schedule(rows, steps, tuple(scans), readouts, readout_start + rows * STEP)
+
+
+def frame_sources(schedule, high=VDD):
+    lines = ["* reset", *reset_sources(high),
+             "", "* counter", *bus_sources(schedule.steps, high), cclk_source(schedule.steps, high),
+             "", "* cycle register scans"]
+    for row in range(schedule.rows):
+        lines.append(enable_source(f"vrrre_{row}", f"RRRE_{row}", schedule.scan_reads(row), high))
+    lines.append(precharge_source("vpch", PRDY_PRECHARGE, schedule.prdy_reads(), high))
+
+    lines += ["", "* memory readout"]
+    for row, read in enumerate(schedule.readouts):
+        lines.append(enable_source(f"vrmre_{row}", f"RMRE_{row}", [read], high))
+    lines.append(held_precharge_source("vhold", MEMORY_PRECHARGE, schedule.readouts, high))
+    return lines
+
+
+def frame_text(schedule):
+    lines = [f"* frame stimulus for {schedule.rows} rows and {schedule.steps} steps",
+             f"* frame t = 0 is at {sim_time(0.0) * 1e6:g} us of simulation time, "
+             f"and the readout ends at {sim_time(schedule.end):.10g} s",
+             "", *frame_sources(schedule)]
+    return "\n".join(lines) + "\n"
+
+
+def write_frame(path, rows, steps=FRAME_STEPS):
+    """Write the frame's PWL sources as an include file and return its schedule."""
+    from rhips.cli import write_atomic
+
+    schedule = frame_schedule(rows, steps)
+    write_atomic(path, frame_text(schedule))
+    return schedule

@@ -5,7 +5,8 @@ import time
 
 from rhips import spice
 from rhips.bench import VREF, header, pixel, supplies, write_netlist
-from rhips.stimulus import (CYCLE_STEPS, EDGE, STEP, VDD, bus_sources, cclk_source, enable_source, gray,
+from rhips.gray import gray
+from rhips.stimulus import (CYCLE_STEPS, EDGE, STEP, VDD, bus_sources, cclk_source, enable_source,
                             held_precharge_source, precharge_source, reset_sources, sense_time,
                             sim_time)
 

@@ -7,7 +7,7 @@ import pytest
 
 from rhips import spice, stimulus
 from rhips.errors import RhipsError
-from rhips.stimulus import gray
+from rhips.gray import gray
 
 DIVIDER = """\
 * divider

@@ -121,6 +121,53 @@ The drawn pixel is 27.0 um by 30.5 um (823.5 um2) with a 12 um by 12 um photodio
 
 Magic's own generators draw every transistor. The photodiode is painted as an `ndiode` junction with one contact, because the kit's diode generator covers the whole junction with contacts and local interconnect, which would block the light.
 
+## Frame stimulus
+
+`rhips stimulus` writes the PWL voltage sources of one frame as a SPICE include file, for an array of 2 to 16 rows and a frame of 1 to 4096 steps:
+
+    rhips stimulus --rows 8 --steps 48 --out build/stimulus/frame.spice
+
+Without options it writes 16 rows and 4096 steps to `build/stimulus/frame.spice`. The file is written under a temporary name and renamed only when it is complete, and a height or length out of range is refused with nothing written. Frame t = 0, where RST_B starts to rise, lies 2 us into the simulation, and the second comment line of the file gives the simulation time at which the readout ends.
+
+| Node | Source | Waveform |
+|---|---|---|
+| RST_B, RST | `vrst_b`, `vrst` | RST_B low for 2 us before t = 0 and rising in 200 ns, RST its complement |
+| D0 to D3 | `vd0` to `vd3` | low nibble of gray(n) during step n, changing at each whole microsecond |
+| CCLK | `vcclk` | high during the last step of every whole cycle |
+| RRRE_0 to RRRE_{H-1} | `vrrre_0` ... | one 200 ns pulse per R0 scan |
+| PCH_B | `vpch` | gate of the PRDY precharge devices, low for the 300 ns before every RRRE pulse |
+| RMRE_0 to RMRE_{H-1} | `vrmre_0` ... | one 200 ns pulse at the memory readout |
+| HOLD_B | `vhold` | gate of the RBL precharge devices, low from the start of the simulation except from each RMRE pulse's start until 30 ns after it is fully low |
+
+Every edge but the reset's takes 20 ns. For an array of H rows and a frame of N steps the reads start at these frame times:
+
+| Read | Start of the enable pulse |
+|---|---|
+| R0 scan that records cycle c, row r | 16 (c + 1) us + 100 ns + r x 15 us / H |
+| Final R0 scan, row r | N us + 100 ns + r x 15 us / H |
+| Memory readout, row r | T_read + r us + 300 ns |
+| End of the frame | T_read + H us |
+
+T_read is the first whole microsecond after the last RRRE pulse of the final scan is fully low. A full frame of 16 rows starts its final scan at 4096.1 us and its readout at 4111 us, and ends at 4127 us. A line is judged at the end of its enable pulse and reads 1 when it is below VDD/2.
+
+The final scan records the last whole cycle. R0 is written only by the CCLK pulse at the end of a whole cycle, so in a frame whose length is not a multiple of 16 steps a pixel that fires after the last whole cycle reads back as dark, and a frame shorter than 16 steps has no R0 scan.
+
+`frame_schedule(rows, steps)` in `rhips/stimulus.py` returns the same times as data, so that a testbench places its measures at the times that the file uses. It holds each scan with the cycle that it records and the RRRE start of every row, the RMRE start of every row, and the end of the frame.
+
+### Readout decoder
+
+`rhips/frame.py` turns the column lines of a frame into codes. A testbench adds `frame.wrdata_lines(path, columns)` to its control block, which writes PRDY_c and RBL0_c to RBL3_c of every column with ngspice's `wrdata`, one time scale and the vector names. `decode_table(path, schedule, columns)` then interpolates each line at its sense times and decodes every pixel. `decode_frame(schedule, columns, senses)` does the same from a dict of node name to its voltages at the sense times (PRDY_c scan by scan with row 0 first, RBLb_c one per row).
+
+| Field | Meaning |
+|---|---|
+| `row`, `column` | position of the pixel |
+| `cycle` | cycle of the first scan at which PRDY_c reads 1, or None |
+| `nibble` | RBL3_c to RBL0_c at the row's readout |
+| `step` | gray_decode((gray8(cycle) << 4) \| nibble), or 4095 for a dark pixel |
+| `dark` | true when no scan read 1 |
+
+The decoder stops with an error on a missing file or node, a value that is not a finite number, a wrong count of voltages, and a table that runs backwards or does not cover every sense time. It never substitutes a value. The counter and decoder functions are in `rhips/gray.py`.
+
 ## Run times
 
 These were measured on 2026-12-22 on a machine of the project's kind, with every run held to two cores by `taskset -c 0,1`, in `.ci/run` on a clean clone of commit e036759 with an empty HOME, unless the row says otherwise.
