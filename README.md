@@ -117,7 +117,7 @@ The report of the check on the committed sizing is `doc/sizing_verify.md` (3 job
 
 The inner nets PD, COMP, FIRED, WWL, SN0 to SN3 and SNR are labelled so that a testbench can probe them as `xdut.pd` and so on.
 
-The drawn pixel is 27.0 um by 30.5 um (823.5 um2) with a 12 um by 12 um photodiode, a fill factor of 17.5 % (fill bench of the sign-off run above). The read lines RBL0 to RBL3 run between the photodiode's route and the memory, and the data bus and PRDY run on the far side of the memory. The periphery must therefore hold each read line at VDD through its precharge device from before RST_B rises until the memory readout, and turn the precharge back on only 30 ns after each RMRE pulse is fully low. A floating read line leaks down through the off select devices and pulls PD with it. Everything but the photodiode is covered by a light shield tied to VSS, so that light reaches no storage node. The shield is drawn as metal-5 stripes with metal-4 stripes over their gaps, overlapping by 0.3 um, which keeps each layer inside the kit's density window (45 % of the pixel each).
+At the committed sizing the drawn pixel is 26.62 um by 30.5 um (811.9 um2) with an 11.62 um by 11.62 um photodiode, a fill factor of 16.6 % (as printed by `make cells` on commit 5b287d3). The read lines RBL0 to RBL3 run between the photodiode's route and the memory, and the data bus and PRDY run on the far side of the memory. The periphery must therefore hold each read line at VDD through its precharge device from before RST_B rises until the memory readout, and turn the precharge back on only 30 ns after each RMRE pulse is fully low. A floating read line leaks down through the off select devices and pulls PD with it. Everything but the photodiode is covered by a light shield tied to VSS, so that light reaches no storage node. The shield is drawn as metal-5 stripes with metal-4 stripes over their gaps, overlapping by 0.3 um, which keeps each layer inside the kit's density window (45 % of the pixel each).
 
 Magic's own generators draw every transistor. The photodiode is painted as an `ndiode` junction with one contact, because the kit's diode generator covers the whole junction with contacts and local interconnect, which would block the light.
 
