@@ -181,6 +181,7 @@ These were measured on 2026-12-22 on a machine of the project's kind, with every
 | `make tables` | 91 s on eight cores | `rhips tables --jobs 8` in the working tree of commit e036759, on an 8-core machine; on two cores it is the `make tables-rebuilt` run above |
 | Whole `signoff run signoff/pwm_pixel.toml` | about 20 s | `.ci/run`, after the tables, ending SIGNOFF OPEN |
 | `.ci/run` | 977 s | the whole CI job |
-| `rhips size` | 66 s | `.ci/run` on a clean clone of commit f7bfc8c, as `make sizing-rebuilt` |
-| `rhips size --verify` | 279 s on 2 jobs | `.ci/run` on a clean clone of commit f7bfc8c, as `make size-verify`, 39 reference runs |
-| Sign-off faults check | 119 s | `.ci/run` on a clean clone of commit f7bfc8c, both faults caught; its `rhips size --verify --only retention` runs on 2 jobs |
+| `.ci/run` with the sizer | 1060 s | the whole CI job on a clean clone of commit c00be01, green |
+| `rhips size` | 66 s and 80 s | `.ci/run` on clean clones of commits f7bfc8c and c00be01, as `make sizing-rebuilt` |
+| `rhips size --verify` | 279 s and 437 s on 2 jobs | `.ci/run` on clean clones of commits f7bfc8c and c00be01, as `make size-verify`, 39 reference runs; the second shared the machine with other work |
+| Sign-off faults check | 119 s and 157 s | `.ci/run` on clean clones of commits f7bfc8c and c00be01, both faults caught; its `rhips size --verify --only retention` runs on 2 jobs |
