@@ -16,20 +16,61 @@ def write_atomic(path, text):
     partial.replace(path)
 
 
+STANDARD_ARRAYS = ((4, 4), (8, 8), (16, 16))
+
+
+def draw_array(sizing, rows, cols, build, netlist_only):
+    from rhips.array import netlist, supply, tiler
+    from rhips.cells import pixel_layout, strap
+    from rhips.layout import microns
+
+    name = netlist.cell_name(rows, cols)
+    spice = build / "spice" / f"{name}.spice"
+    write_atomic(spice, netlist.netlist(sizing, rows, cols))
+    print(f"wrote {spice}")
+    lines = pixel_layout.lines(sizing, build)
+    row_width = microns(60)
+    vss = strap.verticals()["VSS"]
+    print(supply.report(rows, cols, (microns(lines.width), microns(lines.height), row_width),
+                        (microns(vss.width), microns(vss.width - 40))))
+    if not netlist_only:
+        print(tiler.build(rows, cols, lines, build))
+
+
 def command_cells(arguments):
-    from rhips.cells import pixel
+    from rhips.array import netlist
+    from rhips.cells import dummy_pixel, pixel, strap
     from rhips.sizing import load_sizing
 
     started = time.monotonic()
+    arrays = [netlist.parse_size(size) for size in arguments.array] if arguments.array else STANDARD_ARRAYS
     sizing = load_sizing(arguments.sizing)
-    spice = Path(arguments.build) / "spice" / "pwm_pixel.spice"
-    write_atomic(spice, pixel.netlist(sizing))
-    print(f"wrote {spice}")
+    build = Path(arguments.build)
+    for name, text in (("pwm_pixel", pixel.netlist(sizing)),
+                       ("dummy_pixel", dummy_pixel.netlist(sizing)),
+                       ("strap", f"* strap, written by rhips cells\n\n{strap.subckt()}\n")):
+        spice = build / "spice" / f"{name}.spice"
+        write_atomic(spice, text)
+        print(f"wrote {spice}")
     if not arguments.netlist_only:
         from rhips.cells import pixel_layout
-        report = pixel_layout.build(sizing, Path(arguments.build))
-        print(report)
+        print(pixel_layout.build(sizing, build))
+        print(dummy_pixel.build(sizing, build))
+        print(strap.build(pixel_layout.lines(sizing, build), build))
+    for rows, cols in arrays:
+        draw_array(sizing, rows, cols, build, arguments.netlist_only)
     print(f"cells done in {time.monotonic() - started:.1f} s")
+
+
+def command_array(arguments):
+    from rhips.array import netlist
+    from rhips.sizing import load_sizing
+
+    started = time.monotonic()
+    netlist.check_size(arguments.rows, arguments.cols)
+    sizing = load_sizing(arguments.sizing)
+    draw_array(sizing, arguments.rows, arguments.cols, Path(arguments.build), arguments.netlist_only)
+    print(f"array done in {time.monotonic() - started:.1f} s")
 
 
 def command_tables(arguments):
@@ -66,7 +107,17 @@ def main(argv=None):
     cells.add_argument("--sizing", default="sizing/pwm_pixel.toml")
     cells.add_argument("--build", default="build")
     cells.add_argument("--netlist-only", action="store_true")
+    cells.add_argument("--array", action="append", metavar="ROWSxCOLUMNS",
+                       help="tile this array in place of pwm_tile4, pwm_array8 and pwm_array16 (repeatable)")
     cells.set_defaults(run=command_cells)
+
+    array = commands.add_parser("array", help="tile one array from the drawn cells")
+    array.add_argument("--rows", type=int, required=True)
+    array.add_argument("--cols", type=int, required=True)
+    array.add_argument("--sizing", default="sizing/pwm_pixel.toml")
+    array.add_argument("--build", default="build")
+    array.add_argument("--netlist-only", action="store_true")
+    array.set_defaults(run=command_array)
 
     tables = commands.add_parser("tables", help="measure the device tables")
     tables.add_argument("--out", default="tables")

@@ -74,12 +74,14 @@ NARROW_OXIDE_MARGIN = 42
 NARROW_DIFFUSION = 168
 
 # Taps: diffusion to tap, tap width, n-well beyond the tap and the devices,
-# and the substrate tap below row A
+# and the substrate tap below row A. The substrate tap keeps its thick-oxide
+# marker 0.43 um above the cell's bottom, so that it clears the memory's
+# marker in the pixel below by the kit's 0.7 um when pixels are stacked.
 TAP_SPACE = 74
 TAP_WIDTH = 84
 WELL_OVER_TAP = 70
 WELL_SIDE = 40
-SUBSTRATE_TAP = (140, 56)
+SUBSTRATE_TAP = (132, 48)
 TAP_INSET = 25
 
 # Metal-1 tracks: TAIL above row A's diffusion, the MIRROR jog below row C,

@@ -1,5 +1,7 @@
 """PWM pixel layout."""
 
+from dataclasses import dataclass
+
 from rhips.cells import comparator, fire_latch, gain_cell
 from rhips.errors import RhipsError
 from rhips.layout import DeviceLibrary, DeviceSpec, Layout, Rect, microns
@@ -23,6 +25,38 @@ SHIELD_OVERLAP = 60
 SHIELD_SPINE = 300
 SHIELD_GAP = 100
 SHIELD_TIE_Y = 5400
+
+# Ties of a dummy pixel's gates, by the row line that the pixel connects them to
+DUMMY_TIES = {"RST_B": "VSS", "RST": "VDD", "RMRE": "VSS", "RRRE": "VSS", "CCLK": "VDD"}
+DUMMY_PORTS = ("VDD", "VSS", "VREF", "VBN")
+
+# A dummy's data inputs and RRRE go to VSS on a metal-2 spine this far left of
+# the D0 column, which keeps its via pads 0.2 um clear of that column
+DUMMY_SPINE_OFFSET = 96
+
+
+@dataclass(frozen=True)
+class Lines:
+    """Row (metal 3) and column (metal 2) lines of the pixel, and its outline, in layout units."""
+    width: int
+    height: int
+    rows: dict
+    columns: dict
+
+
+def cycle_rows(cycle):
+    """CCLK and RRRE run level with the cycle register's gates."""
+    return {"CCLK": cycle.write_gate[1], "RRRE": cycle.select_gate[1] + 100}
+
+
+def lines(sizing, build_folder):
+    floor = plan(sizing)
+    library = DeviceLibrary((build_folder / "devices").resolve())
+    scratch = Layout("scratch", library)
+    cycle = gain_cell.draw(scratch, sizing, floor.memory_x, MEMORY_Y + 4 * MEMORY_PITCH, "cycle")
+    rows = {net: y for net, y in ROW_Y.items() if net != "WWL"}
+    rows.update(cycle_rows(cycle))
+    return Lines(width=floor.width, height=HEIGHT, rows=rows, columns=dict(floor.columns))
 
 
 def stack(layout, x, y, top="metal3", bottom="locali"):
@@ -91,7 +125,9 @@ def check_drawn(name, drawn, planned):
                          f"rhips/models/area.py no longer matches the generators")
 
 
-def build(sizing, build_folder):
+def build(sizing, build_folder, dummy=False):
+    """Draw the pixel, or with dummy set the dummy pixel: held in reset, its read
+    lines left off the columns, its gates tied, and every line running through."""
     check_grid(sizing)
     floor = plan(sizing)
     failures = floor.failures()
@@ -101,7 +137,7 @@ def build(sizing, build_folder):
     width, columns = floor.width, floor.columns
 
     library = DeviceLibrary((build_folder / "devices").resolve())
-    layout = Layout("pwm_pixel", library)
+    layout = Layout("dummy_pixel" if dummy else "pwm_pixel", library)
     layout.boundary = Rect(0, 0, width, HEIGHT)
     rows = dict(ROW_Y)
 
@@ -193,29 +229,51 @@ def build(sizing, build_folder):
         layout.contact("mcon", *cell.write_gate)
         layout.contact("mcon", *cell.select_gate)
 
-    # Data and read-line stubs to the columns
+    # Data and read-line stubs to the columns; a dummy keeps its read lines off
+    # them and takes its data inputs to the VSS spine instead
+    spine_x = columns["D0"] - DUMMY_SPINE_OFFSET
     for bit, cell in enumerate(cells):
         data_net = f"D{bit}" if bit < 4 else None
         line_net = f"RBL{bit}" if bit < 4 else "PRDY"
         layout.contact("mcon", *cell.data)
         layout.contact("mcon", *cell.read_line)
-        if data_net:
+        if data_net and dummy:
+            layout.wire("metal1", cell.data, (spine_x, cell.data[1]))
+            layout.contact("via1", spine_x, cell.data[1])
+        elif data_net:
             layout.wire("metal1", cell.data, (columns[data_net], cell.data[1]))
             layout.contact("via1", columns[data_net], cell.data[1])
-        layout.wire("metal1", cell.read_line, (columns[line_net], cell.read_line[1]))
-        layout.contact("via1", columns[line_net], cell.read_line[1])
+        if not dummy:
+            layout.wire("metal1", cell.read_line, (columns[line_net], cell.read_line[1]))
+            layout.contact("via1", columns[line_net], cell.read_line[1])
         label = f"SN{bit}" if bit < 4 else "SNR"
         layout.label(label, "locali", cell.storage)
 
     # Cycle register gates go straight up to their rows
     cycle = cells[4]
-    rows["CCLK"] = cycle.write_gate[1]
-    rows["RRRE"] = cycle.select_gate[1] + 100
+    rows.update(cycle_rows(cycle))
     layout.wire("metal1", cycle.select_gate, (cycle.select_gate[0], rows["RRRE"]), 58)
-    stack(layout, cycle.write_gate[0], rows["CCLK"], bottom="metal1")
-    stack(layout, cycle.select_gate[0], rows["RRRE"], bottom="metal1")
-    stack(layout, rmre_x, rows["RMRE"], bottom="metal1")
     stack(layout, wwl_x, rows["WWL"], bottom="metal1")
+    if not dummy:
+        stack(layout, cycle.write_gate[0], rows["CCLK"], bottom="metal1")
+        stack(layout, cycle.select_gate[0], rows["RRRE"], bottom="metal1")
+        stack(layout, rmre_x, rows["RMRE"], bottom="metal1")
+    else:
+        # Tie the dummy's RMRE strap to the VSS row that it crosses
+        stack(layout, rmre_x, rows[DUMMY_TIES["RMRE"]], bottom="metal1")
+
+        # Take CCLK down to the VDD row, so that R0 follows the low FIRED
+        x, y = cycle.write_gate
+        layout.contact("via1", x, y)
+        layout.wire("metal2", (x, y), (x, rows[DUMMY_TIES["CCLK"]]), 52)
+        layout.contact("via2", x, rows[DUMMY_TIES["CCLK"]])
+
+        # Join RRRE to the spine, and the spine to the VSS row. The jog and the
+        # spine are as wide as their via pads, which would otherwise leave notches.
+        layout.wire("metal1", (cycle.select_gate[0], rows["RRRE"]), (spine_x, rows["RRRE"]), 72)
+        layout.contact("via1", spine_x, rows["RRRE"])
+        layout.wire("metal2", (spine_x, cells[0].data[1]), (spine_x, rows["RRRE"]), 72)
+        layout.contact("via2", spine_x, rows["VSS"])
 
     # FIRED from the latch's left end up to the cycle register's data input
     fired_x, fired_y = latch.fired
@@ -232,11 +290,12 @@ def build(sizing, build_folder):
     layout.wire("metal3", (wwl_bottom_x, rows["WWL"]), (wwl_x, rows["WWL"]))
     layout.label("WWL", "metal3", Rect(wwl_x - 10, rows["WWL"] - 10, wwl_x + 10, rows["WWL"] + 10))
 
-    # Reset gates up to RST_B and RST
+    # Reset gates up to RST_B and RST, or in a dummy to the supply rows on the way
     for gate, net in ((reset.gates[0], "RST_B"), (cancel_gate, "RST")):
+        row = DUMMY_TIES[net] if dummy else net
         stack(layout, gate.cx, gate.cy, top="metal2")
-        layout.wire("metal2", (gate.cx, gate.cy), (gate.cx, rows[net]), 52)
-        layout.contact("via2", gate.cx, rows[net])
+        layout.wire("metal2", (gate.cx, gate.cy), (gate.cx, rows[row]), 52)
+        layout.contact("via2", gate.cx, rows[row])
 
     # Latch supplies up to the VSS and VDD rows
     for strap, net, x in ((latch.vss_strap, "VSS", latch.vss_strap.x0 + 60),
@@ -264,15 +323,18 @@ def build(sizing, build_folder):
         layout.contact("via2", x, rows[net])
         stack(layout, x, y, top="metal2")
 
-    # Row and column lines across the whole cell, with their port labels
+    # Row and column lines across the whole cell, with their port labels; a
+    # dummy labels only the lines that reach its devices
+    ports = DUMMY_PORTS if dummy else columns.keys() | rows.keys()
     for net, x in columns.items():
         layout.paint("metal2", Rect(x - 20, 0, x + 20, HEIGHT))
-        layout.label(net, "metal2", Rect(x - 20, HEIGHT - 40, x + 20, HEIGHT), port=True)
+        if net in ports:
+            layout.label(net, "metal2", Rect(x - 20, HEIGHT - 40, x + 20, HEIGHT), port=True)
     for net, y in rows.items():
         if net == "WWL":
             continue
         layout.paint("metal3", Rect(0, y - 30, width, y + 30))
-        if net not in columns:
+        if net not in columns and net in ports:
             layout.label(net, "metal3", Rect(0, y - 30, 40, y + 30), port=True)
     for net in ("VSS", "VDD"):
         layout.contact("via2", columns[net], rows[net])
