@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/pwm_pixel.toml
 
 .PHONY: all cells netlist tables tables-rebuilt size sizing-rebuilt size-verify models models-check test unit \
-	signoff pending clean
+	signoff lines pending clean
 
 all: cells tables-rebuilt sizing-rebuilt size-verify signoff
 
@@ -42,6 +42,11 @@ signoff: cells tables-rebuilt sizing-rebuilt
 	signoff run $(CONFIG)
 
 test: unit size-verify signoff
+
+lines: cells
+	signoff extract $(CONFIG) pwm_tile4 pwm_array8 pwm_array16
+	$(PYTHON) -m rhips.measure.lines build/extracted/pwm_tile4.spice build/extracted/pwm_array8.spice \
+		build/extracted/pwm_array16.spice
 
 pending:
 	@cat signoff/pending

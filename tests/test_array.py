@@ -9,7 +9,9 @@ import klayout.db as db
 import pytest
 
 from conftest import REPO
+from rhips import spice
 from rhips.array import netlist, tiler
+from rhips.bench import header, supplies
 from rhips.cells import dummy_pixel, pixel_layout, strap
 from rhips.cells.pixel_layout import lines
 from rhips.errors import RhipsError
@@ -116,6 +118,28 @@ def test_dummy_ties(sizing):
     data, clock, select, line = devices["xcycle"][1:5]
     assert (data, clock, select) == ("FIRED", "VDD", "VSS")
     assert line != "PRDY"
+
+
+def test_dummy_is_held_and_draws_its_bias(sizing, tmp_path):
+    deck_path = tmp_path / "dummy_pixel.spice"
+    deck_path.write_text(dummy_pixel.netlist(sizing))
+    deck = [*header("dummy pixel operating point", deck_path, "tt"), *supplies(),
+            "vmeter VDD VDD_DUT 0", "xdut VDD_DUT 0 VREF VBN dummy_pixel",
+            ".control", "op",
+            "let supply = i(vmeter)", "print supply v(xdut.pd) v(xdut.comp) v(xdut.fired) v(xdut.wwl) v(xdut.sn0) v(xdut.snr)",
+            ".endc", ".end"]
+    started = time.monotonic()
+    figures = spice.run("\n".join(deck) + "\n", "dummy_op", tmp_path / "runs",
+                        expect=("supply", "v(xdut.wwl)"))
+    current = figures["supply"]
+    print(f"\ndummy at tt 27 C: {1e9 * current:.1f} nA, WWL {figures['v(xdut.wwl)']:.3f} V, "
+          f"SN0 {figures['v(xdut.sn0)']:.3g} V, in {time.monotonic() - started:.1f} s", flush=True)
+
+    # The comparator's first stage draws the tail's mirrored bias and nothing else
+    assert 90e-9 < current < 115e-9
+    assert figures["v(xdut.pd)"] > 3.29 and figures["v(xdut.wwl)"] > 3.29
+    for node in ("comp", "fired", "sn0", "snr"):
+        assert abs(figures[f"v(xdut.{node})"]) < 0.01
 
 
 def test_drawn_port_order_equals_port_list(small_array):

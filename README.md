@@ -25,8 +25,9 @@ The Python packages are numpy (2 or later), scipy and klayout, and pytest for th
 
 | Step | Command | Output |
 |---|---|---|
-| Netlist only | `make netlist` | `build/spice/pwm_pixel.spice` |
-| Cells | `make cells` | `build/spice/pwm_pixel.spice`, `build/gds/pwm_pixel.gds`, Magic views in `build/mag` |
+| Netlist only | `make netlist` | `build/spice/*.spice` of the pixel, the dummy pixel, the strap and the three arrays |
+| Cells | `make cells` | the netlists above, `build/gds/*.gds` of the same cells, Magic views in `build/mag` |
+| Read-line load | `make lines` | extracted arrays in `build/extracted/` and the printed capacitance of one column's read lines |
 | Device tables | `make tables` | the committed `tables/*.csv` |
 | Tables for sign-off | `make tables-rebuilt` | `build/tables/*.csv`, which sign-off compares with `tables/` |
 | Sizing | `make size` | the committed `sizing/pwm_pixel.toml` and `doc/sizing.md`, the printed derivation |
@@ -120,6 +121,99 @@ The inner nets PD, COMP, FIRED, WWL, SN0 to SN3 and SNR are labelled so that a t
 The drawn pixel is 27.0 um by 30.5 um (823.5 um2) with a 12 um by 12 um photodiode, a fill factor of 17.5 % (fill bench of the sign-off run above). The read lines RBL0 to RBL3 run between the photodiode's route and the memory, and the data bus and PRDY run on the far side of the memory. The periphery must therefore hold each read line at VDD through its precharge device from before RST_B rises until the memory readout, and turn the precharge back on only 30 ns after each RMRE pulse is fully low. A floating read line leaks down through the off select devices and pulls PD with it. Everything but the photodiode is covered by a light shield tied to VSS, so that light reaches no storage node. The shield is drawn as metal-5 stripes with metal-4 stripes over their gaps, overlapping by 0.3 um, which keeps each layer inside the kit's density window (45 % of the pixel each).
 
 Magic's own generators draw every transistor. The photodiode is painted as an `ndiode` junction with one contact, because the kit's diode generator covers the whole junction with contacts and local interconnect, which would block the light.
+
+## Arrays
+
+An array is H x W pixels inside a ring of dummy pixels, with a strap column at the left and right edges outside the ring. `make cells` builds the three arrays that the sign-off checks, and any size from 2 x 2 to 16 x 16 can be built on request:
+
+| Cell | Pixels | Outline (um) |
+|---|---|---|
+| `pwm_tile4` | 4 x 4 | 174.92 x 183.00 |
+| `pwm_array8` | 8 x 8 | 281.40 x 305.00 |
+| `pwm_array16` | 16 x 16 | 494.36 x 549.00 |
+
+    rhips cells --array 3x5              # this array in place of the three
+    rhips array --rows 3 --cols 5        # one array from the cells already drawn
+
+A size outside the range is refused with a one-line message and exit status 1. The tiler places the drawn `pwm_pixel`, `dummy_pixel` and `strap` views as subcells with Magic's `getcell` and writes a hierarchical GDS. Each array netlist in `build/spice/` holds every subcircuit that the array uses, and every instance is written out, never multiplied.
+
+Every cell is placed unmirrored. The pixel carries its own well and substrate taps, so mirroring would share nothing, and identical orientation keeps the photodiode's coupling and the comparator's layout the same in every pixel. Row lines (metal 3) and column lines (metal 2) continue by abutment through the dummies and straps to the array's edges.
+
+### Ports
+
+Rows are numbered from 0 at the top and columns from 0 at the left. The port order is the netlist's and the drawn labels', and one function (`rhips.array.netlist.ports`) gives it to both.
+
+| Port | Kind | Label |
+|---|---|---|
+| VDD, VSS, VREF, VBN | global | metal 2 of the left strap, top edge |
+| RST_B_r, RST_r, CCLK_r, RMRE_r, RRRE_r | row r | metal 3, left edge |
+| D0_c to D3_c, RBL0_c to RBL3_c, PRDY_c | column c | metal 2, top edge |
+
+The ports come in this order: the four globals, then the five row ports of row 0, row 1 and so on, then the nine column ports of column 0, column 1 and so on.
+
+### Dummy pixel
+
+The dummy pixel is drawn by the pixel's own generator (`pixel_layout.build` with `dummy=True`). Every row and column line runs through it, so that the array's lines reach the array's edges, but no gate or read line of the dummy connects to them. Its gates are tied locally instead:
+
+| Pixel port | Dummy net | Effect |
+|---|---|---|
+| RST_B | VSS | the reset device holds PD at VDD |
+| RST | VDD | the fire latch stays cleared, so FIRED is low and WWL high |
+| D0 to D3 | VSS | the storage nodes sit at 0 V through the open write devices |
+| RMRE, RRRE | VSS | the select devices are off |
+| CCLK | VDD | R0's storage node follows FIRED, which stays low |
+| VREF, VBN | global lines | the comparator is biased and COMP is held low |
+| RBL0 to RBL3, PRDY | open | the read lines stay off the columns |
+
+Its subcircuit has only the ports VDD, VSS, VREF and VBN. The dummy draws the comparator's first-stage tail current and nothing else, 103.0 nA at tt and 27 C and 102.6 to 104.0 nA over tt, ss and ff at -40, 27 and 85 C (operating point of `build/spice/dummy_pixel.spice` with the benches' 50 nA VBN reference, which `tests/test_array.py` repeats at tt). The 68 dummies of a 16 x 16 array therefore draw about 7 uA from VDD. The row lines of the top and bottom dummy rows and the column lines of the left and right dummy columns connect to nothing and float.
+
+### Straps
+
+A strap is one pixel high and 7.6 um wide, and one is placed at each end of every row of the array, dummy rows included. It contains 2 um wide metal-2 VDD and VSS verticals and 0.3 um VREF and VBN verticals, each joined by via2 to its own row line in every row, and a p+ substrate tap to VSS under the VSS vertical. The row signal lines pass through it, and the light shield continues across it with a metal-4 spine over the VSS vertical.
+
+The worst supply path runs from the middle pixel of the bottom row along its row line to a strap and up the strap to the array's top edge. `rhips cells` prints it for each array from these values:
+
+| Item | Value | Source |
+|---|---|---|
+| Metal 3 | 0.047 ohm/sq | `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`, nominal extraction style |
+| Metal 2 | 0.125 ohm/sq | the same file |
+| Via2 | 3.41 ohm per cut | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef` |
+| Row line | 0.3 um of metal 3 | pixel |
+| Strap vertical | 2 um of metal 2, four via2 cuts to each row | strap |
+
+For `pwm_array16` the row line between the two straps is 18 cells of 26.62 um, 1597 squares or 75.1 ohm, so the middle pixel sees 37.5 ohm to either strap. The strap is 18 rows of 30.5 um, 274.5 squares or 34.3 ohm, and the via2 adds 0.85 ohm, which gives 72.7 ohm from the worst pixel to the edge on each rail. With 180 nA in every cell (dummies included), a row carries 3.24 uA and sags 30 uV in the middle, and each strap carries 29.2 uA and drops 0.50 mV at its foot, so the worst drop is 0.53 mV on VDD and the same on VSS. The figure ignores the pixels' own VDD and VSS column lines, which only lower it. `tests/test_supply.py` checks the calculation against this hand figure and against a resistor network solved node by node.
+
+| Array | Worst path (ohm) | Worst drop (mV) |
+|---|---|---|
+| `pwm_tile4` | 24.8 | 0.022 |
+| `pwm_array8` | 40.8 | 0.096 |
+| `pwm_array16` | 72.7 | 0.532 |
+
+### Read-line load
+
+`make lines` extracts the three arrays with `signoff extract` and prints the wiring capacitance of the read lines of one column (`python3 -m rhips.measure.lines`). Each figure is the sum of the extracted capacitors on the line, coupling counted in full. The select devices' drain junctions are part of the device models and are not in it. Per row is the total over H, so it includes the line's length in the two dummy rows.
+
+| Line | `pwm_tile4` total (fF) | `pwm_array8` total (fF) | `pwm_array16` total (fF) | `pwm_array16` per row (fF) | of which to the neighbouring read lines in `pwm_array16` (fF) |
+|---|---|---|---|---|---|
+| RBL0 | 31.7 | 53.2 | 96.3 | 6.02 | 48.1 |
+| RBL1 | 38.7 | 65.1 | 117.9 | 7.37 | 94.2 |
+| RBL2 | 39.0 | 65.6 | 118.8 | 7.43 | 94.4 |
+| RBL3 | 31.8 | 53.6 | 97.3 | 6.08 | 48.1 |
+| PRDY | 33.0 | 55.7 | 101.2 | 6.33 | 0 |
+
+A 16-row column therefore loads each read line with 96 to 119 fF of wiring, close to the 122 fF (100 fF plus 22 fF for the shield) that the pixel benches assume. Most of it is coupling between adjacent read lines, which run 0.3 um apart, about 47 fF between each pair in a 16-row column. Because the precharge is off during RMRE, a read line whose cell holds a 0 floats while its neighbours discharge. In a 16-row column RBL1 falls by about 1.3 V when RBL0 swings fully and by about 2.6 V when RBL0 and RBL2 both do, which crosses the VDD/2 sense threshold. This is listed in `signoff/pending` as `rhips:case:read_line_coupling`, and the read benches must run on the extracted lines.
+
+### Sign-off
+
+`signoff/pwm_pixel.toml` lists `pwm_pixel` and the three arrays, which are finished tiles with the kit's density rules. Each array passes Magic's full rules and the KLayout deck, matches its schematic in LVS with ports and sizes, and is extracted. The density deck bounds each metal from above only, so no fill is needed. The times below were measured with each check of each array in a run of its own, held to two cores by `taskset -c 0,1`, on the build of commit 1dc722b on an 8-core machine of the project's kind on 2026-12-22.
+
+| Cell | Devices | drc (s) | lvs (s) | pex (s) |
+|---|---|---|---|---|
+| `pwm_tile4` | 1404 | 10.5 | 7.1 | 7.2 |
+| `pwm_array8` | 3900 | 19.4 | 26.8 | 25.5 |
+| `pwm_array16` | 12636 | 88.9 | 130.6 | 118.1 |
+
+In one run, `signoff run signoff/pwm_pixel.toml --only drc,lvs,pex` on the same build and cores took 198 s for all four cells, because lvs and pex share one extraction. `make lines` took a further 120 s to extract the three arrays, and `make cells` builds every cell in 8 s.
 
 ## Run times
 
