@@ -79,7 +79,7 @@ def script(name, floor, lines, mag_folder, gds_path):
                      f"label {text} c {layer}", "port make"]
 
     commands += ["select top cell", f"property FIXED_BBOX \"0 0 {floor.width} {floor.height}\"",
-                 f"cd {mag_folder}", f"save {name}", f"gds write {gds_path}", "quit -noprompt"]
+                 f"save {name}", f"gds write {gds_path}", "quit -noprompt"]
     return "\n".join(commands) + "\n"
 
 
@@ -95,17 +95,19 @@ def build(rows, cols, lines, build_folder):
     for folder in (tcl_folder, mag_folder, gds_folder):
         folder.mkdir(parents=True, exist_ok=True)
 
-    # Start from a fresh top cell, since Magic would load a stale one by its name
-    (mag_folder / f"{name}.mag").unlink(missing_ok=True)
+    # Magic saves the top cell beside its script, and both views move into place only when complete
     gds = gds_folder / f"{name}.gds"
     partial = gds_folder / f"{name}.gds.part"
-    partial.unlink(missing_ok=True)
+    saved = tcl_folder / f"{name}.mag"
+    for stale in (partial, saved):
+        stale.unlink(missing_ok=True)
     tcl = tcl_folder / f"{name}.tcl"
     tcl.write_text(script(name, floor, lines, mag_folder, partial))
     log = run_magic(tcl, tcl_folder, f"{name}.log")
-    if not partial.is_file() or "Error" in log:
+    if not partial.is_file() or not saved.is_file() or "Error" in log:
         errors = [line for line in log.splitlines() if "rror" in line][:5]
-        raise RhipsError(f"magic wrote no GDS for {name}: {errors}, see {tcl_folder / (name + '.log')}")
+        raise RhipsError(f"magic wrote no GDS or view for {name}: {errors}, see {tcl_folder / (name + '.log')}")
+    saved.replace(mag_folder / f"{name}.mag")
     partial.replace(gds)
     return (f"drew {gds}: {rows} x {cols} pixels, {microns(floor.width):.2f} x {microns(floor.height):.2f} um "
             f"with the dummy ring and straps")
