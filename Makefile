@@ -3,8 +3,8 @@
 PYTHON ?= python3
 CONFIG := signoff/pwm_pixel.toml
 
-.PHONY: all cells netlist tables tables-rebuilt size sizing-rebuilt size-verify models models-check test unit \
-	signoff lines pending clean
+.PHONY: all cells netlist stimulus tables tables-rebuilt size sizing-rebuilt size-verify models models-check test \
+	unit signoff lines retention-full current-full pending clean
 
 all: cells tables-rebuilt sizing-rebuilt size-verify signoff
 
@@ -13,6 +13,9 @@ cells:
 
 netlist:
 	$(PYTHON) -m rhips cells --netlist-only
+
+stimulus:
+	$(PYTHON) -m rhips stimulus --rows 2 --steps 4096 --out build/stimulus/pixel_frame.spice
 
 tables:
 	$(PYTHON) -m rhips tables --out tables
@@ -26,7 +29,7 @@ size:
 sizing-rebuilt:
 	$(PYTHON) -m rhips size --out build/sizing/pwm_pixel.toml --report build/sizing/derivation.md
 
-size-verify:
+size-verify: stimulus
 	$(PYTHON) -m rhips size --verify --report build/sizing/verify.md
 
 models:
@@ -35,10 +38,10 @@ models:
 models-check:
 	$(PYTHON) -m rhips models --check --report build/models/check.md
 
-unit: cells
+unit: cells stimulus
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells tables-rebuilt sizing-rebuilt
+signoff: cells stimulus tables-rebuilt sizing-rebuilt
 	signoff run $(CONFIG)
 
 test: unit size-verify signoff
@@ -47,6 +50,23 @@ lines: cells
 	signoff extract $(CONFIG) pwm_tile4 pwm_array8 pwm_array16
 	$(PYTHON) -m rhips.measure.lines build/extracted/pwm_tile4.spice build/extracted/pwm_array8.spice \
 		build/extracted/pwm_array16.spice
+
+# Runs outside CI on the extracted pixel, whose results the README records
+retention-full: cells
+	signoff extract $(CONFIG) pwm_pixel
+	$(PYTHON) -m rhips bench retention --set full_grid=1 --corner tt --corner ss --corner ff --temp 27 --temp 85 \
+		--show grid_stop_ms,hold_ms,hold0_ms,wwl_slip_ns
+	$(PYTHON) -m rhips bench retention --set full_grid=1 --corner tt --corner ss --corner ff --vdd 3.0 \
+		--show grid_stop_ms,hold_ms,hold0_ms,wwl_slip_ns
+	$(PYTHON) -m rhips bench retention_lit --set full_grid=1 --corner tt --corner ss --corner ff \
+		--show grid_stop_ms,hold_ms,hold0_ms,wwl_slip_ns
+
+current-full: cells stimulus
+	signoff extract $(CONFIG) pwm_pixel
+	$(PYTHON) -m rhips bench current --corner tt --show fire_us,window
+	$(PYTHON) -m rhips.measure.current build/runs/bench_current_tt_27_3.3v/run.log
+	$(PYTHON) -m rhips bench current --corner tt --set window=4098u --set static_from=4082u --show fire_us,window
+	$(PYTHON) -m rhips.measure.current build/runs/bench_current_tt_27_3.3v_window4098u_static_from4082u/run.log
 
 pending:
 	@cat signoff/pending

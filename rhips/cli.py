@@ -100,6 +100,39 @@ def command_size(arguments):
                   arguments.report)
 
 
+def command_bench(arguments):
+    from concurrent.futures import ThreadPoolExecutor
+    from itertools import product
+
+    from rhips import bench, tables
+
+    switches = {}
+    for setting in arguments.set:
+        name, equals, value = setting.partition("=")
+        if not equals or not name.isidentifier() or not value:
+            raise RhipsError(f"--set takes NAME=VALUE, not '{setting}'")
+        switches[name] = value
+    jobs = tables.job_count(arguments.jobs)
+    runs = Path(arguments.build) / "runs"
+    points = list(product(arguments.corner or ["tt"], arguments.temp or [27.0], arguments.vdd or [3.3]))
+
+    def one(point):
+        corner, temperature, vdd = point
+        started = time.monotonic()
+        label = "".join(f"_{name}{value}" for name, value in switches.items())
+        figures = bench.run_deck(arguments.name, arguments.netlist, corner, temperature, runs,
+                                 f"bench_{arguments.name}_{corner}_{temperature:g}_{vdd:g}v{label}", vdd=vdd,
+                                 csparams=switches)
+        return figures, time.monotonic() - started
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, points))
+    for (corner, temperature, vdd), (figures, seconds) in zip(points, results):
+        shown = arguments.show.split(",") if arguments.show else sorted(figures)
+        values = ", ".join(f"{name} = {figures[name]:.6g}" for name in shown if name in figures)
+        print(f"{arguments.name} {corner} {temperature:g} C {vdd:g} V ({seconds:.0f} s): {values}", flush=True)
+
+
 def command_stimulus(arguments):
     from rhips import stimulus
 
@@ -158,6 +191,19 @@ def main(argv=None):
                       help="verify every prediction, or only the low-supply retention")
     size.add_argument("--report", default=None, help="also write the derivation or verification table here")
     size.set_defaults(run=command_size)
+
+    run = commands.add_parser("bench", help="run a bench deck on a pixel netlist outside the sign-off")
+    run.add_argument("name", help="deck under benches/, without .sp")
+    run.add_argument("--netlist", default="build/extracted/pwm_pixel.spice")
+    run.add_argument("--corner", action="append", choices=("tt", "ss", "ff"))
+    run.add_argument("--temp", action="append", type=float)
+    run.add_argument("--vdd", action="append", type=float)
+    run.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                     help="a switch of the deck (.csparam), such as full_grid=1")
+    run.add_argument("--show", default=None, help="comma-separated figures to print")
+    run.add_argument("--build", default="build")
+    run.add_argument("--jobs", type=int, default=None)
+    run.set_defaults(run=command_bench)
 
     frame = commands.add_parser("stimulus", help="write the PWL sources of one frame")
     frame.add_argument("--rows", type=int, default=16, help="array height, 2 to 16")

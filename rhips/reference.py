@@ -1,13 +1,12 @@
 """Reference simulations of the schematic pixel."""
 
-import math
 import re
 import statistics
 import time
 from pathlib import Path
 
 from rhips import spice
-from rhips.bench import VREF, header, pixel, supplies
+from rhips.bench import VREF, compose, header, pixel, run_deck, supplies
 from rhips.devices import PFET
 from rhips.errors import RhipsError
 from rhips.stimulus import (EDGE, PRECHARGE, READ_PULSE, RESET_EDGE, VDD, edges, reset_sources,
@@ -165,14 +164,6 @@ def read_threshold(netlist, corner, temperature, runs_folder, low=0.4, high=1.8,
 
 # Retention
 
-FIRE_AT = sim_time(5e-6)
-FIRE_SEARCH = 3e-6
-WRITE_WINDOW = 1e-6
-BUS_RETURN = 50e-9
-SETTLE = 200e-9
-GRID_STEP = 5e-9
-
-
 def leaky_netlist(netlist, shift):
     """A copy of the pixel netlist whose bit-0 write device sees its gate raised by shift.
 
@@ -201,24 +192,6 @@ def retention_stop(temperature):
     return 0.5 if temperature < 60 else 0.02
 
 
-def grid(start, stop):
-    """Flat source whose breakpoints hold the time step to GRID_STEP between start and stop.
-
-    The hold run needs a long maximum step, which lets the comparator and the write
-    drift by up to 0.1 us and a few mV. The points sit on one absolute grid, so that
-    both passes take the same steps through the fire.
-    """
-    first, last = math.floor(start / GRID_STEP), math.ceil(stop / GRID_STEP)
-    return source("vgrid", "GRID", [(index * GRID_STEP, 0.0) for index in range(first, last + 1)])
-
-
-# Hold runs drive each data line through a driver resistance into its own line capacitance.
-# An ideal source straight on a line that meets only off write devices stopped the sized
-# pixel's stored-0 run at tt 27 C and 3.0 V on a timestep too small at the initial
-# timepoint, with either method.
-BUS_RESISTANCE = 1e3
-BUS_LOAD = 50e-15
-
 # A hold run that stops on a timestep too small is run once more with Gear's method. At
 # abstol 1e-18 the sized pixel's stored-0 run stopped so with the trapezoidal rule at ss
 # 27 C (37.5 ps in) and with Gear at tt 27 C (6.2 us in), and each ran with the other.
@@ -240,90 +213,46 @@ def run_hold(figure, corner, temperature, runs_folder, build, expect, suffix):
         return figures, seconds
 
 
-def retention_deck(title, netlist, corner, temperature, gmin, stored, bus_points, span, analysis,
-                   vdd=VDD, method=METHODS[0]):
-    option = "" if method == METHODS[0] else f" method={method}"
-    lines = [*opening(title, netlist, corner, temperature),
-             f".option gmin={gmin:g} abstol={ABSTOL:g}{option}", "",
-             *supplies(vdd=vdd), "",
-             "* pixel fired by a step on PD",
-             pixel("xdut"),
-             source("vpd", "xdut.pd", [(0.0, vdd), (FIRE_AT, vdd), (FIRE_AT + 1e-9, FIRED_PD)]), "",
-             "* reset, bus and quiet inputs",
-             *quiet_inputs(reset=True, bus=None, vdd=vdd),
-             grid(*span)]
-    if bus_points is None:
-        bus_points = [(0.0, vdd * (1 - stored))]
-    for bit in BUS:
-        lines += [source(f"v{bit.lower()}", f"{bit}_DRIVE", bus_points),
-                  f"r{bit.lower()} {bit}_DRIVE {bit} {BUS_RESISTANCE:g}", f"c{bit.lower()} {bit} 0 {BUS_LOAD:g}"]
-    return deck(lines + control(*analysis))
-
-
 def droop(netlist, corner, temperature, runs_folder, threshold, stored=1, gmin=GMIN, stop=None,
-          max_step=20e-6, samples=HOLD_SAMPLES, vdd=VDD, label=""):
+          max_step=20e-6, vdd=VDD, label=""):
     """Hold of a stored 1 (or 0) written with a 1 us window, until SN0 reaches threshold.
 
-    label names a netlist variant in the run folder, so that its runs keep apart.
+    The run is the retention bench's own deck with its reads left out and its droop run
+    switched on, so the sizer and the sign-off write and hold the cell alike. label names a
+    netlist variant in the run folder, so that its runs keep apart.
     """
     if stored not in (0, 1):
         raise RhipsError(f"stored bit must be 0 or 1, not {stored!r}")
     figure = "droop" if stored else "droop0"
     suffix = supply_suffix(vdd) + ("" if gmin == GMIN else f"_gmin{gmin:g}") + (f"_{label}" if label else "")
-    half = vdd / 2
     stop = retention_stop(temperature) if stop is None else stop
-    title = f"pwm_pixel stored {stored} retention, {corner} {temperature:g} C{supply_title(vdd)}"
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise RhipsError(f"pixel netlist {netlist} is missing (run make cells)")
+    opening = header(f"retention bench, droop of a stored {stored}, {corner} {temperature:g} C"
+                     f"{supply_title(vdd)}", netlist, corner, temperature)
+    switches = {"reads": 0, "droop_stop": stop, "droop_step": max_step, "droop_level": threshold}
 
-    # Find the WWL fall with the bus held
-    fire_stop = FIRE_AT + FIRE_SEARCH
-    fire_span = (FIRE_AT - WRITE_WINDOW - SETTLE, fire_stop)
-    fire_analysis = [f"tran 1n {fire_stop:.10g} 0 {max_step:g}",
-                     f"meas tran wwl_fall when v(xdut.wwl)={half:g} fall=1"]
-    figures, fire_seconds = run_hold(
-        figure, corner, temperature, runs_folder,
-        lambda method: retention_deck(title, netlist, corner, temperature, gmin, stored, None, fire_span,
-                                      fire_analysis, vdd, method),
-        ["wwl_fall"], suffix + "_fire")
-    planned_fall = figures["wwl_fall"]
+    def build(method):
+        options = {"gmin": gmin, "abstol": ABSTOL}
+        if method != METHODS[0]:
+            options["method"] = method
+        return compose("retention", opening, {"vdd": vdd}, switches, options)
 
-    # Write the weakest bit and hold it
-    rise = planned_fall - WRITE_WINDOW
-    back = planned_fall + BUS_RETURN
-    written_at = back + EDGE + SETTLE
-    weak, strong = (vdd, 0.0) if stored else (0.0, vdd)
-    bus_points = edges(0, [rise, back], 1.0, EDGE)
-    bus_points = [(moment, strong + (weak - strong) * level) for moment, level in bus_points]
-    sample_times = [hold for hold in samples if planned_fall + hold < stop]
-    direction = "fall" if stored else "rise"
-    beyond = "<" if stored else ">"
-    analysis = [f"tran 1n {stop:.10g} 0 {max_step:g}",
-                f"meas tran wwl_fall when v(xdut.wwl)={half:g} fall=1",
-                f"meas tran written find v(xdut.sn0) at={written_at:.10g}"]
-    analysis += [f"meas tran sample_{index} find v(xdut.sn0) at={planned_fall + hold:.10g}"
-                 for index, hold in enumerate(sample_times)]
-    analysis += ["let final = v(xdut.sn0)[length(v(xdut.sn0)) - 1]",
-                 "let ending = time[length(time) - 1]",
-                 "print final ending",
-                 f"if final {beyond} {threshold:.6g}",
-                 f"  meas tran reached when v(xdut.sn0)={threshold:.6g} {direction}=1 "
-                 f"td={written_at:.10g}",
-                 "end"]
-    span = (rise - SETTLE, written_at + SETTLE)
-    expect = ["wwl_fall", "written", "final", "ending",
-              *[f"sample_{index}" for index in range(len(sample_times))]]
-    figures, hold_seconds = run_hold(
-        figure, corner, temperature, runs_folder,
-        lambda method: retention_deck(title, netlist, corner, temperature, gmin, stored, bus_points, span,
-                                      analysis, vdd, method),
-        expect, suffix)
+    name = "one" if stored else "zero"
+    expect = ["droop_fall", f"written_{name}", f"final_{name}", "final_time"]
+    figures, seconds = run_hold(figure, corner, temperature, runs_folder, build, expect, suffix)
 
     # Collect the figures
-    fall = figures["wwl_fall"]
-    result = {"written": figures["written"], "window": fall - rise,
-              "hold": figures["reached"] - fall if "reached" in figures else None,
-              "final": figures["final"], "final_time": figures["ending"] - fall}
-    for index, hold in enumerate(sample_times):
-        result[f"sn0_{hold * 1e3:g}ms"] = figures[f"sample_{index}"]
+    fall = figures["droop_fall"]
+    reached = figures.get("droop_ms" if stored else "droop0_ms")
+    result = {"written": figures[f"written_{name}"], "window": fall - (figures["fall"] - 1e-6),
+              "hold": None if reached is None else reached * 1e-3,
+              "final": figures[f"final_{name}"], "final_time": figures["final_time"]}
+    for hold in HOLD_SAMPLES:
+        sample = figures.get(f"sample_{name}_{hold * 1e6:.0f}")
+        if sample is not None:
+            result[f"sn0_{hold * 1e3:g}ms"] = sample
     if result["hold"] is None:
         summary = (f"SN0 {result['written']:.4f} V after a {result['window'] * 1e6:.3f} us write, "
                    f"still {result['final']:.4f} V after {result['final_time'] * 1e3:.1f} ms, "
@@ -331,7 +260,7 @@ def droop(netlist, corner, temperature, runs_folder, threshold, stored=1, gmin=G
     else:
         summary = (f"SN0 {result['written']:.4f} V after a {result['window'] * 1e6:.3f} us write, "
                    f"reached {threshold:.4f} V after {result['hold'] * 1e3:.3f} ms")
-    report(figure, corner, temperature, summary, fire_seconds + hold_seconds, vdd)
+    report(figure, corner, temperature, summary, seconds, vdd)
     return result
 
 
@@ -525,41 +454,24 @@ def reset_kick(netlist, corner, temperature, runs_folder, max_step=5e-9, reltol=
 
 # Supply current
 
-CURRENT_SETTLE = 3e-6
-CURRENT_WINDOW = 5e-6
+def supply_current(netlist, corner, temperature, runs_folder):
+    """Static VDD current of a dark pixel and of a pixel held in its fired state.
 
-
-def supply_current(netlist, corner, temperature, runs_folder, max_step=20e-9):
-    """Static VDD current of a dark pixel after reset and of a fired pixel."""
-    start = sim_time(RESET_EDGE + CURRENT_SETTLE)
-    stop = start + CURRENT_WINDOW
-    lines = [*opening(f"pwm_pixel supply current, {corner} {temperature:g} C", netlist, corner,
-                      temperature), "",
-             *supplies(("_dark", "_fired")), "",
-             "* dark pixel after reset, fed through its own ammeter",
-             "vdark VDD VDD_DARK 0",
-             pixel("xdark", {"VDD": "VDD_DARK", "VBN": "VBN_dark"}), "",
-             "* fired pixel with PD held below VREF and no reset",
-             "vfired VDD VDD_FIRED 0",
-             pixel("xfired", {"VDD": "VDD_FIRED", "VBN": "VBN_fired", "RST_B": "VDD",
-                                   "RST": "0"}),
-             f"vpd xfired.pd 0 dc {FIRED_PD:g}", "",
-             "* reset and quiet inputs", *quiet_inputs(reset=True)]
-    analysis = [f"tran 1n {stop:.10g} 0 {max_step:g}",
-                f"meas tran dark avg i(vdark) from={start:.10g} to={stop:.10g}",
-                f"meas tran fired avg i(vfired) from={start:.10g} to={stop:.10g}",
-                f"meas tran fired_comp find v(xfired.comp) at={start:.10g}",
-                f"meas tran dark_comp find v(xdark.comp) at={start:.10g}"]
-    figures, seconds = run("supply_current", corner, temperature, runs_folder,
-                           deck(lines + control(*analysis)),
-                           ["dark", "fired", "fired_comp", "dark_comp"])
+    The run is the current bench's own deck, whose static window is the last whole cycle of
+    its frame.
+    """
+    started = time.monotonic()
+    figures = run_deck("current", netlist, corner, temperature, runs_folder,
+                       f"supply_current_{corner}_{temperature:g}",
+                       expect=["dark_static", "fired_static", "dark_comp", "fired_comp"])
+    seconds = time.monotonic() - started
 
     # Refuse a bench whose pixels are not in the states that they stand for
     if figures["dark_comp"] > HALF or figures["fired_comp"] < HALF:
         raise RhipsError(f"supply current bench at {corner} {temperature:g} C: COMP of the dark "
                          f"pixel {figures['dark_comp']:.3f} V, of the fired pixel "
                          f"{figures['fired_comp']:.3f} V")
-    result = {"dark": figures["dark"], "fired": figures["fired"]}
+    result = {"dark": figures["dark_static"], "fired": figures["fired_static"]}
     report("supply_current", corner, temperature,
            f"dark {result['dark'] * 1e9:.2f} nA, fired {result['fired'] * 1e9:.2f} nA", seconds)
     return result

@@ -498,6 +498,15 @@ def default_jobs():
     return max(1, len(os.sched_getaffinity(0)))
 
 
+def job_count(jobs):
+    """The number of parallel runs asked for, or every core that this process may use."""
+    if jobs is None:
+        return default_jobs()
+    if jobs < 1:
+        raise RhipsError(f"--jobs takes 1 or more, not {jobs}")
+    return jobs
+
+
 def build(out=TABLES, runs=RUNS, jobs=None, kit=spice.KIT):
     """Sweep every table in parallel runs, then write all files or none."""
     kit_name(kit)

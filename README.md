@@ -35,8 +35,12 @@ The Python packages are numpy (2 or later), scipy and klayout, and pytest for th
 | Prediction check | `make size-verify` | the sizer's predictions against fresh simulations, `build/sizing/verify.md` |
 | Model figures | `make models` | printed table of every model at every corner |
 | Model check | `make models-check` | printed comparison with fresh simulations, `build/models/check.md` |
+| Bench stimulus | `make stimulus` | `build/stimulus/pixel_frame.spice`, the frame of two rows that the pixel benches include |
+| One bench by hand | `rhips bench NAME` | the figures of `benches/NAME.sp` on the extracted pixel, at the corners asked for |
 | Unit tests | `make unit` | |
 | Sign-off | `make signoff` | `build/signoff/pwm_pixel/report.json` and the spec table |
+| Full hold grid | `make retention-full` | the retention benches read to 20 ms, outside CI |
+| Full-frame current | `make current-full` | the current bench over a whole frame beside its 34 us window, outside CI |
 
 Every generator reads its device sizes from `sizing/pwm_pixel.toml`, which `rhips size` writes. The schematic gives every device the source and drain junctions that Magic's generator draws (0.29 um of diffusion on each side), so that junction leakage and capacitance are present before extraction.
 
@@ -261,6 +265,52 @@ A 16-row column therefore loads each read line with 96 to 119 fF of wiring, clos
 | `pwm_array16` | 12636 | 88.9 | 130.6 | 118.1 |
 
 In one run, `signoff run signoff/pwm_pixel.toml --only drc,lvs,pex` on the same build and cores took 198 s for all four cells, because lvs and pex share one extraction. `make lines` took a further 120 s to extract the three arrays, and `make cells` builds every cell in 8 s.
+
+## Benches
+
+The benches are ngspice decks under `benches/`. The sign-off runs them on the extracted pixel at every corner and temperature that a row names, and `rhips bench` runs them by hand:
+
+    rhips bench retention --corner ff --temp 85 --show hold_ms,hold0_ms
+    rhips bench current --corner tt --set window=4098u --set static_from=4082u
+
+Each deck gives defaults for its parameters (`vdd`, `vref`, the bias current) and its switches (`.csparam`), and a later definition wins, so the sign-off's corner and `--set` override them. Every deck feeds VBN from the bench's own 50 nA reference into a diode-connected 4.2/2 device, never from the sizing file, and prints its run time as `Total elapsed time`.
+
+### Retention
+
+`benches/retention.sp` holds two pixels, one storing a 1 and one a 0, each fired by a 0.3 pC flash 2 us after reset. A first run finds the moment that WWL falls. Each pixel's data bus then reaches its weak level exactly 1 us before that moment and returns 50 ns after it (0000 to 1111 to 0000 for the 1, the reverse for the 0), so every bit gets the weakest write that a stable bit can get. Each hold time is then a run of its own, with one read of the word at that hold: a read lifts the storage node by a few hundred millivolts, so a read in the same run would flatter every later one. A word reads 1 when all four read lines are below VDD/2 at the end of the 200 ns RMRE pulse.
+
+| Figure | Meaning |
+|---|---|
+| `hold_ms`, `hold0_ms` | longest hold up to which every read of the 1 (or the 0) returned it |
+| `grid_stop_ms` | last hold time of the grid, 8 ms in the sign-off |
+| `sn_one_T`, `sn_zero_T` | SN0 10 ns before the read at T us |
+| `read_one_T`, `read_zero_T` | 1 where the read at T us returned the stored value |
+| `wwl_slip_ns` | largest shift of the WWL fall between the first run and the hold runs; more than 10 ns is an error |
+
+The deck sets `gmin` and `abstol` to 1e-18 and drives every input through 1 kOhm, because an ideal source on a bare gate stopped a run on a timestep too small at that `abstol`. A pulse source with 140 pulses places a breakpoint every 10 ns through the write, so that every run takes the same steps there whatever its length. Without it the WWL fall moved by up to 110 ns between a 5 ns and a 2 us largest step. The sign-off's grid is 0.5, 1, 2, 3, 4, 5, 6 and 8 ms, and `full_grid=1` adds 10, 13, 16 and 20 ms.
+
+`benches/retention_lit.sp` is the same deck with 0.5 pA drawn from each of the ten storage nodes, for the project's row `retention_lit`. The command bench `retention_mismatch` (`python3 -m rhips.measure.retention_mismatch`) finds bit 0's write device in the extracted netlist, raises its gate by 3.3 times the mismatch coefficient of `tables/mismatch.csv` over the square root of its area (30.1 mV for 0.42/2.73), and runs the retention deck on that copy at ff and 27 C, for the project's row `retention_mismatch`.
+
+`rhips size --verify` and `rhips models --check` time the droop with the same deck. Their runs leave the reads out (`reads=0`) and make one long run (`droop_stop`) that times SN0 reaching the simulated read threshold (`droop_level`), printed as `droop_ms` and `droop0_ms`.
+
+### Supply current
+
+`benches/current.sp` includes the frame stimulus of two rows and holds a dark pixel in row 0 and a bright one in row 1 of one column. The bright pixel has 160 nA of light from frame t = 0 to 2.25 us and fires at 1.6 to 2.1 us. Its light then ends, because light left on forward-biased PD and stopped the run at ss on a timestep too small (`rhips:case:light_stall`). A third pixel is held in the fired state with PD at VREF - 0.5 V for the sizer's check. Each pixel's VDD runs through an ammeter of its own, so the bias reference, the bus and the read lines are not counted. The run covers the reset and the first 32 steps. Its last whole cycle (frame 16 to 32 us) gives the static current, which fills the rest of the 4098 us frame (2 us of reset and 4096 steps):
+
+    I_frame = (Q_window + I_static x (T_frame - T_window)) / T_frame
+
+`python3 -m rhips.measure.current` reads the run's log and prints `dark_na`, `bright_na`, `fired_static_na` and the worse of the first two as `supply_na`. A fired pixel's static current depends on where PD settles. The first stage carries its whole tail current only while PD is within a few hundred millivolts of VREF, so the bright pixel draws 87 nA with PD at 0.31 V (ff, -40 C) and 180 nA with PD at 0.90 V (ss, 85 C).
+
+### Hand checks
+
+`tests/test_retention_bench.py` compares the droop of a stored 1 at ff and 85 C over 2 ms with the write device's off current over the storage node's capacitance. The off current comes from an operating point with `gmin` and `abstol` at 1e-18, and the capacitance is the read gate's W L Cox plus the extracted wiring on SN0, without the overlaps and the junction (about 0.5 fF). The test passes between 0.65 and 1.5 times the hand figure, and it halves `gmin` and requires the droop time to 1 V to move by less than 5 %. `tests/test_current_bench.py` compares the static currents of the extracted pixel with the mirror ratios of the tail and the stage-2 sink against the 4.2/2 reference, within 25 %.
+
+| Check | Bench | By hand | Run |
+|---|---|---|---|
+| Droop of a 1, ff 85 C | 0.255 V/ms | 0.878 pA over 2.85 fF, 0.308 V/ms | `pytest tests/test_retention_bench.py` on the working tree of this change |
+| gmin halved, ff 85 C | 4.1662 ms to 1 V at 1e-18 and 5e-19 | | the same |
+| Dark static current, tt 27 C | 103.7 nA | tail mirror 100.0 nA | `pytest tests/test_current_bench.py`, the same |
+| Fired static current, tt 27 C | 174.1 nA | tail and stage 2 179.3 nA | the same |
 
 ## Run times
 
