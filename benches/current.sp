@@ -3,8 +3,8 @@
 * A dark pixel and a bright one that fires near frame step 2 share one column through the
 * first two cycles of the counter. The bright pixel's light ends 2.25 us into the frame and
 * leaves PD between ground and VREF, because light left on forward-biased PD and stopped the
-* run at ss on a timestep too small. A third pixel holds PD at VREF - 0.5 V, for the sizer's
-* check. Each pixel's VDD has an ammeter of its own, so that the bias reference, the bus and
+* run at ss on a timestep too small. A third pixel is held fired with PD set by a source,
+* at VREF - 0.5 V for the sizer's check and then swept. Each pixel's VDD has an ammeter of its own, so that the bias reference, the bus and
 * the read lines are not counted.
 
 .param vdd=3.3 vref=1.3 ibias=50n
@@ -77,6 +77,17 @@ let window = $window
 print fire_us
 print frame
 print window
+
+* Sweep the held pixel's PD from ground to just below VREF for the most that a fired pixel
+* can draw. A fired pixel's PD drifts up through the frame on the reset device's leakage, so
+* its current at the end of the window does not stand for the rest.
+let top = @vref[dc] - 10m
+set top = $&top
+dc vpd 0 $top 25m
+let fired_peak = vecmax(i(vfired))
+let fired_floor = vecmin(i(vfired))
+print fired_peak
+print fired_floor
 rusage totalcputime
 .endc
 .end

@@ -18,6 +18,7 @@ dark_static         =  1.036587e-07 from=  1.800000e-05 to=  3.400000e-05
 bright_static       =  8.496241e-08 from=  1.800000e-05 to=  3.400000e-05
 fired_static        =  1.740662e-07 from=  1.800000e-05 to=  3.400000e-05
 fire_us = 2.062298e+00
+fired_peak = 1.837270e-07
 frame = 4.098000e-03
 window = 3.400000e-05
 """
@@ -49,19 +50,28 @@ def test_window_outside_the_frame_fails(window):
 @pytest.mark.parametrize("dark, bright, worse", [(103e-9, 85e-9, "dark"), (85e-9, 103e-9, "bright")])
 def test_worse_pixel_in_both_orders(dark, bright, worse):
     figures = {"frame": FRAME, "window": WINDOW, "dark_charge": dark * WINDOW, "bright_charge": bright * WINDOW,
-               "dark_static": dark, "bright_static": bright}
+               "dark_static": dark, "bright_static": 1e-9, "fired_peak": bright}
     found, (pixel, value) = current.averages(figures)
     assert pixel == worse
     assert value == pytest.approx(max(dark, bright))
     assert found["dark"] == pytest.approx(dark) and found["bright"] == pytest.approx(bright)
 
 
+def test_bright_pixel_extends_with_the_fired_peak():
+    """The bright pixel's frame after the window takes the fired peak, not its own drifting current."""
+    figures = current.read_log_text(LOG, "case")
+    found, (pixel, value) = current.averages(figures)
+    by_hand = (3.03354e-12 + 183.727e-9 * 4064e-6) / 4098e-6
+    assert found["bright"] == pytest.approx(by_hand, rel=1e-12)
+    assert (pixel, value) == ("bright", found["bright"])
+
+
 def test_log_gives_the_supply_figure(tmp_path, capsys):
     assert current.main([str(write_log(tmp_path, LOG))]) == 0
     printed = capsys.readouterr().out
     print(printed)
-    assert "supply_na = 103.644" in printed
-    assert "bright_na = 84.998" in printed
+    assert "supply_na = 182.943" in printed
+    assert "dark_na = 103.644" in printed
     assert "fired_static_na = 174.066" in printed
 
 

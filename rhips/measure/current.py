@@ -9,23 +9,26 @@ from rhips import spice, worst
 from rhips.errors import RhipsError
 
 NEEDED = ("frame", "window", "dark_charge", "bright_charge", "dark_static", "bright_static",
-          "fired_static", "fire_us")
+          "fired_static", "fired_peak", "fire_us")
 
 
-def read_log(path):
-    """The bench's figures from its ngspice log, refusing a failed or incomplete run."""
-    path = Path(path)
-    if not path.is_file():
-        raise RhipsError(f"current bench log {path} is missing")
-    text = path.read_text(errors="replace")
+def read_log_text(text, where):
+    """The bench's figures from the text of its ngspice log, refusing a failed or incomplete run."""
     failed = spice.failures(text)
     if failed:
-        raise RhipsError(f"{path}: the run failed: {failed[0]}")
+        raise RhipsError(f"{where}: the run failed: {failed[0]}")
     figures = spice.parse_figures(text)
     missing = [name for name in NEEDED if name not in figures]
     if missing:
-        raise RhipsError(f"{path}: no {', '.join(missing)}")
+        raise RhipsError(f"{where}: no {', '.join(missing)}")
     return figures
+
+
+def read_log(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RhipsError(f"current bench log {path} is missing")
+    return read_log_text(path.read_text(errors="replace"), path)
 
 
 def frame_average(charge, static, window, frame):
@@ -36,10 +39,15 @@ def frame_average(charge, static, window, frame):
 
 
 def averages(figures):
-    """Frame averages of the dark and the bright pixel, and the worse of the two."""
+    """Frame averages of the dark and the bright pixel, and the worse of the two.
+
+    The dark pixel's static current holds through the frame. The bright pixel's PD drifts
+    up after the fire, and its current with it, so the rest of its frame takes the most
+    that a fired pixel draws at any PD below VREF.
+    """
     frame, window = figures["frame"], figures["window"]
-    found = {pixel: frame_average(figures[f"{pixel}_charge"], figures[f"{pixel}_static"], window, frame)
-             for pixel in ("dark", "bright")}
+    found = {"dark": frame_average(figures["dark_charge"], figures["dark_static"], window, frame),
+             "bright": frame_average(figures["bright_charge"], figures["fired_peak"], window, frame)}
     return found, worst.greatest(found, "frame-average currents")
 
 
@@ -59,6 +67,7 @@ def main(argv=None):
     for name, average in found.items():
         print(f"{name}_na = {average * 1e9:.3f}")
     print(f"fired_static_na = {figures['fired_static'] * 1e9:.3f}")
+    print(f"fired_peak_na = {figures['fired_peak'] * 1e9:.3f}")
     print(f"worse {pixel}, bright pixel fired at {figures['fire_us']:.2f} us")
     print(f"supply_na = {value * 1e9:.3f}")
     return 0
