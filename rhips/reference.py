@@ -266,79 +266,36 @@ def droop(netlist, corner, temperature, runs_folder, threshold, stored=1, gmin=G
 
 # Comparator
 
-STEP_AT = 1e-6
-START_ABOVE = 0.1
-RAMP_START = 1e-6
-RAMP_ABOVE = 0.025
-RAMP_RATE = 0.5e-3 / 1e-6
+def comparator(netlist, corner, temperature, runs_folder):
+    """Delay against step overdrive and lag on a 0.5 mV/us ramp, from the delay bench's deck.
+
+    Gives None for an overdrive whose COMP never crossed, rather than invent a delay.
+    """
+    started = time.monotonic()
+    figures = run_deck("delay", netlist, corner, temperature, runs_folder, f"delay_{corner}_{temperature:g}",
+                       expect=["delay_us"])
+    delays = {}
+    for overdrive in OVERDRIVES:
+        value = figures.get(f"delay_{overdrive * 1e3:g}mv_us")
+        delays[overdrive] = None if value is None else value * 1e-6
+    if "ramp_lag_us" not in figures:
+        raise RhipsError(f"delay bench at {corner} {temperature:g} C: COMP never rose on the ramp")
+    lag = figures["ramp_lag_us"] * 1e-6
+    summary = ", ".join(f"{overdrive * 1e3:g} mV " + ("never" if value is None else f"{value * 1e6:.3f} us")
+                        for overdrive, value in delays.items())
+    report("delay", corner, temperature, f"{summary}, ramp lag {lag * 1e6:.3f} us",
+           time.monotonic() - started)
+    return {"delay": delays, "lag": lag}
 
 
-def delay(netlist, corner, temperature, runs_folder, overdrives=OVERDRIVES, window=20e-6,
-          max_step=10e-9):
+def delay(netlist, corner, temperature, runs_folder):
     """Delay from a 1 ns PD step to VREF minus each overdrive until COMP crosses VDD/2."""
-    if not overdrives or min(overdrives) <= 0:
-        raise RhipsError(f"overdrives must be positive, got {overdrives!r}")
-    samples = [str(index) for index in range(len(overdrives))]
-    stop = STEP_AT + window
-
-    # Give every overdrive its own pixel and bias, so that one firing never kicks another's VBN
-    lines = [*opening(f"pwm_pixel comparator delay, {corner} {temperature:g} C", netlist, corner,
-                      temperature), "",
-             *supplies(samples), "",
-             "* one pixel per overdrive, PD stepped through VREF"]
-    for index, overdrive in zip(samples, overdrives):
-        lines += [pixel(f"xod{index}", {"VBN": f"VBN{index}"}),
-                  source(f"vpd{index}", f"xod{index}.pd",
-                         [(0.0, VREF + START_ABOVE), (STEP_AT, VREF + START_ABOVE),
-                          (STEP_AT + 1e-9, VREF - overdrive)])]
-    lines += ["", "* quiet inputs", *quiet_inputs()]
-
-    # Time each COMP that crossed
-    analysis = [f"tran 1n {stop:.10g} 0 {max_step:g}"]
-    for index in samples:
-        comp = f"v(xod{index}.comp)"
-        analysis += [f"if vecmax({comp}) > {HALF:g}",
-                     f"  meas tran comp_{index} when {comp}={HALF:g} rise=1 td={STEP_AT:.10g}",
-                     "end"]
-    figures, seconds = run("delay", corner, temperature, runs_folder,
-                           deck(lines + control(*analysis)), [])
-
-    # Give None for an overdrive whose COMP never crossed, rather than invent a delay
-    result = {}
-    for index, overdrive in zip(samples, overdrives):
-        crossed = figures.get(f"comp_{index}")
-        result[overdrive] = None if crossed is None else crossed - STEP_AT
-    summary = ", ".join(f"{overdrive * 1e3:g} mV "
-                        + ("never" if value is None else f"{value * 1e6:.3f} us")
-                        for overdrive, value in result.items())
-    report("delay", corner, temperature, summary, seconds)
-    return result
+    return comparator(netlist, corner, temperature, runs_folder)["delay"]
 
 
-def ramp_lag(netlist, corner, temperature, runs_folder, rate=RAMP_RATE, above=RAMP_ABOVE,
-             window=20e-6, max_step=20e-9):
-    """Lag of COMP behind PD crossing VREF on a slow falling ramp."""
-    if rate <= 0 or above <= 0:
-        raise RhipsError(f"ramp needs a positive rate and start, got {rate:g} V/s from {above:g} V")
-    crossing_time = RAMP_START + above / rate
-    stop = crossing_time + window
-    lines = [*opening(f"pwm_pixel comparator ramp lag, {corner} {temperature:g} C", netlist,
-                      corner, temperature), "",
-             *supplies(), "",
-             "* pixel with PD ramping through VREF",
-             pixel("xdut"),
-             source("vpd", "xdut.pd", [(0.0, VREF + above), (RAMP_START, VREF + above),
-                                        (stop, VREF + above - rate * (stop - RAMP_START))]), "",
-             "* quiet inputs", *quiet_inputs()]
-    analysis = [f"tran 1n {stop:.10g} 0 {max_step:g}",
-                f"meas tran pd_cross when v(xdut.pd)={VREF:g} fall=1",
-                f"meas tran comp_rise when v(xdut.comp)={HALF:g} rise=1 td={RAMP_START:.10g}"]
-    figures, seconds = run("ramp_lag", corner, temperature, runs_folder,
-                           deck(lines + control(*analysis)), ["pd_cross", "comp_rise"])
-
-    lag = figures["comp_rise"] - figures["pd_cross"]
-    report("ramp_lag", corner, temperature, f"{lag * 1e6:.3f} us at {rate * 1e-3:g} mV/us", seconds)
-    return {"lag": lag}
+def ramp_lag(netlist, corner, temperature, runs_folder):
+    """Lag of COMP behind PD crossing VREF on a falling ramp of 0.5 mV/us."""
+    return {"lag": comparator(netlist, corner, temperature, runs_folder)["lag"]}
 
 
 # Offset

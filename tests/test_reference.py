@@ -100,8 +100,7 @@ def test_supply_must_be_positive(netlist, runs, vdd):
 
 def test_delay_grows_as_overdrive_falls(netlist, runs):
     overdrives = (0.005, 0.02, 0.1)
-    delays = reference.delay(netlist, CORNER, TEMPERATURE, runs, overdrives=overdrives,
-                             window=5e-6)
+    delays = reference.delay(netlist, CORNER, TEMPERATURE, runs)
     for overdrive in overdrives:
         print(f"delay at {overdrive * 1e3:g} mV: {delays[overdrive]}", flush=True)
     assert None not in delays.values(), "COMP never crossed for some overdrive"

@@ -113,11 +113,20 @@ def simulations(netlist, runs, jobs):
 
 
 def run_tasks(tasks, netlist, runs, jobs):
-    """Run each task's function(netlist, corner, temperature, runs) in a pool of jobs."""
+    """Run each task's function(netlist, corner, temperature, runs) in a pool of jobs.
+
+    A comparator run gives the delay curve and the ramp lag of one point, which are handed
+    on under keys of their own.
+    """
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {key: pool.submit(function, netlist, corner, temperature, runs)
                    for key, (function, corner, temperature) in tasks.items()}
-        return {key: future.result() for key, future in futures.items()}
+        results = {key: future.result() for key, future in futures.items()}
+    for (figure, corner, temperature), result in list(results.items()):
+        if figure == "comparator":
+            results[("delay", corner, temperature)] = result["delay"]
+            results[("ramp_lag", corner, temperature)] = {"lag": result["lag"]}
+    return results
 
 
 def reference_tasks():
@@ -132,8 +141,7 @@ def reference_tasks():
         tasks[("reset_kick", corner, NOMINAL)] = (reference.reset_kick, corner, NOMINAL)
         tasks[("supply_current", corner, NOMINAL)] = (reference.supply_current, corner, NOMINAL)
         for temperature in DELAY_TEMPERATURES:
-            tasks[("delay", corner, temperature)] = (reference.delay, corner, temperature)
-            tasks[("ramp_lag", corner, temperature)] = (reference.ramp_lag, corner, temperature)
+            tasks[("comparator", corner, temperature)] = (reference.comparator, corner, temperature)
     return tasks
 
 

@@ -35,6 +35,7 @@ The Python packages are numpy (2 or later), scipy and klayout, and pytest for th
 | Prediction check | `make size-verify` | the sizer's predictions against fresh simulations, `build/sizing/verify.md` |
 | Model figures | `make models` | printed table of every model at every corner |
 | Model check | `make models-check` | printed comparison with fresh simulations, `build/models/check.md` |
+| Crossings | `signoff sim signoff/crossings.toml delay --corner NAME --at temp=T` | the delay bench at one crossing of the operating range, outside CI (`doc/crossings.rst`) |
 | Bench stimulus | `make stimulus` | `build/stimulus/pixel_frame.spice`, the frame of two rows that the pixel benches include |
 | One bench by hand | `rhips bench NAME` | the figures of `benches/NAME.sp` on the extracted pixel, at the corners asked for |
 | Unit tests | `make unit` | |
@@ -289,21 +290,107 @@ Each deck gives defaults for its parameters (`vdd`, `vref`, the bias current) an
 
 The deck sets `gmin` and `abstol` to 1e-18 and drives every input through 1 kOhm, because an ideal source on a bare gate stopped a run on a timestep too small at that `abstol`. A pulse source with 140 pulses places a breakpoint every 10 ns through the write, so that every run takes the same steps there whatever its length. Without it the WWL fall moved by up to 110 ns between a 5 ns and a 2 us largest step. The sign-off's grid is 0.5, 1, 2, 3, 4, 5, 6 and 8 ms, and `full_grid=1` adds 10, 13, 16 and 20 ms.
 
+The full grid ran once outside CI, as `make retention-full` on commit 6699972 (about 50 to 60 s per point on two cores). A hold of 20 ms means that every read of the grid returned the stored value.
+
+| Point | tt hold, hold0 (ms) | ss hold, hold0 (ms) | ff hold, hold0 (ms) |
+|---|---|---|---|
+| 27 C, 3.3 V | 20, 20 | 20, 20 | 20, 20 |
+| 85 C, 3.3 V | 13, 20 | 20, 20 | 6, 20 |
+| 27 C, 3.0 V | 20, 20 | 20, 20 | 20, 20 |
+| 27 C, 0.5 pA on every storage node | 10, 20 | 8, 20 | 10, 20 |
+
+At 85 C and ff a stored 1 falls at about 0.25 V/ms, so it is lost between 6 and 8 ms, after the 5 ms that the stretch row asks for. A read lifts the storage node before the line is sensed, so a stored 1 still reads 1 from about 0.5 V at tt and 27 C, below the 0.75 V threshold of a node held by a source.
+
 `benches/retention_lit.sp` is the same deck with 0.5 pA drawn from each of the ten storage nodes, for the project's row `retention_lit`. The command bench `retention_mismatch` (`python3 -m rhips.measure.retention_mismatch`) finds bit 0's write device in the extracted netlist, raises its gate by 3.3 times the mismatch coefficient of `tables/mismatch.csv` over the square root of its area (30.1 mV for 0.42/2.73), and runs the retention deck on that copy at ff and 27 C, for the project's row `retention_mismatch`.
 
 `rhips size --verify` and `rhips models --check` time the droop with the same deck. Their runs leave the reads out (`reads=0`) and make one long run (`droop_stop`) that times SN0 reaching the simulated read threshold (`droop_level`), printed as `droop_ms` and `droop0_ms`.
 
+### Comparator delay
+
+`benches/delay.sp` holds eight pixels out of reset with quiet inputs, each with its own VBN reference so that one firing never kicks another's bias. Seven see PD step in 1 ns from 100 mV above VREF to VREF minus 2, 5, 10, 20, 50, 100 and 200 mV, and the delay runs from the step to COMP crossing VDD/2. The eighth sees PD fall through VREF at 0.5 mV/us, and its lag is the time from PD crossing VREF to COMP crossing VDD/2, which is the comparator's share of the code error at a 4 ms crossing. An overdrive whose COMP never crosses within the 71 us run is reported in words, never given a made-up delay.
+
+| Figure | Meaning |
+|---|---|
+| `delay_us` | delay at 20 mV, judged by the row `delay` |
+| `delay_2mv_us` to `delay_200mv_us` | the delay curve |
+| `ramp_lag_us` | lag on the 0.5 mV/us ramp |
+
+`rhips size --verify` and `rhips models --check` run the same deck on the schematic. On the extracted pixel at tt and 27 C the delay is 0.49 us at 20 mV and the ramp lag 1.83 us, against 0.40 and 1.34 us on the schematic, so the extracted wiring adds about a fifth to the step delay and a third to the lag.
+
+The planted fault `tests/faults/tail_tenfold.patch` divides the tail's W/L by ten in the sizing file (8.40/2.00 to 0.84/2.00, inside the model's bins) and the sign-off's faults check rebuilds the cells with it. The bench's 4.2/2 reference is a constant of the deck, so the tail then mirrors about 10 nA, and the delay at 20 mV becomes 3.2 to 5.4 us over the nine corner and temperature points (`rhips bench delay` on the faulted copy's extracted pixel), which fails the row on a measured figure.
+
+### Comparator offset
+
+`benches/offset.sp` holds one pixel out of reset, with its bus low and its reads off, and drives PD from a source at `xdut.pd`. PD starts 40 mV above VREF, falls at 0.1 mV/us to 40 mV below it and rises back at the same rate, 1.6 ms in all. A trip point is the level of PD at which COMP crosses VDD/2, and the offset is the mean of the falling and the rising trip minus VREF. The comparator's lag moves the two trips apart by about the same amount, so it appears in the hysteresis and cancels in the offset.
+
+| Figure | Meaning |
+|---|---|
+| `offset_mv` | mean of the two trip points minus VREF |
+| `hysteresis_mv` | rising trip minus falling trip |
+| `trip_down_v`, `trip_up_v` | PD at which COMP crosses VDD/2 while PD falls and while it rises |
+
+The deck sets `mc_mm_switch=1`, which signoff takes as a request for the kit's mismatch models, and sets no seed. The locked row `offset` runs it once for each of 30 seeds at tt, which is where signoff runs a row with samples, and judges the sigma of `offset_mv`. The project's row `offset_corners` runs the same 30 samples at ss and ff. A sample that trips outside the sweep prints no offset, and its run fails. Run by hand, the deck draws a new sample each time, and a run that sets the parameter `mc_mm_switch` to 0 after the deck (`bench.run_deck(..., params={"mc_mm_switch": 0})`) gives the nominal pixel. A sample keeps its seed and the netlist keeps its device order, so a sample draws the same mismatch at every corner.
+
+| Corner | Sigma of 30 samples (mV) | Mean (mV) | Hysteresis, mean and greatest (mV) | Nominal pixel (mV) |
+|---|---|---|---|---|
+| tt | 5.50 | +0.39 | 0.72, 0.87 | +0.30 |
+| ss | 5.49 | +0.36 | 0.72, 0.88 | +0.27 |
+| ff | 5.51 | +0.43 | 0.72, 0.87 | +0.34 |
+
+Against a sweep at 0.05 mV/us, the same 30 samples at tt moved by +0.004 to +0.017 mV at 0.1 mV/us, and by +0.019 to +0.069 mV at 0.2 mV/us, the rate of the sizer's check. A sigma of 30 samples scatters widely. The sizer's check gives 4.77 mV with seed 1 and 8.16, 5.81 and 7.32 mV with seeds 2 to 4. With 200 samples, this bench gives 6.44 mV on the extracted pixel and 6.45 mV on the schematic, so the layout adds no measurable mismatch and the comparator model lies about 11 % above simulation. One run takes 1.3 to 2.6 s, and the 30 samples at tt took 26 s on two cores. These figures come from `signoff sim` with the offset bench on the working tree of this change.
+
+The sizer's check keeps its own deck of 30 pixels in one run (`rhips/reference.py`), because 30 runs of one pixel at each of three corners would add about 90 ngspice starts to `rhips size --verify`.
+
 ### Supply current
 
-`benches/current.sp` includes the frame stimulus of two rows and holds a dark pixel in row 0 and a bright one in row 1 of one column. The bright pixel has 160 nA of light from frame t = 0 to 2.25 us and fires at 1.6 to 2.1 us. Its light then ends, because light left on forward-biased PD and stopped the run at ss on a timestep too small (`rhips:case:light_stall`). A third pixel is held in the fired state with PD at VREF - 0.5 V for the sizer's check. Each pixel's VDD runs through an ammeter of its own, so the bias reference, the bus and the read lines are not counted. The run covers the reset and the first 32 steps. Its last whole cycle (frame 16 to 32 us) gives the static current, which fills the rest of the 4098 us frame (2 us of reset and 4096 steps):
+`benches/current.sp` includes the frame stimulus of two rows and holds a dark pixel in row 0 and a bright one in row 1 of one column. The bright pixel has 160 nA of light from frame t = 0 to 2.25 us and fires at 1.6 to 2.1 us. Its light then ends, because light left on forward-biased PD and stopped the run at ss on a timestep too small (`rhips:case:light_stall`). A third pixel is held in the fired state with PD set by a source, at VREF - 0.5 V for the sizer's check and then swept from ground to 10 mV below VREF. Each pixel's VDD runs through an ammeter of its own, so the bias reference, the bus and the read lines are not counted. The run covers the reset and the first 32 steps. Its last whole cycle (frame 16 to 32 us) gives the static current, which fills the rest of the 4098 us frame (2 us of reset and 4096 steps):
 
     I_frame = (Q_window + I_static x (T_frame - T_window)) / T_frame
 
-`python3 -m rhips.measure.current` reads the run's log and prints `dark_na`, `bright_na`, `fired_static_na` and the worse of the first two as `supply_na`. A fired pixel's static current depends on where PD settles. The first stage carries its whole tail current only while PD is within a few hundred millivolts of VREF, so the bright pixel draws 87 nA with PD at 0.31 V (ff, -40 C) and 180 nA with PD at 0.90 V (ss, 85 C).
+`python3 -m rhips.measure.current` reads the run's log and prints `dark_na`, `bright_na`, `fired_static_na`, `fired_peak_na` and the worse of the first two as `supply_na`. The dark pixel's rest of the frame takes its own static current, and the bright pixel's takes `fired_peak`, as the comparison below explains. A fired pixel's static current depends on where PD settles. The first stage carries its whole tail current only while PD is within a few hundred millivolts of VREF, so the bright pixel draws 87 nA with PD at 0.31 V (ff, -40 C) and 180 nA with PD at 0.90 V (ss, 85 C).
+
+The extension was compared once with a full-frame run of the same deck (`make current-full` on commit d53789a, tt and 27 C, 252 s for the full frame):
+
+| Pixel | Full frame (nA) | Window of 34 us, extended (nA) |
+|---|---|---|
+| Dark | 103.10 | 103.64 |
+| Bright | 157.81 | 183.18, with the fired peak of 183.66 nA |
+
+A fired pixel's PD drifts up after its light ends, from 0.65 V at the end of the window to 0.82 V at the end of the frame at tt, on the reset device's leakage, and its current rises with it. The bright pixel's own static current at the end of the window (127.5 nA) would have put it 19 % below the full frame, so the bench extends it with the largest static current of a fired pixel at any PD from ground to 10 mV below VREF (`fired_peak`, a DC sweep of the held pixel), which bounds it from above.
+
+### Dark crossing
+
+`benches/pd_node.sp` holds one pixel in its pre-fire state and forces PD with a voltage source on a grid from VDD down to VREF, 50 mV apart. RST_B is high, RST low, the bus and row lines at 0 V and the read lines at VDD. FIRED is held low by a source, because the fire latch holds either state with RST low and a nodeset still let operating points settle with it set. A DC sweep gives the dark current I(V), the current that the source must feed into PD to hold it, and a 1 kHz small-signal run at each point gives the capacitance C(V) with the comparator's inner nodes following PD. The deck also prints the charge from VDD to VREF (`charge_fc`) and the dark current at mid-swing (`dark_mid_fa`), from which the code bench sets its photocurrents:
+
+    rhips bench pd_node --corner tt --temp 85 --show charge_fc,dark_mid_fa
+
+The command bench `dark` (`python3 -m rhips.measure.dark`) runs the deck on the extracted pixel and integrates
+
+    t_dark = integral from VREF to VDD of C(V) / I(V) dV
+
+At 85 C it also runs `benches/dark_pixel.sp`, a dark pixel released from a 2 us reset, up to 1.5 times the integral's crossing, and prints the transient's crossing beside the integral. The command fails when a run fails or an operating point falls back to a transient start, when a figure is missing or not a number, when the grid is empty, out of order or does not span VDD to VREF, and when the dark current is zero or negative anywhere on the grid, because PD would then settle above VREF.
+
+| Figure | Meaning |
+|---|---|
+| `crossing_ms` | the integral, judged by the stretch row `dark_hot` |
+| `charge_fc`, `dark_mid_fa` | charge from VDD to VREF, dark current at mid-swing |
+| `crossing_mid_ms` | `charge_fc` over `dark_mid_fa` |
+| `cap_vdd_ff`, `cap_vref_ff`, `dark_vdd_fa`, `dark_vref_fa` | C and I at the ends of the grid |
+| `kick_mv` | PD minus VDD 1.2 us after RST_B starts to rise, in the transient |
+| `crossing_transient_ms` | the transient's crossing of VREF, from frame t = 0 |
+| `crossing_kick_ms`, `transient_kick_ratio` | the integral from the transient's level after the kick, and the transient over it |
+
+| Corner | 85 C (ms) | 27 C (ms) |
+|---|---|---|
+| tt | 3.231 | 848.0 |
+| ss | 3.622 | 948.5 |
+| ff | 2.813 | 746.9 |
+
+The kit's photodiode leaks the same at every corner (75.6 pA at 85 C and 286 fA at 27 C for the drawn 135 um2), so the corners differ only in capacitance, 94 to 123 fF at VDD rising to 130 to 169 fF at VREF. A dark pixel at 85 C therefore fires after 2.8 ms at ff, before the frame ends, and the stretch row `dark_hot` is not met. At -40 C the dark current is about 0.02 fA, at the solver's resolution, and the crossing of about 1e7 ms is an order of magnitude only. The transient at 85 C lands within 0.04 % of the integral taken from its level after the reset kick. These figures come from `signoff sim` with the dark bench on the working tree of this change.
 
 ### Hand checks
 
-`tests/test_retention_bench.py` compares the droop of a stored 1 at ff and 85 C over 2 ms with the write device's off current over the storage node's capacitance. The off current comes from an operating point with `gmin` and `abstol` at 1e-18, and the capacitance is the read gate's W L Cox plus the extracted wiring on SN0, without the overlaps and the junction (about 0.5 fF). The test passes between 0.65 and 1.5 times the hand figure, and it halves `gmin` and requires the droop time to 1 V to move by less than 5 %. `tests/test_current_bench.py` compares the static currents of the extracted pixel with the mirror ratios of the tail and the stage-2 sink against the 4.2/2 reference, within 25 %.
+`tests/test_retention_bench.py` compares the droop of a stored 1 at ff and 85 C over 2 ms with the write device's off current over the storage node's capacitance. The off current comes from an operating point with `gmin` and `abstol` at 1e-18, and the capacitance is the read gate's W L Cox plus the extracted wiring on SN0, without the overlaps and the junction (about 0.5 fF). The test passes between 0.65 and 1.5 times the hand figure, and it halves `gmin` and requires the droop time to 1 V to move by less than 5 %. `tests/test_delay_bench.py` compares the 200 mV step delay at tt and 27 C with the first-stage output slewing one PMOS threshold on the tail current and COMP slewing to VDD/2 on the stage-2 sink current, with the extracted wiring and gate capacitance on each node, and passes between 0.6 and 1.4 times the hand figure. The sum agrees, but a probe of the same circuit put 127 ns in the first stage and 36 ns in the second, against 40 and 172 ns by hand, so the split is listed as `rhips:case:delay_hand_split`. `tests/test_current_bench.py` compares the static currents of the extracted pixel with the mirror ratios of the tail and the stage-2 sink against the 4.2/2 reference, within 25 %.
 
 | Check | Bench | By hand | Run |
 |---|---|---|---|
@@ -311,6 +398,10 @@ The deck sets `gmin` and `abstol` to 1e-18 and drives every input through 1 kOhm
 | gmin halved, ff 85 C | 4.1662 ms to 1 V at 1e-18 and 5e-19 | | the same |
 | Dark static current, tt 27 C | 103.7 nA | tail mirror 100.0 nA | `pytest tests/test_current_bench.py`, the same |
 | Fired static current, tt 27 C | 174.1 nA | tail and stage 2 179.3 nA | the same |
+| 200 mV step delay, tt 27 C | 161.7 ns | stage 1 40.0 ns + COMP 172.2 ns = 212.1 ns | `pytest tests/test_delay_bench.py` on the working tree of commit d53789a |
+| Offset of the nominal pixel, tt 27 C | +0.300 mV extracted | +0.306 mV from the sizer's sweep on the schematic | `pytest tests/test_offset_bench.py` |
+| Dark crossing, tt 85 C | 3.2307 ms | 107.1 fF x 2 V / 75.58 pA = 2.834 ms | `pytest tests/test_dark_bench.py` |
+| PD capacitance at 2.3 V, tt 85 C | 119.659 fF small-signal | 119.644 fF from a 10 mV/us ramp | the same |
 
 ## Run times
 
