@@ -35,8 +35,9 @@ size-verify: stimulus
 models:
 	$(PYTHON) -m rhips models
 
-models-check:
-	$(PYTHON) -m rhips models --check --report build/models/check.md
+models-check: cells stimulus
+	signoff extract $(CONFIG) pwm_pixel
+	$(PYTHON) -m rhips models --check --extracted build/extracted/pwm_pixel.spice --report build/models/check.md
 
 unit: cells stimulus
 	$(PYTHON) -m pytest -q tests

@@ -3,11 +3,10 @@
 import re
 from pathlib import Path
 
-from rhips import cli, spice
-from rhips.devices import NFET
+from rhips import netlists, spice
+from rhips.devices import NFET, VDD
 from rhips.errors import RhipsError
 from rhips.cells.pixel import PORTS
-from rhips.stimulus import VDD
 
 VREF = 1.3
 BIAS_CURRENT = 50e-9
@@ -20,9 +19,7 @@ BIAS_DEVICE = f"w={BIAS_WIDTH:g} l={BIAS_LENGTH:g}"
 
 def write_netlist(build, sizing):
     """Write the schematic netlist into a build folder and return its path."""
-    if cli.main(["cells", "--netlist-only", "--sizing", str(sizing), "--build", str(build)]) != 0:
-        raise RhipsError(f"rhips cells failed on {sizing}")
-    return build / "spice" / "pwm_pixel.spice"
+    return netlists.write_pixel(build, sizing)
 
 
 def header(title, netlist, corner, temperature=27, mismatch=False):

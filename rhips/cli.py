@@ -6,97 +6,121 @@ import time
 from pathlib import Path
 
 from rhips.errors import RhipsError
-
-
-def write_atomic(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".part")
-    partial.write_text(text)
-    partial.replace(path)
+from rhips.files import output_file, output_folder
 
 
 STANDARD_ARRAYS = ((4, 4), (8, 8), (16, 16))
+DRAWN_CELLS = ("pwm_pixel", "dummy_pixel", "strap")
 
 
 def draw_array(sizing, rows, cols, build, netlist_only):
-    from rhips.array import netlist, supply, tiler
+    """Tile one array, write its netlist once the tiling has passed, and return the report."""
+    from rhips import netlists
+    from rhips.array import supply, tiler
     from rhips.cells import pixel_layout, strap
     from rhips.layout import microns
 
-    name = netlist.cell_name(rows, cols)
-    spice = build / "spice" / f"{name}.spice"
-    write_atomic(spice, netlist.netlist(sizing, rows, cols))
-    print(f"wrote {spice}")
+    name, text = netlists.array(sizing, rows, cols)
     lines = pixel_layout.lines(sizing, build)
     row_width = microns(60)
     vss = strap.verticals()["VSS"]
-    print(supply.report(rows, cols, (microns(lines.width), microns(lines.height), row_width),
-                        (microns(vss.width), microns(vss.width - 40))))
+    report = [supply.report(rows, cols, (microns(lines.width), microns(lines.height), row_width),
+                            (microns(vss.width), microns(vss.width - 40)))]
     if not netlist_only:
-        print(tiler.build(rows, cols, lines, build))
+        report.append(tiler.build(rows, cols, lines, build))
+    written = netlists.write(build, {name: text})
+    return [f"wrote {path}" for path in written] + report
 
 
 def command_cells(arguments):
+    from rhips import netlists
     from rhips.array import netlist
-    from rhips.cells import dummy_pixel, pixel, strap
+    from rhips.cells import dummy_pixel, pixel_layout, strap
+    from rhips.layout import magic_rcfile
     from rhips.sizing import load_sizing
 
     started = time.monotonic()
+    build = output_folder(arguments.build, "--build")
     arrays = [netlist.parse_size(size) for size in arguments.array] if arguments.array else STANDARD_ARRAYS
     sizing = load_sizing(arguments.sizing)
-    build = Path(arguments.build)
-    for name, text in (("pwm_pixel", pixel.netlist(sizing)),
-                       ("dummy_pixel", dummy_pixel.netlist(sizing)),
-                       ("strap", f"* strap, written by rhips cells\n\n{strap.subckt()}\n")):
-        spice = build / "spice" / f"{name}.spice"
-        write_atomic(spice, text)
-        print(f"wrote {spice}")
+    texts = netlists.cells(sizing)
+    magic_rcfile()
+
+    # Draw the cells, and write their netlists only when every drawing has passed
+    drawn = []
     if not arguments.netlist_only:
-        from rhips.cells import pixel_layout
-        print(pixel_layout.build(sizing, build))
-        print(dummy_pixel.build(sizing, build))
-        print(strap.build(pixel_layout.lines(sizing, build), build))
+        drawn = [pixel_layout.build(sizing, build), dummy_pixel.build(sizing, build),
+                 strap.build(pixel_layout.lines(sizing, build), build)]
+    written = netlists.write(build, texts)
+    print("\n".join([f"wrote {path}" for path in written] + drawn), flush=True)
+
     for rows, cols in arrays:
-        draw_array(sizing, rows, cols, build, arguments.netlist_only)
+        print("\n".join(draw_array(sizing, rows, cols, build, arguments.netlist_only)), flush=True)
     print(f"cells done in {time.monotonic() - started:.1f} s")
 
 
 def command_array(arguments):
     from rhips.array import netlist
+    from rhips.layout import magic_rcfile
     from rhips.sizing import load_sizing
 
     started = time.monotonic()
+    build = output_folder(arguments.build, "--build")
     netlist.check_size(arguments.rows, arguments.cols)
     sizing = load_sizing(arguments.sizing)
-    draw_array(sizing, arguments.rows, arguments.cols, Path(arguments.build), arguments.netlist_only)
+    magic_rcfile()
+
+    # Refuse a build folder without the drawn cells before any Magic run
+    if not arguments.netlist_only:
+        views = (build / "mag").resolve()
+        for cell in DRAWN_CELLS:
+            if not (views / f"{cell}.mag").is_file():
+                raise RhipsError(f"{views / (cell + '.mag')} is missing: draw the cells before the array")
+
+    report = draw_array(sizing, arguments.rows, arguments.cols, build, arguments.netlist_only)
+    print("\n".join(report))
     print(f"array done in {time.monotonic() - started:.1f} s")
 
 
 def command_tables(arguments):
     from rhips import tables
 
-    tables.build(arguments.out, Path(arguments.build) / "runs", arguments.jobs, arguments.kit)
+    out = output_folder(arguments.out, "--out")
+    build = output_folder(arguments.build, "--build")
+    jobs = tables.job_count(arguments.jobs)
+    tables.build(out, build / "runs", jobs, arguments.kit)
 
 
 def command_models(arguments):
     from rhips.models import check
+    from rhips.tables import job_count
 
     if arguments.check:
-        check.run(arguments.tables, arguments.sizing, arguments.build, arguments.jobs, arguments.pending,
-                  arguments.report)
+        build = output_folder(arguments.build, "--build")
+        if arguments.report:
+            output_file(arguments.report, "--report")
+        jobs = job_count(arguments.jobs)
+        check.run(arguments.tables, arguments.sizing, build, jobs, arguments.pending, arguments.report,
+                  arguments.extracted)
     else:
         check.predictions(arguments.tables, arguments.sizing)
 
 
 def command_size(arguments):
+    from rhips.tables import job_count
+
+    if arguments.report:
+        output_file(arguments.report, "--report")
     if arguments.verify:
         from rhips import verify
-        verify.run(arguments.tables, arguments.sizing, arguments.limits, arguments.project, arguments.build,
-                   arguments.jobs, arguments.only, arguments.report)
+        build = output_folder(arguments.build, "--build")
+        jobs = job_count(arguments.jobs)
+        verify.run(arguments.tables, arguments.sizing, arguments.limits, arguments.project, build,
+                   jobs, arguments.only, arguments.report)
     else:
         from rhips import sizer
-        sizer.run(arguments.tables, arguments.limits, arguments.project, arguments.out, arguments.evaluations,
+        out = output_file(arguments.out, "--out")
+        sizer.run(arguments.tables, arguments.limits, arguments.project, out, arguments.evaluations,
                   arguments.report)
 
 
@@ -113,7 +137,7 @@ def command_bench(arguments):
             raise RhipsError(f"--set takes NAME=VALUE, not '{setting}'")
         switches[name] = value
     jobs = tables.job_count(arguments.jobs)
-    runs = Path(arguments.build) / "runs"
+    runs = output_folder(arguments.build, "--build") / "runs"
     points = list(product(arguments.corner or ["tt"], arguments.temp or [27.0], arguments.vdd or [3.3]))
 
     def one(point):
@@ -136,7 +160,8 @@ def command_bench(arguments):
 def command_stimulus(arguments):
     from rhips import stimulus
 
-    schedule = stimulus.write_frame(arguments.out, arguments.rows, arguments.steps)
+    out = output_file(arguments.out, "--out")
+    schedule = stimulus.write_frame(out, arguments.rows, arguments.steps)
     print(f"wrote {arguments.out}: {schedule.rows} rows, {schedule.steps} steps, "
           f"{len(schedule.scans)} R0 scans, readout ends at {schedule.end * 1e6:.6g} us of frame time")
 
@@ -175,6 +200,8 @@ def main(argv=None):
     models.add_argument("--jobs", type=int, default=None)
     models.add_argument("--pending", default="signoff/pending")
     models.add_argument("--report", default=None, help="also write the check's table to this file")
+    models.add_argument("--extracted", default=None,
+                        help="also run the delay bench on this extracted pixel and compare the wired model")
     models.set_defaults(run=command_models)
 
     size = commands.add_parser("size", help="size the pixel, or check the sizing against simulation")

@@ -4,6 +4,9 @@ NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 PHOTODIODE = "sky130_fd_pr__diode_pw2nd_05v5"
 
+# Supply
+VDD = 3.3
+
 MODELS = {"nfet": NFET, "pfet": PFET}
 
 # Source and drain length of Magic's thick-oxide devices with one contact row, as the

@@ -8,9 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
+from rhips.devices import VDD
 from rhips.errors import RhipsError
 from rhips.gray import decode, whole
-from rhips.stimulus import VDD, sense_time, sim_time
+from rhips.stimulus import sense_time, sim_time
 
 BITS = 4
 MAX_COLUMNS = 16

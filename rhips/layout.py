@@ -1,7 +1,6 @@
 """Layout drawing through Magic Tcl."""
 
 import json
-import os
 import re
 import subprocess
 from dataclasses import dataclass, field
@@ -9,6 +8,7 @@ from pathlib import Path
 
 from rhips.devices import MODELS
 from rhips.errors import RhipsError
+from rhips.spice import pdk_root, tool_environment
 
 # Magic's sky130A internal grid with magscale 1 2
 UNITS_PER_UM = 200
@@ -18,6 +18,9 @@ DEVICE_TEMPLATE = MODELS
 CACHE_VERSION = 2
 
 MAGIC_TIMEOUT = 600
+
+# Magic's own line when it starts the script given on its command line
+SCRIPT_STARTED = re.compile(r'^Loading ".*" from command line\.', re.MULTILINE)
 
 
 def units(value_um):
@@ -145,21 +148,26 @@ def shape_from_mag(text):
     return DeviceShape(bbox=bbox, diffusions=diffusions, gates=gates)
 
 
-def magic_command(script):
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    rcfile = Path(pdk_root) / "sky130A/libs.tech/magic/sky130A.magicrc"
+def magic_rcfile():
+    """The kit's Magic start-up file under the kit path that rhips uses."""
+    rcfile = pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
     if not rcfile.is_file():
         raise RhipsError(f"PDK not found: {rcfile} is missing (set PDK_ROOT)")
-    return ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)]
+    return rcfile
+
+
+def magic_command(script):
+    return ["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rcfile()), str(script)]
 
 
 def run_magic(script, workdir, log_name):
     workdir = Path(workdir)
     log = workdir / log_name
     command = magic_command(script)
+    kit = f"PDK_ROOT {pdk_root()}"
     with open(log, "w") as out:
         try:
-            result = subprocess.run(command, cwd=workdir, stdin=subprocess.DEVNULL,
+            result = subprocess.run(command, cwd=workdir, stdin=subprocess.DEVNULL, env=tool_environment(),
                                     stdout=out, stderr=subprocess.STDOUT, timeout=MAGIC_TIMEOUT)
         except FileNotFoundError:
             raise RhipsError("magic is not on PATH") from None
@@ -167,8 +175,13 @@ def run_magic(script, workdir, log_name):
             raise RhipsError(f"magic passed the {MAGIC_TIMEOUT} s safety timeout on {script}, "
                              f"see {log}") from None
     if result.returncode != 0:
-        raise RhipsError(f"magic failed on {script} (exit {result.returncode}), see {log}")
-    return log.read_text()
+        raise RhipsError(f"magic failed on {script} (exit {result.returncode}) with {kit}, see {log}")
+
+    # The kit's start-up file quits without an error when its tech does not load
+    text = log.read_text(errors="replace")
+    if not SCRIPT_STARTED.search(text):
+        raise RhipsError(f"magic did not load the sky130A tech with {kit} and never ran {script}, see {log}")
+    return text
 
 
 class DeviceLibrary:
@@ -209,7 +222,7 @@ class DeviceLibrary:
             name = children.get(str(index))
             mag = self.folder / f"{name}.mag"
             if not name or not mag.is_file():
-                raise RhipsError(f"magic made no device for {spec.key}, see "
+                raise RhipsError(f"magic made no device for {spec.key} with PDK_ROOT {pdk_root()}, see "
                                  f"{self.folder / 'measure.log'}")
             self.shapes[spec.key] = shape_from_mag(mag.read_text())
         shapes = {key: {"bbox": list(vars(s.bbox).values()),

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from rhips.errors import RhipsError
 from rhips.layout import run_magic
+from rhips.spice import pdk_root
 
 BUILD = Path("build")
 
@@ -23,7 +24,7 @@ def draw(layout, build=BUILD):
     log = run_magic(script, tcl_folder, f"{layout.name}.log")
     if not partial.is_file() or "Error" in log:
         errors = [line for line in log.splitlines() if "rror" in line][:5]
-        raise RhipsError(f"magic wrote no GDS for {layout.name}: {errors}, "
+        raise RhipsError(f"magic wrote no GDS for {layout.name} with PDK_ROOT {pdk_root()}: {errors}, "
                          f"see {tcl_folder / (layout.name + '.log')}")
     partial.replace(gds)
     return gds

@@ -7,10 +7,9 @@ from pathlib import Path
 
 from rhips import spice
 from rhips.bench import VREF, compose, header, pixel, run_deck, supplies
-from rhips.devices import PFET
+from rhips.devices import PFET, VDD
 from rhips.errors import RhipsError
-from rhips.stimulus import (EDGE, PRECHARGE, READ_PULSE, RESET_EDGE, VDD, edges, reset_sources,
-                            sim_time, source)
+from rhips.stimulus import EDGE, PRECHARGE, READ_PULSE, RESET_EDGE, edges, reset_sources, sim_time, source
 
 HALF = VDD / 2
 LINE_LOAD = 100e-15
@@ -420,7 +419,7 @@ def supply_current(netlist, corner, temperature, runs_folder):
     started = time.monotonic()
     figures = run_deck("current", netlist, corner, temperature, runs_folder,
                        f"supply_current_{corner}_{temperature:g}",
-                       expect=["dark_static", "fired_static", "dark_comp", "fired_comp"])
+                       expect=["dark_static", "fired_static", "fired_peak", "dark_comp", "fired_comp"])
     seconds = time.monotonic() - started
 
     # Refuse a bench whose pixels are not in the states that they stand for
@@ -428,7 +427,8 @@ def supply_current(netlist, corner, temperature, runs_folder):
         raise RhipsError(f"supply current bench at {corner} {temperature:g} C: COMP of the dark "
                          f"pixel {figures['dark_comp']:.3f} V, of the fired pixel "
                          f"{figures['fired_comp']:.3f} V")
-    result = {"dark": figures["dark_static"], "fired": figures["fired_static"]}
+    result = {"dark": figures["dark_static"], "fired": figures["fired_static"], "peak": figures["fired_peak"]}
     report("supply_current", corner, temperature,
-           f"dark {result['dark'] * 1e9:.2f} nA, fired {result['fired'] * 1e9:.2f} nA", seconds)
+           f"dark {result['dark'] * 1e9:.2f} nA, fired {result['fired'] * 1e9:.2f} nA, "
+           f"fired at its worst {result['peak'] * 1e9:.2f} nA", seconds)
     return result

@@ -265,11 +265,13 @@ def build_rows(limits, project):
         Row("delay", "two-node comparator model, 20 mV step, wiring estimated from the floorplan",
             every, lambda f, p: f.delay(p), "max", DELAY_TARGET, 1e6, "us", limits["delay"],
             inputs=comparator_inputs),
-        Row("current", "frame average of the worse of a dark pixel and one fired at 2 us",
+        Row("current", "frame average of the worse of a dark pixel and one fired at 2 us, "
+            "the fired one at its worst PD below VREF",
             every, lambda f, p: f.current(p).worst[1], "max",
             CURRENT_SHARE * limits["current"].value * 1e-9, 1e9, "nA", limits["current"],
             inputs=lambda f, p: f"dark {f.current(p).dark_static * 1e9:.1f} nA, "
-                                f"fired {f.current(p).fired_static * 1e9:.1f} nA static"),
+                                f"fired {f.current(p).fired_peak * 1e9:.1f} nA static at PD "
+                                f"{f.current(p).fired_peak_pd:.2f} V"),
         Row("offset", "sigma = sqrt(2) * hypot(A_n / sqrt(WL_pair), gm_load / gm_pair * A_p / sqrt(WL_load))",
             nominal, lambda f, p: f.comparator(p).sigma, "max", OFFSET_SHARE * limits["offset"].value * 1e-3, 1e3,
             "mV",

@@ -17,6 +17,11 @@ MIN_WIDTH = 0.42
 MIN_LENGTH = 0.5
 MAX_LENGTH = 20.0
 
+# Comparator devices, which its layout draws in at most two equal fingers
+COMPARATOR = ("pair", "load", "tail", "stage2_p", "stage2_n")
+MAX_FINGERS = 2
+MAX_FINGER_WIDTH = 4.2
+
 
 @dataclass(frozen=True)
 class Size:
@@ -99,6 +104,10 @@ def load_sizing(path=DEFAULT_SIZING):
         if size.l > MAX_LENGTH + 1e-9:
             raise RhipsError(f"{where}: L = {size.l} um is beyond the model bins "
                              f"({MAX_LENGTH} um); draw a series stack instead")
+        if name in COMPARATOR and size.w > MAX_FINGERS * MAX_FINGER_WIDTH + 1e-9:
+            raise RhipsError(f"{where}: W = {size.w:g} um is wider than the comparator layout "
+                             f"draws, at most {MAX_FINGERS} fingers of {MAX_FINGER_WIDTH} um "
+                             f"({MAX_FINGERS * MAX_FINGER_WIDTH:g} um)")
         devices[name] = size
 
     if "photodiode" not in data or not isinstance(data["photodiode"], dict):

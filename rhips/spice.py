@@ -12,6 +12,7 @@ RUNS = Path("build/runs")
 CORNERS = ("tt", "ss", "ff")
 KIT = "sky130A"
 KITS = (KIT,)
+DEFAULT_PDK_ROOT = "/opt/pdk"
 
 # Safety net only, because every deck bounds its own run with tstop and a maximum step
 TIMEOUT_SECONDS = 1800
@@ -29,7 +30,16 @@ FAILURE = re.compile(r"^\s*error\b|simulation interrupted|simulation\(s\) aborte
 
 
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return Path(os.environ.get("PDK_ROOT", DEFAULT_PDK_ROOT))
+
+
+def tool_environment():
+    """The environment for every tool that rhips starts, with the kit path that rhips itself uses.
+
+    The kit's own start-up files fall back to a path under HOME when PDK_ROOT is unset,
+    so the variable is always passed on.
+    """
+    return {**os.environ, "PDK_ROOT": str(pdk_root())}
 
 
 def model_library(kit=KIT):
@@ -74,8 +84,8 @@ def run(deck_text, name, folder_root=RUNS, expect=()):
     # Run with stdin closed, so that a deck that waits for input cannot hang
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "run.log"], cwd=folder,
-                                stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                                timeout=TIMEOUT_SECONDS)
+                                stdin=subprocess.DEVNULL, env=tool_environment(), capture_output=True,
+                                text=True, timeout=TIMEOUT_SECONDS)
     except FileNotFoundError:
         raise RhipsError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:

@@ -3,7 +3,9 @@
 import math
 from dataclasses import dataclass
 
+from rhips.devices import VDD
 from rhips.errors import RhipsError
+from rhips.files import write_atomic
 from rhips.gray import CYCLE_STEPS, FRAME_STEPS, gray, whole
 
 STEP = 1e-6
@@ -16,7 +18,6 @@ PRECHARGE = 300e-9
 # A held read-line precharge turns back on only this long after RMRE is fully low,
 # so that it never meets a line that a stored 1 is still pulling down
 RELEASE_GUARD = 30e-9
-VDD = 3.3
 
 # The simulation starts inside the reset, so frame t = 0 (RST_B starts to rise) sits here
 FRAME_OFFSET = RESET_LOW
@@ -189,8 +190,6 @@ def frame_text(schedule):
 
 def write_frame(path, rows, steps=FRAME_STEPS):
     """Write the frame's PWL sources as an include file and return its schedule."""
-    from rhips.cli import write_atomic
-
     schedule = frame_schedule(rows, steps)
     write_atomic(path, frame_text(schedule))
     return schedule

@@ -5,6 +5,7 @@ import csv
 import io
 import math
 import os
+import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -64,6 +65,10 @@ COLUMNS = {
 }
 
 HEADER = "# {kind} table of rhips, written by rhips tables from the {kit} models ({detail})"
+
+# Every table ends with its row count, so that the reader can tell a whole file from a cut one
+FOOTER = "# end of table, {rows} rows"
+FOOTER_PATTERN = re.compile(r"# end of table, (\d+) rows")
 
 DETAILS = {
     "dc": "per um of width; pfet as magnitudes, vgs = VSG, vds = VSD; cgg and cgd with overlap, "
@@ -445,6 +450,7 @@ def csv_text(kind, rows, kit=spice.KIT):
     writer.writerow(COLUMNS[kind])
     for row in rows:
         writer.writerow([fmt(value) if isinstance(value, float) else value for value in row])
+    buffer.write(FOOTER.format(rows=len(rows)) + "\n")
     return buffer.getvalue()
 
 
@@ -510,7 +516,7 @@ def job_count(jobs):
 def build(out=TABLES, runs=RUNS, jobs=None, kit=spice.KIT):
     """Sweep every table in parallel runs, then write all files or none."""
     kit_name(kit)
-    jobs = jobs or default_jobs()
+    jobs = job_count(jobs)
     started = time.monotonic()
     points = [(corner, temperature) for corner in CORNERS for temperature in TEMPERATURES]
     print(f"tables: {2 * len(points)} corner runs and one mismatch run on {jobs} jobs", flush=True)
@@ -552,8 +558,17 @@ def read_table(path, kind, kit=spice.KIT):
         missing = [column for column in COLUMNS[kind] if column not in found]
         raise RhipsError(f"{path}:2: columns {found}, missing {missing}" if missing
                          else f"{path}:2: columns {found}, expected {list(COLUMNS[kind])}")
+
+    # Check the end line before the rows, so that a cut file is never read
+    if lines[-1] != "":
+        raise RhipsError(f"{path}:{len(lines)}: the file ends inside a line, so it was cut short")
+    footer = FOOTER_PATTERN.fullmatch(lines[-2]) if len(lines) > 2 else None
+    if not footer:
+        raise RhipsError(f"{path}:{len(lines) - 1}: no end line '{FOOTER.format(rows='N')}', "
+                         f"so the file was cut short")
+
     rows = []
-    for number, line in enumerate(lines[2:], start=3):
+    for number, line in enumerate(lines[2:-2], start=3):
         if not line:
             continue
         fields = line.split(",")
@@ -573,6 +588,8 @@ def read_table(path, kind, kit=spice.KIT):
         rows.append(row)
     if not rows:
         raise RhipsError(f"{path}: no rows")
+    if len(rows) != int(footer.group(1)):
+        raise RhipsError(f"{path}: {len(rows)} rows, but the end line gives {footer.group(1)}")
     return rows
 
 

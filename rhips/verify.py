@@ -8,14 +8,16 @@ from pathlib import Path
 
 from rhips import reference, tables as device_tables
 from rhips.bench import write_netlist
+from rhips.devices import VDD
 from rhips.errors import RhipsError
+from rhips.files import write_atomic
 from rhips.limits import DEFAULT_LIMITS, load_limits, required
 from rhips.models import Point, check
 from rhips.models.check import BAR
 from rhips.models import code_error
 from rhips.sizer import (CORNERS, DELAY_TARGET, LOW_SUPPLY, MISMATCH_SIGMAS, NOMINAL, PROJECT_ROWS, Figures,
                          build_rows)
-from rhips.stimulus import STEP, VDD
+from rhips.stimulus import STEP
 from rhips.sizing import load_sizing
 
 SCOPES = ("all", "retention")
@@ -217,7 +219,7 @@ def run(tables_folder="tables", sizing_path="sizing/pwm_pixel.toml", limits_path
     sizing = load_sizing(sizing_path)
     limits = load_limits(limits_path)
     project = required(load_limits(project_path), ("bus_charge",), project_path)
-    jobs = jobs or device_tables.default_jobs()
+    jobs = device_tables.job_count(jobs)
     folder = Path(build) / "verify"
     netlist = write_netlist(folder, sizing_path).resolve()
     work = tasks(tables, sizing, netlist, scope)
@@ -261,8 +263,7 @@ def run(tables_folder="tables", sizing_path="sizing/pwm_pixel.toml", limits_path
     text = "\n".join(lines + [""] + problems) + "\n"
     print(text, flush=True)
     if report:
-        Path(report).parent.mkdir(parents=True, exist_ok=True)
-        Path(report).write_text(text)
+        write_atomic(report, text)
     if problems:
         raise RhipsError(f"verify: {len(problems)} problem(s), listed above")
     print(f"verify: every barred prediction is within 40 % and every target is met "

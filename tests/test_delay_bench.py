@@ -7,9 +7,9 @@ from pathlib import Path
 import pytest
 
 from rhips import bench
+from rhips.devices import VDD
 from rhips.errors import RhipsError
 from rhips.sizing import Size, load_sizing
-from rhips.stimulus import VDD
 from rhips.tables import DeviceTables
 
 # Thick gate oxide of the g5v0d10v5 devices, 11.6 nm

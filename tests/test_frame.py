@@ -6,10 +6,9 @@ import pytest
 
 from rhips import frame, spice, stimulus
 from rhips.bench import header, pixel, supplies, write_netlist
-from rhips.devices import PFET
+from rhips.devices import PFET, VDD
 from rhips.errors import RhipsError
 from rhips.gray import gray
-from rhips.stimulus import VDD
 
 HALF = VDD / 2
 ONE = 0.2

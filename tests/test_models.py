@@ -103,6 +103,13 @@ def test_bias_currents_follow_the_mirror_ratios(tables, sizing):
     assert currents.fired_low == pytest.approx(sink_hand, rel=0.10)
     assert sink_hand < currents.fired_static < sink_hand + tail_hand
 
+    # Just below VREF the pair still carries the whole tail, the most that a fired pixel draws
+    print(f"fired at its worst {currents.fired_peak * 1e9:.1f} nA with PD at {currents.fired_peak_pd:.2f} V "
+          f"(hand {(tail_hand + sink_hand) * 1e9:.0f})", flush=True)
+    assert currents.fired_peak == pytest.approx(tail_hand + sink_hand, rel=0.10)
+    assert currents.fired_peak >= currents.fired_static
+    assert 1.2 < currents.fired_peak_pd < 1.3
+
 
 def test_photodiode_charge_is_the_junction_integral(tables, sizing):
     # The kit's ndiode: CJ 1.35 fF/um2 at tt, MJ 0.44, PB 0.729 V, CJSW 36 aF/um

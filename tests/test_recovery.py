@@ -6,7 +6,8 @@ import pytest
 
 from rhips import spice
 from rhips.bench import header, pixel, supplies, write_netlist
-from rhips.stimulus import FRAME_OFFSET, RESET_EDGE, VDD, reset_sources, sim_time, source
+from rhips.devices import VDD
+from rhips.stimulus import FRAME_OFFSET, RESET_EDGE, reset_sources, sim_time, source
 
 TEMPERATURE = 27
 

@@ -7,10 +7,10 @@ import pytest
 
 from rhips import reference
 from rhips.bench import write_netlist
+from rhips.devices import VDD
 from rhips.errors import RhipsError
 from rhips.models import Point, retention
 from rhips.sizing import load_sizing
-from rhips.stimulus import VDD
 from rhips.tables import DeviceTables
 
 CORNER = "tt"

@@ -8,7 +8,8 @@ import pytest
 
 from rhips import cli
 from rhips.errors import RhipsError
-from rhips.sizing import DEVICES, MAX_LENGTH, MIN_WIDTH, Size, load_sizing
+from rhips.sizing import (DEVICES, MAX_FINGER_WIDTH, MAX_FINGERS, MAX_LENGTH, MIN_WIDTH, Size,
+                          load_sizing)
 
 
 @pytest.fixture
@@ -109,6 +110,30 @@ def test_length_limit(committed, tmp_path, length, good):
         assert load_sizing(path)["load"].l == length
     else:
         rejects(path, "beyond the model bins")
+
+
+@pytest.mark.parametrize("table, width, good", [("pair", 8.4, True), ("pair", 8.41, False),
+                                                ("stage2_p", 8.4, True), ("stage2_p", 8.41, False)])
+def test_comparator_finger_limit(committed, tmp_path, table, width, good):
+    assert MAX_FINGERS * MAX_FINGER_WIDTH == 8.4
+    path = edited(committed, tmp_path, lambda data: data[table].update(w=width))
+    if good:
+        assert load_sizing(path)[table].w == width
+    else:
+        rejects(path, rf"\[{table}\]: W = {width:g} um is wider than the comparator layout draws")
+
+
+def test_cells_refuses_a_50um_pair_before_any_netlist(repo_root, tmp_path, capsys):
+    # Refuse the seen case for the finger count, never for the grid of a 4.167 um finger
+    path = repo_root / "tests" / "cases" / "sizing_pair_50um.toml"
+    code = cli.main(["cells", "--netlist-only", "--sizing", str(path),
+                     "--build", str(tmp_path / "build")])
+    error = capsys.readouterr().err
+    print(f"\nrhips cells exit {code}: {error.strip()}", flush=True)
+    assert code != 0
+    assert f"{path} [pair]: W = 50 um is wider than the comparator layout draws, at most 2 fingers" in error
+    assert "grid" not in error
+    assert not (tmp_path / "build" / "spice").exists()
 
 
 def test_cells_rejects_bad_sizing(committed, tmp_path, capsys):

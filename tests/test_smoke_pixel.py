@@ -5,10 +5,10 @@ import time
 
 from rhips import spice
 from rhips.bench import VREF, header, pixel, supplies, write_netlist
+from rhips.devices import VDD
 from rhips.gray import gray
-from rhips.stimulus import (CYCLE_STEPS, EDGE, STEP, VDD, bus_sources, cclk_source, enable_source,
-                            held_precharge_source, precharge_source, reset_sources, sense_time,
-                            sim_time)
+from rhips.stimulus import (CYCLE_STEPS, EDGE, STEP, bus_sources, cclk_source, enable_source,
+                            held_precharge_source, precharge_source, reset_sources, sense_time, sim_time)
 
 LINE_LOAD = 100e-15
 PRECHARGE_DEVICE = "w=1 l=0.5"

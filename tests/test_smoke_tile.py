@@ -10,10 +10,10 @@ from conftest import REPO
 from rhips import frame, spice, stimulus
 from rhips.array import netlist as array_netlist
 from rhips.bench import header, supplies
-from rhips.devices import PFET
+from rhips.devices import PFET, VDD
 from rhips.gray import CYCLE_STEPS
 from rhips.sizing import load_sizing
-from rhips.stimulus import FRAME_OFFSET, STEP, VDD
+from rhips.stimulus import FRAME_OFFSET, STEP
 
 ROWS = COLUMNS = 4
 STEPS = 2 * CYCLE_STEPS

@@ -6,9 +6,10 @@ import numpy as np
 import pytest
 
 from rhips import cli, stimulus
+from rhips.devices import VDD
 from rhips.errors import RhipsError
 from rhips.gray import gray
-from rhips.stimulus import EDGE, STEP, VDD, sim_time
+from rhips.stimulus import EDGE, STEP, sim_time
 
 ROWS = 4
 

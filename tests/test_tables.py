@@ -109,21 +109,81 @@ def test_short_row_fails(repo_root, tmp_path):
     rejects(lambda: DeviceTables(folder).follower("tt", 27), r"follower_tt_27\.csv:5: 4 fields")
 
 
+def without_row(path, index):
+    """Delete one row and correct the end line, as a generator that lost a point would write it."""
+    lines = path.read_text().split("\n")
+    del lines[index]
+    lines[-2] = tables.FOOTER.format(rows=len(lines) - 4)
+    path.write_text("\n".join(lines))
+
+
 def test_missing_row_fails(repo_root, tmp_path):
     folder = copy_of(repo_root, tmp_path)
-    path = folder / "photodiode_ss_-40.csv"
-    lines = path.read_text().split("\n")
-    del lines[10]
-    path.write_text("\n".join(lines))
+    without_row(folder / "photodiode_ss_-40.csv", 10)
     table = DeviceTables(folder)
     rejects(lambda: table.photodiode("ss", -40), r"axis v has 21 points, expected 22, missing \[0\.8\]")
 
     # A hole that leaves every axis whole
-    path = folder / "dc_ff_27.csv"
-    lines = path.read_text().split("\n")
-    del lines[40]
-    path.write_text("\n".join(lines))
+    without_row(folder / "dc_ff_27.csv", 40)
     rejects(lambda: table.dc("nfet", "ff", 27), "column id_w does not fill the grid")
+
+
+def test_cut_last_value_fails(repo_root, tmp_path):
+    # The seen case: dc_tt_27.csv cut inside its last value, 0.99917 left as 0.99
+    folder = copy_of(repo_root, tmp_path)
+    path = folder / "dc_tt_27.csv"
+    text = path.read_text()
+    end = text.rindex(",0.99917\n") + len(",0.99")
+    path.write_text(text[:end])
+    rejects(lambda: DeviceTables(folder).dc("pfet", "tt", 27),
+            r"dc_tt_27\.csv:\d+: the file ends inside a line, so it was cut short")
+
+
+@pytest.mark.parametrize("cut, pattern", [
+    ("after the last row", r"no end line '# end of table, N rows'"),
+    ("inside the end line", r"the file ends inside a line"),
+    ("before the end line's newline", r"the file ends inside a line"),
+])
+def test_cut_end_line_fails(repo_root, tmp_path, cut, pattern):
+    folder = copy_of(repo_root, tmp_path)
+    path = folder / "photodiode_ss_85.csv"
+    text = path.read_text()
+    start = text.rindex("# end of table")
+    ends = {"after the last row": start, "inside the end line": start + 9,
+            "before the end line's newline": len(text) - 1}
+    path.write_text(text[:ends[cut]])
+    rejects(lambda: DeviceTables(folder).photodiode("ss", 85), pattern)
+
+
+@pytest.mark.parametrize("count, good", [(22, True), (21, False), (23, False)])
+def test_row_count_of_the_end_line(repo_root, tmp_path, count, good):
+    folder = copy_of(repo_root, tmp_path)
+    path = folder / "photodiode_ss_85.csv"
+    text = path.read_text()
+    assert text.endswith("\n# end of table, 22 rows\n")
+    path.write_text(text.replace("# end of table, 22 rows", f"# end of table, {count} rows"))
+    if good:
+        assert DeviceTables(folder).photodiode("ss", 85)
+    else:
+        rejects(lambda: DeviceTables(folder).photodiode("ss", 85), rf"22 rows, but the end line gives {count}")
+
+
+def test_garbled_end_line_fails(repo_root, tmp_path):
+    folder = copy_of(repo_root, tmp_path)
+    path = folder / "mismatch.csv"
+    path.write_text(path.read_text().replace("# end of table, 2 rows", "# end of table, two rows"))
+    rejects(lambda: DeviceTables(folder).mismatch("nfet"), r"mismatch\.csv:5: no end line")
+
+
+def test_written_table_ends_with_its_row_count(tmp_path):
+    rows = [["nfet", "tt", 27, 4.0, 2.0, 30, 1, 0.0048805, 0.013804, 0.0097611],
+            ["pfet", "tt", 27, 4.0, 2.0, 30, 1, 0.0067056, 0.018966, 0.013411]]
+    text = tables.csv_text("mismatch", rows)
+    print(f"\nlast line: {text.splitlines()[-1]}", flush=True)
+    assert text.endswith("\n# end of table, 2 rows\n")
+    path = tmp_path / "mismatch.csv"
+    path.write_text(text)
+    assert [row["device"] for row in tables.read_table(path, "mismatch")] == ["nfet", "pfet"]
 
 
 def test_missing_column_fails(repo_root, tmp_path):

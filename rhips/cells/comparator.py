@@ -5,11 +5,9 @@ import math
 from rhips.devices import mosfet
 from rhips.errors import RhipsError
 from rhips.layout import DeviceSpec
+from rhips.sizing import MAX_FINGER_WIDTH, MAX_FINGERS
 
 SUBCKT_PORTS = "INP INM VBN OUT VDD VSS"
-
-# Widest finger drawn, so that long tails stay compact
-MAX_FINGER_WIDTH = 4.2
 
 
 def fingers(size):
@@ -125,9 +123,9 @@ def draw(layout, sizing, x, y, inp_x, inm_x, bias_x):
 
     device = specs(sizing)
     for name, spec in device.items():
-        if spec.fingers > 2:
+        if spec.fingers > MAX_FINGERS:
             raise RhipsError(f"comparator {name}: W = {sizing[name].w} um needs {spec.fingers} "
-                             f"fingers; the layout draws at most 2")
+                             f"fingers; the layout draws at most {MAX_FINGERS}")
     pair_shape = layout.library.shape(device["pair"])
 
     # Place row A

@@ -5,8 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from rhips.devices import DIFFUSION_LENGTH
-from rhips.stimulus import VDD
+from rhips.devices import DIFFUSION_LENGTH, VDD
 
 
 @dataclass(frozen=True)

@@ -266,7 +266,7 @@ def plan(sizing):
         "cycle_ground": min(vss - cycle_write_gate - PAD_SPACE, cycle_select_gate - PAD_SPACE - vss),
         "vss_column": abs(write_gate - vss) - PAD_SPACE,
         "vdd_column": min(abs(pad - vdd) for pad in pads) - PAD_SPACE,
-        "comparator_fingers": units(2 * comparator.MAX_FINGER_WIDTH - largest),
+        "comparator_fingers": units(comparator.MAX_FINGERS * comparator.MAX_FINGER_WIDTH - largest),
     }
     return Plan(width=width, height=HEIGHT, side=side, origin=origin, latch_x=latch_x,
                 columns=columns, memory_x=memory_x, comp_x=comp_x, vref_x=vref_x, vbn_x=vbn_x,

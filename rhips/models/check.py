@@ -11,10 +11,11 @@ from pathlib import Path
 
 from rhips import reference, tables as device_tables
 from rhips.bench import write_netlist
+from rhips.devices import VDD
 from rhips.errors import RhipsError
+from rhips.files import write_atomic
 from rhips.models import Point, code_error, comparator, current, photodiode, retention
 from rhips.sizing import load_sizing
-from rhips.stimulus import VDD
 
 CORNERS = device_tables.CORNERS
 DELAY_TEMPERATURES = (-40, 27, 85)
@@ -23,7 +24,11 @@ NOMINAL = 27
 
 # Retention and delay predictions must land this close to simulation
 BAR = 0.40
-BARRED = ("hold", "delay_20mv")
+BARRED = ("hold", "delay_20mv", "delay_20mv_extracted")
+
+# Extracted nets whose wiring the comparator model takes as its stage-1 and COMP loads
+WIRED_NETS = ("xcomp_stage1", "comp")
+CAPACITOR = re.compile(r"^c\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
 
 # Storage node levels swept for the read threshold, which lies near 0.8 to 1 V
 THRESHOLD_SWEEP = {"low": 0.5, "high": 1.3, "step": 0.02}
@@ -181,6 +186,36 @@ def retention_entries(tables, sizing, corner, temperature, simulated, vdd=VDD):
     return entries
 
 
+def extracted_wiring(netlist):
+    """Summed extracted capacitance on the first-stage output and on COMP, in farads."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise RhipsError(f"extracted netlist {netlist} is missing (run signoff extract)")
+    totals = dict.fromkeys(WIRED_NETS, 0.0)
+    for number, line in enumerate(netlist.read_text().splitlines(), start=1):
+        match = CAPACITOR.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(3))
+        except ValueError:
+            raise RhipsError(f"{netlist}:{number}: can't read capacitance '{match.group(3)}'") from None
+        for node in (match.group(1).lower(), match.group(2).lower()):
+            if node in totals:
+                totals[node] += value
+    empty = [net for net, value in totals.items() if value <= 0]
+    if empty:
+        raise RhipsError(f"{netlist}: no extracted capacitance on {', '.join(empty)}")
+    return tuple(totals[net] for net in WIRED_NETS)
+
+
+def extracted_entries(tables, sizing, corner, temperature, simulated, wiring):
+    """The model with the extracted wiring against the delay bench on the extracted pixel."""
+    model = comparator.build(tables, Point(corner, temperature), sizing, wiring=wiring)
+    value = simulated[("extracted", corner, temperature)]["delay"][0.02]
+    return [Entry("delay_20mv_extracted", corner, temperature, model.delay(0.02), value, "us", 1e6)]
+
+
 def comparator_entries(tables, sizing, corner, temperature, simulated):
     point = Point(corner, temperature)
     model = comparator.build(tables, point, sizing)
@@ -206,7 +241,8 @@ def pixel_entries(tables, sizing, corner, simulated):
     return [Entry("reset_kick", corner, NOMINAL, kick,
                   simulated[("reset_kick", corner, NOMINAL)]["kick_1us"], "mV", 1e3),
             Entry("current_dark", corner, NOMINAL, currents.dark_static, measured["dark"], "nA", 1e9),
-            Entry("current_fired", corner, NOMINAL, currents.fired_static, measured["fired"], "nA", 1e9)]
+            Entry("current_fired", corner, NOMINAL, currents.fired_static, measured["fired"], "nA", 1e9),
+            Entry("current_fired_peak", corner, NOMINAL, currents.fired_peak, measured["peak"], "nA", 1e9)]
 
 
 # Report
@@ -241,7 +277,7 @@ def predictions(tables_folder="tables", sizing_path="sizing/pwm_pixel.toml"):
     tables = device_tables.DeviceTables(tables_folder)
     sizing = load_sizing(sizing_path)
     lines = ["| Corner | Hold 1 | Hold 0 | Read threshold | Delay 20 mV | Ramp lag | Offset | Sigma | "
-             "Kick | Dark | Fired | Frame average |", "|---|" + "---|" * 11]
+             "Kick | Dark | Fired at 0.8 V | Fired at worst PD | Frame average |", "|---|" + "---|" * 12]
     for corner in CORNERS:
         for temperature in DELAY_TEMPERATURES:
             point = Point(corner, temperature)
@@ -254,9 +290,12 @@ def predictions(tables_folder="tables", sizing_path="sizing/pwm_pixel.toml"):
                          f"{model.ramp_lag() * 1e6:.3f} us | {model.offset() * 1e3:+.2f} mV | "
                          f"{model.sigma * 1e3:.2f} mV | {kick * 1e3:+.2f} mV | "
                          f"{currents.dark_static * 1e9:.1f} nA | {currents.fired_static * 1e9:.1f} nA | "
+                         f"{currents.fired_peak * 1e9:.1f} nA | "
                          f"{currents.worst[1] * 1e9:.1f} nA ({currents.worst[0]}) |")
-            print(lines[-1] if len(lines) > 3 else "\n".join(lines), flush=True)
-    print("\n" + "\n".join(code_table(tables, sizing)), flush=True)
+
+    # Print only once every figure has been computed, so that a bad table leaves no partial output
+    lines += ["", *code_table(tables, sizing)]
+    print("\n".join(lines), flush=True)
 
 
 def commit():
@@ -270,17 +309,22 @@ def commit():
 
 
 def run(tables_folder="tables", sizing_path="sizing/pwm_pixel.toml", build="build", jobs=None,
-        pending=PENDING, report=None):
+        pending=PENDING, report=None, extracted=None):
     started = time.monotonic()
     tables = device_tables.DeviceTables(tables_folder)
     sizing = load_sizing(sizing_path)
     listed = listed_keys(pending)
-    jobs = jobs or device_tables.default_jobs()
+    jobs = device_tables.job_count(jobs)
     folder = Path(build) / "models"
     netlist = write_netlist(folder, sizing_path).resolve()
     print(f"model check: schematic {netlist}, {jobs} jobs", flush=True)
 
     simulated = simulations(netlist, folder / "runs", jobs)
+    if extracted:
+        wiring = extracted_wiring(extracted)
+        drawn = {("extracted", corner, temperature): (reference.comparator, corner, temperature)
+                 for corner in CORNERS for temperature in DELAY_TEMPERATURES}
+        simulated |= run_tasks(drawn, Path(extracted).resolve(), folder / "runs_extracted", jobs)
     print(f"model check: simulations done in {time.monotonic() - started:.0f} s", flush=True)
 
     entries = []
@@ -293,13 +337,20 @@ def run(tables_folder="tables", sizing_path="sizing/pwm_pixel.toml", build="buil
             entries += comparator_entries(tables, sizing, corner, temperature, simulated)
     for corner in CORNERS:
         entries += pixel_entries(tables, sizing, corner, simulated)
+    if extracted:
+        for corner in CORNERS:
+            for temperature in DELAY_TEMPERATURES:
+                entries += extracted_entries(tables, sizing, corner, temperature, simulated, wiring)
 
     unlisted, stale, unknown = judge(entries, listed)
     lines = [f"# Model check", "",
              f"Written by `rhips models --check` from `{tables_folder}` and `{sizing_path}` on commit "
              f"{commit()}, in {time.monotonic() - started:.0f} s on {jobs} jobs. Each model is compared "
              f"with a fresh ngspice run of the schematic pixel. Retention and the 20 mV delay must land "
-             f"within 40 % of simulation.", "",
+             f"within 40 % of simulation."
+             + (f" The rows delay_20mv_extracted compare the comparator model, given the wiring that "
+                f"the extraction puts on the first-stage output and on COMP ({wiring[0] * 1e15:.2f} and "
+                f"{wiring[1] * 1e15:.2f} fF), with the delay bench on `{extracted}`." if extracted else ""), "",
              *table(entries), "",
              "## Code error of the model", "",
              "Decoded step minus target step, in LSB, as the code bench will set its photocurrents. "
@@ -316,8 +367,7 @@ def run(tables_folder="tables", sizing_path="sizing/pwm_pixel.toml", build="buil
     text = "\n".join(lines + verdict) + "\n"
     print(text, flush=True)
     if report:
-        Path(report).parent.mkdir(parents=True, exist_ok=True)
-        Path(report).write_text(text)
+        write_atomic(report, text)
     if verdict:
         raise RhipsError(f"model check: {len(verdict)} problem(s), listed above")
     print(f"model check: every barred figure is within 40 % or listed in {pending}", flush=True)

@@ -238,7 +238,13 @@ def build(tables, point, sizing, vref=VREF, wiring=(0.0, 0.0)):
             return finger_current(nfet, tail, max(node, 0.0), vbn)
         if pd <= 0:
             return 0.0
-        node = bisect(lambda v: finger_current(nfet, tail, v, vbn) - 2 * pair_current(pd, v), 1e-4, pd)
+
+        # Below a few hundred millivolts the pair passes less than the tail takes even with
+        # its node at ground, so the pair sets the current
+        balance = lambda v: finger_current(nfet, tail, v, vbn) - 2 * pair_current(pd, v)
+        if balance(1e-4) > 0:
+            return 2 * pair_current(pd, 1e-4)
+        node = bisect(balance, 1e-4, pd)
         return finger_current(nfet, tail, node, vbn)
 
     return Comparator(point=point, vdd=vdd, vbn=vbn, tail=tail_current, tail_node=tail_node, slope=slope,

@@ -1,6 +1,6 @@
 Step-4010 crossing with PD coupled to a floating RBL of a 16-row column
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice CORNER
-.option gmin=1e-18 reltol=1e-4 chgtol=1e-16
+.option gmin=1e-18 abstol=1e-18 reltol=1e-4 chgtol=1e-16
 .param crbl=CRBL iph=IPH
 
 * supplies and bias

@@ -1,7 +1,7 @@
 Floating RBL drift over one frame, 16 gain cells on the column
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice CORNER
 .temp TEMPC
-.option gmin=1e-18 reltol=1e-4
+.option gmin=1e-18 abstol=1e-18 reltol=1e-4
 .param vsn=VSN vstart=VSTART
 
 vdd vdd 0 3.3

@@ -1,6 +1,6 @@
 * Gain cell hold with read line held or floating
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice CORNER
-.option gmin=1e-18 reltol=1e-4 seed=1
+.option gmin=1e-18 abstol=1e-18 reltol=1e-4 seed=1
 .temp 27
 .param vdd=3.3
 

@@ -36,9 +36,11 @@ meas tran t13 when v(pd)=1.3 fall=1
 meas tran t14 when v(pd)=1.35 fall=1
 meas tran t12 when v(pd)=1.25 fall=1
 meas tran t32 when v(pd)=3.25 fall=1
-let q_fc = 1e-9*(t13 - t33)*1e15 + 0.01*0
 let c_vref_ff = 1e-9*(t12-t14)/0.1*1e15
 let c_vdd_ff = 1e-9*(t32-t33)/0.04*1e15
+
+* add the first 10 mV below VDD at the capacitance there
+let q_fc = 1e-9*(t13 - t33)*1e15 + 0.01*c_vdd_ff
 print q_fc c_vref_ff c_vdd_ff
 .endc
 .end

@@ -26,7 +26,10 @@ box 14.56um 0um 14.70um 20um
 paint metal1
 label D n metal1
 
-# extract with every coupling kept
+# report the default coupling threshold
+puts "ext2spice cthresh default [ext2spice cthresh] fF"
+
+# extract with every coupling kept, then at the default threshold
 extract all
 ext2spice cthresh 0
 ext2spice -o shield_cthresh0.spice

@@ -15,9 +15,13 @@ On a fresh machine of the project's kind (`chip`), from the repository root:
 
 `.ci/run` does the second, installs what is missing, and prints `signoff/pending` at the end.
 
+The commands need Python 3.11 or later with a pip that may install packages. Debian's own `/usr/bin/python3` refuses `pip install` as an externally managed environment. With that Python, create and activate a virtual environment first, and run these and every later command in the same shell:
+
+    python3 -m venv .venv && . .venv/bin/activate
+
 ## Tools the project needs
 
-These come with the machine and are not installed by the project: Magic and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, and `signoff`, the sign-off command that judges what the flow builds. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
+These come with the machine and are not installed by the project: Magic and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, and `signoff`, the sign-off command that judges what the flow builds. rhips hands the kit path that it uses (`$PDK_ROOT`, or `/opt/pdk` when it is unset) to Magic and ngspice, and a failure names that path. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
 
 The Python packages are numpy (2 or later), scipy and klayout, and pytest for the tests, all from PyPI.
 
@@ -34,7 +38,7 @@ The Python packages are numpy (2 or later), scipy and klayout, and pytest for th
 | Sizing for sign-off | `make sizing-rebuilt` | `build/sizing/pwm_pixel.toml`, which sign-off compares with `sizing/` |
 | Prediction check | `make size-verify` | the sizer's predictions against fresh simulations, `build/sizing/verify.md` |
 | Model figures | `make models` | printed table of every model at every corner |
-| Model check | `make models-check` | printed comparison with fresh simulations, `build/models/check.md` |
+| Model check | `make models-check` | printed comparison with fresh simulations of the schematic, and of the extracted pixel's delay, `build/models/check.md` |
 | Crossings | `signoff sim signoff/crossings.toml delay --corner NAME --at temp=T` | the delay bench at one crossing of the operating range, outside CI (`doc/crossings.rst`) |
 | Bench stimulus | `make stimulus` | `build/stimulus/pixel_frame.spice`, the frame of two rows that the pixel benches include |
 | One bench by hand | `rhips bench NAME` | the figures of `benches/NAME.sp` on the extracted pixel, at the corners asked for |
@@ -43,11 +47,15 @@ The Python packages are numpy (2 or later), scipy and klayout, and pytest for th
 | Full hold grid | `make retention-full` | the retention benches read to 20 ms, outside CI |
 | Full-frame current | `make current-full` | the current bench over a whole frame beside its 34 us window, outside CI |
 
-Every generator reads its device sizes from `sizing/pwm_pixel.toml`, which `rhips size` writes. The schematic gives every device the source and drain junctions that Magic's generator draws (0.29 um of diffusion on each side), so that junction leakage and capacitance are present before extraction.
+A command that fails prints one line, `rhips: error: ...`, exits with status 1 and leaves no output of the failed step. `--jobs` takes 1 or more. Without it, a command uses every core that it may run on.
+
+Every generator reads its device sizes from `sizing/pwm_pixel.toml`, which `rhips size` writes. A sizing file is refused before anything is written when a device is smaller than 0.42/0.5 um or longer than 20 um, or when a comparator device is wider than the two fingers of 4.2 um (8.4 um) that the comparator layout draws. The schematic gives every device the source and drain junctions that Magic's generator draws (0.29 um of diffusion on each side), so that junction leakage and capacitance are present before extraction.
 
 ## Device tables
 
 `rhips tables` sweeps both thick-oxide devices and the photodiode with the kit's models at tt, ss and ff and at -40, 27 and 85 C, one ngspice run per corner and temperature for the devices and one for the leakage, and a mismatch run. It writes every file only when all runs have passed. The kit's models are binned in W and L, so the grid holds the bin edges, and the tables are read by interpolating in 1/W and 1/L (gate capacitance in L). A point outside the grid's voltages, or a length below 0.5 um, is refused.
+
+Every file ends with the line `# end of table, N rows`. A file without that line, one that ends inside a line or one whose rows differ from N is refused, so a table cut short is never read.
 
 | File | Contents |
 |---|---|
@@ -69,7 +77,7 @@ The models under `rhips/models/` read the tables and the sizing file.
 |---|---|
 | `retention` | storage node capacitance, the weak write of a bit that rose one step before WWL fell, the step when WWL falls, the lowest level that still reads 1 through a 100 fF read line, and the hold of a 1 and of a 0, by integrating C(V) / I(V) |
 | `comparator` | bias point, delay against step overdrive, lag on a 0.5 mV/us ramp, systematic offset and the random offset from the mismatch coefficients |
-| `current` | static current of a dark and a fired pixel, and the frame average of a dark pixel and of one that fires at 2 us |
+| `current` | static current of a dark and a fired pixel, the worst static current of a fired pixel at any PD below VREF, and the frame average of a dark pixel and of one that fires at 2 us and then sits in that worst state |
 | `photodiode` | PD capacitance and dark current against voltage, and the reset kick, by integrating PD through the reset edge |
 | `code_error` | decoded step of the code bench's eight targets, with the kick, offset, ramp lag, dark current and bus coupling |
 
@@ -223,7 +231,7 @@ Its subcircuit has only the ports VDD, VSS, VREF and VBN. The dummy draws the co
 
 A strap is one pixel high and 7.6 um wide, and one is placed at each end of every row of the array, dummy rows included. It contains 2 um wide metal-2 VDD and VSS verticals and 0.3 um VREF and VBN verticals, each joined by via2 to its own row line in every row, and a p+ substrate tap to VSS under the VSS vertical. The row signal lines pass through it, and the light shield continues across it with a metal-4 spine over the VSS vertical.
 
-The worst supply path runs from the middle pixel of the bottom row along its row line to a strap and up the strap to the array's top edge. `rhips cells` prints it for each array from these values:
+The worst supply path runs from the middle pixel of the bottom row along its row line to a strap and up the strap to the array's top edge. `rhips cells` prints it for each array from the strap columns that the array places and from these values. With a strap column at each end the worst pixel is the middle one of the bottom row. With one strap column it is the far one, and `pwm_array16` would then see 75.1 ohm of row line, 110.2 ohm in all and a drop of 1.125 mV. A strap column that misses a row, or a strap away from the array's ends, is refused.
 
 | Item | Value | Source |
 |---|---|---|

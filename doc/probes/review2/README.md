@@ -1,13 +1,26 @@
 # Review cases against the first-pass pixel
 
-Four cases were checked with short ngspice decks on the sky130 models and the plan's first-pass sizes. The shared parts are in `lib/parts.spice`, and every run has its own folder with a `.spiceinit` that sets one thread and a fixed seed. You can rerun any folder with `./run_deck.sh caseN/FOLDER` from this directory. Leakage and hold runs use `gmin` of 1e-18. No layout exists yet, so drain and source areas assume a 0.29 um diffusion beyond the gate, and the gain cell benches drive WWL from an ideal source with a 20 ns edge.
+Four cases were checked with short ngspice decks on the sky130 models and the plan's first-pass sizes. The shared parts are in `lib/parts.spice`. No layout exists yet, so drain and source areas assume a 0.29 um diffusion beyond the gate, and the gain cell benches drive WWL from an ideal source with a 20 ns edge.
 
-| Case | Claim | Verdict |
-|---|---|---|
-| 1 | Light on SN erases bright pixels' codes | holds |
-| 2 | The 3999 target hides data bus coupling into PD | holds if the coupling exceeds 4.4 aF per line, size open until layout |
-| 3 | The comparator re-fires the latch after reset | does not hold |
-| 4 | Retention without mismatch passes a failing cell | does not hold at 27 C |
+| Case | Claim | Verdict | Decks |
+|---|---|---|---|
+| 1 | Light on SN erases bright pixels' codes | holds | `case1/hold.cir` |
+| 2 | The 3999 target hides data bus coupling into PD | holds if the coupling exceeds 4.4 aF per line, size open until layout | `case2/pd_coupling.cir` |
+| 3 | The comparator re-fires the latch after reset | does not hold | `case3/recovery.cir` |
+| 4 | Retention without mismatch passes a failing cell | does not hold at 27 C | `case4/read.cir`, `case4/hold.cir`, `case4/delvto_check.cir` |
+
+## Running the cases
+
+Each case has one deck per measurement, with the corner and the other swept values left as placeholders (`CORNER`, `TEMP` and so on). `runs.sh` fills them in for every run that the review recorded, under the run names that the case READMEs and the design review use. Run it from this folder:
+
+```
+./runs.sh                    # list the runs
+./runs.sh case4/hold_ff      # one run
+./runs.sh case4/read_tt CORNER=ss TEMP=85
+./runs.sh all                # every recorded run, about 2 minutes
+```
+
+Each run gets its own folder under `runs/` (ignored by git) with the filled-in deck, a `.spiceinit` that sets one thread and a fixed seed, and `run.log`. The script prints the measured figures, and it reduces the hold runs with `hold_report.py` and the read sweeps with `find_level.py`. Pairs after the name replace the recorded values, so you can move a run to another corner. Leakage and hold decks set `gmin` and `abstol` to 1e-18.
 
 ## Case 1, light on the storage node
 

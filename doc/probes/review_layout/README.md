@@ -67,14 +67,29 @@ Fix: Draw the shield as alternating metal-4 and metal-5 strips that overlap at t
 
 ## Decks
 
-Every deck uses the first-pass sizes and the plan's bias (50 nA into a 4.2/2 diode). The comparator is modelled without the latch. You can rerun any case with `decks/run.sh deck.sp run_name KEY=value ...`. The script copies the deck to `runs/run_name` with its own `.spiceinit`. `batch_pdrbl.sh` and `batch_drift.sh` run the R1-1 cases two at a time.
+Every deck uses the first-pass sizes and the plan's bias (50 nA into a 4.2/2 diode). The comparator is modelled without the latch. The decks leave the corner and the varied values as placeholders, and `runs.sh` fills them in for every run named below. Run it from this folder:
 
-| Deck | Runs | Shows |
-|---|---|---|
-| `pd_rbl.sp` | `pdrbl_*` | crossing with a held or floating read line (R1-1, R1-2) |
-| `rbl_drift.sp` | `drift_*` | line drift over 4.1 ms at tt and ff, 27 and 85 C |
-| `select_off.sp` | `ioff` | select-device leakage |
-| `pd_forward.sp` | `fwd_tt` | photodiode forward bias after an early fire (R1-3) |
-| `read_margin.sp` | `read_ss`, `read_tt` | lowest readable SN at 100 fF and 123 fF |
-| `reset_kick.sp` | `kick_*` | reset kick with and without the RST and RST_B wiring |
-| `comp_miller.sp` | `miller_tt_*` | COMP-to-PD coupling on a 0.41 mV/us ramp |
+```
+./runs.sh                          # list the runs
+./runs.sh pdrbl_tt_float_037       # one run
+./runs.sh fwd_tt CORNER=ff         # the same run at another corner
+./runs.sh all                      # every run, about 3 minutes
+```
+
+Each run gets its own folder under `runs/` (ignored by git) with the filled-in deck, a `.spiceinit` that sets one thread and a fixed seed, and `run.log`, and the script prints the measured figures. Pairs after the name replace the recorded values. The decks that measure picoamperes of leakage (`pd_rbl.sp`, `rbl_drift.sp`, `select_off.sp`) set `gmin` and `abstol` to 1e-18.
+
+| Deck | Placeholders | Runs | Shows |
+|---|---|---|---|
+| `pd_rbl.sp` | `CORNER`, `CRBL`, `IPH`, `PREG` (0 holds the line, 3.3 leaves it floating) | `pdrbl_*` | crossing with a held or floating read line (R1-1, R1-2) |
+| `rbl_drift.sp` | `CORNER`, `TEMPC`, `VSN`, `VSTART` | `drift_*` | line drift over 4.1 ms at tt and ff, 27 and 85 C |
+| `select_off.sp` | none | `ioff` | select-device leakage |
+| `pd_forward.sp` | `CORNER`, `IPH` (112 nA) | `fwd_tt` | photodiode forward bias after an early fire (R1-3) |
+| `read_margin.sp` | `CORNER` | `read_ss`, `read_tt` | lowest readable SN at 100 fF and 123 fF |
+| `reset_kick.sp` | `CORNER`, `CRST`, `CRSTB` | `kick_*` | reset kick with and without the RST and RST_B wiring |
+| `comp_miller.sp` | `CORNER`, `CC`, `IPH` (57.4 pA), `CADD` (6 fF) | `miller_tt_0`, `miller_tt_63` | COMP-to-PD coupling on a 0.41 mV/us ramp |
+
+`read_margin.sp` sweeps SN from 0.70 to 1.45 V in 50 mV steps on each line load and interpolates the level at which the line ends at VDD/2 after the 200 ns read.
+
+The `kick_*` runs leave out the wiring (`CRST` and `CRSTB` at 0). The wired runs took both couplings from the first drawn pixel's extraction, and those values were not kept, so pass them after the run name (`./runs.sh kick_tt CRST=... CRSTB=...`).
+
+With the decks as they stand, the runs reproduce the figures above with two exceptions, and the wired kick runs cannot be repeated. `pd_rbl.sp` sets `abstol`, which the recorded runs did not, and that moves the floating crossing at ss from 4005.6 us to 4005.7 us while the error stays -3.4 LSB. At ss and 123 fF, `read_margin.sp` interpolates 0.955 V at VDD/2, against the 0.96 V quoted above, and 0.937 V at 100 fF.

@@ -2,8 +2,6 @@
 
 The change holds the precharge of RBL0..RBL3 on through the frame and replaces a per-line capacitance row with `bus_charge`, the sum of the extracted capacitances from the moving nets to PD times 3.3 V, limited to 51 aC. The held precharge works as intended during integration. The `bus_charge` row cannot show what it claims, and its limit is too loose at ff. Six faults are listed below, most severe first.
 
-Every run has its own folder under `runs/` with a `.spiceinit` that sets `num_threads=1`. The decks in `decks/` carry a `CORNER` placeholder, and the copy in each run folder is the deck that was run. You can repeat a run with `ngspice -b deck.cir` in its folder.
-
 ## Faults
 
 | ID | Severity | Fault |
@@ -19,7 +17,7 @@ Every run has its own folder under `runs/` with a `.spiceinit` that sets `num_th
 
 Magic computes same-layer sidewall coupling only between facing edges with nothing in between, so any net behind a held read line is given exactly 0 to PD. The change places RBL0..RBL3 between the PD route and the memory, which is the very layout in which D0..D3 and SN0..SN3 are hidden from the extractor.
 
-`decks/shield_layout.tcl` draws a photodiode with a 20 um metal-1 PD route, an RBL line and a D line at minimum pitch (0.14 um width and space). Magic extracts `C0 PD RBL 2.26f` and `C1 D PD 0` (`runs/magic_shield/shield_cthresh0.spice`). Note also that Magic's default `ext2spice cthresh` is 2 fF (`runs/magic_defaults`), so the flow must set it explicitly or the RBL couplings would vanish as well.
+`decks/shield_layout.tcl` draws a photodiode with a 20 um metal-1 PD route, an RBL line and a D line at minimum pitch (0.14 um width and space). Magic extracts `C0 PD RBL 2.26f` and `C1 D PD 0` (`runs/magic_shield/shield_cthresh0.spice`). Note also that Magic's default `ext2spice cthresh` is 2 fF (printed by the `magic_shield` run), so the flow must set it explicitly or the RBL couplings would vanish as well.
 
 `tools/fringe2d.py` solves the same cross-section in 2D (metal 1 at 1.376 um over the substrate, 0.36 um thick, relative permittivity 3.9, with the RBL held) on 0.04, 0.02 and 0.01 um grids (`runs/fringe2d/out.log`).
 
@@ -88,3 +86,26 @@ Between the last readout row and the next frame the precharge state is not given
 | RST and RST_B | Their edge is the same in every frame and its route coupling is in the extracted code bench at step 3999. It only needs to be named as covered there. |
 | VREF, VBN and the supplies | They are static in the benches. In silicon they enter as a reference shift rather than as coupled charge, because PD follows VSS through more than 100 fF of junction, so the VSS-to-VREF difference must hold to 0.42 mV (1 LSB at ff). That belongs in the periphery's supply specification. |
 | VDD as the bound for SN | SN stays between -0.05 V and 2.14 V at ff (`runs/hold*`), so 3.3 V is conservative by 1.5 times. |
+
+## Runs
+
+The decks in `decks/` leave the corner and the varied values as placeholders, and `runs.sh` fills them in for every run named above. Run it from this folder:
+
+```
+./runs.sh                      # list the runs
+./runs.sh read_aligned_ss      # one run
+./runs.sh charge_tt CORNER=ss  # the same run at another corner
+./runs.sh all                  # every run, about 8 minutes with fringe2d
+```
+
+Each run gets its own folder under `runs/` (ignored by git). An ngspice run holds the filled-in deck, a `.spiceinit` that sets one thread and a fixed seed, and `run.log`, and the script prints the measured figures. Pairs after the name replace the recorded values.
+
+| Deck or tool | Placeholders | Runs | Shows |
+|---|---|---|---|
+| `decks/shield_layout.tcl` | none | `magic_shield` | Magic's default threshold and the extracted couplings at thresholds 0 and 2 fF (R2-1) |
+| `tools/fringe2d.py` | none | `fringe2d` | 2D coupling per micron, open top and under a ground plane (R2-1) |
+| `decks/pd_charge.cir` | `CORNER` | `charge_tt`, `charge_ss`, `charge_ff` | PD charge and capacitance from VDD to VREF (R2-3) |
+| `decks/read_edge.cir` | `CORNER`, `SNLEVEL` (1.97 V), `PREW`, `PREON`, `PREEND` | `read_aligned_ss`, `read_aligned_ss_w4`, `read_aligned_ff`, `read_guard_ss` | read of a stored 1 with the precharge turned on at or after the RMRE fall (R2-5) |
+| `decks/hold_rbl.cir` | `CORNER`, `DSTART`, `DWRITE`, `DAFTER`, `PREB` (0 holds the line, 3.3 leaves it floating) | `hold1_held_ff`, `hold1_float_ff`, `hold0_held_ff`, `hold0_float_ff` | 5 ms hold of a stored 1 or 0 under a held or floating line |
+
+`pd_charge.cir` times the discharge from 3.29 V and adds the first 10 mV at the capacitance near VDD, so it prints the charge from VDD itself. `hold_rbl.cir` writes a 1 with the bus at 0, 3.3 and 0 V before, during and after the write, and a 0 with 3.3, 0 and 3.3 V. It sets `gmin` and `abstol` to 1e-18, while the recorded hold runs set only `gmin`. With `abstol`, a stored 1 ends at 1.969556 V with the line held and 1.969555 V with it floating, and a stored 0 at 77.64 mV and 77.62 mV. Without it, a stored 1 ends at 1.969534 V under either line, so the recorded 1.969551 V for the floating line is not reproduced. The other figures above are reproduced by the runs as they stand.

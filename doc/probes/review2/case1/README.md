@@ -4,16 +4,16 @@ A gain cell keeps its 1 as charge on SN, and the only diffusion on SN is the sou
 
 ## Runs
 
-Every deck writes the weakest 1 of the retention bench through the first-pass gain cell (`lib/parts.spice`). The bus rises 1 us before WWL falls, WWL falls at 2.00 us with a 20 ns edge, and the bus returns to 0 V 50 ns later. A DC current source from SN to ground stands for the parasitic photocurrent and is present for the whole run. The hold runs for 5.1 ms with `gmin` of 1e-18 and a maximum step of 5 us. Hold is counted from the end of the WWL edge (2.02 us).
+`hold.cir` writes the weakest 1 of the retention bench through the first-pass gain cell (`lib/parts.spice`). The bus rises 1 us before WWL falls, WWL falls at 2.00 us with a 20 ns edge, and the bus returns to 0 V 50 ns later. A DC current source from SN to ground stands for the parasitic photocurrent and is present for the whole run. The hold runs for 5.1 ms with `gmin` and `abstol` of 1e-18 and a maximum step of 5 us. The deck takes the corner (`CORNER`) and the list of currents (`CURRENTS`) and runs one hold per current. Hold is counted from the end of the WWL edge (2.02 us).
 
-| Folder | Corner | Currents on SN |
+| Run | Corner | Currents on SN |
 |---|---|---|
-| `hold_light` | tt, 27 C | 0, 0.1, 0.2, 0.5, 0.75, 1, 1.25, 1.5, 2, 5 and 90 pA |
-| `hold_fine` | tt, 27 C | 1.55, 1.6, 1.65 and 1.7 pA |
-| `hold_ss` | ss, 27 C | 0, 0.5, 1, 1.2, 1.4 and 1.6 pA |
-| `hold_ff` | ff, 27 C | 0, 0.5, 1, 1.2, 1.4 and 1.6 pA |
+| `case1/hold_light` | tt, 27 C | 0, 0.1, 0.2, 0.5, 0.75, 1, 1.25, 1.5, 2, 5 and 90 pA |
+| `case1/hold_fine` | tt, 27 C | 1.55, 1.6, 1.65 and 1.7 pA |
+| `case1/hold_ss` | ss, 27 C | 0, 0.5, 1, 1.2, 1.4 and 1.6 pA |
+| `case1/hold_ff` | ff, 27 C | 0, 0.5, 1, 1.2, 1.4 and 1.6 pA |
 
-A stored 1 still reads as 1 while SN stays above the read level from `../case4/read_*` (0.902 V at tt, 0.938 V at ss, 0.866 V at ff). You can rerun a folder with `../run_deck.sh case1/hold_light` from this folder and reduce the waveforms with `python3 hold_report.py 0.902 2.02e-6 case1/hold_light/sn_*`.
+A stored 1 still reads as 1 while SN stays above the read level from the `case4/read_*` runs (0.902 V at tt, 0.938 V at ss, 0.866 V at ff). You can repeat a run with `./runs.sh case1/hold_light` from the review folder. It writes one waveform per current (`runs/case1/hold_light/sn_0` and on, in the order of the table) and prints the written level, the hold to the corner's read level and SN at 5 ms.
 
 ## Results at tt, 27 C
 
@@ -35,7 +35,7 @@ SN is written to 2.104 V.
 | 5 pA | clamped at -0.15 V | 1.66 ms |
 | 90 pA | clamped at -0.26 V | 0.094 ms |
 
-At 90 pA, SN falls from 2.0 V to 1.0 V in 78.4 us, which gives an SN capacitance of 7.06 fF (7.09 fF between 2.0 and 1.5 V, 7.03 fF between 1.5 and 1.0 V). The review's 80 us for 1 V is confirmed.
+At 90 pA, SN falls from 2.0 V to 1.0 V in 78.4 us, which gives an SN capacitance of 7.06 fF (7.09 fF between 2.0 and 1.5 V, 7.03 fF between 1.5 and 1.0 V). The review's 80 us for 1 V is confirmed. These figures were taken without `abstol`. The deck sets it to 1e-18, and the same run then gives 78.3 us and 7.05 fF (7.08 and 7.02 fF), while every figure in the tables stays the same.
 
 At ss and ff the tolerable current is nearly the same, found by linear interpolation of SN at 5 ms between the 1.4 pA and 1.6 pA runs.
 

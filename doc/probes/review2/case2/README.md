@@ -15,7 +15,7 @@ The longest code target (step 3999) therefore sees no data coupling at all, whil
 
 ## Run
 
-`pd_coupling/deck.cir` at tt, 27 C holds four copies of the first-pass PD node: reset and cancel PMOS, the 12 x 12 um photodiode, the full comparator with its 50 nA VBN reference, and the fire latch. RST_B is high and RST low, as after the reset. Three copies start at PD = 1.31 V, just above VREF, in the pre-fire state.
+`pd_coupling.cir` holds four copies of the first-pass PD node: reset and cancel PMOS, the 12 x 12 um photodiode, the full comparator with its 50 nA VBN reference, and the fire latch. RST_B is high and RST low, as after the reset. Three copies start at PD = 1.31 V, just above VREF, in the pre-fire state.
 
 | Copy | Coupling | Line |
 |---|---|---|
@@ -24,7 +24,7 @@ The longest code target (step 3999) therefore sees no data coupling at all, whil
 | ref | 0.132 fF | grounded |
 | ramp | 0.132 fF grounded, 100 nA discharge from 3.3 V | none |
 
-The shift is PD at 600 ns minus PD at 190 ns, less the same difference of the reference copy (67 uV of settling). The ramp copy gives the charge Q from 3.3 V to VREF. The run uses `gmin` of 1e-18 and `reltol` of 1e-5.
+The shift is PD at 600 ns minus PD at 190 ns, less the same difference of the reference copy (67 uV of settling). The ramp copy gives the charge Q from 3.3 V to VREF. The deck uses `gmin` of 1e-18 and `reltol` of 1e-5, and takes the corner as `CORNER`. The run `case2/pd_coupling` is at tt and 27 C, and `./runs.sh case2/pd_coupling` from the review folder prints the figures below as `shift_one_mv`, `shift_four_mv`, `c_pd_ff`, `charge_fc` and `c_slope_ff`.
 
 ## Results
 

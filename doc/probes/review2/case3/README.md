@@ -4,7 +4,7 @@ After a bright frame, PD sits near 0 V, stage 1 of the comparator is driven hard
 
 ## Runs
 
-`template.cir` holds the first-pass reset and cancel PMOS, the 12 x 12 um photodiode, the two-stage comparator with its 50 nA VBN reference on a 4.2/2 diode, and the NOR fire latch with its WWL inverter. It starts from a fired frame set with `.ic` (PD = 0 V, COMP = 3.3 V, FIRED = 3.3 V, WWL = 0 V) without photocurrent. RST_B falls from 0.1 to 0.3 us, stays low for 2 us, and rises from 2.3 to 2.5 us. RST is the exact complement. The run lasts 10 us with a maximum step of 5 ns. `make_decks.sh` writes one folder for each point, and the stage-2 sink width is the third field of the folder name (6.8/2 as planned, 0.85/2 for about 10 nA).
+`recovery.cir` holds the first-pass reset and cancel PMOS, the 12 x 12 um photodiode, the two-stage comparator with its 50 nA VBN reference on a 4.2/2 diode, and the NOR fire latch with its WWL inverter. It starts from a fired frame set with `.ic` (PD = 0 V, COMP = 3.3 V, FIRED = 3.3 V, WWL = 0 V) without photocurrent. RST_B falls from 0.1 to 0.3 us, stays low for 2 us, and rises from 2.3 to 2.5 us. RST is the exact complement. The run lasts 10 us with a maximum step of 5 ns. The deck takes the corner, the temperature and the stage-2 sink width as `CORNER`, `TEMP` and `SINKW`. The runs are named `case3/run_CORNER_TEMP_SINKW`, with `m40` for -40 C (6.8/2 as planned, 0.85/2 for about 10 nA), so `./runs.sh case3/run_ss_m40_0.85` from the review folder repeats the last row below. The sink current is printed as `sink_fired`, and the times as `comp_after_rise_us`.
 
 ## Results
 

@@ -4,20 +4,20 @@ A stored 1 leaks away mainly through the write device's subthreshold current int
 
 ## Read level
 
-The read level is the lowest SN that still reads 1. The `read_*` decks hold SN with a source, precharge a 100 fF read line to 3.3 V with `.ic`, pulse RMRE for 200 ns (20 ns edges) and record the line at the end of the pulse. SN is stepped from 0.40 to 1.80 V in 10 mV steps, and `find_level.py` interpolates the level where the line ends at 1.65 V.
+The read level is the lowest SN that still reads 1. `read.cir` holds SN with a source, precharges a 100 fF read line to 3.3 V with `.ic`, pulses RMRE for 200 ns (20 ns edges) and records the line at the end of the pulse. SN is stepped from 0.40 to 1.80 V in 10 mV steps, and `find_level.py` interpolates the level where the line ends at 1.65 V. The deck takes `CORNER` and `TEMP`, and `./runs.sh case4/read_tt` from the review folder runs the sweep and prints the level.
 
-| Folder | Corner | Read level |
+| Run | Corner | Read level |
 |---|---|---|
-| `read_tt` | tt, 27 C | 0.902 V |
-| `read_ss` | ss, 27 C | 0.938 V |
-| `read_ff` | ff, 27 C | 0.866 V |
-| `read_ff85` | ff, 85 C | 0.806 V |
+| `case4/read_tt` | tt, 27 C | 0.902 V |
+| `case4/read_ss` | ss, 27 C | 0.938 V |
+| `case4/read_ff` | ff, 27 C | 0.866 V |
+| `case4/read_ff85` | ff, 85 C | 0.806 V |
 
 ## Hold runs
 
-`hold_ff` writes the weakest 1 of the retention bench (bus up 1 us before WWL falls at 2.00 us, bus low 50 ns after the 20 ns WWL edge) and holds it with `gmin` of 1e-18 until SN passes 0.80 V. The sky130 subcircuit takes no `delvto`, so the write device's threshold is lowered with a DC source in series with its gate that puts the gate dV above WWL. The shifts are whole multiples of sigma = 8.2 mV um / sqrt(0.42 um x 1.5 um) = 10.33 mV.
+`hold.cir` writes the weakest 1 of the retention bench (bus up 1 us before WWL falls at 2.00 us, bus low 50 ns after the 20 ns WWL edge) and holds it with `gmin` and `abstol` of 1e-18 until SN passes 0.80 V. It takes the corner, temperature and `gmin` as `CORNER`, `TEMP` and `GMIN`, the list of threshold shifts as `SHIFTS`, and the stop time and maximum step as `STOP` and `STEP`. The run `case4/hold_ff` is at ff and 27 C with the four shifts of the table below. The sky130 subcircuit takes no `delvto`, so the write device's threshold is lowered with a DC source in series with its gate that puts the gate dV above WWL. The shifts are whole multiples of sigma = 8.2 mV um / sqrt(0.42 um x 1.5 um) = 10.33 mV.
 
-Two runs check the method. `delvto_check` lowers the `delvto` that the model already gives the inner BSIM4 instance by 34.09 mV with `alter`, with the gate source at zero. `hold_ff_gmin` repeats the nominal and 3.3 sigma runs with `gmin` of 5e-19. `hold_ff85` repeats the nominal and 3.3 sigma runs at 85 C for the stretch row.
+Two runs check the method. `case4/delvto_check` (`delvto_check.cir`) lowers the `delvto` that the model already gives the inner BSIM4 instance by 34.09 mV with `alter`, with the gate source at zero. `case4/hold_ff_gmin` repeats the nominal and 3.3 sigma runs with `gmin` of 5e-19. `case4/hold_ff85` repeats the nominal and 3.3 sigma runs at 85 C for the stretch row, with a 20 ms stop and a 5 us step. Each hold run prints, per shift, the written level, the hold to the corner's read level and SN at 5 ms. For the read device below, reduce the same waveforms at the raised level with `python3 hold_report.py 0.884 2.02e-6 runs/case4/hold_ff/sn_3`.
 
 ## Results
 
