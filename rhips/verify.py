@@ -8,7 +8,6 @@ from pathlib import Path
 
 from rhips import reference, tables as device_tables
 from rhips.bench import write_netlist
-from rhips.devices import VDD
 from rhips.errors import RhipsError
 from rhips.files import write_atomic
 from rhips.limits import DEFAULT_LIMITS, load_limits, required
@@ -21,14 +20,6 @@ from rhips.stimulus import STEP
 from rhips.sizing import load_sizing
 
 SCOPES = ("all", "retention")
-
-# Hold runs stop at this many times the predicted hold, so that the droop reaches the
-# read threshold without simulating far past it, in about this many time steps
-HOLD_RUN = 2.0
-SHORTEST_HOLD_RUN = 10e-3
-HOLD_STEPS = 25000
-SHORTEST_STEP = 20e-6
-
 
 @dataclass
 class Guard:
@@ -66,13 +57,6 @@ class Guard:
         return result
 
 
-def hold_run(tables, sizing, corner, temperature, vdd, sigmas=0.0):
-    """Transient length and largest step of a hold run, long enough to reach the predicted hold."""
-    hold = Figures(tables, sizing, 0.0).retention(Point(corner, temperature, vdd), sigmas).hold
-    stop = reference.retention_stop(temperature) if math.isinf(hold) else max(HOLD_RUN * hold, SHORTEST_HOLD_RUN)
-    return stop, max(SHORTEST_STEP, stop / HOLD_STEPS)
-
-
 def write_shift(tables, sizing):
     """Gate raise that stands in for a write device MISMATCH_SIGMAS below its nominal threshold."""
     write = sizing["write"]
@@ -91,23 +75,14 @@ def low_supply_runs(netlist, corner, temperature, runs, run, leaky, derated_run,
 
 
 def tasks(tables, sizing, netlist, scope):
-    """Reference runs for a scope: every model's, plus the sizer's low-supply retention.
-
-    Every hold run lasts long enough to reach its predicted hold, which for a long write
-    device at 27 C is beyond the model check's fixed 0.5 s.
-    """
-    work = {} if scope == "retention" else check.reference_tasks()
-    if scope == "all":
-        for corner in CORNERS:
-            for temperature in check.RETENTION_TEMPERATURES:
-                stop, max_step = hold_run(tables, sizing, corner, temperature, VDD)
-                work[("retention", corner, temperature)] = (
-                    partial(check.retention_runs, stop=stop, max_step=max_step), corner, temperature)
+    """Reference runs for a scope: every model's, plus the sizer's low-supply retention."""
+    work = {} if scope == "retention" else check.reference_tasks(tables, sizing)
     leaky = reference.leaky_netlist(netlist, write_shift(tables, sizing))
     for corner in CORNERS:
         work[("retention_low", corner, NOMINAL)] = (
-            partial(low_supply_runs, run=hold_run(tables, sizing, corner, NOMINAL, LOW_SUPPLY),
-                    leaky=leaky, derated_run=hold_run(tables, sizing, corner, NOMINAL, LOW_SUPPLY, MISMATCH_SIGMAS),
+            partial(low_supply_runs, run=check.hold_run(tables, sizing, corner, NOMINAL, LOW_SUPPLY),
+                    leaky=leaky,
+                    derated_run=check.hold_run(tables, sizing, corner, NOMINAL, LOW_SUPPLY, MISMATCH_SIGMAS),
                     zero=scope == "all"),
             corner, NOMINAL)
     return work

@@ -6,6 +6,7 @@ import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 
@@ -112,9 +113,26 @@ def judge(entries, listed):
 
 # Simulations
 
-def simulations(netlist, runs, jobs):
+def simulations(netlist, runs, jobs, tables, sizing):
     """Every reference run, shared among jobs."""
-    return run_tasks(reference_tasks(), netlist, runs, jobs)
+    return run_tasks(reference_tasks(tables, sizing), netlist, runs, jobs)
+
+
+# Hold runs stop at this many times the predicted hold, so that the droop reaches the
+# read threshold without simulating far past it, in about this many time steps
+HOLD_RUN = 2.0
+SHORTEST_HOLD_RUN = 10e-3
+HOLD_STEPS = 25000
+SHORTEST_STEP = 20e-6
+
+
+def hold_run(tables, sizing, corner, temperature, vdd=VDD, sigmas=0.0):
+    """Transient length and largest step of a hold run, long enough to reach the predicted hold."""
+    point = Point(corner, temperature, vdd)
+    leak = retention.mismatch_leak(tables, point, sizing, sigmas) if sigmas else 1.0
+    hold = retention.predict(tables, point, sizing, leak=leak).hold
+    stop = reference.retention_stop(temperature) if math.isinf(hold) else max(HOLD_RUN * hold, SHORTEST_HOLD_RUN)
+    return stop, max(SHORTEST_STEP, stop / HOLD_STEPS)
 
 
 def run_tasks(tasks, netlist, runs, jobs):
@@ -134,12 +152,18 @@ def run_tasks(tasks, netlist, runs, jobs):
     return results
 
 
-def reference_tasks():
-    """The reference runs of every model, longest first."""
+def reference_tasks(tables, sizing):
+    """The reference runs of every model, longest first.
+
+    Every hold run lasts long enough to reach its predicted hold, which for a long write
+    device at 27 C is beyond a fixed 0.5 s.
+    """
     tasks = {}
     for corner in CORNERS:
         for temperature in RETENTION_TEMPERATURES:
-            tasks[("retention", corner, temperature)] = (retention_runs, corner, temperature)
+            stop, max_step = hold_run(tables, sizing, corner, temperature)
+            tasks[("retention", corner, temperature)] = (
+                partial(retention_runs, stop=stop, max_step=max_step), corner, temperature)
     for corner in CORNERS:
         tasks[("offset", corner, NOMINAL)] = (reference.offset, corner, NOMINAL)
         tasks[("systematic_offset", corner, NOMINAL)] = (reference.systematic_offset, corner, NOMINAL)
@@ -319,7 +343,7 @@ def run(tables_folder="tables", sizing_path="sizing/pwm_pixel.toml", build="buil
     netlist = write_netlist(folder, sizing_path).resolve()
     print(f"model check: schematic {netlist}, {jobs} jobs", flush=True)
 
-    simulated = simulations(netlist, folder / "runs", jobs)
+    simulated = simulations(netlist, folder / "runs", jobs, tables, sizing)
     if extracted:
         wiring = extracted_wiring(extracted)
         drawn = {("extracted", corner, temperature): (reference.comparator, corner, temperature)

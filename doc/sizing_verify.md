@@ -1,6 +1,6 @@
 # Sizer verification
 
-Written by `rhips size --verify` from `sizing/pwm_pixel.toml` on commit f7bfc8c with uncommitted changes, in 192 s on 3 jobs, scope all. Each prediction is compared with a fresh ngspice run of the sized schematic at every corner. Retention and the 20 mV delay must land within 40 %.
+Written by `rhips size --verify` from `sizing/pwm_pixel.toml` on commit 7bd8c4a, in 372 s on 2 jobs, scope all. Each prediction is compared with a fresh ngspice run of the sized schematic at every corner. Retention and the 20 mV delay must land within 40 %.
 
 | Figure | Corner | Model | Simulation | Unit | Error | Result |
 |---|---|---|---|---|---|---|
@@ -8,16 +8,16 @@ Written by `rhips size --verify` from `sizing/pwm_pixel.toml` on commit f7bfc8c 
 | written | tt 27 C 3 V | 1.796 | 1.709 | V | +5.1 % |  |
 | hold | tt 27 C 3 V | 615.6 | 529.8 | ms | +16.2 % | within 40 % |
 | hold0 | tt 27 C 3 V | never | never | ms |  |  |
-| sn0_at_1ms | tt 27 C 3 V | 1.794 | 1.707 | V | +5.1 % |  |
+| sn0_at_1ms | tt 27 C 3 V | 1.794 | 1.708 | V | +5.1 % |  |
 | sn0_at_5ms | tt 27 C 3 V | 1.787 | 1.7 | V | +5.1 % |  |
 | sn0_at_20ms | tt 27 C 3 V | 1.762 | 1.673 | V | +5.3 % |  |
 | read_threshold | ss 27 C 3 V | 0.817 | 0.8264 | V | -1.1 % |  |
 | written | ss 27 C 3 V | 1.771 | 1.681 | V | +5.3 % |  |
 | hold | ss 27 C 3 V | 1671 | 1473 | ms | +13.4 % | within 40 % |
 | hold0 | ss 27 C 3 V | never | never | ms |  |  |
-| sn0_at_1ms | ss 27 C 3 V | 1.77 | 1.681 | V | +5.3 % |  |
+| sn0_at_1ms | ss 27 C 3 V | 1.77 | 1.68 | V | +5.3 % |  |
 | sn0_at_5ms | ss 27 C 3 V | 1.768 | 1.678 | V | +5.3 % |  |
-| sn0_at_20ms | ss 27 C 3 V | 1.759 | 1.67 | V | +5.4 % |  |
+| sn0_at_20ms | ss 27 C 3 V | 1.759 | 1.669 | V | +5.4 % |  |
 | read_threshold | ff 27 C 3 V | 0.687 | 0.6943 | V | -1.0 % |  |
 | written | ff 27 C 3 V | 1.82 | 1.738 | V | +4.7 % |  |
 | hold | ff 27 C 3 V | 218.4 | 183.1 | ms | +19.3 % | within 40 % |
@@ -27,7 +27,7 @@ Written by `rhips size --verify` from `sizing/pwm_pixel.toml` on commit f7bfc8c 
 | sn0_at_20ms | ff 27 C 3 V | 1.716 | 1.624 | V | +5.7 % |  |
 | read_threshold | tt 27 C | 0.7538 | 0.7608 | V | -0.9 % |  |
 | written | tt 27 C | 2.029 | 1.943 | V | +4.4 % |  |
-| hold | tt 27 C | 752.5 | 659.8 | ms | +14.1 % | within 40 % |
+| hold | tt 27 C | 752.5 | 659.7 | ms | +14.1 % | within 40 % |
 | hold0 | tt 27 C | never | never | ms |  |  |
 | sn0_at_1ms | tt 27 C | 2.027 | 1.941 | V | +4.4 % |  |
 | sn0_at_5ms | tt 27 C | 2.02 | 1.934 | V | +4.5 % |  |
@@ -39,11 +39,11 @@ Written by `rhips size --verify` from `sizing/pwm_pixel.toml` on commit f7bfc8c 
 | sn0_at_1ms | tt 85 C | 1.977 | 1.907 | V | +3.7 % |  |
 | sn0_at_5ms | tt 85 C | 1.449 | 1.363 | V | +6.3 % |  |
 | read_threshold | ss 27 C | 0.8184 | 0.8265 | V | -1.0 % |  |
-| written | ss 27 C | 2.005 | 1.916 | V | +4.7 % |  |
-| hold | ss 27 C | 2079 | 1876 | ms | +10.8 % | within 40 % |
+| written | ss 27 C | 2.005 | 1.915 | V | +4.7 % |  |
+| hold | ss 27 C | 2079 | 1875 | ms | +10.9 % | within 40 % |
 | hold0 | ss 27 C | never | never | ms |  |  |
 | sn0_at_1ms | ss 27 C | 2.004 | 1.915 | V | +4.7 % |  |
-| sn0_at_5ms | ss 27 C | 2.002 | 1.913 | V | +4.7 % |  |
+| sn0_at_5ms | ss 27 C | 2.002 | 1.912 | V | +4.7 % |  |
 | sn0_at_20ms | ss 27 C | 1.993 | 1.904 | V | +4.7 % |  |
 | read_threshold | ss 85 C | 0.7405 | 0.7488 | V | -1.1 % |  |
 | written | ss 85 C | 2.088 | 2.016 | V | +3.6 % |  |
@@ -55,101 +55,104 @@ Written by `rhips size --verify` from `sizing/pwm_pixel.toml` on commit f7bfc8c 
 | written | ff 27 C | 2.053 | 1.971 | V | +4.1 % |  |
 | hold | ff 27 C | 263.1 | 223.8 | ms | +17.6 % | within 40 % |
 | hold0 | ff 27 C | never | never | ms |  |  |
-| sn0_at_1ms | ff 27 C | 2.048 | 1.966 | V | +4.2 % |  |
-| sn0_at_5ms | ff 27 C | 2.027 | 1.943 | V | +4.3 % |  |
+| sn0_at_1ms | ff 27 C | 2.048 | 1.965 | V | +4.2 % |  |
+| sn0_at_5ms | ff 27 C | 2.027 | 1.942 | V | +4.3 % |  |
 | sn0_at_20ms | ff 27 C | 1.949 | 1.857 | V | +5.0 % |  |
 | read_threshold | ff 85 C | 0.6082 | 0.6147 | V | -1.1 % |  |
 | written | ff 85 C | 2.133 | 2.073 | V | +2.9 % |  |
 | hold | ff 85 C | 5.498 | 4.878 | ms | +12.7 % | within 40 % |
 | hold0 | ff 85 C | never | never | ms |  |  |
 | sn0_at_1ms | ff 85 C | 1.856 | 1.774 | V | +4.7 % |  |
-| delay_2mv | tt -40 C | 1.851 | 1.611 | us | +14.9 % |  |
-| delay_5mv | tt -40 C | 0.944 | 0.9226 | us | +2.3 % |  |
-| delay_10mv | tt -40 C | 0.5384 | 0.5723 | us | -5.9 % |  |
-| delay_20mv | tt -40 C | 0.3 | 0.3513 | us | -14.6 % | within 40 % |
-| delay_50mv | tt -40 C | 0.1431 | 0.1966 | us | -27.2 % |  |
-| delay_100mv | tt -40 C | 0.09529 | 0.1464 | us | -34.9 % |  |
-| delay_200mv | tt -40 C | 0.08115 | 0.1282 | us | -36.7 % |  |
-| ramp_lag | tt -40 C | 2.319 | 1.313 | us | +76.6 % |  |
-| delay_2mv | tt 27 C | 1.996 | 1.77 | us | +12.8 % |  |
-| delay_5mv | tt 27 C | 1.035 | 1.035 | us | -0.0 % |  |
-| delay_10mv | tt 27 C | 0.5949 | 0.6519 | us | -8.7 % |  |
-| delay_20mv | tt 27 C | 0.3338 | 0.4031 | us | -17.2 % | within 40 % |
-| delay_50mv | tt 27 C | 0.1569 | 0.2229 | us | -29.6 % |  |
-| delay_100mv | tt 27 C | 0.0979 | 0.1583 | us | -38.2 % |  |
-| delay_200mv | tt 27 C | 0.07635 | 0.1314 | us | -41.9 % |  |
-| ramp_lag | tt 27 C | 2.449 | 1.343 | us | +82.3 % |  |
-| offset | tt 27 C | 0.1871 | 0.306 | mV | -38.9 % |  |
-| offset_sigma | tt 27 C | 7.173 | 4.774 | mV | +50.2 % |  |
-| delay_2mv | tt 85 C | 1.985 | 1.822 | us | +8.9 % |  |
-| delay_5mv | tt 85 C | 1.049 | 1.089 | us | -3.6 % |  |
-| delay_10mv | tt 85 C | 0.6131 | 0.6965 | us | -12.0 % |  |
-| delay_20mv | tt 85 C | 0.3483 | 0.4364 | us | -20.2 % | within 40 % |
-| delay_50mv | tt 85 C | 0.1642 | 0.2414 | us | -32.0 % |  |
-| delay_100mv | tt 85 C | 0.09949 | 0.1678 | us | -40.7 % |  |
-| delay_200mv | tt 85 C | 0.07299 | 0.1335 | us | -45.3 % |  |
-| ramp_lag | tt 85 C | 2.418 | 1.258 | us | +92.3 % |  |
-| delay_2mv | ss -40 C | 2.037 | 1.7 | us | +19.8 % |  |
-| delay_5mv | ss -40 C | 1.043 | 0.9746 | us | +7.0 % |  |
-| delay_10mv | ss -40 C | 0.5932 | 0.6041 | us | -1.8 % |  |
-| delay_20mv | ss -40 C | 0.3291 | 0.37 | us | -11.1 % | within 40 % |
-| delay_50mv | ss -40 C | 0.1571 | 0.2076 | us | -24.3 % |  |
-| delay_100mv | ss -40 C | 0.1041 | 0.1544 | us | -32.6 % |  |
-| delay_200mv | ss -40 C | 0.08829 | 0.1352 | us | -34.7 % |  |
-| ramp_lag | ss -40 C | 2.479 | 1.389 | us | +78.4 % |  |
-| delay_2mv | ss 27 C | 2.165 | 1.872 | us | +15.6 % |  |
-| delay_5mv | ss 27 C | 1.129 | 1.095 | us | +3.1 % |  |
-| delay_10mv | ss 27 C | 0.6511 | 0.6884 | us | -5.4 % |  |
-| delay_20mv | ss 27 C | 0.3646 | 0.4253 | us | -14.3 % | within 40 % |
-| delay_50mv | ss 27 C | 0.1711 | 0.2339 | us | -26.9 % |  |
-| delay_100mv | ss 27 C | 0.1067 | 0.1671 | us | -36.1 % |  |
-| delay_200mv | ss 27 C | 0.08305 | 0.1376 | us | -39.7 % |  |
-| ramp_lag | ss 27 C | 2.593 | 1.478 | us | +75.4 % |  |
-| offset | ss 27 C | 0.178 | 0.288 | mV | -38.2 % |  |
-| offset_sigma | ss 27 C | 7.086 | 4.77 | mV | +48.6 % |  |
-| delay_2mv | ss 85 C | 2.179 | 1.933 | us | +12.8 % |  |
-| delay_5mv | ss 85 C | 1.153 | 1.151 | us | +0.2 % |  |
-| delay_10mv | ss 85 C | 0.6751 | 0.7348 | us | -8.1 % |  |
-| delay_20mv | ss 85 C | 0.3829 | 0.4595 | us | -16.7 % | within 40 % |
-| delay_50mv | ss 85 C | 0.1798 | 0.2535 | us | -29.1 % |  |
-| delay_100mv | ss 85 C | 0.109 | 0.1757 | us | -38.0 % |  |
-| delay_200mv | ss 85 C | 0.07973 | 0.14 | us | -43.0 % |  |
-| ramp_lag | ss 85 C | 2.593 | 1.522 | us | +70.4 % |  |
-| delay_2mv | ff -40 C | 1.702 | 1.493 | us | +14.0 % |  |
-| delay_5mv | ff -40 C | 0.866 | 0.858 | us | +0.9 % |  |
-| delay_10mv | ff -40 C | 0.4909 | 0.5338 | us | -8.0 % |  |
-| delay_20mv | ff -40 C | 0.272 | 0.3283 | us | -17.1 % | within 40 % |
-| delay_50mv | ff -40 C | 0.1301 | 0.1851 | us | -29.7 % |  |
-| delay_100mv | ff -40 C | 0.08658 | 0.139 | us | -37.7 % |  |
-| delay_200mv | ff -40 C | 0.07366 | 0.122 | us | -39.6 % |  |
-| ramp_lag | ff -40 C | 2.185 | 1.174 | us | +86.1 % |  |
-| delay_2mv | ff 27 C | 1.806 | 1.633 | us | +10.5 % |  |
-| delay_5mv | ff 27 C | 0.9392 | 0.9608 | us | -2.3 % |  |
-| delay_10mv | ff 27 C | 0.5415 | 0.6078 | us | -10.9 % |  |
-| delay_20mv | ff 27 C | 0.3034 | 0.3776 | us | -19.6 % | within 40 % |
-| delay_50mv | ff 27 C | 0.1426 | 0.2108 | us | -32.3 % |  |
-| delay_100mv | ff 27 C | 0.08914 | 0.15 | us | -40.6 % |  |
-| delay_200mv | ff 27 C | 0.06942 | 0.1238 | us | -43.9 % |  |
-| ramp_lag | ff 27 C | 2.263 | 1.178 | us | +92.1 % |  |
-| offset | ff 27 C | 0.2079 | 0.3405 | mV | -38.9 % |  |
-| offset_sigma | ff 27 C | 7.178 | 4.787 | mV | +50.0 % |  |
-| delay_2mv | ff 85 C | 1.779 | 1.669 | us | +6.6 % |  |
-| delay_5mv | ff 85 C | 0.9432 | 1.005 | us | -6.1 % |  |
-| delay_10mv | ff 85 C | 0.5534 | 0.6466 | us | -14.4 % |  |
-| delay_20mv | ff 85 C | 0.3147 | 0.4079 | us | -22.9 % | within 40 % |
-| delay_50mv | ff 85 C | 0.1483 | 0.2279 | us | -34.9 % |  |
-| delay_100mv | ff 85 C | 0.09014 | 0.1582 | us | -43.0 % |  |
-| delay_200mv | ff 85 C | 0.06608 | 0.1252 | us | -47.2 % |  |
-| ramp_lag | ff 85 C | 2.217 | 1.059 | us | +109.3 % |  |
-| reset_kick | tt 27 C | -0.511 | -0.3784 | mV | -35.0 % |  |
-| current_dark | tt 27 C | 103.4 | 103 | nA | +0.5 % |  |
-| current_fired | tt 27 C | 173.1 | 174.1 | nA | -0.6 % |  |
-| reset_kick | ss 27 C | -0.5918 | -0.4215 | mV | -40.4 % |  |
-| current_dark | ss 27 C | 103.3 | 102.9 | nA | +0.5 % |  |
-| current_fired | ss 27 C | 158.8 | 169.3 | nA | -6.2 % |  |
-| reset_kick | ff 27 C | -0.4271 | -0.3341 | mV | -27.8 % |  |
-| current_dark | ff 27 C | 103.5 | 103.1 | nA | +0.4 % |  |
-| current_fired | ff 27 C | 176.8 | 177.7 | nA | -0.5 % |  |
+| delay_2mv | tt -40 C | 1.762 | 1.577 | us | +11.8 % |  |
+| delay_5mv | tt -40 C | 0.8991 | 0.8802 | us | +2.2 % |  |
+| delay_10mv | tt -40 C | 0.512 | 0.5406 | us | -5.3 % |  |
+| delay_20mv | tt -40 C | 0.2849 | 0.3306 | us | -13.8 % | within 40 % |
+| delay_50mv | tt -40 C | 0.135 | 0.1858 | us | -27.4 % |  |
+| delay_100mv | tt -40 C | 0.08868 | 0.1388 | us | -36.1 % |  |
+| delay_200mv | tt -40 C | 0.07465 | 0.1195 | us | -37.5 % |  |
+| ramp_lag | tt -40 C | 2.202 | 1.563 | us | +40.9 % |  |
+| delay_2mv | tt 27 C | 1.862 | 1.751 | us | +6.3 % |  |
+| delay_5mv | tt 27 C | 0.9636 | 0.9953 | us | -3.2 % |  |
+| delay_10mv | tt 27 C | 0.5531 | 0.6192 | us | -10.7 % |  |
+| delay_20mv | tt 27 C | 0.3091 | 0.3818 | us | -19.0 % | within 40 % |
+| delay_50mv | tt 27 C | 0.1447 | 0.2109 | us | -31.4 % |  |
+| delay_100mv | tt 27 C | 0.08973 | 0.15 | us | -40.2 % |  |
+| delay_200mv | tt 27 C | 0.06955 | 0.1222 | us | -43.1 % |  |
+| ramp_lag | tt 27 C | 2.302 | 1.686 | us | +36.5 % |  |
+| offset | tt 27 C | 0.2047 | 0.2975 | mV | -31.2 % |  |
+| offset_sigma | tt 27 C | 7.193 | 5.914 | mV | +21.6 % |  |
+| delay_2mv | tt 85 C | 1.841 | 1.813 | us | +1.5 % |  |
+| delay_5mv | tt 85 C | 0.9704 | 1.052 | us | -7.8 % |  |
+| delay_10mv | tt 85 C | 0.5658 | 0.6652 | us | -14.9 % |  |
+| delay_20mv | tt 85 C | 0.32 | 0.4153 | us | -22.9 % | within 40 % |
+| delay_50mv | tt 85 C | 0.1503 | 0.2302 | us | -34.7 % |  |
+| delay_100mv | tt 85 C | 0.09077 | 0.1593 | us | -43.0 % |  |
+| delay_200mv | tt 85 C | 0.06649 | 0.1244 | us | -46.6 % |  |
+| ramp_lag | tt 85 C | 2.269 | 1.65 | us | +37.5 % |  |
+| delay_2mv | ss -40 C | 1.88 | 1.674 | us | +12.3 % |  |
+| delay_5mv | ss -40 C | 0.963 | 0.9334 | us | +3.2 % |  |
+| delay_10mv | ss -40 C | 0.5476 | 0.5721 | us | -4.3 % |  |
+| delay_20mv | ss -40 C | 0.3033 | 0.3486 | us | -13.0 % | within 40 % |
+| delay_50mv | ss -40 C | 0.1442 | 0.1953 | us | -26.2 % |  |
+| delay_100mv | ss -40 C | 0.09524 | 0.1456 | us | -34.6 % |  |
+| delay_200mv | ss -40 C | 0.08051 | 0.1254 | us | -35.8 % |  |
+| ramp_lag | ss -40 C | 2.308 | 1.655 | us | +39.4 % |  |
+| delay_2mv | ss 27 C | 1.989 | 1.864 | us | +6.7 % |  |
+| delay_5mv | ss 27 C | 1.034 | 1.057 | us | -2.2 % |  |
+| delay_10mv | ss 27 C | 0.596 | 0.656 | us | -9.1 % |  |
+| delay_20mv | ss 27 C | 0.3335 | 0.4026 | us | -17.2 % | within 40 % |
+| delay_50mv | ss 27 C | 0.1558 | 0.2212 | us | -29.6 % |  |
+| delay_100mv | ss 27 C | 0.09695 | 0.1573 | us | -38.4 % |  |
+| delay_200mv | ss 27 C | 0.07529 | 0.1278 | us | -41.1 % |  |
+| ramp_lag | ss 27 C | 2.411 | 1.784 | us | +35.2 % |  |
+| offset | ss 27 C | 0.196 | 0.2845 | mV | -31.1 % |  |
+| offset_sigma | ss 27 C | 7.034 | 5.9 | mV | +19.2 % |  |
+| delay_2mv | ss 85 C | 1.986 | 1.936 | us | +2.6 % |  |
+| delay_5mv | ss 85 C | 1.047 | 1.119 | us | -6.5 % |  |
+| delay_10mv | ss 85 C | 0.6117 | 0.7045 | us | -13.2 % |  |
+| delay_20mv | ss 85 C | 0.3465 | 0.4373 | us | -20.8 % | within 40 % |
+| delay_50mv | ss 85 C | 0.1621 | 0.241 | us | -32.7 % |  |
+| delay_100mv | ss 85 C | 0.09817 | 0.1666 | us | -41.1 % |  |
+| delay_200mv | ss 85 C | 0.07198 | 0.1307 | us | -44.9 % |  |
+| ramp_lag | ss 85 C | 2.402 | 1.772 | us | +35.6 % |  |
+| delay_2mv | ff -40 C | 1.633 | 1.481 | us | +10.2 % |  |
+| delay_5mv | ff -40 C | 0.8292 | 0.8284 | us | +0.1 % |  |
+| delay_10mv | ff -40 C | 0.4698 | 0.5097 | us | -7.8 % |  |
+| delay_20mv | ff -40 C | 0.2597 | 0.3127 | us | -16.9 % | within 40 % |
+| delay_50mv | ff -40 C | 0.1234 | 0.1775 | us | -30.5 % |  |
+| delay_100mv | ff -40 C | 0.08136 | 0.1327 | us | -38.7 % |  |
+| delay_200mv | ff -40 C | 0.06861 | 0.1139 | us | -39.8 % |  |
+| ramp_lag | ff -40 C | 2.104 | 1.468 | us | +43.3 % |  |
+| delay_2mv | ff 27 C | 1.699 | 1.637 | us | +3.8 % |  |
+| delay_5mv | ff 27 C | 0.8786 | 0.933 | us | -5.8 % |  |
+| delay_10mv | ff 27 C | 0.5054 | 0.5826 | us | -13.2 % |  |
+| delay_20mv | ff 27 C | 0.2826 | 0.3606 | us | -21.6 % | within 40 % |
+| delay_50mv | ff 27 C | 0.1321 | 0.2007 | us | -34.2 % |  |
+| delay_100mv | ff 27 C | 0.08237 | 0.1428 | us | -42.3 % |  |
+| delay_200mv | ff 27 C | 0.06403 | 0.1155 | us | -44.6 % |  |
+| ramp_lag | ff 27 C | 2.167 | 1.572 | us | +37.8 % |  |
+| offset | ff 27 C | 0.2167 | 0.3145 | mV | -31.1 % |  |
+| offset_sigma | ff 27 C | 7.112 | 5.928 | mV | +20.0 % |  |
+| delay_2mv | ff 85 C | 1.678 | 1.686 | us | -0.4 % |  |
+| delay_5mv | ff 85 C | 0.8827 | 0.9827 | us | -10.2 % |  |
+| delay_10mv | ff 85 C | 0.5162 | 0.624 | us | -17.3 % |  |
+| delay_20mv | ff 85 C | 0.2928 | 0.3916 | us | -25.2 % | within 40 % |
+| delay_50mv | ff 85 C | 0.1373 | 0.218 | us | -37.0 % |  |
+| delay_100mv | ff 85 C | 0.08329 | 0.1518 | us | -45.1 % |  |
+| delay_200mv | ff 85 C | 0.06103 | 0.1181 | us | -48.3 % |  |
+| ramp_lag | ff 85 C | 2.13 | 1.55 | us | +37.4 % |  |
+| reset_kick | tt 27 C | -0.4778 | -0.3704 | mV | -29.0 % |  |
+| current_dark | tt 27 C | 97.88 | 98.28 | nA | -0.4 % |  |
+| current_fired | tt 27 C | 117.4 | 135.1 | nA | -13.1 % |  |
+| current_fired_peak | tt 27 C | 156.3 | 155.7 | nA | +0.4 % |  |
+| reset_kick | ss 27 C | -0.5581 | -0.4127 | mV | -35.2 % |  |
+| current_dark | ss 27 C | 97.55 | 97.91 | nA | -0.4 % |  |
+| current_fired | ss 27 C | 106.7 | 125.3 | nA | -14.8 % |  |
+| current_fired_peak | ss 27 C | 153.5 | 153.1 | nA | +0.3 % |  |
+| reset_kick | ff 27 C | -0.3939 | -0.3265 | mV | -20.7 % |  |
+| current_dark | ff 27 C | 98.17 | 98.66 | nA | -0.5 % |  |
+| current_fired | ff 27 C | 128.9 | 143 | nA | -9.9 % |  |
+| current_fired_peak | ff 27 C | 158.7 | 158.3 | nA | +0.3 % |  |
 
 ## Worst-point claims
 
@@ -160,15 +163,15 @@ The sizer's figure at the point that it picked as worst must bound the simulatio
 | retention_low_supply | ff 27 C 3 V | 218.4 | tt 27 C 3 V | 529.8 | ms | bounded |
 | retention_low_supply | ff 27 C 3 V | 218.4 | ss 27 C 3 V | 1473 | ms | bounded |
 | retention_low_supply | ff 27 C 3 V | 218.4 | ff 27 C 3 V | 183.1 | ms | bounded |
-| delay | ss 85 C 3.3 V | 0.5435 | tt -40 C | 0.3513 | us | bounded |
-| delay | ss 85 C 3.3 V | 0.5435 | tt 27 C | 0.4031 | us | bounded |
-| delay | ss 85 C 3.3 V | 0.5435 | tt 85 C | 0.4364 | us | bounded |
-| delay | ss 85 C 3.3 V | 0.5435 | ss -40 C | 0.37 | us | bounded |
-| delay | ss 85 C 3.3 V | 0.5435 | ss 27 C | 0.4253 | us | bounded |
-| delay | ss 85 C 3.3 V | 0.5435 | ss 85 C | 0.4595 | us | bounded |
-| delay | ss 85 C 3.3 V | 0.5435 | ff -40 C | 0.3283 | us | bounded |
-| delay | ss 85 C 3.3 V | 0.5435 | ff 27 C | 0.3776 | us | bounded |
-| delay | ss 85 C 3.3 V | 0.5435 | ff 85 C | 0.4079 | us | bounded |
+| delay | ss 85 C 3.3 V | 0.5121 | tt -40 C | 0.3306 | us | bounded |
+| delay | ss 85 C 3.3 V | 0.5121 | tt 27 C | 0.3818 | us | bounded |
+| delay | ss 85 C 3.3 V | 0.5121 | tt 85 C | 0.4153 | us | bounded |
+| delay | ss 85 C 3.3 V | 0.5121 | ss -40 C | 0.3486 | us | bounded |
+| delay | ss 85 C 3.3 V | 0.5121 | ss 27 C | 0.4026 | us | bounded |
+| delay | ss 85 C 3.3 V | 0.5121 | ss 85 C | 0.4373 | us | bounded |
+| delay | ss 85 C 3.3 V | 0.5121 | ff -40 C | 0.3127 | us | bounded |
+| delay | ss 85 C 3.3 V | 0.5121 | ff 27 C | 0.3606 | us | bounded |
+| delay | ss 85 C 3.3 V | 0.5121 | ff 85 C | 0.3916 | us | bounded |
 
 ## Targets
 
@@ -177,21 +180,21 @@ Simulated figures against the sizer's targets (delay) or the limits (retention o
 | Figure | Point | Simulated | Bound | Unit | Result |
 |---|---|---|---|---|---|
 | retention, write gate raised 30.1 mV | tt 27 C 3 V | 217.9 | >= 5 | ms | met |
-| retention, write gate raised 30.1 mV | ss 27 C 3 V | 607.9 | >= 5 | ms | met |
+| retention, write gate raised 30.1 mV | ss 27 C 3 V | 607.8 | >= 5 | ms | met |
 | retention, write gate raised 30.1 mV | ff 27 C 3 V | 76.97 | >= 5 | ms | met |
-| delay at 20 mV, schematic | tt -40 C | 0.3513 | <= 0.8 | us | met |
-| delay at 20 mV, schematic | tt 27 C | 0.4031 | <= 0.8 | us | met |
-| delay at 20 mV, schematic | tt 85 C | 0.4364 | <= 0.8 | us | met |
-| delay at 20 mV, schematic | ss -40 C | 0.37 | <= 0.8 | us | met |
-| delay at 20 mV, schematic | ss 27 C | 0.4253 | <= 0.8 | us | met |
-| delay at 20 mV, schematic | ss 85 C | 0.4595 | <= 0.8 | us | met |
-| delay at 20 mV, schematic | ff -40 C | 0.3283 | <= 0.8 | us | met |
-| delay at 20 mV, schematic | ff 27 C | 0.3776 | <= 0.8 | us | met |
-| delay at 20 mV, schematic | ff 85 C | 0.4079 | <= 0.8 | us | met |
-| offset sigma, 30 samples | tt 27 C | 4.774 | <= 10 | mV | met |
-| offset sigma, 30 samples | ss 27 C | 4.77 | <= 10 | mV | met |
-| offset sigma, 30 samples | ff 27 C | 4.787 | <= 10 | mV | met |
-| code at step 3999, simulated kick -0.38 mV and lag 1.34 us | tt 27 C | 1 | <= 2 | LSB | met |
-| code at step 3999, simulated kick -0.42 mV and lag 1.48 us | ss 27 C | 1 | <= 2 | LSB | met |
-| code at step 3999, simulated kick -0.33 mV and lag 1.18 us | ff 27 C | 1 | <= 2 | LSB | met |
+| delay at 20 mV, schematic | tt -40 C | 0.3306 | <= 0.8 | us | met |
+| delay at 20 mV, schematic | tt 27 C | 0.3818 | <= 0.8 | us | met |
+| delay at 20 mV, schematic | tt 85 C | 0.4153 | <= 0.8 | us | met |
+| delay at 20 mV, schematic | ss -40 C | 0.3486 | <= 0.8 | us | met |
+| delay at 20 mV, schematic | ss 27 C | 0.4026 | <= 0.8 | us | met |
+| delay at 20 mV, schematic | ss 85 C | 0.4373 | <= 0.8 | us | met |
+| delay at 20 mV, schematic | ff -40 C | 0.3127 | <= 0.8 | us | met |
+| delay at 20 mV, schematic | ff 27 C | 0.3606 | <= 0.8 | us | met |
+| delay at 20 mV, schematic | ff 85 C | 0.3916 | <= 0.8 | us | met |
+| offset sigma, 30 samples | tt 27 C | 5.914 | <= 10 | mV | met |
+| offset sigma, 30 samples | ss 27 C | 5.9 | <= 10 | mV | met |
+| offset sigma, 30 samples | ff 27 C | 5.928 | <= 10 | mV | met |
+| code at step 3999, simulated kick -0.37 mV and lag 1.69 us | tt 27 C | 1 | <= 2 | LSB | met |
+| code at step 3999, simulated kick -0.41 mV and lag 1.78 us | ss 27 C | 1 | <= 2 | LSB | met |
+| code at step 3999, simulated kick -0.33 mV and lag 1.57 us | ff 27 C | 1 | <= 2 | LSB | met |
 
