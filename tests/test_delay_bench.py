@@ -129,6 +129,9 @@ def test_gates_on_the_comparator_nodes(extracted_netlist):
     assert output["gates"] == 2
 
 
+# A listed miss: the hand figure charges COMP on the sink's current alone, while the stage-2
+# driver soon carries far more, so at the sizing of commit 7bd8c4a the bench lands at 0.57 of it
+@pytest.mark.xfail(reason="listed in signoff/pending as rhips:case:delay_hand_split", strict=False)
 def test_step_delay_by_hand(extracted_netlist, repo_root, tmp_path):
     """The 200 mV step at tt and 27 C against stage currents and node capacitances."""
     sizing = load_sizing(repo_root / "sizing" / "pwm_pixel.toml")

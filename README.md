@@ -298,7 +298,7 @@ Each deck gives defaults for its parameters (`vdd`, `vref`, the bias current) an
 
 The deck sets `gmin` and `abstol` to 1e-18 and drives every input through 1 kOhm, because an ideal source on a bare gate stopped a run on a timestep too small at that `abstol`. A pulse source with 140 pulses places a breakpoint every 10 ns through the write, so that every run takes the same steps there whatever its length. Without it the WWL fall moved by up to 110 ns between a 5 ns and a 2 us largest step. The sign-off's grid is 0.5, 1, 2, 3, 4, 5, 6 and 8 ms, and `full_grid=1` adds 10, 13, 16 and 20 ms.
 
-The full grid ran once outside CI, as `make retention-full` on commit 6699972 (about 50 to 60 s per point on two cores). A hold of 20 ms means that every read of the grid returned the stored value.
+The full grid ran once outside CI, as `make retention-full` on commit 6699972 (about 50 to 60 s per point on two cores). The sizing of commit 7bd8c4a changed only the comparator, so the gain cell is the one that ran. A hold of 20 ms means that every read of the grid returned the stored value.
 
 | Point | tt hold, hold0 (ms) | ss hold, hold0 (ms) | ff hold, hold0 (ms) |
 |---|---|---|---|
@@ -323,9 +323,9 @@ At 85 C and ff a stored 1 falls at about 0.25 V/ms, so it is lost between 6 and 
 | `delay_2mv_us` to `delay_200mv_us` | the delay curve |
 | `ramp_lag_us` | lag on the 0.5 mV/us ramp |
 
-`rhips size --verify` and `rhips models --check` run the same deck on the schematic. On the extracted pixel at tt and 27 C the delay is 0.49 us at 20 mV and the ramp lag 1.83 us, against 0.40 and 1.34 us on the schematic, so the extracted wiring adds about a fifth to the step delay and a third to the lag.
+`rhips size --verify` and `rhips models --check` run the same deck on the schematic, and `make models-check` also runs it on the extracted pixel beside the model given the extracted wiring. On the extracted pixel the delay at 20 mV is 0.43 to 0.59 us over tt, ss and ff at -40, 27 and 85 C (worst at ss and 85 C), and the ramp lag 2.17 to 2.55 us. At tt and 27 C they are 0.52 and 2.43 us. These come from the sign-off's delay runs on commit 7bd8c4a.
 
-The planted fault `tests/faults/tail_tenfold.patch` divides the tail's W/L by ten in the sizing file (8.40/2.00 to 0.84/2.00, inside the model's bins) and the sign-off's faults check rebuilds the cells with it. The bench's 4.2/2 reference is a constant of the deck, so the tail then mirrors about 10 nA, and the delay at 20 mV becomes 3.2 to 5.4 us over the nine corner and temperature points (`rhips bench delay` on the faulted copy's extracted pixel), which fails the row on a measured figure.
+The planted fault `tests/faults/tail_tenfold.patch` divides the tail's W/L by ten in the sizing file (7.94/2.00 to 0.79/2.00, inside the model's bins) and the sign-off's faults check rebuilds the cells with it. The bench's 4.2/2 reference is a constant of the deck, so the tail then mirrors about 10 nA, and the delay at 20 mV becomes several microseconds, which fails the row on a measured figure. (On the sizing before commit 7bd8c4a, with an 8.40/2.00 tail, it was 3.2 to 5.4 us over the nine corner and temperature points, from `rhips bench delay` on the faulted copy's extracted pixel.)
 
 ### Comparator offset
 
@@ -339,32 +339,34 @@ The planted fault `tests/faults/tail_tenfold.patch` divides the tail's W/L by te
 
 The deck sets `mc_mm_switch=1`, which signoff takes as a request for the kit's mismatch models, and sets no seed. The locked row `offset` runs it once for each of 30 seeds at tt, which is where signoff runs a row with samples, and judges the sigma of `offset_mv`. The project's row `offset_corners` runs the same 30 samples at ss and ff. A sample that trips outside the sweep prints no offset, and its run fails. Run by hand, the deck draws a new sample each time, and a run that sets the parameter `mc_mm_switch` to 0 after the deck (`bench.run_deck(..., params={"mc_mm_switch": 0})`) gives the nominal pixel. A sample keeps its seed and the netlist keeps its device order, so a sample draws the same mismatch at every corner.
 
-| Corner | Sigma of 30 samples (mV) | Mean (mV) | Hysteresis, mean and greatest (mV) | Nominal pixel (mV) |
-|---|---|---|---|---|
-| tt | 5.50 | +0.39 | 0.72, 0.87 | +0.30 |
-| ss | 5.49 | +0.36 | 0.72, 0.88 | +0.27 |
-| ff | 5.51 | +0.43 | 0.72, 0.87 | +0.34 |
+| Corner | Sigma of 30 samples (mV) | Mean (mV) | Hysteresis, mean and greatest (mV) |
+|---|---|---|---|
+| tt | 7.16 | +0.33 | 0.96, 1.14 |
+| ss | 7.15 | +0.31 | 0.97, 1.15 |
+| ff | 7.18 | +0.35 | 0.94, 1.12 |
 
-Against a sweep at 0.05 mV/us, the same 30 samples at tt moved by +0.004 to +0.017 mV at 0.1 mV/us, and by +0.019 to +0.069 mV at 0.2 mV/us, the rate of the sizer's check. A sigma of 30 samples scatters widely. The sizer's check gives 4.77 mV with seed 1 and 8.16, 5.81 and 7.32 mV with seeds 2 to 4. With 200 samples, this bench gives 6.44 mV on the extracted pixel and 6.45 mV on the schematic, so the layout adds no measurable mismatch and the comparator model lies about 11 % above simulation. One run takes 1.3 to 2.6 s, and the 30 samples at tt took 26 s on two cores. These figures come from `signoff sim` with the offset bench on the working tree of this change.
+These come from the sign-off's offset runs on commit 7bd8c4a. The sizer's model gives 7.19 mV at the same sizing. The following were measured on the sizing before that commit (pair 5.96/2.02, sigma 5.50 mV at tt): against a sweep at 0.05 mV/us, the same 30 samples at tt moved by +0.004 to +0.017 mV at 0.1 mV/us, and by +0.019 to +0.069 mV at 0.2 mV/us, the rate of the sizer's check. A sigma of 30 samples scatters widely. The sizer's check gave 4.77 mV with seed 1 and 8.16, 5.81 and 7.32 mV with seeds 2 to 4. With 200 samples, the bench gave 6.44 mV on the extracted pixel and 6.45 mV on the schematic, so the layout adds no measurable mismatch. One run takes 1.3 to 2.6 s, and the 30 samples at tt took 26 s on two cores.
 
 The sizer's check keeps its own deck of 30 pixels in one run (`rhips/reference.py`), because 30 runs of one pixel at each of three corners would add about 90 ngspice starts to `rhips size --verify`.
 
 ### Supply current
 
-`benches/current.sp` includes the frame stimulus of two rows and holds a dark pixel in row 0 and a bright one in row 1 of one column. The bright pixel has 160 nA of light from frame t = 0 to 2.25 us and fires at 1.6 to 2.1 us. Its light then ends, because light left on forward-biased PD and stopped the run at ss on a timestep too small (`rhips:case:light_stall`). A third pixel is held in the fired state with PD set by a source, at VREF - 0.5 V for the sizer's check and then swept from ground to 10 mV below VREF. Each pixel's VDD runs through an ammeter of its own, so the bias reference, the bus and the read lines are not counted. The run covers the reset and the first 32 steps. Its last whole cycle (frame 16 to 32 us) gives the static current, which fills the rest of the 4098 us frame (2 us of reset and 4096 steps):
+`benches/current.sp` includes the frame stimulus of two rows and holds a dark pixel in row 0 and a bright one in row 1 of one column. The bright pixel has 160 nA of light from frame t = 0 to 2.25 us and fires at 1.6 to 2.1 us (sign-off runs on commit 7bd8c4a). Its light then ends, because light left on forward-biased PD and stopped the run at ss on a timestep too small (`rhips:case:light_stall`). A third pixel is held in the fired state with PD set by a source, at VREF - 0.5 V for the sizer's check and then swept from ground to 10 mV below VREF. Each pixel's VDD runs through an ammeter of its own, so the bias reference, the bus and the read lines are not counted. The run covers the reset and the first 32 steps. Its last whole cycle (frame 16 to 32 us) gives the static current, which fills the rest of the 4098 us frame (2 us of reset and 4096 steps):
 
     I_frame = (Q_window + I_static x (T_frame - T_window)) / T_frame
 
-`python3 -m rhips.measure.current` reads the run's log and prints `dark_na`, `bright_na`, `fired_static_na`, `fired_peak_na` and the worse of the first two as `supply_na`. The dark pixel's rest of the frame takes its own static current, and the bright pixel's takes `fired_peak`, as the comparison below explains. A fired pixel's static current depends on where PD settles. The first stage carries its whole tail current only while PD is within a few hundred millivolts of VREF, so the bright pixel draws 87 nA with PD at 0.31 V (ff, -40 C) and 180 nA with PD at 0.90 V (ss, 85 C).
+`python3 -m rhips.measure.current` reads the run's log and prints `dark_na`, `bright_na`, `fired_static_na`, `fired_peak_na` and the worse of the first two as `supply_na`. The dark pixel's rest of the frame takes its own static current, and the bright pixel's takes `fired_peak`, as the comparison below explains. A fired pixel's static current depends on where PD settles. The first stage carries its whole tail current only while PD is within a few hundred millivolts of VREF, so at the end of the window the bright pixel draws 64 nA with PD at 0.64 V (tt, -40 C) and 150 nA with PD at 0.92 V (ss, 85 C), while `fired_peak` is 152 to 159 nA. The frame average `supply_na` is 151 to 158 nA over the nine points, the bright pixel's everywhere.
 
-The extension was compared once with a full-frame run of the same deck (`make current-full` on commit d53789a, tt and 27 C, 252 s for the full frame):
+The extension was compared with a full-frame run of the same deck at tt and 27 C (`make current-full`, 255 s for the full frame):
 
-| Pixel | Full frame (nA) | Window of 34 us, extended (nA) |
-|---|---|---|
-| Dark | 103.10 | 103.64 |
-| Bright | 157.81 | 183.18, with the fired peak of 183.66 nA |
+| Pixel | Full frame (nA) | Window of 34 us, extended (nA) | Run |
+|---|---|---|---|
+| Dark | 97.69 | 98.24 | commit 3646eca |
+| Bright | 117.40 | 155.12, with the fired peak of 155.68 nA | commit 3646eca |
+| Dark | 103.10 | 103.64 | commit d53789a, the sizing before 7bd8c4a |
+| Bright | 157.81 | 183.18, with the fired peak of 183.66 nA | commit d53789a |
 
-A fired pixel's PD drifts up after its light ends, from 0.65 V at the end of the window to 0.82 V at the end of the frame at tt, on the reset device's leakage, and its current rises with it. The bright pixel's own static current at the end of the window (127.5 nA) would have put it 19 % below the full frame, so the bench extends it with the largest static current of a fired pixel at any PD from ground to 10 mV below VREF (`fired_peak`, a DC sweep of the held pixel), which bounds it from above.
+A fired pixel's PD drifts up after its light ends, on the reset device's leakage, and its current rises with it (on commit d53789a, from 0.65 V at the end of the window to 0.82 V at the end of the frame at tt). The bright pixel's own static current at the end of the window would have put it 19 % below the full frame on that commit, so the bench extends it with the largest static current of a fired pixel at any PD from ground to 10 mV below VREF (`fired_peak`, a DC sweep of the held pixel), which bounds it from above. The current model takes the same worst state, and the sizer holds its 180 nA target against it.
 
 ### Dark crossing
 
@@ -388,28 +390,28 @@ At 85 C it also runs `benches/dark_pixel.sp`, a dark pixel released from a 2 us 
 | `crossing_transient_ms` | the transient's crossing of VREF, from frame t = 0 |
 | `crossing_kick_ms`, `transient_kick_ratio` | the integral from the transient's level after the kick, and the transient over it |
 
-| Corner | 85 C (ms) | 27 C (ms) |
-|---|---|---|
-| tt | 3.231 | 848.0 |
-| ss | 3.622 | 948.5 |
-| ff | 2.813 | 746.9 |
+| Corner | Crossing at 85 C (ms) | Transient at 85 C (ms) | Charge from VDD to VREF (fC) | C at VDD and at VREF (fF) |
+|---|---|---|---|---|
+| tt | 3.265 | 3.256 | 245.6 | 110.4, 154.5 |
+| ss | 3.657 | 3.648 | 275.9 | 124.2, 172.7 |
+| ff | 2.847 | 2.837 | 212.3 | 95.4, 134.5 |
 
-The kit's photodiode leaks the same at every corner (75.6 pA at 85 C and 286 fA at 27 C for the drawn 135 um2), so the corners differ only in capacitance, 94 to 123 fF at VDD rising to 130 to 169 fF at VREF. A dark pixel at 85 C therefore fires after 2.8 ms at ff, before the frame ends, and the stretch row `dark_hot` is not met. At -40 C the dark current is about 0.02 fA, at the solver's resolution, and the crossing of about 1e7 ms is an order of magnitude only. The transient at 85 C lands within 0.04 % of the integral taken from its level after the reset kick. These figures come from `signoff sim` with the dark bench on the working tree of this change.
+These come from the sign-off's dark runs on commit 7bd8c4a. The kit's photodiode leaks the same at every corner (75.2 pA at mid-swing at 85 C, and 286 fA at 27 C for the drawn 135 um2), so the corners differ only in capacitance. A dark pixel at 85 C therefore fires after 2.8 ms at ff, before the frame ends, and the stretch row `dark_hot` is not met. At 27 C the crossing is 750 to 950 ms, and at -40 C the dark current is about 0.02 fA, at the solver's resolution, so the crossing of about 1e7 ms is an order of magnitude only. The transient lands within 0.05 % of the integral taken from its level after the reset kick, which is -5.5 to -7.1 mV in the transient (`rhips:case:extracted_kick`).
 
 ### Hand checks
 
-`tests/test_retention_bench.py` compares the droop of a stored 1 at ff and 85 C over 2 ms with the write device's off current over the storage node's capacitance. The off current comes from an operating point with `gmin` and `abstol` at 1e-18, and the capacitance is the read gate's W L Cox plus the extracted wiring on SN0, without the overlaps and the junction (about 0.5 fF). The test passes between 0.65 and 1.5 times the hand figure, and it halves `gmin` and requires the droop time to 1 V to move by less than 5 %. `tests/test_delay_bench.py` compares the 200 mV step delay at tt and 27 C with the first-stage output slewing one PMOS threshold on the tail current and COMP slewing to VDD/2 on the stage-2 sink current, with the extracted wiring and gate capacitance on each node, and passes between 0.6 and 1.4 times the hand figure. The sum agrees, but a probe of the same circuit put 127 ns in the first stage and 36 ns in the second, against 40 and 172 ns by hand, so the split is listed as `rhips:case:delay_hand_split`. `tests/test_current_bench.py` compares the static currents of the extracted pixel with the mirror ratios of the tail and the stage-2 sink against the 4.2/2 reference, within 25 %.
+`tests/test_retention_bench.py` compares the droop of a stored 1 at ff and 85 C over 2 ms with the write device's off current over the storage node's capacitance. The off current comes from an operating point with `gmin` and `abstol` at 1e-18, and the capacitance is the read gate's W L Cox plus the extracted wiring on SN0, without the overlaps and the junction (about 0.5 fF). The test passes between 0.65 and 1.5 times the hand figure, and it halves `gmin` and requires the droop time to 1 V to move by less than 5 %. `tests/test_delay_bench.py` compares the 200 mV step delay at tt and 27 C with the first-stage output slewing one PMOS threshold on the tail current and COMP slewing to VDD/2 on the stage-2 sink current, with the extracted wiring and gate capacitance on each node, and passes between 0.6 and 1.4 times the hand figure. It is a listed miss (`rhips:case:delay_hand_split`, marked xfail): at the committed sizing the bench lands at 0.57 of the hand figure, because the stage-2 driver soon carries far more than the sink's current that the hand figure charges COMP with. `tests/test_current_bench.py` compares the static currents of the extracted pixel with the mirror ratios of the tail and the stage-2 sink against the 4.2/2 reference, within 25 %.
 
 | Check | Bench | By hand | Run |
 |---|---|---|---|
-| Droop of a 1, ff 85 C | 0.255 V/ms | 0.878 pA over 2.85 fF, 0.308 V/ms | `pytest tests/test_retention_bench.py` on the working tree of this change |
-| gmin halved, ff 85 C | 4.1662 ms to 1 V at 1e-18 and 5e-19 | | the same |
-| Dark static current, tt 27 C | 103.7 nA | tail mirror 100.0 nA | `pytest tests/test_current_bench.py`, the same |
-| Fired static current, tt 27 C | 174.1 nA | tail and stage 2 179.3 nA | the same |
-| 200 mV step delay, tt 27 C | 161.7 ns | stage 1 40.0 ns + COMP 172.2 ns = 212.1 ns | `pytest tests/test_delay_bench.py` on the working tree of commit d53789a |
-| Offset of the nominal pixel, tt 27 C | +0.300 mV extracted | +0.306 mV from the sizer's sweep on the schematic | `pytest tests/test_offset_bench.py` |
-| Dark crossing, tt 85 C | 3.2307 ms | 107.1 fF x 2 V / 75.58 pA = 2.834 ms | `pytest tests/test_dark_bench.py` |
-| PD capacitance at 2.3 V, tt 85 C | 119.659 fF small-signal | 119.644 fF from a 10 mV/us ramp | the same |
+| Droop of a 1, ff 85 C | 0.2553 V/ms | 0.878 pA over 2.85 fF, 0.3075 V/ms | `pytest tests/test_retention_bench.py` on commit 3646eca |
+| gmin halved, ff 85 C | 4.1677 ms to 1 V at 1e-18 and 5e-19 | | the same |
+| Dark static current, tt 27 C | 98.3 nA | tail mirror 94.5 nA | `pytest tests/test_current_bench.py`, the same commit |
+| Fired static current, tt 27 C | 135.0 nA | tail and stage 2 152.6 nA | the same |
+| 200 mV step delay, tt 27 C | 165.8 ns | 289.3 ns, a listed miss | `pytest tests/test_delay_bench.py`, the same commit |
+| Offset of the nominal pixel, tt 27 C | +0.268 mV extracted | +0.298 mV from the sizer's sweep on the schematic | `pytest tests/test_offset_bench.py`, the same commit |
+| Dark crossing, tt 85 C | 3.2649 ms | 106.9 fF x 2 V / 75.58 pA = 2.828 ms | `pytest tests/test_dark_bench.py`, the same commit |
+| PD capacitance at 2.3 V, tt 85 C | 120.821 fF small-signal | 120.817 fF from a 10 mV/us ramp | the same |
 
 ## Run times
 
