@@ -51,11 +51,35 @@ def model_library(kit=KIT):
     return path
 
 
+def library_section(path, name):
+    """The cards of one section of a model library, with its .include paths made whole.
+
+    ngspice reads the whole combined library again for every .lib line, which took about
+    5 s a run, so the section is written out as the .include lines that it holds.
+    """
+    text = path.read_text()
+    match = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise RhipsError(f"model library {path} has no section {name}")
+    cards = []
+    for line in match.group(1).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".include":
+            cards.append(f".include {path.parent / words[1].strip(chr(34) + chr(39))}")
+        elif words[0].lower() == ".lib":
+            cards += library_section(path.parent / words[1].strip(chr(34) + chr(39)), words[2])
+        else:
+            cards.append(line.strip())
+    return cards
+
+
 def lib_line(corner, mismatch=False, kit=KIT):
-    """The .lib line that loads one process corner, with the kit's mismatch if asked."""
+    """The model cards that load one process corner, with the kit's mismatch if asked."""
     if corner not in CORNERS:
         raise RhipsError(f"unknown corner or kit '{corner}', expected one of {', '.join(CORNERS)}")
-    return f".lib {model_library(kit)} {corner}{'_mm' if mismatch else ''}"
+    return "\n".join(library_section(model_library(kit), f"{corner}{'_mm' if mismatch else ''}"))
 
 
 def parse_figures(text):

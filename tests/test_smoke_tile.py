@@ -21,10 +21,10 @@ LINE_LOAD = 100e-15
 PRECHARGE_DEVICE = "w=1 l=0.5"
 
 # Two lit pixels, one firing in cycle 0 and one in cycle 1. PD swings about 2 V on
-# 0.12 pF, so 38 nA fires near step 6 and 11 nA near step 21. Each light ends at the
-# next cycle boundary after its fire, because a photocurrent left on pulls PD below
-# ground and stops the run.
-LIT = {(0, 1): (38e-9, 16e-6), (2, 3): (11e-9, 32e-6)}
+# 0.12 pF, so 38 nA fires near step 6 and 11 nA near step 21. Each light ends as its
+# pixel's WWL falls, as in the code bench, because a photocurrent left on pulls PD below
+# ground and stopped the run at 14.4 us on a timestep too small.
+LIT = {(0, 1): 38e-9, (2, 3): 11e-9}
 
 # A fire this close to a change of the counter word may store either neighbour
 EDGE_MARGIN = 30e-9
@@ -44,10 +44,10 @@ def deck(netlist, stimulus_file, schedule):
     lines = [*header("pwm_tile4 smoke testbench", netlist, "tt"), ".option reltol=1e-4", *supplies(), "",
              "* tile and light",
              f"xdut {' '.join(nets)} {array_netlist.cell_name(ROWS, COLUMNS)}"]
-    for (row, column), (current, off) in LIT.items():
-        node = f"xdut.xpixel_{row}_{column}.pd"
-        lines.append(f"iph_{row}_{column} {node} 0 pwl(0 {current:g} {stimulus.sim_time(off):g} {current:g} "
-                     f"{stimulus.sim_time(off + stimulus.EDGE):g} 0)")
+    for (row, column), current in LIT.items():
+        pixel = f"xdut.xpixel_{row}_{column}"
+        lines.append(f"bph_{row}_{column} {pixel}.pd 0 i={current:g} * 0.5 * "
+                     f"(1 + tanh((v({pixel}.wwl) - {VDD / 2:g}) / 0.05))")
 
     lines += ["", "* counter, clocks and scans", f".include {stimulus_file}", "", "* column lines"]
     for node in frame.line_nodes(COLUMNS):

@@ -75,10 +75,23 @@ def test_unknown_corner_raises(corner):
         spice.lib_line(corner)
 
 
-def test_lib_line(monkeypatch):
+def test_lib_line_writes_out_the_section(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-    assert spice.lib_line("ss") == \
-        ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss"
+    cards = spice.lib_line("ss").splitlines()
+    combined = "/opt/pdk/sky130A/libs.tech/combined"
+    assert ".param MC_MM_SWITCH=0" in cards
+    assert f".include {combined}/continuous/parameters_fet_ss.spice" in cards
+    assert f".include {combined}/continuous/models_fet.spice" in cards
+    assert not any(card.startswith(".lib") for card in cards)
+    assert ".param MC_MM_SWITCH=1" in spice.lib_line("ss", mismatch=True).splitlines()
+
+
+def test_library_without_the_section_fails(tmp_path):
+    library = tmp_path / "sky130.lib.spice"
+    library.write_text(".lib tt\n.include a.spice\n.endl tt\n")
+    assert spice.library_section(library, "tt") == [f".include {tmp_path / 'a.spice'}"]
+    with pytest.raises(RhipsError, match="no section ss"):
+        spice.library_section(library, "ss")
 
 
 def test_missing_library_names_file(tmp_path, monkeypatch):

@@ -151,6 +151,13 @@ def environment():
     return netlist, header, folder, vdd, temperature
 
 
+def measure_node(opening, vdd, folder):
+    """The checked grid and figures of the photodiode node deck, run in folder."""
+    spice.run(compose(NODE_DECK, opening, {"vdd": vdd}), NODE_DECK, folder,
+              expect=["grid_points", "charge_fc", "dark_mid_fa"])
+    return read_node(Path(folder) / NODE_DECK / "run.log", vdd)
+
+
 def run_transient(opening, vdd, crossing, folder):
     """Crossing of a dark pixel in a transient, bounded a margin past the integral's."""
     stop = RESET_END + STOP_FACTOR * crossing
@@ -178,9 +185,7 @@ def main(argv=None):
         opening = ["* dark bench", f".include {header}", f".include {netlist}"]
 
         # Measure the node from VDD down to VREF
-        spice.run(compose(NODE_DECK, opening, {"vdd": vdd}), NODE_DECK, folder,
-                  expect=["grid_points", "charge_fc", "dark_mid_fa"])
-        points, figures = read_node(folder / NODE_DECK / "run.log", vdd)
+        points, figures = measure_node(opening, vdd, folder)
         crossing = crossing_time(points)
         node_seconds = time.monotonic() - started
         print(f"photodiode node: {len(points)} points from {points[0][0]:g} to {points[-1][0]:g} V "
