@@ -1,14 +1,17 @@
 """Coupling to the photodiode node."""
 
 import re
+import subprocess
 import time
 import tomllib
 
 import pytest
 
+from conftest import REPO
 from rhips import spice
-from rhips.bench import header, pixel
+from rhips.bench import header, pixel, run_deck, write_netlist
 from rhips.cells.pixel import PORTS
+from rhips.cells.pixel_layout import ROW_Y
 from rhips.errors import RhipsError
 from rhips.measure import coupling
 from rhips.measure.coupling import coupled_charge, couplings_to_victim, parse_value, worst_line
@@ -202,3 +205,133 @@ def test_rbl3_coupling_matches_simulation(extracted_netlist, tmp_path):
     print(f"RBL3 to PD: measured {measured * 1e18:.1f} aF, parsed {parsed * 1e18:.1f} aF", flush=True)
     assert drop > 0 and jump > 0
     assert measured == pytest.approx(parsed, rel=0.25)
+
+
+# Bias lines and the reset edge
+
+QUIET_ROWS = {"VSS", "VDD", "VBN", "VREF"}
+MOVING_ROWS = ("RST_B", "RST", "RMRE", "CCLK", "RRRE")
+
+# 0.1 fF from RST into VBN kicks PD by about 0.25 mV at tt and 27 C, half a code step at step 4000
+BIAS_COUPLING_LIMIT = 100e-18
+RESET_BALANCE_LIMIT = 10e-18
+
+# A code step at a 4 ms crossing is about 0.5 mV of PD
+KICK_TOLERANCE_MV = 0.5
+
+# Centre pixel of pwm_tile4, whose neighbours on every side are pixels
+CENTRE = "xpixel_1_1"
+TILE_PIXELS = 16
+GLOBAL_NETS = {"VSS", "VDD", "VBN", "VREF"}
+
+
+def neighbours(order, net):
+    index = order.index(net)
+    return [order[place] for place in (index - 1, index + 1) if 0 <= place < len(order)]
+
+
+def test_bias_rows_lie_between_quiet_rows():
+    order = sorted(ROW_Y, key=ROW_Y.get)
+    print(f"\nrow lines from the bottom: {' '.join(order)}", flush=True)
+
+    # Check both neighbours of VBN and VREF
+    for net in ("VBN", "VREF"):
+        beside = neighbours(order, net)
+        print(f"{net} lies between {' and '.join(beside)}", flush=True)
+        assert len(beside) == 2 and set(beside) <= QUIET_ROWS
+
+    # Keep the reset lines together, and a supply between them and CCLK and RRRE above
+    assert "RST_B" in neighbours(order, "RST")
+    assert order[-1] in {"VSS", "VDD"}
+
+
+def test_extracted_bias_lines_keep_off_moving_rows(extracted_netlist):
+    print(flush=True)
+    for victim in ("VBN", "VREF"):
+        totals = couplings_to_victim(extracted_netlist, victim=victim, lines=MOVING_ROWS)
+        print(f"{victim}: " + ", ".join(f"{line} {farads * 1e18:.1f} aF" for line, farads in totals.items()),
+              flush=True)
+        assert max(totals.values()) <= BIAS_COUPLING_LIMIT
+
+    # RST_B rises as RST falls, so equal couplings into VBN cancel
+    reset = couplings_to_victim(extracted_netlist, victim="VBN", lines=("RST_B", "RST"))
+    assert abs(reset["RST"] - reset["RST_B"]) <= RESET_BALANCE_LIMIT
+
+
+def reset_kick(netlist, run_name, runs_folder):
+    figures = run_deck("dark_pixel", netlist, "tt", 27, runs_folder, run_name,
+                       csparams={"stop": "10u", "max_step": "20n"}, expect=["kick_mv"])
+    return figures["kick_mv"]
+
+
+def test_extracted_reset_kick_matches_schematic(extracted_netlist, repo_root, tmp_path):
+    print(flush=True)
+    schematic = write_netlist(tmp_path / "build", repo_root / "sizing" / "pwm_pixel.toml")
+
+    # Simulate the reset edge of a dark pixel on both netlists
+    kicks = {}
+    for name, netlist in (("schematic", schematic), ("extracted", extracted_netlist)):
+        started = time.monotonic()
+        kicks[name] = reset_kick(netlist, f"kick_{name}", tmp_path / "runs")
+        print(f"{name}: kick {kicks[name]:+.3f} mV at tt 27 C ({time.monotonic() - started:.1f} s)",
+              flush=True)
+
+    assert abs(kicks["extracted"] - kicks["schematic"]) <= KICK_TOLERANCE_MV
+
+
+@pytest.fixture(scope="module")
+def extracted_tile(tmp_path_factory):
+    """pwm_tile4 extracted by signoff away from its report folder."""
+    if not (REPO / "build" / "gds" / "pwm_tile4.gds").is_file():
+        raise AssertionError("build/gds/pwm_tile4.gds is missing: run make cells first")
+    folder = tmp_path_factory.mktemp("tile")
+    started = time.monotonic()
+    result = subprocess.run(["signoff", "extract", "signoff/pwm_pixel.toml", "pwm_tile4",
+                             "--out", str(folder / "logs"), "--to", str(folder)],
+                            cwd=REPO, capture_output=True, text=True, timeout=600)
+    netlist = folder / "pwm_tile4.spice"
+    assert result.returncode == 0 and netlist.is_file(), \
+        f"signoff extract failed:\n{result.stdout}\n{result.stderr}"
+    print(f"\nextracted pwm_tile4 in {time.monotonic() - started:.1f} s", flush=True)
+    return netlist
+
+
+def couplings_of(netlist, victim):
+    """Summed capacitance in farads from every other net to the victim."""
+    totals = {}
+    for raw in netlist.read_text().splitlines():
+        fields = raw.split()
+        if len(fields) < 4 or not fields[0].lower().startswith("c") or victim not in fields[1:3]:
+            continue
+        other = fields[2] if fields[1] == victim else fields[1]
+        totals[other] = totals.get(other, 0.0) + parse_value(fields[3], netlist.name)
+    return totals
+
+
+def foreign(net):
+    """A net that the lone pixel's extraction does not hold: another pixel's, or another row's or column's line."""
+    if net in GLOBAL_NETS or net.startswith(f"{CENTRE}_"):
+        return False
+    return not re.fullmatch(r"[A-Z0-9_]+_1", net)
+
+
+def test_tile_neighbours_keep_off_centre_photodiode(extracted_tile, charge_limit):
+    totals = couplings_of(extracted_tile, f"{CENTRE}_pd")
+    outside = {net: farads for net, farads in totals.items() if foreign(net)}
+    for net, farads in sorted(outside.items(), key=lambda item: -item[1]):
+        print(f"{net} to {CENTRE}_pd: {farads * 1e18:.2f} aF", flush=True)
+
+    # Take every neighbour's net as swinging the whole supply, as the bus_charge row does
+    charge = coupled_charge(outside) * 1e18
+    print(f"neighbours' charge into {CENTRE}_pd: {charge:.1f} aC against {charge_limit} aC", flush=True)
+    assert charge <= charge_limit
+
+
+def test_tile_reset_lines_balance_on_vbn(extracted_tile):
+    totals = couplings_of(extracted_tile, "VBN")
+    reset = {kind: sum(farads for net, farads in totals.items() if re.fullmatch(rf"{kind}_\d+", net))
+             for kind in ("RST", "RST_B")}
+    print(f"\nVBN of pwm_tile4: RST {reset['RST'] * 1e15:.3f} fF, RST_B {reset['RST_B'] * 1e15:.3f} fF",
+          flush=True)
+    assert reset["RST"] > 0 and reset["RST_B"] > 0
+    assert abs(reset["RST"] - reset["RST_B"]) <= TILE_PIXELS * RESET_BALANCE_LIMIT

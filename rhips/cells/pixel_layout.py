@@ -9,9 +9,24 @@ from rhips.magic import draw
 from rhips.models.area import HEIGHT, LATCH_SPACE, LATCH_Y, MEMORY_PITCH, MEMORY_TAP, MEMORY_Y, RESET_DIFF_X, plan
 
 # Row lines (metal 3), by y; WWL is the pixel's own track to the memory, and
-# CCLK and RRRE run level with the cycle register's gates
-ROW_Y = {"WWL": 3780, "VSS": 3940, "VDD": 4100, "RST_B": 4260, "RST": 4420,
-         "VBN": 4580, "VREF": 4740, "RMRE": 4900}
+# CCLK and RRRE run level with the cycle register's gates. VBN and VREF lie
+# between VSS and VDD, and RST_B and RST between RMRE and VSS. RST beside VBN
+# coupled 2.2 fF into the bias node, whose dip at the reset edge the input
+# pair stored on PD as a kick of about 5 mV.
+ROW_Y = {"WWL": 3780, "RMRE": 3940, "RST_B": 4100, "RST": 4260, "VSS": 4420,
+         "VBN": 4580, "VREF": 4740, "VDD": 4900}
+
+# Grounded guards keep the nets that move while a pixel integrates off the
+# photodiodes of the pixels above and to the right. A metal-3 and a metal-1
+# line run along the top edge, and lines of local interconnect, metal 1 and
+# metal 2 run up the right edge from the comparator's substrate strap. Without
+# them the extracted pwm_tile4 coupled 0.26 fF from RRRE into PD of the pixel
+# above and 0.07 fF from COMP into PD of the pixel to the right, and the
+# neighbour's RST_B reached VBN.
+TOP_GUARDS = {"metal3": (6062, 60), "metal1": (6048, 36)}
+RIGHT_GUARD_INSET = 42
+RIGHT_GUARD_WIDTH = 36
+RIGHT_GUARD_OVERHANG = 200
 
 # Light shield: metal-5 stripes centred on every multiple of the pitch and
 # metal-4 stripes over their gaps, overlapping by 0.3 um, so that no light
@@ -338,6 +353,25 @@ def build(sizing, build_folder, dummy=False):
             layout.label(net, "metal3", Rect(0, y - 30, 40, y + 30), port=True)
     for net in ("VSS", "VDD"):
         layout.contact("via2", columns[net], rows[net])
+
+    # Guard the neighbours' photodiodes along the top edge
+    for layer, (y, guard_width) in TOP_GUARDS.items():
+        layout.paint(layer, Rect(0, y - guard_width // 2, width, y + guard_width // 2))
+        layout.contact("via1" if layer == "metal1" else "via2", columns["VSS"], y)
+
+    # Guard the right edge in local interconnect and metal 1 past the photodiode and the
+    # comparator's output stage, and in metal 2 past the bias lines
+    guard_x = width - RIGHT_GUARD_INSET
+    substrate = comp.vss_strap
+    guard_top = max(photodiode.y1, comp.out[1]) + RIGHT_GUARD_OVERHANG
+    layout.wire("metal1", (substrate.x1 - 40, substrate.cy), (guard_x, substrate.cy), 84)
+    layout.wire("metal1", (guard_x, substrate.cy), (guard_x, guard_top), RIGHT_GUARD_WIDTH)
+    layout.wire("locali", (guard_x, substrate.cy), (guard_x, guard_top))
+    for y in (substrate.cy, guard_top - 40):
+        layout.contact("mcon", guard_x, y)
+    layout.contact("via1", guard_x, substrate.cy)
+    layout.wire("metal2", (guard_x, substrate.cy), (guard_x, max(rows["VBN"], rows["VREF"])),
+                RIGHT_GUARD_WIDTH)
 
     # Shield everything but the photodiode with grounded metal
     window = photodiode.grown(SHIELD_CLEARANCE)

@@ -45,6 +45,7 @@ The Python packages are numpy (2 or later), scipy and klayout, and pytest for th
 | Unit tests | `make unit` | |
 | Sign-off | `make signoff` | `build/signoff/pwm_pixel/report.json` and the spec table |
 | Full hold grid | `make retention-full` | the retention benches read to 20 ms, outside CI |
+| Code model against the bench | `make code-report` | `doc/code_check.md` from the last sign-off's code runs |
 | Full-frame current | `make current-full` | the current bench over a whole frame beside its 34 us window, outside CI |
 
 A command that fails prints one line, `rhips: error: ...`, exits with status 1 and leaves no output of the failed step. `--jobs` takes 1 or more. Without it, a command uses every core that it may run on.
@@ -131,7 +132,7 @@ The report of the check on the committed sizing is `doc/sizing_verify.md` (3 job
 
 The inner nets PD, COMP, FIRED, WWL, SN0 to SN3 and SNR are labelled so that a testbench can probe them as `xdut.pd` and so on.
 
-At the committed sizing the drawn pixel is 26.62 um by 30.5 um (811.9 um2) with an 11.62 um by 11.62 um photodiode, a fill factor of 16.6 % (as printed by `make cells` on commit 5b287d3). The read lines RBL0 to RBL3 run between the photodiode's route and the memory, and the data bus and PRDY run on the far side of the memory. The periphery must therefore hold each read line at VDD through its precharge device from before RST_B rises until the memory readout, and turn the precharge back on only 30 ns after each RMRE pulse is fully low. A floating read line leaks down through the off select devices and pulls PD with it. Everything but the photodiode is covered by a light shield tied to VSS, so that light reaches no storage node. The shield is drawn as metal-5 stripes with metal-4 stripes over their gaps, overlapping by 0.3 um, which keeps each layer inside the kit's density window (45 % of the pixel each).
+At the committed sizing the drawn pixel is 26.62 um by 30.5 um (811.9 um2) with an 11.62 um by 11.62 um photodiode, a fill factor of 16.6 % (as printed by `make cells` on commit 5b287d3). The read lines RBL0 to RBL3 run between the photodiode's route and the memory, and the data bus and PRDY run on the far side of the memory. The periphery must therefore hold each read line at VDD through its precharge device from before RST_B rises until the memory readout, and turn the precharge back on only 30 ns after each RMRE pulse is fully low. A floating read line leaks down through the off select devices and pulls PD with it. The row lines run, from the bottom, WWL (the pixel's own track), RMRE, RST_B, RST, VSS, VBN, VREF and VDD, with CCLK and RRRE above them at the cycle register. VBN and VREF therefore lie between supply lines, and RST_B and RST, which move in opposite directions, lie side by side. With RST beside VBN, the falling RST coupled 2.2 fF into the high-impedance VBN, the tail current dipped while the reset device still held PD, and the dip was left on PD as a reset kick of -5.3 to -7.1 mV, against -0.3 to -1.0 mV for the schematic. In the present order the extracted kick lies within 0.03 mV of the schematic's at tt, ss and ff and -40, 27 and 85 C. Grounded guards along the top edge (metal 1 and metal 3) and up the right edge (local interconnect, metal 1 and metal 2) keep RRRE, FIRED, COMP and PRDY off the photodiodes of the neighbouring pixels. Everything but the photodiode is covered by a light shield tied to VSS, so that light reaches no storage node. The shield is drawn as metal-5 stripes with metal-4 stripes over their gaps, overlapping by 0.3 um, which keeps each layer inside the kit's density window (45 % of the pixel each).
 
 Magic's own generators draw every transistor. The photodiode is painted as an `ndiode` junction with one contact, because the kit's diode generator covers the whole junction with contacts and local interconnect, which would block the light.
 
@@ -255,13 +256,13 @@ For `pwm_array16` the row line between the two straps is 18 cells of 26.62 um, 1
 
 | Line | `pwm_tile4` total (fF) | `pwm_array8` total (fF) | `pwm_array16` total (fF) | `pwm_array16` per row (fF) | of which to the neighbouring read lines in `pwm_array16` (fF) |
 |---|---|---|---|---|---|
-| RBL0 | 31.7 | 53.2 | 96.3 | 6.02 | 48.1 |
-| RBL1 | 38.7 | 65.1 | 117.9 | 7.37 | 94.2 |
-| RBL2 | 39.0 | 65.6 | 118.8 | 7.43 | 94.4 |
-| RBL3 | 31.8 | 53.6 | 97.3 | 6.08 | 48.1 |
-| PRDY | 33.0 | 55.7 | 101.2 | 6.33 | 0 |
+| RBL0 | 31.8 | 53.4 | 96.6 | 6.04 | 48.1 |
+| RBL1 | 38.8 | 65.3 | 118.2 | 7.38 | 94.2 |
+| RBL2 | 39.1 | 65.8 | 119.2 | 7.45 | 94.4 |
+| RBL3 | 32.0 | 54.1 | 98.2 | 6.13 | 48.1 |
+| PRDY | 33.3 | 56.2 | 102.1 | 6.38 | 0 |
 
-A 16-row column therefore loads each read line with 96 to 119 fF of wiring, close to the 122 fF (100 fF plus 22 fF for the shield) that the pixel benches assume. Most of it is coupling between adjacent read lines, which run 0.3 um apart, about 47 fF between each pair in a 16-row column. Because the precharge is off during RMRE, a read line whose cell holds a 0 floats while its neighbours discharge. In a 16-row column RBL1 falls by about 1.3 V when RBL0 swings fully and by about 2.6 V when RBL0 and RBL2 both do, which crosses the VDD/2 sense threshold. This is listed in `signoff/pending` as `rhips:case:read_line_coupling`, and the read benches must run on the extracted lines.
+These figures were measured with `python3 -m rhips.measure.lines` on the layout of this change. A 16-row column therefore loads each read line with 97 to 119 fF of wiring, close to the 122 fF (100 fF plus 22 fF for the shield) that the pixel benches assume. Most of it is coupling between adjacent read lines, which run 0.3 um apart, about 47 fF between each pair in a 16-row column. Because the precharge is off during RMRE, a read line whose cell holds a 0 floats while its neighbours discharge. In a 16-row column RBL1 falls by about 1.3 V when RBL0 swings fully and by about 2.6 V when RBL0 and RBL2 both do, which crosses the VDD/2 sense threshold. This is listed in `signoff/pending` as `rhips:case:read_line_coupling`, and the read benches must run on the extracted lines.
 
 ### Sign-off
 
@@ -349,6 +350,37 @@ These come from the sign-off's offset runs on commit 7bd8c4a. The sizer's model 
 
 The sizer's check keeps its own deck of 30 pixels in one run (`rhips/reference.py`), because 30 runs of one pixel at each of three corners would add about 90 ngspice starts to `rhips size --verify`.
 
+### Code error
+
+The command bench `code` (`python3 -m rhips.measure.code`) first runs `benches/pd_node.sp` on the extracted pixel and takes the charge Q from VDD to VREF and the dark current at mid-swing, and runs `benches/dark_pixel.sp` for 4 us to print the reset kick. It then sets nine targets and prints them with their photocurrents before any run starts. Eight targets are spread logarithmically from step 2 to step 3999, each crossing ideally in the middle of its step, with the photocurrent I = Q / t - I_dark. A negative photocurrent fails the bench. The ninth, at step 4085, has the bus at 1111 (the low nibble of gray(4085)), and a fired pixel's R0 read path (select and read devices with the storage node at VDD) pulls PRDY low in the scan slot of row 5 of a 16-row column, 0.7 us before the crossing.
+
+Each target is a run of its own of `benches/code.sp`, which holds the pixel in row 0 of a two-row frame that `rhips stimulus` writes, with its R0 scans, precharge and readout. A run's frame ends at the end of the cycle that holds its target, so its last R0 scan and its readout follow right after it, and the bench says so in what it prints. The word is decoded from the read lines with `rhips/frame.py` and the code model of `rhips/gray.py`. A pixel that did not fire within its run reads back dark, which decodes to step 4095, so a slow comparator fails the row on a decoded error.
+
+The light is a current source on PD that turns off as WWL falls, or as PD reaches 0.6 V below VREF, whichever comes first. The word is frozen once WWL falls, so the light after it changes nothing that is read, and a comparator too slow to fire by then still sees 0.6 V of overdrive and fires later. A light left on drove PD below ground and stopped runs on a timestep too small.
+
+The deck sets `reltol` to 1e-4, `chgtol` to 1e-15 and `gmin` to 1e-18, with a largest step of 50 ns and a breakpoint every 5 ns across the RST_B edge. With `chgtol` at its default of 1e-14 the WWL fall of the step-1350 target moved by 0.25 us against 1e-16, and at 1e-15 by 23 ns, while the run took a third less time than at 1e-16.
+
+| Figure | Meaning |
+|---|---|
+| `error_lsb` | largest distance of a decoded step from its target, judged by the row `code` |
+| `error_nodark_lsb` | the same against the step at which the light alone would cross, Q / I |
+| `kick_mv` | PD minus VDD of a dark pixel 1.2 us after RST_B starts to rise |
+| a line per target | the crossing of VREF and the WWL fall in frame time, the R0 cycle and nibble read, the decoded step and its error |
+
+The errors below come from `signoff sim signoff/pwm_pixel.toml code -j 3` on the working tree of commit b008e4e with this bench and the reordered row lines, on six cores, with the step-4085 target then run on a 16-row frame (218 s at tt); it now runs on the two-row frame with one row-5 read, in 116 s. The row is met at every corner.
+
+| Corner | step 2 | step 6 | step 18 | step 52 | step 154 | step 456 | step 1350 | step 3999 | step 4085 | `error_lsb` | kick (mV) | run (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 27 C | +0 | +0 | +1 | +1 | +1 | +1 | +1 | -1 | +0 | 1 | -0.383 | 391 |
+| ss 27 C | +0 | +0 | +1 | +1 | +1 | +1 | +1 | -1 | +0 | 1 | -0.426 | 378 |
+| ff 27 C | +0 | +0 | +1 | +1 | +1 | +1 | +1 | -1 | +0 | 1 | -0.337 | 374 |
+
+The longest target was compared once with a run at half the largest step (25 ns) at tt and 27 C: PD crossed VREF at 4082.805 against 4082.876 us, WWL fell at 4085.177 against 4085.214 us, and both decoded step 4085 (runs of that target alone on the same working tree, before the light's PD floor was added, which does not act at that target).
+
+`make code-report` (`python3 -m rhips.measure.code_report`) writes `doc/code_check.md`, the code-error model's prediction beside the bench for every target and corner. The two differ by more than 1 LSB at steps 3999 and 4085, where the model predicts +2 (`rhips:case:code_model`).
+
+The tail fault is planted against this row as well (`tail_tenfold_code`). With it, the tt corner decoded steps 2, 52 and 3999 as 3, 55 and dark (4095), errors of +1, +3 and +96, in a run of those three targets on the faulted copy.
+
 ### Supply current
 
 `benches/current.sp` includes the frame stimulus of two rows and holds a dark pixel in row 0 and a bright one in row 1 of one column. The bright pixel has 160 nA of light from frame t = 0 to 2.25 us and fires at 1.6 to 2.1 us (sign-off runs on commit 7bd8c4a). Its light then ends, because light left on forward-biased PD and stopped the run at ss on a timestep too small (`rhips:case:light_stall`). A third pixel is held in the fired state with PD set by a source, at VREF - 0.5 V for the sizer's check and then swept from ground to 10 mV below VREF. Each pixel's VDD runs through an ammeter of its own, so the bias reference, the bus and the read lines are not counted. The run covers the reset and the first 32 steps. Its last whole cycle (frame 16 to 32 us) gives the static current, which fills the rest of the 4098 us frame (2 us of reset and 4096 steps):
@@ -396,7 +428,7 @@ At 85 C it also runs `benches/dark_pixel.sp`, a dark pixel released from a 2 us 
 | ss | 3.657 | 3.648 | 275.9 | 124.2, 172.7 |
 | ff | 2.847 | 2.837 | 212.3 | 95.4, 134.5 |
 
-These come from the sign-off's dark runs on commit 7bd8c4a. The kit's photodiode leaks the same at every corner (75.2 pA at mid-swing at 85 C, and 286 fA at 27 C for the drawn 135 um2), so the corners differ only in capacitance. A dark pixel at 85 C therefore fires after 2.8 ms at ff, before the frame ends, and the stretch row `dark_hot` is not met. At 27 C the crossing is 750 to 950 ms, and at -40 C the dark current is about 0.02 fA, at the solver's resolution, so the crossing of about 1e7 ms is an order of magnitude only. The transient lands within 0.05 % of the integral taken from its level after the reset kick, which is -5.5 to -7.1 mV in the transient (`rhips:case:extracted_kick`).
+These come from the sign-off's dark runs on commit 7bd8c4a. The kit's photodiode leaks the same at every corner (75.2 pA at mid-swing at 85 C, and 286 fA at 27 C for the drawn 135 um2), so the corners differ only in capacitance. A dark pixel at 85 C therefore fires after 2.8 ms at ff, before the frame ends, and the stretch row `dark_hot` is not met. At 27 C the crossing is 750 to 950 ms, and at -40 C the dark current is about 0.02 fA, at the solver's resolution, so the crossing of about 1e7 ms is an order of magnitude only. The transient lands within 0.05 % of the integral taken from its level after the reset kick, which was -5.5 to -7.1 mV in the transient on that commit, before the row lines were reordered (see "The pixel").
 
 ### Hand checks
 
