@@ -7,7 +7,7 @@ from rhips.measure import code_report
 
 
 def test_log_gives_every_target(repo_root):
-    runs, kick = code_report.read_runs(repo_root / "tests" / "cases" / "code_runs" / "tt" / "command.log")
+    runs, kick = code_report.read_runs(repo_root / "tests" / "cases" / "code_tt_command.txt")
     assert runs == {2: (2, 0), 3999: (3989, -10)}
     assert kick == pytest.approx(-5.847e-3)
 
@@ -24,7 +24,7 @@ def test_missing_log_fails(tmp_path):
 ])
 def test_garbled_or_cut_log_fails(repo_root, tmp_path, edit, says):
     log = tmp_path / "command.log"
-    log.write_text(edit((repo_root / "tests" / "cases" / "code_runs" / "tt" / "command.log").read_text()))
+    log.write_text(edit((repo_root / "tests" / "cases" / "code_tt_command.txt").read_text()))
     with pytest.raises(RhipsError, match=says):
         code_report.read_runs(log)
 
