@@ -367,17 +367,17 @@ The deck sets `reltol` to 1e-4, `chgtol` to 1e-15 and `gmin` to 1e-18, with a la
 | `kick_mv` | PD minus VDD of a dark pixel 1.2 us after RST_B starts to rise |
 | a line per target | the crossing of VREF and the WWL fall in frame time, the R0 cycle and nibble read, the decoded step and its error |
 
-The errors below come from `signoff sim signoff/pwm_pixel.toml code -j 3` on the working tree of commit b008e4e with this bench and the reordered row lines, on six cores, with the step-4085 target then run on a 16-row frame (218 s at tt); it now runs on the two-row frame with one row-5 read, in 116 s. The row is met at every corner.
+The errors below come from the sign-off's code runs in `.ci/run` on a clean clone of commit 7e573f5, on two cores. The row is met at every corner.
 
 | Corner | step 2 | step 6 | step 18 | step 52 | step 154 | step 456 | step 1350 | step 3999 | step 4085 | `error_lsb` | kick (mV) | run (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 27 C | +0 | +0 | +1 | +1 | +1 | +1 | +1 | -1 | +0 | 1 | -0.383 | 391 |
-| ss 27 C | +0 | +0 | +1 | +1 | +1 | +1 | +1 | -1 | +0 | 1 | -0.426 | 378 |
-| ff 27 C | +0 | +0 | +1 | +1 | +1 | +1 | +1 | -1 | +0 | 1 | -0.337 | 374 |
+| tt 27 C | +0 | +0 | +1 | +1 | +1 | +1 | +1 | -1 | +0 | 1 | -0.383 | 239 |
+| ss 27 C | +0 | +0 | +1 | +1 | +1 | +1 | +1 | -1 | +0 | 1 | -0.426 | 229 |
+| ff 27 C | +0 | +0 | +1 | +1 | +1 | +1 | +1 | -1 | +0 | 1 | -0.337 | 245 |
 
 The longest target was compared once with a run at half the largest step (25 ns) at tt and 27 C: PD crossed VREF at 4082.805 against 4082.876 us, WWL fell at 4085.177 against 4085.214 us, and both decoded step 4085 (runs of that target alone on the same working tree, before the light's PD floor was added, which does not act at that target).
 
-`make code-report` (`python3 -m rhips.measure.code_report`) writes `doc/code_check.md`, the code-error model's prediction beside the bench for every target and corner. The two differ by more than 1 LSB at steps 3999 and 4085, where the model predicts +2 (`rhips:case:code_model`).
+`make code-report` (`python3 -m rhips.measure.code_report`) writes `doc/code_check.md` (the committed one from the same run), the code-error model's prediction beside the bench for every target and corner. The two differ by more than 1 LSB at steps 3999 and 4085, where the model predicts +2 (`rhips:case:code_model`).
 
 The tail fault is planted against this row as well (`tail_tenfold_code`). With it, the tt corner decoded steps 2, 52 and 3999 as 3, 55 and dark (4095), errors of +1, +3 and +96, in a run of those three targets on the faulted copy.
 
@@ -447,18 +447,32 @@ These come from the sign-off's dark runs on commit 7bd8c4a. The kit's photodiode
 
 ## Run times
 
-These were measured on 2026-12-22 on a machine of the project's kind, with every run held to two cores by `taskset -c 0,1`, in `.ci/run` on a clean clone of commit e036759 with an empty HOME, unless the row says otherwise.
+These were measured on 2026-12-23 in `.ci/run` on a clean clone of commit 7e573f5 with an empty HOME, held to two cores by `taskset -c 0,1`, on an 8-core machine of the project's kind whose other cores ran other work.
 
-| Step | Time | Run |
-|---|---|---|
-| `make cells` from an empty `build/` | 8.7 s | `.ci/run` |
-| Unit tests | 198 s | `.ci/run`, 185 tests |
-| `rhips models --check` | 507 s | `.ci/run`, of which 491 s are its 60 reference simulations |
-| `make tables-rebuilt` | 228 s | `.ci/run`, 19 ngspice runs |
-| `make tables` | 91 s on eight cores | `rhips tables --jobs 8` in the working tree of commit e036759, on an 8-core machine; on two cores it is the `make tables-rebuilt` run above |
-| Whole `signoff run signoff/pwm_pixel.toml` | about 20 s | `.ci/run`, after the tables, ending SIGNOFF OPEN |
-| `.ci/run` | 977 s | the whole CI job |
-| `.ci/run` with the sizer | 1060 s | the whole CI job on a clean clone of commit c00be01, green |
-| `rhips size` | 66 s and 80 s | `.ci/run` on clean clones of commits f7bfc8c and c00be01, as `make sizing-rebuilt` |
-| `rhips size --verify` | 279 s and 437 s on 2 jobs | `.ci/run` on clean clones of commits f7bfc8c and c00be01, as `make size-verify`, 39 reference runs; the second shared the machine with other work |
-| Sign-off faults check | 119 s and 157 s | `.ci/run` on clean clones of commits f7bfc8c and c00be01, both faults caught; its `rhips size --verify --only retention` runs on 2 jobs |
+| Step | Time |
+|---|---|
+| `make cells` | 9.7 s |
+| Unit tests | 222 s, 519 tests and one listed miss |
+| `rhips size --verify` (`make size-verify`) | 202 s on 2 jobs |
+| `make tables-rebuilt` | 107 s |
+| `make sizing-rebuilt` | 220 s |
+| Sign-off drc | 186 s |
+| Sign-off lvs and pex, sharing one extraction | 195 s |
+| Sign-off spec | 790 s |
+| Sign-off faults check, four faults caught | 817 s |
+| `.ci/run` | 2377 s, green, ending SIGNOFF OPEN |
+
+The spec check's benches took, as each printed its own run time (ngspice's elapsed time, or `run_s` for a command bench):
+
+| Bench | Runs | Each | All |
+|---|---|---|---|
+| `retention` | 9 | 19 to 46 s | 235 s |
+| `retention_lit` | 3 | 18 to 20 s | 57 s |
+| `retention_mismatch` | 1 | 20 s | 20 s |
+| `current` | 9 | 2 to 5 s | 31 s |
+| `delay` | 9 | 11 to 14 s | 108 s |
+| `offset` (30 samples at tt, ss and ff) | 90 | 1 to 2 s | 140 s |
+| `dark` | 3 | 2 s | 5 s |
+| `code` | 3 | 229 to 245 s | 714 s |
+
+The faults check repeats the delay and code rows at every corner on the faulted copy, so the code bench costs about 24 minutes of one core in CI, about half of which the two cores share.
