@@ -475,4 +475,4 @@ The spec check's benches took, as each printed its own run time (ngspice's elaps
 | `dark` | 3 | 2 s | 5 s |
 | `code` | 3 | 229 to 245 s | 714 s |
 
-The faults check repeats the delay and code rows at every corner on the faulted copy, so the code bench costs about 24 minutes of one core in CI, about half of which the two cores share.
+The faults check repeats the delay and code rows at every corner on the faulted copy, so the code bench takes about 24 minutes of core time in CI, about 12 minutes of wall time on two cores.
