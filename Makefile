@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/pwm_pixel.toml
 
 .PHONY: all cells netlist stimulus tables tables-rebuilt size sizing-rebuilt size-verify models models-check test \
-	unit signoff lines retention-full current-full code-report pending clean
+	unit signoff lines column-load retention-full current-full code-report pending clean
 
 all: cells tables-rebuilt sizing-rebuilt size-verify signoff
 
@@ -51,6 +51,9 @@ lines: cells
 	signoff extract $(CONFIG) pwm_tile4 pwm_array8 pwm_array16
 	$(PYTHON) -m rhips.measure.lines build/extracted/pwm_tile4.spice build/extracted/pwm_array8.spice \
 		build/extracted/pwm_array16.spice
+
+column-load: lines
+	$(PYTHON) -m rhips.measure.lines build/extracted/pwm_array16.spice --column-load benches/tile4_column_load.spice
 
 # Runs outside CI on the extracted pixel, whose results the README records
 retention-full: cells

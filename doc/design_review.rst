@@ -165,7 +165,7 @@ The held read-line precharge and the ``bus_charge`` row were given to a fresh re
      - medium
      - The row is taken on a lone pixel, while in an array the neighbour's PD, COMP, FIRED, WWL and storage nodes, the next column's PRDY and the next row's RRRE can move 3.3 V during integration.
      - Take the row on the centre pixel of the extracted ``pwm_tile4``.
-     - Open, pending row ``rhips:case:bus_coupling``, which waits for the tiler.
+     - Project row ``bus_charge_tile`` (``python3 -m rhips.measure.coupling --tile``). The far coupling of RR1 stays open in ``rhips:case:bus_coupling``.
    * - RR3
      - medium
      - The charge from VDD to VREF is 233.4 fC at tt, 265.2 fC at ss and 198.5 fC at ff (``decks/pd_charge.cir``), so 1 LSB at ff is 49.5 aC at step 4010 and 48.6 aC at step 4085, the last step with nibble 1111. A 51 aC bound is more than 1 LSB there.
@@ -175,7 +175,7 @@ The held read-line precharge and the ``bus_charge`` row were given to a fresh re
      - medium
      - The code bench's last target, step 3999, has nibble 0000, so the bus is never seen at its worst, and a pixel with 2 us of timing error at step 3999 can be 3 LSB off at step 4085.
      - The code bench adds a target at step 4085 with the bus at 1111 and PRDY pulled low by another row just before the crossing.
-     - Not written yet: pending row ``rhips:bench:code``.
+     - The step-4085 target of the code bench (row ``code``).
    * - RR5
      - low
      - A precharge that turns on as RMRE falls pulls a line that a stored 1 is discharging back to VDD by the end of the fall, so a sense there reads 0 (``decks/read_edge.cir``).

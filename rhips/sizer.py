@@ -35,8 +35,8 @@ OFFSET_SHARE = 0.8
 CODE_TARGET = 2.0
 MISMATCH_SIGMAS = 3.3
 
-# Read line of a 16-row column: the bench's 100 fF and 1.4 fF of light shield per pixel
-COLUMN_LOAD = 100e-15 + 16 * 1.4e-15
+# Read line of a 16-row column, the largest wiring that make lines extracts from pwm_array16
+COLUMN_LOAD = 121.2e-15
 
 # Wiring of the comparator's two high-impedance nodes, scaled from the first-pass
 # pixel's extraction (stage 1 2.51 fF, COMP 7.34 fF) by the route lengths

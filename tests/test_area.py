@@ -79,8 +79,28 @@ def test_floorplan_takes_under_a_millisecond(repo_root):
 def test_first_pass_sizes_fit_the_first_outline():
     plan = area.floorplan(start_sizing())
     print(f"\n{plan.width_um:.3f} x {plan.height_um:.3f} um, slack {plan.slack}", flush=True)
-    assert (plan.width_um, plan.height_um) == pytest.approx((27.0, 30.5))
+    assert (plan.width_um, plan.height_um) == pytest.approx((28.32, 30.5))
     assert plan.fits
+
+
+@pytest.mark.parametrize("name", SIZINGS)
+def test_read_shields_clear_the_read_lines(repo_root, name):
+    plan = area.plan(load_sizing(repo_root / name))
+    lines = sorted(plan.columns[line] for line in ("RBL0", "RBL1", "RBL2", "RBL3"))
+    others = [x for net, x in plan.columns.items() if not net.startswith("RBL")]
+    half_line, half_shield = 20, area.READ_SHIELD_WIDTH // 2
+    clearances = []
+
+    # Check one shield in each gap, 0.3 um from both lines, and none elsewhere
+    for left, right in zip(lines, lines[1:]):
+        shields = [x for x in plan.read_shields if left < x < right]
+        assert len(shields) == 1, f"{len(shields)} shields between read lines at {left} and {right}"
+        clearances += [shields[0] - half_shield - left - half_line, right - half_line - shields[0] - half_shield]
+    assert len(plan.read_shields) == len(lines) - 1
+    assert all(not lines[0] < x < lines[-1] for x in others)
+    print(f"\n{name}: shield to read line {min(clearances) / UNITS_PER_UM:.3f} to "
+          f"{max(clearances) / UNITS_PER_UM:.3f} um", flush=True)
+    assert min(clearances) >= 0.3 * UNITS_PER_UM
 
 
 def test_committed_sizing_fits(repo_root):
@@ -106,7 +126,7 @@ def test_wide_memory_is_refused_by_name(repo_root, tmp_path):
 
 def test_tall_comparator_is_refused_by_name(repo_root, tmp_path):
     sizing = load_sizing(repo_root / "sizing" / "pwm_pixel.toml")
-    devices = dict(sizing.devices, pair=Size(8.4, 2.0))
+    devices = dict(sizing.devices, load=Size(8.4, 2.0))
     tall = Sizing(devices=devices, photodiode_side=sizing.photodiode_side, source=sizing.source)
     with pytest.raises(RhipsError, match="comparator_height") as error:
         pixel_layout.build(tall, tmp_path)

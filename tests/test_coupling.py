@@ -296,18 +296,6 @@ def extracted_tile(tmp_path_factory):
     return netlist
 
 
-def couplings_of(netlist, victim):
-    """Summed capacitance in farads from every other net to the victim."""
-    totals = {}
-    for raw in netlist.read_text().splitlines():
-        fields = raw.split()
-        if len(fields) < 4 or not fields[0].lower().startswith("c") or victim not in fields[1:3]:
-            continue
-        other = fields[2] if fields[1] == victim else fields[1]
-        totals[other] = totals.get(other, 0.0) + parse_value(fields[3], netlist.name)
-    return totals
-
-
 def foreign(net):
     """A net that the lone pixel's extraction does not hold: another pixel's, or another row's or column's line."""
     if net in GLOBAL_NETS or net.startswith(f"{CENTRE}_"):
@@ -316,7 +304,7 @@ def foreign(net):
 
 
 def test_tile_neighbours_keep_off_centre_photodiode(extracted_tile, charge_limit):
-    totals = couplings_of(extracted_tile, f"{CENTRE}_pd")
+    totals = coupling.couplings_to(extracted_tile, f"{CENTRE}_pd")
     outside = {net: farads for net, farads in totals.items() if foreign(net)}
     for net, farads in sorted(outside.items(), key=lambda item: -item[1]):
         print(f"{net} to {CENTRE}_pd: {farads * 1e18:.2f} aF", flush=True)
@@ -328,10 +316,70 @@ def test_tile_neighbours_keep_off_centre_photodiode(extracted_tile, charge_limit
 
 
 def test_tile_reset_lines_balance_on_vbn(extracted_tile):
-    totals = couplings_of(extracted_tile, "VBN")
+    totals = coupling.couplings_to(extracted_tile, "VBN")
     reset = {kind: sum(farads for net, farads in totals.items() if re.fullmatch(rf"{kind}_\d+", net))
              for kind in ("RST", "RST_B")}
     print(f"\nVBN of pwm_tile4: RST {reset['RST'] * 1e15:.3f} fF, RST_B {reset['RST_B'] * 1e15:.3f} fF",
           flush=True)
     assert reset["RST"] > 0 and reset["RST_B"] > 0
     assert abs(reset["RST"] - reset["RST_B"]) <= TILE_PIXELS * RESET_BALANCE_LIMIT
+
+
+# Centre pixel of the tile
+
+TILE_CASE = """\
+* tile coupling case
+.subckt pwm_tile4 VDD VSS
+Cw1 D0_1 xpixel_1_1_pd 2e-18
+Cw2 xpixel_1_1_pd RST_1 5e-17
+Cw3 xpixel_1_1_sn0 xpixel_1_1_pd 1e-18
+Cw4 xpixel_1_1_comp xpixel_1_1_pd 8e-17
+Cw5 xpixel_1_1_pd xpixel_2_1_fired 3e-18
+Cw6 xdummy_0_1_comp xpixel_1_1_pd 4e-18
+Cw7 VBN xpixel_1_1_pd 5e-16
+Cw8 CCLK_2 xpixel_1_1_pd 1e-18
+Cw9 D0_1 xpixel_1_1_pd 1e-18
+.ends
+"""
+
+
+@pytest.mark.parametrize("net, moves", [
+    ("D0_1", True), ("CCLK_0", True), ("RRRE_3", True), ("PRDY_2", True),
+    ("RST_1", False), ("RST_B_1", False), ("RMRE_1", False), ("RBL3_1", False), ("VBN", False), ("VDD", False),
+    ("xpixel_1_1_sn2", True), ("xpixel_1_1_comp", False), ("xpixel_1_1_pd", False),
+    ("xpixel_0_1_comp", True), ("xpixel_2_2_pd", True), ("xdummy_0_1_comp", False),
+])
+def test_moving_nets_of_the_tile(net, moves):
+    assert coupling.moves_in_tile(net) is moves
+
+
+def test_centre_charge_by_hand(tmp_path):
+    path = tmp_path / "tile.spice"
+    path.write_text(TILE_CASE)
+    totals = coupling.centre_couplings(path)
+    # D0_1 twice (3 aF), SN0 1 aF, the neighbour's FIRED 3 aF and CCLK_2 1 aF, each swinging 3.3 V
+    assert totals == pytest.approx({"D0_1": 3e-18, "xpixel_1_1_sn0": 1e-18, "xpixel_2_1_fired": 3e-18,
+                                    "CCLK_2": 1e-18}, rel=1e-12)
+    assert coupling.coupled_charge(totals) == pytest.approx(3.3 * 8e-18, rel=1e-12)
+
+
+def test_tile_without_the_centre_fails(tmp_path):
+    path = tmp_path / "tile.spice"
+    path.write_text(TILE_CASE.replace("xpixel_1_1_pd", "xpixel_1_2_pd"))
+    with pytest.raises(RhipsError, match="no net xpixel_1_1_pd"):
+        coupling.centre_couplings(path)
+
+
+def test_tile_with_a_garbled_value_fails(tmp_path):
+    path = tmp_path / "tile.spice"
+    path.write_text(TILE_CASE.replace("3e-18", "3x-18"))
+    with pytest.raises(RhipsError, match="can't read capacitance"):
+        coupling.centre_couplings(path)
+
+
+def test_extracted_tile_prints_the_centre_charge(extracted_tile, capsys, charge_limit):
+    assert coupling.main(["--tile", str(extracted_tile)]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    value = float(printed.split("centre_pd_ac = ")[1].split()[0])
+    assert 0 <= value <= charge_limit

@@ -9,6 +9,7 @@ from rhips.bench import header, pixel, supplies, write_netlist
 from rhips.devices import PFET, VDD
 from rhips.errors import RhipsError
 from rhips.gray import gray
+from rhips.measure import pattern
 
 HALF = VDD / 2
 ONE = 0.2
@@ -170,7 +171,7 @@ def test_missing_table(tmp_path):
 
 # Schematic pixel
 
-# As in the smoke test, 19 nA fires the pixel in step 12, and the light goes off at the first cycle boundary
+# As in the smoke test, 19 nA fires the pixel near step 12, and the light goes off at the first cycle boundary
 PHOTOCURRENT = 19e-9
 LIGHT_OFF = 16e-6
 LINE_LOAD = 100e-15
@@ -193,11 +194,18 @@ def test_pixel_through_frame(tmp_path, repo_root):
         deck += [f"xpch_{node.lower()} {node} {gate} VDD VDD {PFET} {PRECHARGE_DEVICE}",
                  f"cload_{node.lower()} {node} 0 {LINE_LOAD:g}"]
     deck += [f".tran 10n {stimulus.sim_time(schedule.end):.10g} 0 20n",
+             f".meas tran wwl_fall when v(xdut.wwl)={VDD / 2:g} fall=1",
              ".control", "run", *frame.wrdata_lines("lines.txt", 1), ".endc", ".end", ""]
-    spice.run("\n".join(deck), "frame_pixel", tmp_path)
+    figures = spice.run("\n".join(deck), "frame_pixel", tmp_path, expect=["wwl_fall"])
 
+    # Expect the step in which WWL fell, or either neighbour within 30 ns of a change of the word
+    fall = figures["wwl_fall"] - stimulus.sim_time(0.0)
+    steps = pattern.candidate_steps(fall, STEPS)
     pixels = frame.decode_table(tmp_path / "frame_pixel" / "lines.txt", schedule, 1)
     for decoded in pixels:
         print(decoded)
-    assert (pixels[0].cycle, pixels[0].nibble, pixels[0].step, pixels[0].dark) == (0, gray(12) & 15, 12, False)
+    print(f"WWL fell at {fall * 1e6:.3f} us, which stores step {' or '.join(map(str, steps))}", flush=True)
+    assert 10 <= math.floor(fall / stimulus.STEP) <= 14
+    assert pixels[0].step in steps and (pixels[0].cycle, pixels[0].dark) == (0, False)
+    assert pixels[0].nibble == gray(pixels[0].step) & 15
     assert pixels[1].dark

@@ -13,7 +13,7 @@ from rhips.stimulus import (CYCLE_STEPS, EDGE, STEP, bus_sources, cclk_source, e
 LINE_LOAD = 100e-15
 PRECHARGE_DEVICE = "w=1 l=0.5"
 
-# PD swings 2 V on about 0.12 pF, so 19 nA fires the pixel in step 12 (nibble 1010)
+# PD swings 2 V on about 0.12 pF, so 19 nA fires the pixel near step 12
 PHOTOCURRENT = 19e-9
 
 # Turn the light off at the first cycle boundary, well after the fire. Left on, it

@@ -10,7 +10,7 @@ from rhips.array import netlist, supply
 from rhips.errors import RhipsError
 
 # Drawn pixel and strap, in um
-PIXEL = (26.62, 30.5)
+PIXEL = (28.13, 30.5)
 ROW_WIDTH = 0.3
 STRAP_WIDTH = 2.0
 VIA_LENGTH = 1.8
@@ -75,17 +75,17 @@ def test_hand_figure_16x16():
     found = supply.worst(16, 16, *PIXEL, ROW_WIDTH, STRAP_WIDTH, VIA_LENGTH)
     print(f"\n16 x 16: path {found.path_ohm:.2f} ohm, drop {1e3 * found.drop_v:.3f} mV", flush=True)
 
-    # 18 cells of 26.62 um on a 0.3 um metal-3 line at 0.047 ohm/sq is 75.07 ohm, half of it
+    # 18 cells of 28.13 um on a 0.3 um metal-3 line at 0.047 ohm/sq is 79.33 ohm, half of it
     # to the middle; 18 rows of 30.5 um on a 2 um metal-2 strap at 0.125 ohm/sq is 34.31 ohm;
     # four via2 cuts of 3.41 ohm
-    assert found.row_ohm == pytest.approx(37.54, abs=0.01)
+    assert found.row_ohm == pytest.approx(39.66, abs=0.01)
     assert found.strap_ohm == pytest.approx(34.31, abs=0.01)
     assert found.via_ohm == pytest.approx(0.8525, abs=1e-4)
-    assert found.path_ohm == pytest.approx(72.70, abs=0.02)
+    assert found.path_ohm == pytest.approx(74.83, abs=0.02)
 
-    # 3.24 uA per row sags 30.4 uV, 1.62 uA through the via is 1.4 uV, and 29.16 uA
+    # 3.24 uA per row sags 32.1 uV, 1.62 uA through the via is 1.4 uV, and 29.16 uA
     # up the strap drops 500.2 uV at its foot
-    assert found.drop_v == pytest.approx(532.0e-6, rel=1e-3)
+    assert found.drop_v == pytest.approx(533.8e-6, rel=1e-3)
 
 
 @pytest.mark.parametrize("rows, cols", [(2, 2), (4, 4), (8, 8), (16, 16), (3, 12)])
@@ -106,15 +106,15 @@ def test_hand_figure_16x16_one_strap():
     found = supply.worst(16, 16, *PIXEL, ROW_WIDTH, STRAP_WIDTH, VIA_LENGTH, straps=1)
     print(f"\n16 x 16, one strap: path {found.path_ohm:.2f} ohm, drop {1e3 * found.drop_v:.3f} mV", flush=True)
 
-    # The whole 75.07 ohm row lies between the far pixel and the one strap, which
+    # The whole 79.33 ohm row lies between the far pixel and the one strap, which
     # is the same 34.31 ohm as before and the same via2
-    assert found.row_ohm == pytest.approx(75.07, abs=0.01)
+    assert found.row_ohm == pytest.approx(79.33, abs=0.01)
     assert found.strap_ohm == pytest.approx(34.31, abs=0.01)
-    assert found.path_ohm == pytest.approx(110.23, abs=0.02)
+    assert found.path_ohm == pytest.approx(114.49, abs=0.02)
 
-    # 3.24 uA per row sags 121.6 uV at the far end, 3.24 uA through the via is 2.8 uV,
+    # 3.24 uA per row sags 128.5 uV at the far end, 3.24 uA through the via is 2.8 uV,
     # and 58.32 uA up the one strap drops 1000.6 uV at its foot
-    assert found.drop_v == pytest.approx(1125.0e-6, rel=1e-3)
+    assert found.drop_v == pytest.approx(1131.8e-6, rel=1e-3)
 
 
 @pytest.mark.parametrize("rows, cols", [(2, 2), (8, 8), (16, 16), (3, 12)])
@@ -161,7 +161,7 @@ def test_standard_arrays_print_the_readme_figures(repo_root, tmp_path, capsys):
     output = capsys.readouterr().out
     print(f"\n{output}", flush=True)
     assert code == 0
-    assert printed_supply(output) == {"4 x 4": (24.8, 0.022), "8 x 8": (40.8, 0.096), "16 x 16": (72.7, 0.532)}
+    assert printed_supply(output) == {"4 x 4": (25.5, 0.023), "8 x 8": (42.0, 0.096), "16 x 16": (74.8, 0.534)}
     assert output.count("through the left and right straps: middle pixel") == 3
 
 
@@ -177,6 +177,6 @@ def test_tiling_with_one_strap_column_prints_one_strap(repo_root, tmp_path, monk
     straps = re.findall(r"^xstrap_(\w+)_\d+ ", (build / "spice" / "pwm_array16.spice").read_text(), re.M)
     assert straps == ["left"] * 18
 
-    # 110.2 ohm and 1.125 mV by hand, from test_hand_figure_16x16_one_strap on the drawn pixel
-    assert printed_supply(output) == {"16 x 16": (110.2, 1.125)}
+    # 114.5 ohm and 1.132 mV by hand, from test_hand_figure_16x16_one_strap on the drawn pixel
+    assert printed_supply(output) == {"16 x 16": (114.5, 1.132)}
     assert "through the left strap only: far pixel of the bottom row" in output

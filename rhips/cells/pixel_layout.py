@@ -6,7 +6,8 @@ from rhips.cells import comparator, fire_latch, gain_cell
 from rhips.errors import RhipsError
 from rhips.layout import DeviceLibrary, DeviceSpec, Layout, Rect, microns
 from rhips.magic import draw
-from rhips.models.area import HEIGHT, LATCH_SPACE, LATCH_Y, MEMORY_PITCH, MEMORY_TAP, MEMORY_Y, RESET_DIFF_X, plan
+from rhips.models.area import (HEIGHT, LATCH_SPACE, LATCH_Y, MEMORY_PITCH, MEMORY_TAP, MEMORY_Y, READ_SHIELD_WIDTH,
+                               RESET_DIFF_X, plan)
 
 # Row lines (metal 3), by y; WWL is the pixel's own track to the memory, and
 # CCLK and RRRE run level with the cycle register's gates. VBN and VREF lie
@@ -353,6 +354,11 @@ def build(sizing, build_folder, dummy=False):
             layout.label(net, "metal3", Rect(0, y - 30, 40, y + 30), port=True)
     for net in ("VSS", "VDD"):
         layout.contact("via2", columns[net], rows[net])
+
+    # Shield the read lines from each other, tied to the VSS row
+    for x in floor.read_shields:
+        layout.paint("metal2", Rect(x - READ_SHIELD_WIDTH // 2, 0, x + READ_SHIELD_WIDTH // 2, HEIGHT))
+        layout.contact("via2", x, rows["VSS"])
 
     # Guard the neighbours' photodiodes along the top edge
     for layer, (y, guard_width) in TOP_GUARDS.items():

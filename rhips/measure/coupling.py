@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -79,6 +80,61 @@ def couplings_to_victim(netlist_path, victim=VICTIM, lines=SWITCHING):
     return totals
 
 
+# Centre pixel of pwm_tile4, which has a pixel on every side
+TILE_CENTRE = "xpixel_1_1"
+
+# Lines of the tile that move while a pixel integrates, and the centre's own nodes that follow the bus
+TILE_MOVING = re.compile(r"(D\d|CCLK|RRRE|PRDY)_\d+")
+CENTRE_MOVING = ("sn0", "sn1", "sn2", "sn3", "snr")
+PIXEL_NET = re.compile(r"(xpixel_\d+_\d+)_(\w+)")
+
+
+def couplings_to(netlist_path, victim):
+    """Summed capacitance in farads from every other net of a flat netlist to the victim."""
+    netlist_path = Path(netlist_path)
+    if not netlist_path.is_file():
+        raise RhipsError(f"netlist {netlist_path} is missing")
+    totals, seen = {}, False
+    for number, raw in enumerate(netlist_path.read_text().splitlines(), start=1):
+        fields = raw.split()
+        if not fields or not fields[0].lower().startswith("c") or fields[0].startswith("*"):
+            seen = seen or victim in fields[1:]
+            continue
+        if len(fields) < 4:
+            raise RhipsError(f"{netlist_path}:{number}: capacitor line has no value")
+        if victim not in fields[1:3]:
+            continue
+        seen = True
+        other = fields[2] if fields[1] == victim else fields[1]
+        totals[other] = totals.get(other, 0.0) + parse_value(fields[3], f"{netlist_path}:{number}")
+    if not seen:
+        raise RhipsError(f"{netlist_path}: no net {victim}")
+    return totals
+
+
+def moves_in_tile(net, centre=TILE_CENTRE):
+    """A net of the tile that moves while the centre pixel integrates.
+
+    The data bus, CCLK, the R0 scans and PRDY move, and so does every node of another pixel,
+    which may fire at any time. The centre's own storage nodes follow the bus. The supplies,
+    the biases, the reset lines (which move before integration starts), RMRE and the held read
+    lines (which move only at the readout) and the dummies, which stay reset, do not.
+    """
+    if TILE_MOVING.fullmatch(net):
+        return True
+    match = PIXEL_NET.fullmatch(net)
+    if not match:
+        return False
+    if match.group(1) == centre:
+        return match.group(2) in CENTRE_MOVING
+    return True
+
+
+def centre_couplings(netlist_path, centre=TILE_CENTRE):
+    totals = couplings_to(netlist_path, f"{centre}_pd")
+    return {net: farads for net, farads in totals.items() if moves_in_tile(net, centre)}
+
+
 def coupled_charge(totals, swing=SWING):
     """Worst-sign charge in coulombs that the nets can couple between reset and crossing."""
     return swing * sum(totals.values())
@@ -87,15 +143,27 @@ def coupled_charge(totals, swing=SWING):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rhips.measure.coupling")
     parser.add_argument("netlist", nargs="?", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--tile", action="store_true",
+                        help="judge the centre pixel of an extracted pwm_tile4 against every moving net around it")
     arguments = parser.parse_args(argv)
     try:
         if not arguments.netlist:
             raise RhipsError("no netlist given and SIGNOFF_NETLIST is not set")
-        totals = couplings_to_victim(arguments.netlist)
-        line, value = worst_line(totals)
+        if arguments.tile:
+            totals = centre_couplings(arguments.netlist)
+            line, value = worst_line(totals) if totals else ("none", 0.0)
+        else:
+            totals = couplings_to_victim(arguments.netlist)
+            line, value = worst_line(totals)
     except RhipsError as error:
         print(f"coupling: error: {error}", file=sys.stderr)
         return 1
+    if arguments.tile:
+        for name, farads in sorted(totals.items(), key=lambda item: -item[1]):
+            print(f"{name} to {TILE_CENTRE}_pd: {farads * 1e18:.3f} aF")
+        print(f"largest {line if value > 0 else 'none'}")
+        print(f"centre_pd_ac = {coupled_charge(totals) * 1e18:.3f}")
+        return 0
     for name, farads in totals.items():
         print(f"{name.lower()}_pd_af = {farads * 1e18:.3f}")
     print(f"largest {line if value > 0 else 'none'}")

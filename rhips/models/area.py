@@ -43,13 +43,20 @@ WELL_SPACE = 410
 # photodiode route and the memory because the column holds them at VDD while
 # the pixel integrates. The data bus and PRDY, which move then, stay on the
 # far side of the memory.
-COLUMN_OFFSET = {"RBL3": 40, "RBL2": 140, "RBL1": 240, "RBL0": 340, "VSS": 1107, "VDD": 1230,
-                 "D0": 1712, "D1": 1812, "D2": 1912, "D3": 2012, "PRDY": 2112}
-MEMORY_OFFSET = 440
+COLUMN_OFFSET = {"RBL3": 40, "RBL2": 228, "RBL1": 416, "RBL0": 604, "VSS": 1371, "VDD": 1494,
+                 "D0": 1976, "D1": 2076, "D2": 2176, "D3": 2276, "PRDY": 2376}
+MEMORY_OFFSET = 704
+
+# A grounded metal-2 shield runs between each pair of adjacent read lines, 0.3 um
+# from both. A read line floats during RMRE, and with the lines 0.3 um apart and
+# nothing between them a 16-row column coupled 47 fF from each neighbour, enough
+# for two discharging neighbours to pull a line that holds a 0 below VDD/2.
+READ_SHIELD_OFFSET = (134, 322, 510)
+READ_SHIELD_WIDTH = 28
 
 # Right edge: COMP track beyond the columns, then the VREF and VBN drops,
 # clear of the comparator, and the shield spine
-COMP_OFFSET = 2275
+COMP_OFFSET = 2539
 VREF_SPACE = 155
 VREF_BEYOND_COMPARATOR = 50
 VBN_SPACE = 100
@@ -203,6 +210,7 @@ class Plan:
     origin: int
     latch_x: int
     columns: dict
+    read_shields: tuple
     memory_x: int
     comp_x: int
     vref_x: int
@@ -239,6 +247,7 @@ def plan(sizing):
 
     # Columns and memory from the origin
     columns = {net: origin + offset for net, offset in COLUMN_OFFSET.items()}
+    read_shields = tuple(origin + offset for offset in READ_SHIELD_OFFSET)
     memory_x = origin + MEMORY_OFFSET
     cell = gain_cell_outline(sizing)
     memory_right = memory_x + cell["width"]
@@ -268,8 +277,8 @@ def plan(sizing):
         "vdd_column": min(abs(pad - vdd) for pad in pads) - PAD_SPACE,
         "comparator_fingers": units(comparator.MAX_FINGERS * comparator.MAX_FINGER_WIDTH - largest),
     }
-    return Plan(width=width, height=HEIGHT, side=side, origin=origin, latch_x=latch_x,
-                columns=columns, memory_x=memory_x, comp_x=comp_x, vref_x=vref_x, vbn_x=vbn_x,
+    return Plan(width=width, height=HEIGHT, side=side, origin=origin, latch_x=latch_x, columns=columns,
+                read_shields=read_shields, memory_x=memory_x, comp_x=comp_x, vref_x=vref_x, vbn_x=vbn_x,
                 comparator_right=comparator_right, comparator_top=comparator_top, out_x=out_x,
                 memory_right=memory_right, slack=slack)
 

@@ -32,6 +32,7 @@ The Python packages are numpy (2 or later), scipy and klayout, and pytest for th
 | Netlist only | `make netlist` | `build/spice/*.spice` of the pixel, the dummy pixel, the strap and the three arrays |
 | Cells | `make cells` | the netlists above, `build/gds/*.gds` of the same cells, Magic views in `build/mag` |
 | Read-line load | `make lines` | extracted arrays in `build/extracted/` and the printed capacitance of one column's read lines |
+| Column load of the tile benches | `make column-load` | the committed `benches/tile4_column_load.spice`, from the extracted `pwm_array16` |
 | Device tables | `make tables` | the committed `tables/*.csv` |
 | Tables for sign-off | `make tables-rebuilt` | `build/tables/*.csv`, which sign-off compares with `tables/` |
 | Sizing | `make size` | the committed `sizing/pwm_pixel.toml` and `doc/sizing.md`, the printed derivation |
@@ -94,7 +95,7 @@ The memory cell and the front end are sized apart, because no row of one reads t
 
 | Row | Points | Held to | Why |
 |---|---|---|---|
-| `retention`, `retention0` | tt, ss, ff at 27 C and 3.0 V | 5 ms with the write device 3.3 sigma leakier than nominal and a 122 fF read line | sized at the low supply, for a mismatched cell and the read line of a 16-row column |
+| `retention`, `retention0` | tt, ss, ff at 27 C and 3.0 V | 5 ms with the write device 3.3 sigma leakier than nominal and a 121.2 fF read line | sized at the low supply, for a mismatched cell and the largest extracted read line of a 16-row column (`make lines`) |
 | `delay` | tt, ss, ff at -40, 27 and 85 C | 0.8 us at 20 mV with the stage-1 and COMP wiring scaled from the first-pass extraction by route length | leaves room for the extracted wiring |
 | `current` | as delay | 180 nA frame average | the model's 10 % |
 | `offset` | tt, ss, ff at 27 C | 8 mV | the spread of a 30-sample sigma, about 13 % |
@@ -132,7 +133,7 @@ The report of the check on the committed sizing is `doc/sizing_verify.md` (3 job
 
 The inner nets PD, COMP, FIRED, WWL, SN0 to SN3 and SNR are labelled so that a testbench can probe them as `xdut.pd` and so on.
 
-At the committed sizing the drawn pixel is 26.62 um by 30.5 um (811.9 um2) with an 11.62 um by 11.62 um photodiode, a fill factor of 16.6 % (as printed by `make cells` on commit 5b287d3). The read lines RBL0 to RBL3 run between the photodiode's route and the memory, and the data bus and PRDY run on the far side of the memory. The periphery must therefore hold each read line at VDD through its precharge device from before RST_B rises until the memory readout, and turn the precharge back on only 30 ns after each RMRE pulse is fully low. A floating read line leaks down through the off select devices and pulls PD with it. The row lines run, from the bottom, WWL (the pixel's own track), RMRE, RST_B, RST, VSS, VBN, VREF and VDD, with CCLK and RRRE above them at the cycle register. VBN and VREF therefore lie between supply lines, and RST_B and RST, which move in opposite directions, lie side by side. With RST beside VBN, the falling RST coupled 2.2 fF into the high-impedance VBN, the tail current dipped while the reset device still held PD, and the dip was left on PD as a reset kick of -5.3 to -7.1 mV, against -0.3 to -1.0 mV for the schematic. In the present order the extracted kick lies within 0.03 mV of the schematic's at tt, ss and ff and -40, 27 and 85 C. Grounded guards along the top edge (metal 1 and metal 3) and up the right edge (local interconnect, metal 1 and metal 2) keep RRRE, FIRED, COMP and PRDY off the photodiodes of the neighbouring pixels. Everything but the photodiode is covered by a light shield tied to VSS, so that light reaches no storage node. The shield is drawn as metal-5 stripes with metal-4 stripes over their gaps, overlapping by 0.3 um, which keeps each layer inside the kit's density window (45 % of the pixel each).
+At the committed sizing the drawn pixel is 28.13 um by 30.5 um (858.0 um2) with an 11.81 um by 11.81 um photodiode, a fill factor of 16.3 % (as printed by `make cells` on the commit that added the read-line shields). The read lines RBL0 to RBL3 run between the photodiode's route and the memory, 1.88 um apart, with a 0.28 um metal-2 shield tied to VSS halfway between each pair, and the data bus and PRDY run on the far side of the memory. The periphery must therefore hold each read line at VDD through its precharge device from before RST_B rises until the memory readout, and turn the precharge back on only 30 ns after each RMRE pulse is fully low. A floating read line leaks down through the off select devices and pulls PD with it. The row lines run, from the bottom, WWL (the pixel's own track), RMRE, RST_B, RST, VSS, VBN, VREF and VDD, with CCLK and RRRE above them at the cycle register. VBN and VREF therefore lie between supply lines, and RST_B and RST, which move in opposite directions, lie side by side. With RST beside VBN, the falling RST coupled 2.2 fF into the high-impedance VBN, the tail current dipped while the reset device still held PD, and the dip was left on PD as a reset kick of -5.3 to -7.1 mV, against -0.3 to -1.0 mV for the schematic. In the present order the extracted kick lies within 0.03 mV of the schematic's at tt, ss and ff and -40, 27 and 85 C. Grounded guards along the top edge (metal 1 and metal 3) and up the right edge (local interconnect, metal 1 and metal 2) keep RRRE, FIRED, COMP and PRDY off the photodiodes of the neighbouring pixels. Everything but the photodiode is covered by a light shield tied to VSS, so that light reaches no storage node. The shield is drawn as metal-5 stripes with metal-4 stripes over their gaps, overlapping by 0.3 um, which keeps each layer inside the kit's density window (45 % of the pixel each).
 
 Magic's own generators draw every transistor. The photodiode is painted as an `ndiode` junction with one contact, because the kit's diode generator covers the whole junction with contacts and local interconnect, which would block the light.
 
@@ -189,9 +190,9 @@ An array is H x W pixels inside a ring of dummy pixels, with a strap column at t
 
 | Cell | Pixels | Outline (um) |
 |---|---|---|
-| `pwm_tile4` | 4 x 4 | 174.92 x 183.00 |
-| `pwm_array8` | 8 x 8 | 281.40 x 305.00 |
-| `pwm_array16` | 16 x 16 | 494.36 x 549.00 |
+| `pwm_tile4` | 4 x 4 | 183.98 x 183.00 |
+| `pwm_array8` | 8 x 8 | 296.50 x 305.00 |
+| `pwm_array16` | 16 x 16 | 521.54 x 549.00 |
 
     rhips cells --array 3x5              # this array in place of the three
     rhips array --rows 3 --cols 5        # one array from the cells already drawn
@@ -232,7 +233,7 @@ Its subcircuit has only the ports VDD, VSS, VREF and VBN. The dummy draws the co
 
 A strap is one pixel high and 7.6 um wide, and one is placed at each end of every row of the array, dummy rows included. It contains 2 um wide metal-2 VDD and VSS verticals and 0.3 um VREF and VBN verticals, each joined by via2 to its own row line in every row, and a p+ substrate tap to VSS under the VSS vertical. The row signal lines pass through it, and the light shield continues across it with a metal-4 spine over the VSS vertical.
 
-The worst supply path runs from the middle pixel of the bottom row along its row line to a strap and up the strap to the array's top edge. `rhips cells` prints it for each array from the strap columns that the array places and from these values. With a strap column at each end the worst pixel is the middle one of the bottom row. With one strap column it is the far one, and `pwm_array16` would then see 75.1 ohm of row line, 110.2 ohm in all and a drop of 1.125 mV. A strap column that misses a row, or a strap away from the array's ends, is refused.
+The worst supply path runs from the middle pixel of the bottom row along its row line to a strap and up the strap to the array's top edge. `rhips cells` prints it for each array from the strap columns that the array places and from these values. With a strap column at each end the worst pixel is the middle one of the bottom row. With one strap column it is the far one, and `pwm_array16` would then see 79.3 ohm of row line, 114.5 ohm in all and a drop of 1.131 mV. A strap column that misses a row, or a strap away from the array's ends, is refused.
 
 | Item | Value | Source |
 |---|---|---|
@@ -242,27 +243,33 @@ The worst supply path runs from the middle pixel of the bottom row along its row
 | Row line | 0.3 um of metal 3 | pixel |
 | Strap vertical | 2 um of metal 2, four via2 cuts to each row | strap |
 
-For `pwm_array16` the row line between the two straps is 18 cells of 26.62 um, 1597 squares or 75.1 ohm, so the middle pixel sees 37.5 ohm to either strap. The strap is 18 rows of 30.5 um, 274.5 squares or 34.3 ohm, and the via2 adds 0.85 ohm, which gives 72.7 ohm from the worst pixel to the edge on each rail. With 180 nA in every cell (dummies included), a row carries 3.24 uA and sags 30 uV in the middle, and each strap carries 29.2 uA and drops 0.50 mV at its foot, so the worst drop is 0.53 mV on VDD and the same on VSS. The figure ignores the pixels' own VDD and VSS column lines, which only lower it. `tests/test_supply.py` checks the calculation against this hand figure and against a resistor network solved node by node.
+For `pwm_array16` the row line between the two straps is 18 cells of 28.13 um, 1688 squares or 79.3 ohm, so the middle pixel sees 39.7 ohm to either strap. The strap is 18 rows of 30.5 um, 274.5 squares or 34.3 ohm, and the via2 adds 0.85 ohm, which gives 74.8 ohm from the worst pixel to the edge on each rail. With 180 nA in every cell (dummies included), a row carries 3.24 uA and sags 32 uV in the middle, and each strap carries 29.2 uA and drops 0.50 mV at its foot, so the worst drop is 0.53 mV on VDD and the same on VSS. The figure ignores the pixels' own VDD and VSS column lines, which only lower it. `tests/test_supply.py` checks the calculation against this hand figure and against a resistor network solved node by node.
 
 | Array | Worst path (ohm) | Worst drop (mV) |
 |---|---|---|
-| `pwm_tile4` | 24.8 | 0.022 |
-| `pwm_array8` | 40.8 | 0.096 |
-| `pwm_array16` | 72.7 | 0.532 |
+| `pwm_tile4` | 25.5 | 0.023 |
+| `pwm_array8` | 42.0 | 0.096 |
+| `pwm_array16` | 74.8 | 0.534 |
 
 ### Read-line load
 
 `make lines` extracts the three arrays with `signoff extract` and prints the wiring capacitance of the read lines of one column (`python3 -m rhips.measure.lines`). Each figure is the sum of the extracted capacitors on the line, coupling counted in full. The select devices' drain junctions are part of the device models and are not in it. Per row is the total over H, so it includes the line's length in the two dummy rows.
 
-| Line | `pwm_tile4` total (fF) | `pwm_array8` total (fF) | `pwm_array16` total (fF) | `pwm_array16` per row (fF) | of which to the neighbouring read lines in `pwm_array16` (fF) |
+| Line | `pwm_tile4` total (fF) | `pwm_array8` total (fF) | `pwm_array16` total (fF) | `pwm_array16` per row (fF) | of which to the other read lines of the column in `pwm_array16` (fF) |
 |---|---|---|---|---|---|
-| RBL0 | 31.8 | 53.4 | 96.6 | 6.04 | 48.1 |
-| RBL1 | 38.8 | 65.3 | 118.2 | 7.38 | 94.2 |
-| RBL2 | 39.1 | 65.8 | 119.2 | 7.45 | 94.4 |
-| RBL3 | 32.0 | 54.1 | 98.2 | 6.13 | 48.1 |
-| PRDY | 33.3 | 56.2 | 102.1 | 6.38 | 0 |
+| RBL0 | 31.9 | 53.6 | 97.0 | 6.06 | 2.16 |
+| RBL1 | 39.1 | 65.9 | 119.4 | 7.47 | 2.48 |
+| RBL2 | 39.6 | 66.8 | 121.2 | 7.58 | 2.94 |
+| RBL3 | 32.9 | 55.7 | 101.4 | 6.34 | 2.40 |
+| PRDY | 32.2 | 54.4 | 98.9 | 6.18 | 0 |
 
-These figures were measured with `python3 -m rhips.measure.lines` on the layout of this change. A 16-row column therefore loads each read line with 97 to 119 fF of wiring, close to the 122 fF (100 fF plus 22 fF for the shield) that the pixel benches assume. Most of it is coupling between adjacent read lines, which run 0.3 um apart, about 47 fF between each pair in a 16-row column. Because the precharge is off during RMRE, a read line whose cell holds a 0 floats while its neighbours discharge. In a 16-row column RBL1 falls by about 1.3 V when RBL0 swings fully and by about 2.6 V when RBL0 and RBL2 both do, which crosses the VDD/2 sense threshold. This is listed in `signoff/pending` as `rhips:case:read_line_coupling`, and the read benches must run on the extracted lines.
+These figures were printed by `make lines` on the layout of the commit that added the read-line shields. A 16-row column loads each read line with 97 to 121 fF of wiring, and the sizer holds the largest, 121.2 fF, for its read threshold. Most of it now goes to the grounded shields. No read line of one column couples to a read line of the next by as much as 0.01 fF.
+
+Because the precharge is off during RMRE, a read line whose cell holds a 0 floats while its neighbours discharge. Before the shields were drawn, adjacent read lines ran 0.3 um apart and coupled 46.8 to 47.0 fF to each other in a 16-row column, so a floating 0 line fell by about 1.3 V when one neighbour discharged and past the VDD/2 sense threshold when both did. The pattern bench shows both layouts (see "Pattern"). The shields were chosen over a column keeper and over a wider spacing alone, because they end the coupling at its cause without loading the discharge of a stored 1 and without changing the read timing. At the sizing before them they widened the pixel by 1.32 um (27.94 against 26.62 um, 852.2 against 811.9 um2) and lowered the fill factor from 16.6 % to 15.8 %. The sizer, rerun on the new floorplan, then chose a larger photodiode and comparator pair, which gives the committed 28.13 um and 16.3 %. The total capacitance of each line rose by 2 fF at most, since the shields took over what the neighbouring lines had held.
+
+PRDY runs 0.3 um from D3 and couples 46.9 fF to it in a 16-row column. A D3 edge while PRDY floats at a 0 would pull it down by about 1.6 V, to within 0.1 V of the sense threshold. D3 changes only in step 8 of each cycle, and no RRRE pulse of the frame stimulus covers a step-8 edge for any array height from 2 to 16 rows, so no read sees it. It is listed in `signoff/pending` as `rhips:case:prdy_data_coupling` until PRDY is moved or shielded.
+
+The tile benches load every line of `pwm_tile4` with the rest of a 16-row column, in `benches/tile4_column_load.spice`. It is written by `python3 -m rhips.measure.lines build/extracted/pwm_array16.spice --column-load benches/tile4_column_load.spice` from column 8 of the extracted `pwm_array16`, and its header names the commit of the layout. Every capacitor on a line of that column is kept between the same two lines, or between the line and the same supply, and scaled by 12/18, the cell heights that the tile's own extraction lacks. The capacitance to any other net (the row lines and VREF, which hold still during a read) goes to VSS. The off select devices of the twelve missing rows are repeated on each line with their inner node at VSS. `tests/test_lines.py` checks the include against a hand sum of a hand-written 3 x 2 extraction and checks that the committed include holds 12/18 of the 121.19 fF that `make lines` printed for RBL2.
 
 ### Sign-off
 
@@ -381,6 +388,44 @@ The longest target was compared once with a run at half the largest step (25 ns)
 
 The tail fault is planted against this row as well (`tail_tenfold_code`). With it, the tt corner decoded steps 2, 52 and 3999 as 3, 55 and dark (4095), errors of +1, +3 and +96, in a run of those three targets on the faulted copy.
 
+### Pattern
+
+The command bench `pattern` (`python3 -m rhips.measure.pattern`, deck `benches/pattern.sp`) runs the extracted `pwm_tile4` through a frame of 32 steps that `rhips stimulus` writes for four rows, with an R0 scan after each of the two cycles and the memory readout after the second. Every read line and PRDY has its own precharge device (a 1/0.5 thick-oxide PMOS, on HOLD_B for the memory lines and PCH_B for PRDY) and the rest of a 16-row column from `benches/tile4_column_load.spice` (see "Read-line load"). All four columns share one data bus, RST_B, RST and CCLK, as in an array.
+
+Each pixel gets a light of 1 uA that starts 100 ns into its step and ends as its WWL falls or as PD reaches 0.6 V below VREF, as in the code bench. It fires the pixel about 0.5 us into the step at every corner, away from the step's edges. The steps are placed so that the stored words cover all 16 nibbles over both cycles. Steps 15 and 16 share the nibble 1000, so only step 15 is used, and the 15 to 16 boundary is left to the array bench.
+
+| Row | Column 0 | Column 1 | Column 2 | Column 3 |
+|---|---|---|---|---|
+| 0 | 15 (1000) | 19 (1010) | 3 (0010) | 21 (1111) |
+| 1 | 31 (0000) | 13 (1011) | 27 (0110) | 8 (1100) |
+| 2 | 5 (0111) | 17 (1001) | 6 (0101) | 29 (0011) |
+| 3 | 24 (0100) | 1 (0001) | 22 (1101) | 11 (1110) |
+
+Each column draws its lines RBL3, RBL2, RBL1, RBL0 from its left edge, so the nibbles read left to right in the order of the tracks. In the readout of row 2, RBL1 of column 2 (0101) holds a 0 between two lines that discharge, and so do RBL2 of column 1 in rows 0 (1010) and 1 (1011) and RBL1 of column 2 in row 3 (1101). RBL3 of column 2 holds a 0 between RBL2 of its own column and RBL0 of column 1 in rows 1 and 2, the case across the column boundary.
+
+For each pixel the bench takes the time at which its WWL fell through VDD/2, and the counter word at that time is the expected word. A fall within 30 ns of a change of the word accepts either neighbouring word. A change lasts its 20 ns edge, so a fall from 30 ns before a step's boundary to 50 ns after it accepts both steps, and the fall of CCLK at a cycle's end is such a boundary too. A bit is an error when the read-back nibble bit or the cycle differs from the word. A pixel whose WWL never fell counts all five bits. For every read in which a line holds a 0 (a nibble bit of 0 in the readout, or a pixel that had not fired by the scanned cycle on PRDY), the bench takes the lowest voltage of the line from the start of the enable pulse to its end, where the line is sensed.
+
+| Figure | Meaning |
+|---|---|
+| `errors` | bits that read back differently from the word at the WWL fall, judged by the row `pattern` (at most 0) |
+| `zero_line_min_v` | the lowest voltage that a line holding a 0 reached before its sense point |
+| a line per pixel | its placed step, WWL fall in frame time, the expected word or words, the word read and its errors |
+
+The run takes steps of at most 100 ns, with a breakpoint every 10 ns from 40 ns before each light to 700 ns after it and across every read. The bench fails when the words that the pixels stored do not cover all 16 nibbles in two cycles, so a light that fires a pixel in the wrong step cannot pass it.
+
+The bench was run with `signoff sim` at tt, ss and ff on the layout before the read-line shields (a working tree of commit 3840df3 with the pattern bench and its column load, drawn from that layout's own `pwm_array16`) and on the committed layout. Before the shields, six bits read 1 where a 0 was stored, at every corner: the 0 of 1010, 1011, 0101 and 1101 that lay between two lines that discharged, and both middle 0s of 1001, which fell together. With the shields no bit is wrong.
+
+| Layout | Corner | `errors` | `zero_line_min_v` (V) | Lowest 0 line | Run (s) |
+|---|---|---|---|---|---|
+| before the shields | tt | 6 | 0.769 | RBL1 of column 2, readout of row 3 | 297 |
+| before the shields | ss | 6 | 0.776 | RBL1 of column 2, readout of row 3 | 286 |
+| before the shields | ff | 6 | 0.763 | RBL1 of column 2, readout of row 3 | 300 |
+| with the shields | tt | 0 | 3.215 | RBL3 of column 0, readout of row 2 | 288 |
+| with the shields | ss | 0 | 3.214 | RBL3 of column 0, readout of row 2 | 294 |
+| with the shields | ff | 0 | 3.214 | RBL0 of column 3, readout of row 3 | 342 |
+
+With the shields the lowest 0 line stays 1.56 V above the sense threshold. It loses 85 mV, about three times the 28 mV that one fully discharged neighbour couples into a floating line (see "Hand checks"), and the rest of the loss was not traced.
+
 ### Supply current
 
 `benches/current.sp` includes the frame stimulus of two rows and holds a dark pixel in row 0 and a bright one in row 1 of one column. The bright pixel has 160 nA of light from frame t = 0 to 2.25 us and fires at 1.6 to 2.1 us (sign-off runs on commit 7bd8c4a). Its light then ends, because light left on forward-biased PD and stopped the run at ss on a timestep too small (`rhips:case:light_stall`). A third pixel is held in the fired state with PD set by a source, at VREF - 0.5 V for the sizer's check and then swept from ground to 10 mV below VREF. Each pixel's VDD runs through an ammeter of its own, so the bias reference, the bus and the read lines are not counted. The run covers the reset and the first 32 steps. Its last whole cycle (frame 16 to 32 us) gives the static current, which fills the rest of the 4098 us frame (2 us of reset and 4096 steps):
@@ -432,7 +477,7 @@ These come from the sign-off's dark runs on commit 7bd8c4a. The kit's photodiode
 
 ### Hand checks
 
-`tests/test_retention_bench.py` compares the droop of a stored 1 at ff and 85 C over 2 ms with the write device's off current over the storage node's capacitance. The off current comes from an operating point with `gmin` and `abstol` at 1e-18, and the capacitance is the read gate's W L Cox plus the extracted wiring on SN0, without the overlaps and the junction (about 0.5 fF). The test passes between 0.65 and 1.5 times the hand figure, and it halves `gmin` and requires the droop time to 1 V to move by less than 5 %. `tests/test_delay_bench.py` compares the 200 mV step delay at tt and 27 C with the first-stage output slewing one PMOS threshold on the tail current and COMP slewing to VDD/2 on the stage-2 sink current, with the extracted wiring and gate capacitance on each node, and passes between 0.6 and 1.4 times the hand figure. It is a listed miss (`rhips:case:delay_hand_split`, marked xfail): at the committed sizing the bench lands at 0.57 of the hand figure, because the stage-2 driver soon carries far more than the sink's current that the hand figure charges COMP with. `tests/test_current_bench.py` compares the static currents of the extracted pixel with the mirror ratios of the tail and the stage-2 sink against the 4.2/2 reference, within 25 %.
+`tests/test_retention_bench.py` compares the droop of a stored 1 at ff and 85 C over 2 ms with the write device's off current over the storage node's capacitance. The off current comes from an operating point with `gmin` and `abstol` at 1e-18, and the capacitance is the read gate's W L Cox plus the extracted wiring on SN0, without the overlaps and the junction (about 0.5 fF). The test passes between 0.65 and 1.5 times the hand figure, and it halves `gmin` and requires the droop time to 1 V to move by less than 5 %. `tests/test_delay_bench.py` compares the 200 mV step delay at tt and 27 C with the first-stage output slewing one PMOS threshold on the tail current and COMP slewing to VDD/2 on the stage-2 sink current, with the extracted wiring and gate capacitance on each node, and passes between 0.6 and 1.4 times the hand figure. It is a listed miss (`rhips:case:delay_hand_split`, marked xfail): at the committed sizing the bench lands at 0.57 of the hand figure, because the stage-2 driver soon carries far more than the sink's current that the hand figure charges COMP with. `tests/test_current_bench.py` compares the static currents of the extracted pixel with the mirror ratios of the tail and the stage-2 sink against the 4.2/2 reference, within 25 %. The `line_dip` bench (`benches/line_dip.sp`, `python3 -m rhips.measure.line_dip`) floats every read line of the extracted `pwm_tile4` with its column load and pulls RBL1 of column 1 to ground through a testbench switch. The dip of each neighbouring line is compared with its coupling to RBL1 over its total capacitance, both summed from the capacitors of the tile's extraction and of the column load, times RBL1's simulated swing. The junctions of the select and precharge devices are not capacitor cards, so the hand figure reads 3 to 4 % high. The project rows `line_dip_hand_low` and `line_dip_hand_high` hold the ratio between 0.7 and 1.4 at tt. The bench judges the neighbour whose ratio lies farthest from 1. At ss and ff the ratio was 0.971 and 1.000, where at ff the lines' leakage adds about 1 mV to the dip. The planted fault `tests/faults/dip_tile_total.patch` sums C_total from the tile's own extraction alone, which makes the hand dip about three times too large, and the faults check requires `line_dip_hand_low` to fail with it.
 
 | Check | Bench | By hand | Run |
 |---|---|---|---|
@@ -444,6 +489,7 @@ These come from the sign-off's dark runs on commit 7bd8c4a. The kit's photodiode
 | Offset of the nominal pixel, tt 27 C | +0.268 mV extracted | +0.298 mV from the sizer's sweep on the schematic | `pytest tests/test_offset_bench.py`, the same commit |
 | Dark crossing, tt 85 C | 3.2649 ms | 106.9 fF x 2 V / 75.58 pA = 2.828 ms | `pytest tests/test_dark_bench.py`, the same commit |
 | PD capacitance at 2.3 V, tt 85 C | 120.821 fF small-signal | 120.817 fF from a 10 mV/us ramp | the same |
+| Dip of floating RBL0 as RBL1 is pulled down, `pwm_tile4` column 1, tt 27 C | 28.24 mV | 0.843 fF / 96.54 fF x 3.305 V = 28.86 mV | `signoff sim` of `line_dip` on the commit that added the pattern bench |
 
 ## Run times
 
