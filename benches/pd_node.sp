@@ -12,8 +12,10 @@
 .param check_at=2.3 check_slew=1e4
 
 * Switches: grid step in volts, small-signal frequency in Hz, and the slow ramp that checks
-* the capacitance at check_at
-.csparam step=0.05 frequency=1000 check=0 check_level={check_at} check_rate={check_slew}
+* the capacitance at check_at. The grid is 5 mV apart because the comparator's Miller
+* capacitance rises steeply in the last 20 mV above VREF, where a 50 mV grid overstated the
+* charge by 0.1 % (0.3 fC), which moves a 4 ms crossing 4 us early.
+.csparam step=0.005 frequency=1000 check=0 check_level={check_at} check_rate={check_slew}
 
 * supplies and the VBN reference device
 vdd VDD 0 {vdd}

@@ -58,8 +58,9 @@ def test_bus_worst_target_reads_another_row():
     assert gray(code.BUS_WORST_STEP) & 15 == 0b1111
 
 
-@pytest.mark.parametrize("step, length", [(2, 16), (15, 16), (16, 32), (3999, 4000), (4085, 4096), (4095, 4096)])
-def test_run_ends_with_the_cycle_of_its_target(step, length):
+@pytest.mark.parametrize("step, length", [(2, 32), (15, 32), (16, 48), (3999, 4016), (4079, 4096), (4085, 4096),
+                                          (4095, 4096)])
+def test_run_ends_one_cycle_after_its_target(step, length):
     assert code.frame_length(step) == length
 
 

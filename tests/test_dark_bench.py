@@ -264,3 +264,20 @@ def test_capacitance_by_two_methods(extracted_netlist, tmp_path):
     print(f"\nat {found['check_v']:g} V: small-signal {found['check_ac_ff']:.3f} fF, "
           f"ramp {found['check_ramp_ff']:.3f} fF", flush=True)
     assert found["check_ramp_ff"] == pytest.approx(found["check_ac_ff"], rel=0.02)
+
+
+@pytest.mark.parametrize("step, close", [(0.005, True), (0.05, False)])
+def test_grid_resolves_the_charge_at_vref(extracted_netlist, tmp_path, step, close):
+    """The charge on the bench's grid against a 1 mV grid, at tt and 27 C.
+
+    The comparator's capacitance on PD peaks at VREF, so a coarse grid's trapezoids overstate
+    the charge, and 0.02 % of it is 0.4 us of a 4 ms crossing.
+    """
+    found = {}
+    for spacing in (step, 0.001):
+        found[spacing] = bench.run_deck("pd_node", extracted_netlist, "tt", 27, tmp_path, f"pd_node_{spacing:g}",
+                                        csparams={"step": spacing}, expect=["charge_fc"])["charge_fc"]
+    error = found[step] / found[0.001] - 1
+    print(f"\ncharge {found[step]:.3f} fC on a {step * 1e3:g} mV grid, {found[0.001]:.3f} fC on 1 mV: "
+          f"{100 * error:+.3f} %", flush=True)
+    assert (abs(error) < 2e-4) == close

@@ -78,8 +78,12 @@ def make_targets(charge, dark_current, steps):
 
 
 def frame_length(step):
-    """Steps of a run: up to the end of the cycle that holds the step."""
-    return min((cycle(step) + 1) * CYCLE_STEPS, FRAME_STEPS)
+    """Steps of a run: up to the end of the cycle after the one that holds the step.
+
+    A target late in its cycle fires in the next one after the comparator's ramp lag, and a
+    run that ended with the target's own cycle read that pixel back as dark.
+    """
+    return min((cycle(step) + 2) * CYCLE_STEPS, FRAME_STEPS)
 
 
 def worst_error(errors):
@@ -145,7 +149,7 @@ def main(argv=None):
             print(f"target step {target.step}: {target.photocurrent * 1e12:.4f} pA, frame of "
                   f"{frame_length(target.step)} steps" + (", bus 1111 and PRDY pulled low by row "
                                                           f"{OTHER_ROW}" if target.other_row else ""), flush=True)
-        print(f"each run stops after the readout that follows the cycle of its target, not at step "
+        print(f"each run stops after the readout that follows the cycle after its target's, not at step "
               f"{FRAME_STEPS}", flush=True)
 
         # Run and decode each target

@@ -118,7 +118,7 @@ The derivation is printed and written to `doc/sizing.md`. Each row gives its equ
 - the hold of a write device whose gate is raised by 3.3 sigma, in a copy of the netlist, reaches 5 ms at 3.0 V
 - the schematic delay is at most 0.8 us, the simulated offset sigma at most 10 mV, and the step-3999 target decodes within 2 LSB with the simulated kick and ramp lag
 
-The report of the check on the committed sizing is `doc/sizing_verify.md` (3 jobs, 192 s, written before the commit that holds it). Every barred figure landed within 23 % and every target was met. Holds came out 4 to 19 % long and 20 mV delays 11 to 23 % short. The comparator model still overstates the ramp lag by 50 to 100 % and the offset sigma by about 50 %, and the kick model is 28 to 40 % larger than simulation, all on the safe side.
+The report of the check on the committed sizing is `doc/sizing_verify.md` (2 jobs, 266 s, on a clean clone of commit 200fad7). Every barred figure landed within 27 % and every target was met. Holds came out 4 to 19 % long and 20 mV delays 14 to 27 % short. The comparator model still overstates the ramp lag by 31 to 41 % and the offset sigma by 17 to 20 %, and the kick model is 18 to 34 % larger than simulation, all on the safe side.
 
 `--only retention` runs the low-supply retention alone. The sign-off's faults check applies `tests/faults/least_leaky_corner.patch`, which makes the worst-case pick under a min limit take the greatest figure, and requires `rhips size --verify --only retention` to fail with it.
 
@@ -361,7 +361,7 @@ The sizer's check keeps its own deck of 30 pixels in one run (`rhips/reference.p
 
 The command bench `code` (`python3 -m rhips.measure.code`) first runs `benches/pd_node.sp` on the extracted pixel and takes the charge Q from VDD to VREF and the dark current at mid-swing, and runs `benches/dark_pixel.sp` for 4 us to print the reset kick. It then sets nine targets and prints them with their photocurrents before any run starts. Eight targets are spread logarithmically from step 2 to step 3999, each crossing ideally in the middle of its step, with the photocurrent I = Q / t - I_dark. A negative photocurrent fails the bench. The ninth, at step 4085, has the bus at 1111 (the low nibble of gray(4085)), and a fired pixel's R0 read path (select and read devices with the storage node at VDD) pulls PRDY low in the scan slot of row 5 of a 16-row column, 0.7 us before the crossing.
 
-Each target is a run of its own of `benches/code.sp`, which holds the pixel in row 0 of a two-row frame that `rhips stimulus` writes, with its R0 scans, precharge and readout. A run's frame ends at the end of the cycle that holds its target, so its last R0 scan and its readout follow right after it, and the bench says so in what it prints. The word is decoded from the read lines with `rhips/frame.py` and the code model of `rhips/gray.py`. A pixel that did not fire within its run reads back dark, which decodes to step 4095, so a slow comparator fails the row on a decoded error.
+Each target is a run of its own of `benches/code.sp`, which holds the pixel in row 0 of a two-row frame that `rhips stimulus` writes, with its R0 scans, precharge and readout. A run's frame ends at the end of the cycle after the one that holds its target, so its last R0 scan and its readout follow 16 steps later, and the bench says so in what it prints. A target late in its cycle fires in the next one after the comparator's lag, and a run that ended with the target's own cycle read it back as dark. The word is decoded from the read lines with `rhips/frame.py` and the code model of `rhips/gray.py`. A pixel that did not fire within its run reads back dark, which decodes to step 4095, so a slow comparator fails the row on a decoded error.
 
 The light is a current source on PD that turns off as WWL falls, or as PD reaches 0.6 V below VREF, whichever comes first. The word is frozen once WWL falls, so the light after it changes nothing that is read, and a comparator too slow to fire by then still sees 0.6 V of overdrive and fires later. A light left on drove PD below ground and stopped runs on a timestep too small.
 
@@ -447,7 +447,7 @@ A fired pixel's PD drifts up after its light ends, on the reset device's leakage
 
 ### Dark crossing
 
-`benches/pd_node.sp` holds one pixel in its pre-fire state and forces PD with a voltage source on a grid from VDD down to VREF, 50 mV apart. RST_B is high, RST low, the bus and row lines at 0 V and the read lines at VDD. FIRED is held low by a source, because the fire latch holds either state with RST low and a nodeset still let operating points settle with it set. A DC sweep gives the dark current I(V), the current that the source must feed into PD to hold it, and a 1 kHz small-signal run at each point gives the capacitance C(V) with the comparator's inner nodes following PD. The deck also prints the charge from VDD to VREF (`charge_fc`) and the dark current at mid-swing (`dark_mid_fa`), from which the code bench sets its photocurrents:
+`benches/pd_node.sp` holds one pixel in its pre-fire state and forces PD with a voltage source on a grid from VDD down to VREF, 5 mV apart. The comparator's capacitance on PD rises steeply in the last 20 mV above VREF, and the trapezoids of a 50 mV grid overstated the charge by 0.1 % (257.60 against 257.35 fC at tt and 27 C on a 1 mV grid), which put every code target's crossing 0.1 % early, 4 us at step 3999. The 5 mV grid lies within 0.01 % of the 1 mV grid, and `tests/test_dark_bench.py` checks both figures. RST_B is high, RST low, the bus and row lines at 0 V and the read lines at VDD. FIRED is held low by a source, because the fire latch holds either state with RST low and a nodeset still let operating points settle with it set. A DC sweep gives the dark current I(V), the current that the source must feed into PD to hold it, and a 1 kHz small-signal run at each point gives the capacitance C(V) with the comparator's inner nodes following PD. The deck also prints the charge from VDD to VREF (`charge_fc`) and the dark current at mid-swing (`dark_mid_fa`), from which the code bench sets its photocurrents:
 
     rhips bench pd_node --corner tt --temp 85 --show charge_fc,dark_mid_fa
 
@@ -477,18 +477,18 @@ These come from the sign-off's dark runs on commit 7bd8c4a. The kit's photodiode
 
 ### Hand checks
 
-`tests/test_retention_bench.py` compares the droop of a stored 1 at ff and 85 C over 2 ms with the write device's off current over the storage node's capacitance. The off current comes from an operating point with `gmin` and `abstol` at 1e-18, and the capacitance is the read gate's W L Cox plus the extracted wiring on SN0, without the overlaps and the junction (about 0.5 fF). The test passes between 0.65 and 1.5 times the hand figure, and it halves `gmin` and requires the droop time to 1 V to move by less than 5 %. `tests/test_delay_bench.py` compares the 200 mV step delay at tt and 27 C with the first-stage output slewing one PMOS threshold on the tail current and COMP slewing to VDD/2 on the stage-2 sink current, with the extracted wiring and gate capacitance on each node, and passes between 0.6 and 1.4 times the hand figure. It is a listed miss (`rhips:case:delay_hand_split`, marked xfail): at the committed sizing the bench lands at 0.57 of the hand figure, because the stage-2 driver soon carries far more than the sink's current that the hand figure charges COMP with. `tests/test_current_bench.py` compares the static currents of the extracted pixel with the mirror ratios of the tail and the stage-2 sink against the 4.2/2 reference, within 25 %. The `line_dip` bench (`benches/line_dip.sp`, `python3 -m rhips.measure.line_dip`) floats every read line of the extracted `pwm_tile4` with its column load and pulls RBL1 of column 1 to ground through a testbench switch. The dip of each neighbouring line is compared with its coupling to RBL1 over its total capacitance, both summed from the capacitors of the tile's extraction and of the column load, times RBL1's simulated swing. The junctions of the select and precharge devices are not capacitor cards, so the hand figure reads 3 to 4 % high. The project rows `line_dip_hand_low` and `line_dip_hand_high` hold the ratio between 0.7 and 1.4 at tt. The bench judges the neighbour whose ratio lies farthest from 1. At ss and ff the ratio was 0.971 and 1.000, where at ff the lines' leakage adds about 1 mV to the dip. The planted fault `tests/faults/dip_tile_total.patch` sums C_total from the tile's own extraction alone, which makes the hand dip about three times too large, and the faults check requires `line_dip_hand_low` to fail with it.
+`tests/test_retention_bench.py` compares the droop of a stored 1 at ff and 85 C over 2 ms with the write device's off current over the storage node's capacitance. The off current comes from an operating point with `gmin` and `abstol` at 1e-18, and the capacitance is the read gate's W L Cox plus the extracted wiring on SN0, without the overlaps and the junction (about 0.5 fF). The test passes between 0.65 and 1.5 times the hand figure, and it halves `gmin` and requires the droop time to 1 V to move by less than 5 %. `tests/test_delay_bench.py` compares the 200 mV step delay at tt and 27 C with the first-stage output slewing one PMOS threshold on the tail current and COMP slewing to VDD/2 on the stage-2 sink current, with the extracted wiring and gate capacitance on each node, and passes between 0.6 and 1.4 times the hand figure. It is a listed miss (`rhips:case:delay_hand_split`, marked xfail). At the sizing of commit 7bd8c4a the bench landed at 0.57 of the hand figure, because the stage-2 driver soon carries far more than the sink's current that the hand figure charges COMP with. At the committed sizing it lands at 0.618, just inside the band, so the test passes unexpectedly while the split between the stages is still unexplained. `tests/test_current_bench.py` compares the static currents of the extracted pixel with the mirror ratios of the tail and the stage-2 sink against the 4.2/2 reference, within 25 %. The `line_dip` bench (`benches/line_dip.sp`, `python3 -m rhips.measure.line_dip`) floats every read line of the extracted `pwm_tile4` with its column load and pulls RBL1 of column 1 to ground through a testbench switch. The dip of each neighbouring line is compared with its coupling to RBL1 over its total capacitance, both summed from the capacitors of the tile's extraction and of the column load, times RBL1's simulated swing. The junctions of the select and precharge devices are not capacitor cards, so the hand figure reads 3 to 4 % high. The project rows `line_dip_hand_low` and `line_dip_hand_high` hold the ratio between 0.7 and 1.4 at tt. The bench judges the neighbour whose ratio lies farthest from 1. At ss and ff the ratio was 0.971 and 1.000, where at ff the lines' leakage adds about 1 mV to the dip. The planted fault `tests/faults/dip_tile_total.patch` sums C_total from the tile's own extraction alone, which makes the hand dip about three times too large, and the faults check requires `line_dip_hand_low` to fail with it.
 
 | Check | Bench | By hand | Run |
 |---|---|---|---|
-| Droop of a 1, ff 85 C | 0.2553 V/ms | 0.878 pA over 2.85 fF, 0.3075 V/ms | `pytest tests/test_retention_bench.py` on commit 3646eca |
-| gmin halved, ff 85 C | 4.1677 ms to 1 V at 1e-18 and 5e-19 | | the same |
+| Droop of a 1, ff 85 C | 0.2552 V/ms | 0.878 pA over 2.86 fF, 0.3074 V/ms | `pytest tests/test_retention_bench.py` on a clean clone of commit 200fad7 |
+| gmin halved, ff 85 C | 4.1707 ms to 1 V at 1e-18 and 5e-19 | | the same |
 | Dark static current, tt 27 C | 98.3 nA | tail mirror 94.5 nA | `pytest tests/test_current_bench.py`, the same commit |
-| Fired static current, tt 27 C | 135.0 nA | tail and stage 2 152.6 nA | the same |
-| 200 mV step delay, tt 27 C | 165.8 ns | 289.3 ns, a listed miss | `pytest tests/test_delay_bench.py`, the same commit |
-| Offset of the nominal pixel, tt 27 C | +0.268 mV extracted | +0.298 mV from the sizer's sweep on the schematic | `pytest tests/test_offset_bench.py`, the same commit |
-| Dark crossing, tt 85 C | 3.2649 ms | 106.9 fF x 2 V / 75.58 pA = 2.828 ms | `pytest tests/test_dark_bench.py`, the same commit |
-| PD capacitance at 2.3 V, tt 85 C | 120.821 fF small-signal | 120.817 fF from a 10 mV/us ramp | the same |
+| Fired static current, tt 27 C | 147.9 nA | tail and stage 2 164.0 nA | the same |
+| 200 mV step delay, tt 27 C | 165.1 ns | 267.1 ns, a listed miss that now passes at 0.618 | `pytest tests/test_delay_bench.py`, the same commit |
+| Offset of the nominal pixel, tt 27 C | +0.226 mV extracted | +0.249 mV from the sizer's sweep on the schematic | `pytest tests/test_offset_bench.py`, the same commit |
+| Dark crossing, tt 85 C | 3.3522 ms | 110.6 fF x 2 V / 77.76 pA = 2.844 ms | `pytest tests/test_dark_bench.py`, the same commit |
+| PD capacitance at 2.3 V, tt 85 C | 127.487 fF small-signal | 127.488 fF from a 10 mV/us ramp | the same |
 | Dip of floating RBL0 as RBL1 is pulled down, `pwm_tile4` column 1, tt 27 C | 28.24 mV | 0.843 fF / 96.54 fF x 3.305 V = 28.86 mV | `signoff sim` of `line_dip` on the commit that added the pattern bench |
 
 ## Run times

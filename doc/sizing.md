@@ -1,6 +1,6 @@
 # Sizing derivation
 
-Written by `rhips size` from `tables` and `signoff/pwm_pixel.limits.toml` on commit 3840df3 with uncommitted changes, in 273 s. Each row gives the model's figure at the point that the worst-case pick chose, the target that the sizer held and the margin to the limit.
+Written by `rhips size` from `tables` and `signoff/pwm_pixel.limits.toml` on commit 200fad7, in 281 s. Each row gives the model's figure at the point that the worst-case pick chose, the target that the sizer held and the margin to the limit.
 
 | Device | W (um) | L (um) |
 |---|---|---|

@@ -1,11 +1,11 @@
 # Sizer verification
 
-Written by `rhips size --verify` from `sizing/pwm_pixel.toml` on commit 7bd8c4a, in 372 s on 2 jobs, scope all. Each prediction is compared with a fresh ngspice run of the sized schematic at every corner. Retention and the 20 mV delay must land within 40 %.
+Written by `rhips size --verify` from `sizing/pwm_pixel.toml` on commit 200fad7, in 266 s on 2 jobs, scope all. Each prediction is compared with a fresh ngspice run of the sized schematic at every corner. Retention and the 20 mV delay must land within 40 %.
 
 | Figure | Corner | Model | Simulation | Unit | Error | Result |
 |---|---|---|---|---|---|---|
 | read_threshold | tt 27 C 3 V | 0.7527 | 0.7608 | V | -1.1 % |  |
-| written | tt 27 C 3 V | 1.796 | 1.709 | V | +5.1 % |  |
+| written | tt 27 C 3 V | 1.796 | 1.709 | V | +5.0 % |  |
 | hold | tt 27 C 3 V | 615.6 | 529.8 | ms | +16.2 % | within 40 % |
 | hold0 | tt 27 C 3 V | never | never | ms |  |  |
 | sn0_at_1ms | tt 27 C 3 V | 1.794 | 1.708 | V | +5.1 % |  |
@@ -15,29 +15,29 @@ Written by `rhips size --verify` from `sizing/pwm_pixel.toml` on commit 7bd8c4a,
 | written | ss 27 C 3 V | 1.771 | 1.681 | V | +5.3 % |  |
 | hold | ss 27 C 3 V | 1671 | 1473 | ms | +13.4 % | within 40 % |
 | hold0 | ss 27 C 3 V | never | never | ms |  |  |
-| sn0_at_1ms | ss 27 C 3 V | 1.77 | 1.68 | V | +5.3 % |  |
+| sn0_at_1ms | ss 27 C 3 V | 1.77 | 1.681 | V | +5.3 % |  |
 | sn0_at_5ms | ss 27 C 3 V | 1.768 | 1.678 | V | +5.3 % |  |
-| sn0_at_20ms | ss 27 C 3 V | 1.759 | 1.669 | V | +5.4 % |  |
+| sn0_at_20ms | ss 27 C 3 V | 1.759 | 1.67 | V | +5.4 % |  |
 | read_threshold | ff 27 C 3 V | 0.687 | 0.6943 | V | -1.0 % |  |
 | written | ff 27 C 3 V | 1.82 | 1.738 | V | +4.7 % |  |
 | hold | ff 27 C 3 V | 218.4 | 183.1 | ms | +19.3 % | within 40 % |
 | hold0 | ff 27 C 3 V | never | never | ms |  |  |
 | sn0_at_1ms | ff 27 C 3 V | 1.815 | 1.732 | V | +4.8 % |  |
-| sn0_at_5ms | ff 27 C 3 V | 1.794 | 1.709 | V | +5.0 % |  |
+| sn0_at_5ms | ff 27 C 3 V | 1.794 | 1.709 | V | +4.9 % |  |
 | sn0_at_20ms | ff 27 C 3 V | 1.716 | 1.624 | V | +5.7 % |  |
 | read_threshold | tt 27 C | 0.7538 | 0.7608 | V | -0.9 % |  |
 | written | tt 27 C | 2.029 | 1.943 | V | +4.4 % |  |
-| hold | tt 27 C | 752.5 | 659.7 | ms | +14.1 % | within 40 % |
+| hold | tt 27 C | 752.5 | 659.8 | ms | +14.0 % | within 40 % |
 | hold0 | tt 27 C | never | never | ms |  |  |
 | sn0_at_1ms | tt 27 C | 2.027 | 1.941 | V | +4.4 % |  |
 | sn0_at_5ms | tt 27 C | 2.02 | 1.934 | V | +4.5 % |  |
 | sn0_at_20ms | tt 27 C | 1.995 | 1.907 | V | +4.6 % |  |
 | read_threshold | tt 85 C | 0.6744 | 0.6821 | V | -1.1 % |  |
 | written | tt 85 C | 2.11 | 2.044 | V | +3.2 % |  |
-| hold | tt 85 C | 10.81 | 9.976 | ms | +8.3 % | within 40 % |
+| hold | tt 85 C | 10.81 | 9.975 | ms | +8.3 % | within 40 % |
 | hold0 | tt 85 C | never | never | ms |  |  |
 | sn0_at_1ms | tt 85 C | 1.977 | 1.907 | V | +3.7 % |  |
-| sn0_at_5ms | tt 85 C | 1.449 | 1.363 | V | +6.3 % |  |
+| sn0_at_5ms | tt 85 C | 1.449 | 1.362 | V | +6.3 % |  |
 | read_threshold | ss 27 C | 0.8184 | 0.8265 | V | -1.0 % |  |
 | written | ss 27 C | 2.005 | 1.915 | V | +4.7 % |  |
 | hold | ss 27 C | 2079 | 1875 | ms | +10.9 % | within 40 % |
@@ -53,106 +53,106 @@ Written by `rhips size --verify` from `sizing/pwm_pixel.toml` on commit 7bd8c4a,
 | sn0_at_5ms | ss 85 C | 1.723 | 1.66 | V | +3.8 % |  |
 | read_threshold | ff 27 C | 0.6879 | 0.6942 | V | -0.9 % |  |
 | written | ff 27 C | 2.053 | 1.971 | V | +4.1 % |  |
-| hold | ff 27 C | 263.1 | 223.8 | ms | +17.6 % | within 40 % |
+| hold | ff 27 C | 263.1 | 223.9 | ms | +17.6 % | within 40 % |
 | hold0 | ff 27 C | never | never | ms |  |  |
-| sn0_at_1ms | ff 27 C | 2.048 | 1.965 | V | +4.2 % |  |
-| sn0_at_5ms | ff 27 C | 2.027 | 1.942 | V | +4.3 % |  |
+| sn0_at_1ms | ff 27 C | 2.048 | 1.966 | V | +4.2 % |  |
+| sn0_at_5ms | ff 27 C | 2.027 | 1.943 | V | +4.3 % |  |
 | sn0_at_20ms | ff 27 C | 1.949 | 1.857 | V | +5.0 % |  |
 | read_threshold | ff 85 C | 0.6082 | 0.6147 | V | -1.1 % |  |
 | written | ff 85 C | 2.133 | 2.073 | V | +2.9 % |  |
-| hold | ff 85 C | 5.498 | 4.878 | ms | +12.7 % | within 40 % |
+| hold | ff 85 C | 5.498 | 4.879 | ms | +12.7 % | within 40 % |
 | hold0 | ff 85 C | never | never | ms |  |  |
-| sn0_at_1ms | ff 85 C | 1.856 | 1.774 | V | +4.7 % |  |
-| delay_2mv | tt -40 C | 1.762 | 1.577 | us | +11.8 % |  |
-| delay_5mv | tt -40 C | 0.8991 | 0.8802 | us | +2.2 % |  |
-| delay_10mv | tt -40 C | 0.512 | 0.5406 | us | -5.3 % |  |
-| delay_20mv | tt -40 C | 0.2849 | 0.3306 | us | -13.8 % | within 40 % |
-| delay_50mv | tt -40 C | 0.135 | 0.1858 | us | -27.4 % |  |
-| delay_100mv | tt -40 C | 0.08868 | 0.1388 | us | -36.1 % |  |
-| delay_200mv | tt -40 C | 0.07465 | 0.1195 | us | -37.5 % |  |
-| ramp_lag | tt -40 C | 2.202 | 1.563 | us | +40.9 % |  |
-| delay_2mv | tt 27 C | 1.862 | 1.751 | us | +6.3 % |  |
-| delay_5mv | tt 27 C | 0.9636 | 0.9953 | us | -3.2 % |  |
-| delay_10mv | tt 27 C | 0.5531 | 0.6192 | us | -10.7 % |  |
-| delay_20mv | tt 27 C | 0.3091 | 0.3818 | us | -19.0 % | within 40 % |
-| delay_50mv | tt 27 C | 0.1447 | 0.2109 | us | -31.4 % |  |
-| delay_100mv | tt 27 C | 0.08973 | 0.15 | us | -40.2 % |  |
-| delay_200mv | tt 27 C | 0.06955 | 0.1222 | us | -43.1 % |  |
-| ramp_lag | tt 27 C | 2.302 | 1.686 | us | +36.5 % |  |
-| offset | tt 27 C | 0.2047 | 0.2975 | mV | -31.2 % |  |
-| offset_sigma | tt 27 C | 7.193 | 5.914 | mV | +21.6 % |  |
-| delay_2mv | tt 85 C | 1.841 | 1.813 | us | +1.5 % |  |
-| delay_5mv | tt 85 C | 0.9704 | 1.052 | us | -7.8 % |  |
-| delay_10mv | tt 85 C | 0.5658 | 0.6652 | us | -14.9 % |  |
-| delay_20mv | tt 85 C | 0.32 | 0.4153 | us | -22.9 % | within 40 % |
-| delay_50mv | tt 85 C | 0.1503 | 0.2302 | us | -34.7 % |  |
-| delay_100mv | tt 85 C | 0.09077 | 0.1593 | us | -43.0 % |  |
-| delay_200mv | tt 85 C | 0.06649 | 0.1244 | us | -46.6 % |  |
-| ramp_lag | tt 85 C | 2.269 | 1.65 | us | +37.5 % |  |
-| delay_2mv | ss -40 C | 1.88 | 1.674 | us | +12.3 % |  |
-| delay_5mv | ss -40 C | 0.963 | 0.9334 | us | +3.2 % |  |
-| delay_10mv | ss -40 C | 0.5476 | 0.5721 | us | -4.3 % |  |
-| delay_20mv | ss -40 C | 0.3033 | 0.3486 | us | -13.0 % | within 40 % |
-| delay_50mv | ss -40 C | 0.1442 | 0.1953 | us | -26.2 % |  |
-| delay_100mv | ss -40 C | 0.09524 | 0.1456 | us | -34.6 % |  |
-| delay_200mv | ss -40 C | 0.08051 | 0.1254 | us | -35.8 % |  |
-| ramp_lag | ss -40 C | 2.308 | 1.655 | us | +39.4 % |  |
-| delay_2mv | ss 27 C | 1.989 | 1.864 | us | +6.7 % |  |
-| delay_5mv | ss 27 C | 1.034 | 1.057 | us | -2.2 % |  |
-| delay_10mv | ss 27 C | 0.596 | 0.656 | us | -9.1 % |  |
-| delay_20mv | ss 27 C | 0.3335 | 0.4026 | us | -17.2 % | within 40 % |
-| delay_50mv | ss 27 C | 0.1558 | 0.2212 | us | -29.6 % |  |
-| delay_100mv | ss 27 C | 0.09695 | 0.1573 | us | -38.4 % |  |
-| delay_200mv | ss 27 C | 0.07529 | 0.1278 | us | -41.1 % |  |
-| ramp_lag | ss 27 C | 2.411 | 1.784 | us | +35.2 % |  |
-| offset | ss 27 C | 0.196 | 0.2845 | mV | -31.1 % |  |
-| offset_sigma | ss 27 C | 7.034 | 5.9 | mV | +19.2 % |  |
-| delay_2mv | ss 85 C | 1.986 | 1.936 | us | +2.6 % |  |
-| delay_5mv | ss 85 C | 1.047 | 1.119 | us | -6.5 % |  |
-| delay_10mv | ss 85 C | 0.6117 | 0.7045 | us | -13.2 % |  |
-| delay_20mv | ss 85 C | 0.3465 | 0.4373 | us | -20.8 % | within 40 % |
-| delay_50mv | ss 85 C | 0.1621 | 0.241 | us | -32.7 % |  |
-| delay_100mv | ss 85 C | 0.09817 | 0.1666 | us | -41.1 % |  |
-| delay_200mv | ss 85 C | 0.07198 | 0.1307 | us | -44.9 % |  |
-| ramp_lag | ss 85 C | 2.402 | 1.772 | us | +35.6 % |  |
-| delay_2mv | ff -40 C | 1.633 | 1.481 | us | +10.2 % |  |
-| delay_5mv | ff -40 C | 0.8292 | 0.8284 | us | +0.1 % |  |
-| delay_10mv | ff -40 C | 0.4698 | 0.5097 | us | -7.8 % |  |
-| delay_20mv | ff -40 C | 0.2597 | 0.3127 | us | -16.9 % | within 40 % |
-| delay_50mv | ff -40 C | 0.1234 | 0.1775 | us | -30.5 % |  |
-| delay_100mv | ff -40 C | 0.08136 | 0.1327 | us | -38.7 % |  |
-| delay_200mv | ff -40 C | 0.06861 | 0.1139 | us | -39.8 % |  |
-| ramp_lag | ff -40 C | 2.104 | 1.468 | us | +43.3 % |  |
-| delay_2mv | ff 27 C | 1.699 | 1.637 | us | +3.8 % |  |
-| delay_5mv | ff 27 C | 0.8786 | 0.933 | us | -5.8 % |  |
-| delay_10mv | ff 27 C | 0.5054 | 0.5826 | us | -13.2 % |  |
-| delay_20mv | ff 27 C | 0.2826 | 0.3606 | us | -21.6 % | within 40 % |
-| delay_50mv | ff 27 C | 0.1321 | 0.2007 | us | -34.2 % |  |
-| delay_100mv | ff 27 C | 0.08237 | 0.1428 | us | -42.3 % |  |
-| delay_200mv | ff 27 C | 0.06403 | 0.1155 | us | -44.6 % |  |
-| ramp_lag | ff 27 C | 2.167 | 1.572 | us | +37.8 % |  |
-| offset | ff 27 C | 0.2167 | 0.3145 | mV | -31.1 % |  |
-| offset_sigma | ff 27 C | 7.112 | 5.928 | mV | +20.0 % |  |
-| delay_2mv | ff 85 C | 1.678 | 1.686 | us | -0.4 % |  |
-| delay_5mv | ff 85 C | 0.8827 | 0.9827 | us | -10.2 % |  |
-| delay_10mv | ff 85 C | 0.5162 | 0.624 | us | -17.3 % |  |
-| delay_20mv | ff 85 C | 0.2928 | 0.3916 | us | -25.2 % | within 40 % |
-| delay_50mv | ff 85 C | 0.1373 | 0.218 | us | -37.0 % |  |
-| delay_100mv | ff 85 C | 0.08329 | 0.1518 | us | -45.1 % |  |
-| delay_200mv | ff 85 C | 0.06103 | 0.1181 | us | -48.3 % |  |
-| ramp_lag | ff 85 C | 2.13 | 1.55 | us | +37.4 % |  |
-| reset_kick | tt 27 C | -0.4778 | -0.3704 | mV | -29.0 % |  |
+| sn0_at_1ms | ff 85 C | 1.856 | 1.774 | V | +4.6 % |  |
+| delay_2mv | tt -40 C | 1.674 | 1.529 | us | +9.4 % |  |
+| delay_5mv | tt -40 C | 0.8584 | 0.852 | us | +0.8 % |  |
+| delay_10mv | tt -40 C | 0.4912 | 0.5237 | us | -6.2 % |  |
+| delay_20mv | tt -40 C | 0.2739 | 0.3221 | us | -15.0 % | within 40 % |
+| delay_50mv | tt -40 C | 0.1303 | 0.1832 | us | -28.9 % |  |
+| delay_100mv | tt -40 C | 0.08595 | 0.1359 | us | -36.8 % |  |
+| delay_200mv | tt -40 C | 0.07239 | 0.1143 | us | -36.7 % |  |
+| ramp_lag | tt -40 C | 2.097 | 1.545 | us | +35.7 % |  |
+| delay_2mv | tt 27 C | 1.775 | 1.7 | us | +4.4 % |  |
+| delay_5mv | tt 27 C | 0.9209 | 0.9642 | us | -4.5 % |  |
+| delay_10mv | tt 27 C | 0.5301 | 0.6004 | us | -11.7 % |  |
+| delay_20mv | tt 27 C | 0.2978 | 0.3713 | us | -19.8 % | within 40 % |
+| delay_50mv | tt 27 C | 0.1398 | 0.2067 | us | -32.4 % |  |
+| delay_100mv | tt 27 C | 0.08713 | 0.1468 | us | -40.7 % |  |
+| delay_200mv | tt 27 C | 0.06766 | 0.1164 | us | -41.9 % |  |
+| ramp_lag | tt 27 C | 2.209 | 1.64 | us | +34.7 % |  |
+| offset | tt 27 C | 0.1802 | 0.249 | mV | -27.6 % |  |
+| offset_sigma | tt 27 C | 7.18 | 6.007 | mV | +19.5 % |  |
+| delay_2mv | tt 85 C | 1.76 | 1.764 | us | -0.2 % |  |
+| delay_5mv | tt 85 C | 0.929 | 1.021 | us | -9.0 % |  |
+| delay_10mv | tt 85 C | 0.5425 | 0.6459 | us | -16.0 % |  |
+| delay_20mv | tt 85 C | 0.3085 | 0.4042 | us | -23.7 % | within 40 % |
+| delay_50mv | tt 85 C | 0.1454 | 0.2253 | us | -35.5 % |  |
+| delay_100mv | tt 85 C | 0.08824 | 0.1567 | us | -43.7 % |  |
+| delay_200mv | tt 85 C | 0.06481 | 0.1201 | us | -46.0 % |  |
+| ramp_lag | tt 85 C | 2.191 | 1.6 | us | +36.9 % |  |
+| delay_2mv | ss -40 C | 1.797 | 1.617 | us | +11.1 % |  |
+| delay_5mv | ss -40 C | 0.9237 | 0.9005 | us | +2.6 % |  |
+| delay_10mv | ss -40 C | 0.5265 | 0.553 | us | -4.8 % |  |
+| delay_20mv | ss -40 C | 0.2927 | 0.3389 | us | -13.6 % | within 40 % |
+| delay_50mv | ss -40 C | 0.1398 | 0.1927 | us | -27.4 % |  |
+| delay_100mv | ss -40 C | 0.09247 | 0.1439 | us | -35.7 % |  |
+| delay_200mv | ss -40 C | 0.07823 | 0.1205 | us | -35.1 % |  |
+| ramp_lag | ss -40 C | 2.211 | 1.629 | us | +35.7 % |  |
+| delay_2mv | ss 27 C | 1.9 | 1.803 | us | +5.4 % |  |
+| delay_5mv | ss 27 C | 0.9927 | 1.021 | us | -2.7 % |  |
+| delay_10mv | ss 27 C | 0.5737 | 0.634 | us | -9.5 % |  |
+| delay_20mv | ss 27 C | 0.3216 | 0.3909 | us | -17.7 % | within 40 % |
+| delay_50mv | ss 27 C | 0.1512 | 0.2172 | us | -30.4 % |  |
+| delay_100mv | ss 27 C | 0.09433 | 0.1549 | us | -39.1 % |  |
+| delay_200mv | ss 27 C | 0.07334 | 0.1231 | us | -40.4 % |  |
+| ramp_lag | ss 27 C | 2.313 | 1.76 | us | +31.4 % |  |
+| offset | ss 27 C | 0.1755 | 0.233 | mV | -24.7 % |  |
+| offset_sigma | ss 27 C | 7.014 | 5.993 | mV | +17.0 % |  |
+| delay_2mv | ss 85 C | 1.9 | 1.873 | us | +1.4 % |  |
+| delay_5mv | ss 85 C | 1.006 | 1.08 | us | -6.8 % |  |
+| delay_10mv | ss 85 C | 0.5894 | 0.6811 | us | -13.5 % |  |
+| delay_20mv | ss 85 C | 0.3345 | 0.4246 | us | -21.2 % | within 40 % |
+| delay_50mv | ss 85 C | 0.1575 | 0.2357 | us | -33.2 % |  |
+| delay_100mv | ss 85 C | 0.09566 | 0.1637 | us | -41.6 % |  |
+| delay_200mv | ss 85 C | 0.07032 | 0.1256 | us | -44.0 % |  |
+| ramp_lag | ss 85 C | 2.317 | 1.759 | us | +31.7 % |  |
+| delay_2mv | ff -40 C | 1.541 | 1.426 | us | +8.0 % |  |
+| delay_5mv | ff -40 C | 0.7863 | 0.7968 | us | -1.3 % |  |
+| delay_10mv | ff -40 C | 0.4467 | 0.4914 | us | -9.1 % |  |
+| delay_20mv | ff -40 C | 0.248 | 0.304 | us | -18.4 % | within 40 % |
+| delay_50mv | ff -40 C | 0.1185 | 0.1733 | us | -31.6 % |  |
+| delay_100mv | ff -40 C | 0.07818 | 0.1294 | us | -39.6 % |  |
+| delay_200mv | ff -40 C | 0.06599 | 0.1074 | us | -38.6 % |  |
+| ramp_lag | ff -40 C | 1.986 | 1.426 | us | +39.3 % |  |
+| delay_2mv | ff 27 C | 1.603 | 1.578 | us | +1.5 % |  |
+| delay_5mv | ff 27 C | 0.8336 | 0.8993 | us | -7.3 % |  |
+| delay_10mv | ff 27 C | 0.4808 | 0.5623 | us | -14.5 % |  |
+| delay_20mv | ff 27 C | 0.2694 | 0.3494 | us | -22.9 % | within 40 % |
+| delay_50mv | ff 27 C | 0.1269 | 0.1957 | us | -35.2 % |  |
+| delay_100mv | ff 27 C | 0.07928 | 0.1394 | us | -43.1 % |  |
+| delay_200mv | ff 27 C | 0.06169 | 0.1103 | us | -44.1 % |  |
+| ramp_lag | ff 27 C | 2.046 | 1.496 | us | +36.8 % |  |
+| offset | ff 27 C | 0.1994 | 0.269 | mV | -25.9 % |  |
+| offset_sigma | ff 27 C | 7.101 | 6.026 | mV | +17.8 % |  |
+| delay_2mv | ff 85 C | 1.583 | 1.629 | us | -2.8 % |  |
+| delay_5mv | ff 85 C | 0.8387 | 0.9493 | us | -11.7 % |  |
+| delay_10mv | ff 85 C | 0.4917 | 0.6039 | us | -18.6 % |  |
+| delay_20mv | ff 85 C | 0.2795 | 0.3804 | us | -26.5 % | within 40 % |
+| delay_50mv | ff 85 C | 0.132 | 0.2131 | us | -38.1 % |  |
+| delay_100mv | ff 85 C | 0.08026 | 0.1483 | us | -45.9 % |  |
+| delay_200mv | ff 85 C | 0.05895 | 0.1134 | us | -48.0 % |  |
+| ramp_lag | ff 85 C | 2.024 | 1.438 | us | +40.8 % |  |
+| reset_kick | tt 27 C | -0.4137 | -0.3257 | mV | -27.0 % |  |
 | current_dark | tt 27 C | 97.88 | 98.28 | nA | -0.4 % |  |
-| current_fired | tt 27 C | 117.4 | 135.1 | nA | -13.1 % |  |
-| current_fired_peak | tt 27 C | 156.3 | 155.7 | nA | +0.4 % |  |
-| reset_kick | ss 27 C | -0.5581 | -0.4127 | mV | -35.2 % |  |
+| current_fired | tt 27 C | 130.2 | 148 | nA | -12.0 % |  |
+| current_fired_peak | tt 27 C | 168.6 | 167.9 | nA | +0.4 % |  |
+| reset_kick | ss 27 C | -0.4916 | -0.367 | mV | -34.0 % |  |
 | current_dark | ss 27 C | 97.55 | 97.91 | nA | -0.4 % |  |
-| current_fired | ss 27 C | 106.7 | 125.3 | nA | -14.8 % |  |
-| current_fired_peak | ss 27 C | 153.5 | 153.1 | nA | +0.3 % |  |
-| reset_kick | ff 27 C | -0.3939 | -0.3265 | mV | -20.7 % |  |
+| current_fired | ss 27 C | 120.2 | 139.2 | nA | -13.6 % |  |
+| current_fired_peak | ss 27 C | 166.3 | 165.9 | nA | +0.3 % |  |
+| reset_kick | ff 27 C | -0.3321 | -0.2817 | mV | -17.9 % |  |
 | current_dark | ff 27 C | 98.17 | 98.66 | nA | -0.5 % |  |
-| current_fired | ff 27 C | 128.9 | 143 | nA | -9.9 % |  |
-| current_fired_peak | ff 27 C | 158.7 | 158.3 | nA | +0.3 % |  |
+| current_fired | ff 27 C | 140.8 | 155.1 | nA | -9.2 % |  |
+| current_fired_peak | ff 27 C | 170.5 | 170 | nA | +0.3 % |  |
 
 ## Worst-point claims
 
@@ -163,15 +163,15 @@ The sizer's figure at the point that it picked as worst must bound the simulatio
 | retention_low_supply | ff 27 C 3 V | 218.4 | tt 27 C 3 V | 529.8 | ms | bounded |
 | retention_low_supply | ff 27 C 3 V | 218.4 | ss 27 C 3 V | 1473 | ms | bounded |
 | retention_low_supply | ff 27 C 3 V | 218.4 | ff 27 C 3 V | 183.1 | ms | bounded |
-| delay | ss 85 C 3.3 V | 0.5121 | tt -40 C | 0.3306 | us | bounded |
-| delay | ss 85 C 3.3 V | 0.5121 | tt 27 C | 0.3818 | us | bounded |
-| delay | ss 85 C 3.3 V | 0.5121 | tt 85 C | 0.4153 | us | bounded |
-| delay | ss 85 C 3.3 V | 0.5121 | ss -40 C | 0.3486 | us | bounded |
-| delay | ss 85 C 3.3 V | 0.5121 | ss 27 C | 0.4026 | us | bounded |
-| delay | ss 85 C 3.3 V | 0.5121 | ss 85 C | 0.4373 | us | bounded |
-| delay | ss 85 C 3.3 V | 0.5121 | ff -40 C | 0.3127 | us | bounded |
-| delay | ss 85 C 3.3 V | 0.5121 | ff 27 C | 0.3606 | us | bounded |
-| delay | ss 85 C 3.3 V | 0.5121 | ff 85 C | 0.3916 | us | bounded |
+| delay | ss 85 C 3.3 V | 0.5023 | tt -40 C | 0.3221 | us | bounded |
+| delay | ss 85 C 3.3 V | 0.5023 | tt 27 C | 0.3713 | us | bounded |
+| delay | ss 85 C 3.3 V | 0.5023 | tt 85 C | 0.4042 | us | bounded |
+| delay | ss 85 C 3.3 V | 0.5023 | ss -40 C | 0.3389 | us | bounded |
+| delay | ss 85 C 3.3 V | 0.5023 | ss 27 C | 0.3909 | us | bounded |
+| delay | ss 85 C 3.3 V | 0.5023 | ss 85 C | 0.4246 | us | bounded |
+| delay | ss 85 C 3.3 V | 0.5023 | ff -40 C | 0.304 | us | bounded |
+| delay | ss 85 C 3.3 V | 0.5023 | ff 27 C | 0.3494 | us | bounded |
+| delay | ss 85 C 3.3 V | 0.5023 | ff 85 C | 0.3804 | us | bounded |
 
 ## Targets
 
@@ -180,21 +180,21 @@ Simulated figures against the sizer's targets (delay) or the limits (retention o
 | Figure | Point | Simulated | Bound | Unit | Result |
 |---|---|---|---|---|---|
 | retention, write gate raised 30.1 mV | tt 27 C 3 V | 217.9 | >= 5 | ms | met |
-| retention, write gate raised 30.1 mV | ss 27 C 3 V | 607.8 | >= 5 | ms | met |
+| retention, write gate raised 30.1 mV | ss 27 C 3 V | 608.1 | >= 5 | ms | met |
 | retention, write gate raised 30.1 mV | ff 27 C 3 V | 76.97 | >= 5 | ms | met |
-| delay at 20 mV, schematic | tt -40 C | 0.3306 | <= 0.8 | us | met |
-| delay at 20 mV, schematic | tt 27 C | 0.3818 | <= 0.8 | us | met |
-| delay at 20 mV, schematic | tt 85 C | 0.4153 | <= 0.8 | us | met |
-| delay at 20 mV, schematic | ss -40 C | 0.3486 | <= 0.8 | us | met |
-| delay at 20 mV, schematic | ss 27 C | 0.4026 | <= 0.8 | us | met |
-| delay at 20 mV, schematic | ss 85 C | 0.4373 | <= 0.8 | us | met |
-| delay at 20 mV, schematic | ff -40 C | 0.3127 | <= 0.8 | us | met |
-| delay at 20 mV, schematic | ff 27 C | 0.3606 | <= 0.8 | us | met |
-| delay at 20 mV, schematic | ff 85 C | 0.3916 | <= 0.8 | us | met |
-| offset sigma, 30 samples | tt 27 C | 5.914 | <= 10 | mV | met |
-| offset sigma, 30 samples | ss 27 C | 5.9 | <= 10 | mV | met |
-| offset sigma, 30 samples | ff 27 C | 5.928 | <= 10 | mV | met |
-| code at step 3999, simulated kick -0.37 mV and lag 1.69 us | tt 27 C | 1 | <= 2 | LSB | met |
-| code at step 3999, simulated kick -0.41 mV and lag 1.78 us | ss 27 C | 1 | <= 2 | LSB | met |
-| code at step 3999, simulated kick -0.33 mV and lag 1.57 us | ff 27 C | 1 | <= 2 | LSB | met |
+| delay at 20 mV, schematic | tt -40 C | 0.3221 | <= 0.8 | us | met |
+| delay at 20 mV, schematic | tt 27 C | 0.3713 | <= 0.8 | us | met |
+| delay at 20 mV, schematic | tt 85 C | 0.4042 | <= 0.8 | us | met |
+| delay at 20 mV, schematic | ss -40 C | 0.3389 | <= 0.8 | us | met |
+| delay at 20 mV, schematic | ss 27 C | 0.3909 | <= 0.8 | us | met |
+| delay at 20 mV, schematic | ss 85 C | 0.4246 | <= 0.8 | us | met |
+| delay at 20 mV, schematic | ff -40 C | 0.304 | <= 0.8 | us | met |
+| delay at 20 mV, schematic | ff 27 C | 0.3494 | <= 0.8 | us | met |
+| delay at 20 mV, schematic | ff 85 C | 0.3804 | <= 0.8 | us | met |
+| offset sigma, 30 samples | tt 27 C | 6.007 | <= 10 | mV | met |
+| offset sigma, 30 samples | ss 27 C | 5.993 | <= 10 | mV | met |
+| offset sigma, 30 samples | ff 27 C | 6.026 | <= 10 | mV | met |
+| code at step 3999, simulated kick -0.33 mV and lag 1.64 us | tt 27 C | 1 | <= 2 | LSB | met |
+| code at step 3999, simulated kick -0.37 mV and lag 1.76 us | ss 27 C | 1 | <= 2 | LSB | met |
+| code at step 3999, simulated kick -0.28 mV and lag 1.50 us | ff 27 C | 1 | <= 2 | LSB | met |
 
