@@ -54,6 +54,8 @@ lines: cells
 
 column-load: lines
 	$(PYTHON) -m rhips.measure.lines build/extracted/pwm_array16.spice --column-load benches/tile4_column_load.spice
+	$(PYTHON) -m rhips.measure.lines build/extracted/pwm_array16.spice --column-load benches/array8_column_load.spice \
+		--rows 8 --columns 8
 
 # Runs outside CI on the extracted pixel, whose results the README records
 retention-full: cells

@@ -2,8 +2,8 @@
 
 * The pixel sits in row 0 of a column. The frame's sources (counter, CCLK, the row
 * scans and readout, the precharge gates) come from the stimulus that rhips stimulus writes,
-* which the code bench places before this deck. The frame ends at the end of the cycle that
-* holds the target, so the last R0 scan and the readout follow right after it. For the bus-worst
+* which the code bench places before this deck. The frame ends at the end of the cycle after
+* the one that holds the target, so the last R0 scan and the readout follow it. For the bus-worst
 * target the bench also adds a fired pixel's R0 read path in row 5 of a 16-row column.
 
 .option reltol=1e-4 gmin=1e-18 chgtol=1e-15

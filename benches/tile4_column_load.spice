@@ -1,6 +1,6 @@
-* column_load_4x4, the rest of a 16-row column on each column of a 4 x 4 tile
+* column_load_4x4, the rest of a 16-row column on each column of the 4 x 4 tile
 * written by python3 -m rhips.measure.lines build/extracted/pwm_array16.spice --column-load benches/tile4_column_load.spice
-* from column 8 of build/extracted/pwm_array16.spice (sha256 b772ba2ccfaebfb7, drawn on commit ab5156c, rhips/cells and sizing as committed)
+* from column 8 of build/extracted/pwm_array16.spice (sha256 b772ba2ccfaebfb7, drawn on commit 38bd25e, rhips/cells and sizing as committed)
 * every value is the extracted column's capacitance times 12 / 18, the cell heights that the tile lacks
 * the lines beyond the tile's outer columns are taken as held at VDD, and the select
 * devices of the missing rows are off, with their inner node taken to VSS

@@ -234,4 +234,4 @@ The sizer's rules were given to a fresh reviewer with only the plan, the locked 
      - Where the outline does not move, the sizer raises the rows' smallest margin instead of shrinking gate area.
      - ``doc/sizing.md`` (the memory cell fills its slot).
 
-The reviewer found no fault in the read disturb (a read lifts a stored 1 by 0.24 V and a stored 0 by 0.40 to 0.44 V only while it lasts), the WWL edge, the stored 0, the planted tail fault on the first run's tail, the guard's catch of the least-leaky-corner fault (the ss to ff hold ratio at 27 C is 3.2 to 3.9), or holding only the step-3999 target (the other targets stay within about 0.75 LSB). It suspected without showing them that bus coupling onto a small storage node, the yield of 1280 cells at 3.3 sigma (about 46 % of 16 x 16 arrays hold one cell beyond it) and a fill factor sized exactly at 15 % could matter. The first two stand as pending rows; the committed sizing's fill factor is above 16 %.
+The reviewer found no fault in the read disturb (a read lifts a stored 1 by 0.24 V and a stored 0 by 0.40 to 0.44 V only while it lasts), the WWL edge, the stored 0, the planted tail fault on the first run's tail, the guard's catch of the least-leaky-corner fault (the ss to ff hold ratio at 27 C is 3.2 to 3.9), or holding only the step-3999 target (the other targets stay within about 0.75 LSB). It suspected without showing them that bus coupling onto a small storage node, the yield of 1280 cells at 3.3 sigma (about 46 % of 16 x 16 arrays hold one cell beyond it) and a fill factor sized exactly at 15 % could matter. The bus coupling onto the storage node stands as a pending row. The yield was closed by derating the write device by 4.32 sigma, at which 99.0 % of 16 x 16 arrays hold every cell inside the derating, and the sizing did not move. The committed sizing's fill factor is above 16 %.

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
-from scipy import optimize
+from scipy import optimize, stats
 
 from rhips import tables as device_tables
 from rhips.bench import VREF
@@ -33,7 +33,10 @@ DELAY_TARGET = 0.8e-6
 CURRENT_SHARE = 0.9
 OFFSET_SHARE = 0.8
 CODE_TARGET = 2.0
-MISMATCH_SIGMAS = 3.3
+# A 16 x 16 array holds 1280 gain cells, and a write device 4.32 sigma leaky in one direction
+# leaves 99 % of such arrays with every cell inside the derating (array_yield)
+MISMATCH_SIGMAS = 4.32
+ARRAY_CELLS = 16 * 16 * 5
 
 # Read line of a 16-row column, the largest wiring that make lines extracts from pwm_array16
 COLUMN_LOAD = 121.2e-15
@@ -93,6 +96,13 @@ FRONT = (Variable("pair", "w", MIN_WIDTH, 8.4), Variable("pair", "l", MIN_LENGTH
          Variable("stage2_n", "w", MIN_WIDTH, 8.4),
          Variable("photodiode", "side", 8.0, 14.0))
 
+
+
+def array_yield(sigmas=MISMATCH_SIGMAS, cells=ARRAY_CELLS):
+    """Share of arrays whose every write device leaks no more than one sigmas below nominal."""
+    if not sigmas > 0 or isinstance(cells, bool) or not isinstance(cells, int) or cells < 1:
+        raise RhipsError(f"no array yield for {sigmas!r} sigma and {cells!r} cells")
+    return float(stats.norm.cdf(sigmas) ** cells)
 
 def start_sizing():
     return Sizing(devices=dict(START), photodiode_side=START_SIDE, source=Path("(first pass)"))

@@ -1,6 +1,7 @@
 """Code bench: targets, worst pick, table decoding and hand checks on the extracted pixel."""
 
 import math
+import re
 
 import pytest
 
@@ -144,3 +145,33 @@ def test_one_target_by_hand(extracted_netlist, tmp_path):
     assert figures["cross_us"] * 1e-6 == pytest.approx(crossing, rel=0.02)
     assert pixel.step == step == expected
     assert fall - step * 1e-6 > 30e-9 and (step + 1) * 1e-6 - fall > 30e-9, "the fall is too close to a bus edge"
+
+
+# Short targets of the sign-off command, which the tail fault must break
+
+def test_short_targets_meet_the_row(extracted_netlist, tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt temp=27\n{spice.lib_line('tt')}\n.temp 27\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    for name, value in (("NETLIST", extracted_netlist), ("HEADER", header), ("DIR", folder), ("VDD", 3.3),
+                        ("TEMP", 27)):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    assert code.main(["--steps", "2,52"]) == 0
+    printed = capsys.readouterr().out
+    print(printed, flush=True)
+    error = int(re.search(r"^error_lsb = (\d+)", printed, re.MULTILINE).group(1))
+    assert error <= 2, f"short code targets: error_lsb = {error}, more than the row's 2 LSB"
+
+
+@pytest.mark.parametrize("into_step, crossing", [(0.5, 15.5e-6), (0.15, 15.15e-6), (0.0, 15e-6)])
+def test_crossing_placed_into_its_step(into_step, crossing):
+    target, = code.make_targets(CHARGE, DARK, [15], into_step)
+    assert target.time == pytest.approx(crossing)
+    assert target.photocurrent == pytest.approx(CHARGE / crossing - DARK)
+
+
+@pytest.mark.parametrize("into_step", [-0.01, 1.0])
+def test_crossing_outside_its_step_fails(into_step):
+    with pytest.raises(RhipsError, match="outside the step"):
+        code.make_targets(CHARGE, DARK, [15], into_step)

@@ -318,4 +318,12 @@ def test_grid_covers_every_read(schedule):
     windows = pattern.grid_windows(schedule)
     for read in [*schedule.readouts, *schedule.prdy_reads()]:
         assert any(start <= sim_time(read) and sim_time(read + READ_PULSE) <= stop for start, stop in windows)
-    assert np.all(np.diff([start for start, _ in windows]) >= 0)
+    assert all(stop < next_start for (_, stop), (next_start, _) in zip(windows, windows[1:]))
+
+
+def test_grid_times_increase(schedule):
+    # The fire of step 27 overlaps the scan of row 2, whose windows are merged
+    words = [word for line in pattern.grid_lines(schedule) if line.startswith("+ ") for word in line[2:].split()]
+    times = [float(word) for word in words[::2] if word != ")"]
+    print(f"\n{len(times)} breakpoints", flush=True)
+    assert np.all(np.diff(times) > 0)

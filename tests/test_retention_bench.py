@@ -117,10 +117,10 @@ def test_write_device_of_the_extracted_pixel(extracted_netlist):
 
 
 def test_gate_shift_by_hand():
-    # 3.3 sigma of 9.76 mV um over the square root of 0.42 x 2.73 um2
+    # 4.32 sigma of 9.76 mV um over the square root of 0.42 x 2.73 um2
     assert retention_mismatch.gate_shift(9.7611e-3, 0.42, 2.73) == pytest.approx(
-        3.3 * 9.7611e-3 / math.sqrt(0.42 * 2.73), rel=1e-12)
-    assert retention_mismatch.gate_shift(9.7611e-3, 0.42, 2.73) == pytest.approx(0.030082, rel=1e-4)
+        4.32 * 9.7611e-3 / math.sqrt(0.42 * 2.73), rel=1e-12)
+    assert retention_mismatch.gate_shift(9.7611e-3, 0.42, 2.73) == pytest.approx(0.039380, rel=1e-4)
 
 
 @pytest.mark.parametrize("w, l", [(0.0, 2.73), (0.42, -1.0)])

@@ -235,3 +235,24 @@ def test_hold_run_passes_other_failures_and_a_second_timestep_failure(monkeypatc
 
     monkeypatch.setattr(reference, "run", always)
     rejects(lambda: reference.run_hold("droop", "tt", 27, "runs", lambda m: m, ["wwl_fall"], ""), "Timestep")
+
+
+# Array yield of the write device's derating
+
+@pytest.mark.parametrize("sigmas, low, high", [(4.32, 0.99, 0.9901), (4.31, 0.9889, 0.99), (3.3, 0.538, 0.539)])
+def test_array_yield_by_hand(sigmas, low, high):
+    # One-sided tail Q(4.32) = 7.80e-6 and Q(3.3) = 4.83e-4, over 1280 cells
+    found = sizer.array_yield(sigmas)
+    print(f"\n{sigmas} sigma: {100 * found:.3f} % of 16 x 16 arrays", flush=True)
+    assert low <= found < high
+
+
+def test_committed_derating_gives_99_percent():
+    assert sizer.ARRAY_CELLS == 1280
+    assert sizer.array_yield() >= 0.99
+
+
+@pytest.mark.parametrize("sigmas, cells", [(0.0, 1280), (-1.0, 1280), (4.32, 0), (4.32, 1.5), (4.32, True)])
+def test_array_yield_refuses_garbled_inputs(sigmas, cells):
+    with pytest.raises(RhipsError, match="no array yield"):
+        sizer.array_yield(sigmas, cells)

@@ -53,12 +53,15 @@ class Target:
     other_row: bool = False
 
 
-def make_targets(charge, dark_current, steps):
-    """Targets whose ideal crossings fall in the middle of their steps, with I = Q / t - I_dark.
+def make_targets(charge, dark_current, steps, into_step=0.5):
+    """Targets whose ideal crossings fall into_step of a step after its start (the middle by
+    default), with I = Q / t - I_dark.
 
     Without the dark current the same light would cross at Q / I, and nodark_step is the
     step of that crossing.
     """
+    if not 0 <= into_step < 1:
+        raise RhipsError(f"a crossing {into_step:g} of a step into it lies outside the step")
     if not charge > 0:
         raise RhipsError(f"the charge from VDD to VREF is {charge:g} C, not a positive charge")
     if not dark_current >= 0:
@@ -67,7 +70,7 @@ def make_targets(charge, dark_current, steps):
     for step in steps:
         if isinstance(step, bool) or not isinstance(step, int) or not 2 <= step <= FRAME_STEPS - 1:
             raise RhipsError(f"target step {step!r} is outside 2 to {FRAME_STEPS - 1}")
-        crossing = target_time(step)
+        crossing = target_time(step) + (into_step - 0.5) * STEP
         photocurrent = charge / crossing - dark_current
         if photocurrent <= 0:
             raise RhipsError(f"the target at step {step} needs a photocurrent of {photocurrent:g} A, "

@@ -96,8 +96,8 @@ def charge(points):
                for (upper, c_upper, _), (lower, c_lower, _) in zip(points, points[1:]))
 
 
-def read_node(log, top, bottom=VREF):
-    """The checked grid and the printed figures of a node deck's log."""
+def node_log(log):
+    """The text of a photodiode node deck's log, refusing a missing or failed run."""
     log = Path(log)
     if not log.is_file():
         raise RhipsError(f"photodiode node log {log} is missing")
@@ -108,6 +108,12 @@ def read_node(log, top, bottom=VREF):
     fallback = FALLBACK.search(text)
     if fallback:
         raise RhipsError(f"{log}: an operating point did not converge ({fallback.group(0)})")
+    return text
+
+
+def read_node(log, top, bottom=VREF):
+    """The checked grid and the printed figures of a node deck's log."""
+    text = node_log(log)
     points = read_grid(text, log)
     check_grid(points, top, bottom, log)
     figures = spice.parse_figures(text)

@@ -289,7 +289,7 @@ def provenance(path):
 
 def column_load_text(load, tile_columns, command):
     name = subckt_name(load.tile_rows, tile_columns)
-    lines = [f"* {name}, the rest of a {load.array_rows}-row column on each column of a "
+    lines = [f"* {name}, the rest of a {load.array_rows}-row column on each column of the "
              f"{load.tile_rows} x {tile_columns} tile",
              f"* written by {command}",
              f"* from column {load.column} of {load.source} ({provenance(load.source)})",

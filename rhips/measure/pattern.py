@@ -252,7 +252,15 @@ def grid_windows(schedule):
         windows.append((start - GRID_BEFORE, start + FIRE_WINDOW))
     for read in sorted([*schedule.prdy_reads(), *schedule.readouts]):
         windows.append((sim_time(read) - GRID_BEFORE, sim_time(read + READ_PULSE) + GRID_AFTER))
-    return sorted(windows)
+
+    # Merge overlapping windows, because a PWL source needs increasing times
+    merged = []
+    for start, stop in sorted(windows):
+        if merged and start <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], stop))
+        else:
+            merged.append((start, stop))
+    return merged
 
 
 def grid_lines(schedule, step=GRID_STEP):

@@ -12,9 +12,10 @@ from rhips import spice
 from rhips.bench import compose
 from rhips.devices import NFET
 from rhips.errors import RhipsError
+from rhips.sizer import MISMATCH_SIGMAS
 from rhips.tables import DeviceTables
 
-SIGMAS = 3.3
+SIGMAS = MISMATCH_SIGMAS
 DATA, GATE, STORAGE = "d0", "wwl", "sn0"
 DEVICE = re.compile(rf"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+{NFET}\b(.*)$", re.IGNORECASE)
 SIZE = re.compile(r"\b([wl])\s*=\s*([0-9.eE+-]+)")

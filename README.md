@@ -11,9 +11,9 @@ On a fresh machine of the project's kind (`chip`), from the repository root:
 | Purpose | Command |
 |---|---|
 | Run the main job: draw the cells and run the whole sign-off | `python3 -m pip install -e . && make all` |
-| Pass the tests: unit tests, then the whole sign-off | `python3 -m pip install -e ".[test]" && make test` |
+| Pass the tests: unit tests and the whole sign-off | `python3 -m pip install -e ".[test]" && make -j2 test` |
 
-`.ci/run` does the second, installs what is missing, and prints `signoff/pending` at the end.
+`.ci/run` does the second, installs what is missing, and prints `signoff/pending` at the end. With `-j2` the unit tests, the prediction check and the rebuilt tables and sizing run two at a time, and the sign-off starts as soon as the tables and the sizing are rebuilt, which keeps both cores busy.
 
 The commands need Python 3.11 or later with a pip that may install packages. Debian's own `/usr/bin/python3` refuses `pip install` as an externally managed environment. With that Python, create and activate a virtual environment first, and run these and every later command in the same shell:
 
@@ -32,7 +32,7 @@ The Python packages are numpy (2 or later), scipy and klayout, and pytest for th
 | Netlist only | `make netlist` | `build/spice/*.spice` of the pixel, the dummy pixel, the strap and the three arrays |
 | Cells | `make cells` | the netlists above, `build/gds/*.gds` of the same cells, Magic views in `build/mag` |
 | Read-line load | `make lines` | extracted arrays in `build/extracted/` and the printed capacitance of one column's read lines |
-| Column load of the tile benches | `make column-load` | the committed `benches/tile4_column_load.spice`, from the extracted `pwm_array16` |
+| Column load of the tile and array benches | `make column-load` | the committed `benches/tile4_column_load.spice` and `benches/array8_column_load.spice`, from the extracted `pwm_array16` |
 | Device tables | `make tables` | the committed `tables/*.csv` |
 | Tables for sign-off | `make tables-rebuilt` | `build/tables/*.csv`, which sign-off compares with `tables/` |
 | Sizing | `make size` | the committed `sizing/pwm_pixel.toml` and `doc/sizing.md`, the printed derivation |
@@ -95,7 +95,7 @@ The memory cell and the front end are sized apart, because no row of one reads t
 
 | Row | Points | Held to | Why |
 |---|---|---|---|
-| `retention`, `retention0` | tt, ss, ff at 27 C and 3.0 V | 5 ms with the write device 3.3 sigma leakier than nominal and a 121.2 fF read line | sized at the low supply, for a mismatched cell and the largest extracted read line of a 16-row column (`make lines`) |
+| `retention`, `retention0` | tt, ss, ff at 27 C and 3.0 V | 5 ms with the write device 4.32 sigma leakier than nominal and a 121.2 fF read line | sized at the low supply, for a mismatched cell and the largest extracted read line of a 16-row column (`make lines`) |
 | `delay` | tt, ss, ff at -40, 27 and 85 C | 0.8 us at 20 mV with the stage-1 and COMP wiring scaled from the first-pass extraction by route length | leaves room for the extracted wiring |
 | `current` | as delay | 180 nA frame average | the model's 10 % |
 | `offset` | tt, ss, ff at 27 C | 8 mV | the spread of a 30-sample sigma, about 13 % |
@@ -103,7 +103,7 @@ The memory cell and the front end are sized apart, because no row of one reads t
 | `area` | layout | 900 um2 | |
 | `fill_factor` | layout | 15 % | the only stretch row that is held, as the photodiode's lower bound, because area alone would shrink the photodiode to nothing |
 
-The other stretch rows (85 C hold, dark crossing, 50 nA) are printed only. The reset and cancel devices keep the plan's balanced 2.1/0.5 and 0.42/0.5, and the devices on VBN (tail and stage-2 sink) keep the 2 um length of the bench's reference device, so that they mirror it over the corners. The optimiser can only set their widths. Both choices follow the sizer's review in `doc/design_review.rst`.
+The write device is derated by 4.32 sigma because a 16 x 16 array holds 1280 gain cells (four memory bits and R0 in each pixel). A threshold 4.32 sigma below nominal lies in the one-sided tail with a probability of 7.8e-6, so 99.0 % of such arrays hold every cell inside the derating (`sizer.array_yield`, checked by hand in `tests/test_sizer.py`). The 3.3 sigma used before left only 53.9 % of arrays so. The sizing did not move with the change, because retention is far from binding. The other stretch rows (85 C hold, dark crossing, 50 nA) are printed only. The reset and cancel devices keep the plan's balanced 2.1/0.5 and 0.42/0.5, and the devices on VBN (tail and stage-2 sink) keep the 2 um length of the bench's reference device, so that they mirror it over the corners. The optimiser can only set their widths. Both choices follow the sizer's review in `doc/design_review.rst`.
 
 The derivation is printed and written to `doc/sizing.md`. Each row gives its equation, the values used at the worst point, the point, the prediction, the target, the limit and the margin. A specification that no size can meet ends with a message that names each binding row and the best figure found, and no file is written:
 
@@ -115,7 +115,7 @@ The derivation is printed and written to `doc/sizing.md`. Each row gives its equ
 
 - the hold and the 20 mV delay land within 40 % of simulation at every point (the hold is the time for SN0 to droop to the simulated read threshold, run long enough to reach it)
 - the sizer's figure at the point that it picked as worst bounds the simulation at every point within 40 % (hold at 3.0 V, delay)
-- the hold of a write device whose gate is raised by 3.3 sigma, in a copy of the netlist, reaches 5 ms at 3.0 V
+- the hold of a write device whose gate is raised by 4.32 sigma, in a copy of the netlist, reaches 5 ms at 3.0 V
 - the schematic delay is at most 0.8 us, the simulated offset sigma at most 10 mV, and the step-3999 target decodes within 2 LSB with the simulated kick and ramp lag
 
 The report of the check on the committed sizing is `doc/sizing_verify.md` (2 jobs, 266 s, on a clean clone of commit 200fad7). Every barred figure landed within 27 % and every target was met. Holds came out 4 to 19 % long and 20 mV delays 14 to 27 % short. The comparator model still overstates the ramp lag by 31 to 41 % and the offset sigma by 17 to 20 %, and the kick model is 18 to 34 % larger than simulation, all on the safe side.
@@ -133,7 +133,7 @@ The report of the check on the committed sizing is `doc/sizing_verify.md` (2 job
 
 The inner nets PD, COMP, FIRED, WWL, SN0 to SN3 and SNR are labelled so that a testbench can probe them as `xdut.pd` and so on.
 
-At the committed sizing the drawn pixel is 28.13 um by 30.5 um (858.0 um2) with an 11.81 um by 11.81 um photodiode, a fill factor of 16.3 % (as printed by `make cells` on the commit that added the read-line shields). The read lines RBL0 to RBL3 run between the photodiode's route and the memory, 1.88 um apart, with a 0.28 um metal-2 shield tied to VSS halfway between each pair, and the data bus and PRDY run on the far side of the memory. The periphery must therefore hold each read line at VDD through its precharge device from before RST_B rises until the memory readout, and turn the precharge back on only 30 ns after each RMRE pulse is fully low. A floating read line leaks down through the off select devices and pulls PD with it. The row lines run, from the bottom, WWL (the pixel's own track), RMRE, RST_B, RST, VSS, VBN, VREF and VDD, with CCLK and RRRE above them at the cycle register. VBN and VREF therefore lie between supply lines, and RST_B and RST, which move in opposite directions, lie side by side. With RST beside VBN, the falling RST coupled 2.2 fF into the high-impedance VBN, the tail current dipped while the reset device still held PD, and the dip was left on PD as a reset kick of -5.3 to -7.1 mV, against -0.3 to -1.0 mV for the schematic. In the present order the extracted kick lies within 0.03 mV of the schematic's at tt, ss and ff and -40, 27 and 85 C. Grounded guards along the top edge (metal 1 and metal 3) and up the right edge (local interconnect, metal 1 and metal 2) keep RRRE, FIRED, COMP and PRDY off the photodiodes of the neighbouring pixels. Everything but the photodiode is covered by a light shield tied to VSS, so that light reaches no storage node. The shield is drawn as metal-5 stripes with metal-4 stripes over their gaps, overlapping by 0.3 um, which keeps each layer inside the kit's density window (45 % of the pixel each).
+At the committed sizing the drawn pixel is 28.13 um by 30.5 um (857.97 um2) with an 11.81 um by 11.81 um photodiode, a fill factor of 16.3 % (the sign-off's `area` and `fill_factor` rows in `.ci/run` on a clean clone of commit 38bd25e). The read lines RBL0 to RBL3 run between the photodiode's route and the memory, 1.88 um apart, with a 0.28 um metal-2 shield tied to VSS halfway between each pair, and the data bus and PRDY run on the far side of the memory. The periphery must therefore hold each read line at VDD through its precharge device from before RST_B rises until the memory readout, and turn the precharge back on only 30 ns after each RMRE pulse is fully low. A floating read line leaks down through the off select devices and pulls PD with it. The row lines run, from the bottom, WWL (the pixel's own track), RMRE, RST_B, RST, VSS, VBN, VREF and VDD, with CCLK and RRRE above them at the cycle register. VBN and VREF therefore lie between supply lines, and RST_B and RST, which move in opposite directions, lie side by side. With RST beside VBN, the falling RST coupled 2.2 fF into the high-impedance VBN, the tail current dipped while the reset device still held PD, and the dip was left on PD as a reset kick of -5.3 to -7.1 mV, against -0.3 to -1.0 mV for the schematic. In the present order the extracted kick lay within 0.03 mV of the schematic's at tt, ss and ff and -40, 27 and 85 C on commit e68f737, which reordered the lines. In the same CI run the code bench's kick on the shielded layout at 27 C is -0.338, -0.380 and -0.293 mV at tt, ss and ff, and the sizer's check gives -0.326, -0.367 and -0.282 mV for the schematic. Grounded guards along the top edge (metal 1 and metal 3) and up the right edge (local interconnect, metal 1 and metal 2) keep RRRE, FIRED, COMP and PRDY off the photodiodes of the neighbouring pixels. Everything but the photodiode is covered by a light shield tied to VSS, so that light reaches no storage node. The shield is drawn as metal-5 stripes with metal-4 stripes over their gaps, overlapping by 0.3 um, which keeps each layer inside the kit's density window (45 % of the pixel each).
 
 Magic's own generators draw every transistor. The photodiode is painted as an `ndiode` junction with one contact, because the kit's diode generator covers the whole junction with contacts and local interconnect, which would block the light.
 
@@ -281,7 +281,7 @@ The tile benches load every line of `pwm_tile4` with the rest of a 16-row column
 | `pwm_array8` | 3900 | 19.4 | 26.8 | 25.5 |
 | `pwm_array16` | 12636 | 88.9 | 130.6 | 118.1 |
 
-In one run, `signoff run signoff/pwm_pixel.toml --only drc,lvs,pex` on the same build and cores took 198 s for all four cells, because lvs and pex share one extraction. `make lines` took a further 120 s to extract the three arrays, and `make cells` builds every cell in 8 s.
+In one run, `signoff run signoff/pwm_pixel.toml --only drc,lvs,pex` on the same build and cores took 198 s for all four cells, because lvs and pex share one extraction. `make lines` took a further 120 s to extract the three arrays, and `make cells` built every cell in 8 s. The device counts above are those of commit 1dc722b. In the sign-off's runs in `.ci/run` on a clean clone of commit 38bd25e, LVS matched 37 devices in `pwm_pixel`, 1332 in `pwm_tile4`, 3700 in `pwm_array8` and 11988 in `pwm_array16` (see "Run times" for that run's times).
 
 ## Benches
 
@@ -306,7 +306,9 @@ Each deck gives defaults for its parameters (`vdd`, `vref`, the bias current) an
 
 The deck sets `gmin` and `abstol` to 1e-18 and drives every input through 1 kOhm, because an ideal source on a bare gate stopped a run on a timestep too small at that `abstol`. A pulse source with 140 pulses places a breakpoint every 10 ns through the write, so that every run takes the same steps there whatever its length. Without it the WWL fall moved by up to 110 ns between a 5 ns and a 2 us largest step. The sign-off's grid is 0.5, 1, 2, 3, 4, 5, 6 and 8 ms, and `full_grid=1` adds 10, 13, 16 and 20 ms.
 
-The full grid ran once outside CI, as `make retention-full` on commit 6699972 (about 50 to 60 s per point on two cores). The sizing of commit 7bd8c4a changed only the comparator, so the gain cell is the one that ran. A hold of 20 ms means that every read of the grid returned the stored value.
+In the sign-off's runs in `.ci/run` on a clean clone of commit 38bd25e, every read of the 8 ms grid returned the stored value at tt, ss and ff, at 27 C and 3.3 V, at 85 C and at 3.0 V, except the 1 at ff and 85 C, which read 1 at 6 ms and 0 at 8 ms. `retention_lit` and `retention_mismatch` held both values to 8 ms, the lit 1 with SN0 at 0.71 to 0.76 V before the last read.
+
+The full grid ran once outside CI, as `make retention-full` on commit 6699972 (about 50 to 60 s per point on two cores), and it has not been rerun. The sizings of commits 7bd8c4a and ab5156c kept the gain cell's devices, but the layout around them has been redrawn (the read-line shields and the new floorplan), so the table below is an older result. A hold of 20 ms means that every read of the grid returned the stored value.
 
 | Point | tt hold, hold0 (ms) | ss hold, hold0 (ms) | ff hold, hold0 (ms) |
 |---|---|---|---|
@@ -315,9 +317,9 @@ The full grid ran once outside CI, as `make retention-full` on commit 6699972 (a
 | 27 C, 3.0 V | 20, 20 | 20, 20 | 20, 20 |
 | 27 C, 0.5 pA on every storage node | 10, 20 | 8, 20 | 10, 20 |
 
-At 85 C and ff a stored 1 falls at about 0.25 V/ms, so it is lost between 6 and 8 ms, after the 5 ms that the stretch row asks for. A read lifts the storage node before the line is sensed, so a stored 1 still reads 1 from about 0.5 V at tt and 27 C, below the 0.75 V threshold of a node held by a source.
+At 85 C and ff a stored 1 falls at about 0.26 V/ms (SN0 at 1.81 V after 1 ms and 0.53 V after 6 ms in this CI run), so it is lost between 6 and 8 ms, after the 5 ms that the stretch row asks for. A read lifts the storage node before the line is sensed, so a stored 1 still reads 1 from about 0.5 V at tt and 27 C (an older result, recorded with the full grid), below the 0.75 V threshold of a node held by a source.
 
-`benches/retention_lit.sp` is the same deck with 0.5 pA drawn from each of the ten storage nodes, for the project's row `retention_lit`. The command bench `retention_mismatch` (`python3 -m rhips.measure.retention_mismatch`) finds bit 0's write device in the extracted netlist, raises its gate by 3.3 times the mismatch coefficient of `tables/mismatch.csv` over the square root of its area (30.1 mV for 0.42/2.73), and runs the retention deck on that copy at ff and 27 C, for the project's row `retention_mismatch`.
+`benches/retention_lit.sp` is the same deck with 0.5 pA drawn from each of the ten storage nodes, for the project's row `retention_lit`. The command bench `retention_mismatch` (`python3 -m rhips.measure.retention_mismatch`) finds bit 0's write device in the extracted netlist, raises its gate by 4.32 times the mismatch coefficient of `tables/mismatch.csv` over the square root of its area (39.4 mV for 0.42/2.73), and runs the retention deck on that copy at ff and 27 C, for the project's row `retention_mismatch`.
 
 `rhips size --verify` and `rhips models --check` time the droop with the same deck. Their runs leave the reads out (`reads=0`) and make one long run (`droop_stop`) that times SN0 reaching the simulated read threshold (`droop_level`), printed as `droop_ms` and `droop0_ms`.
 
@@ -331,9 +333,9 @@ At 85 C and ff a stored 1 falls at about 0.25 V/ms, so it is lost between 6 and 
 | `delay_2mv_us` to `delay_200mv_us` | the delay curve |
 | `ramp_lag_us` | lag on the 0.5 mV/us ramp |
 
-`rhips size --verify` and `rhips models --check` run the same deck on the schematic, and `make models-check` also runs it on the extracted pixel beside the model given the extracted wiring. On the extracted pixel the delay at 20 mV is 0.43 to 0.59 us over tt, ss and ff at -40, 27 and 85 C (worst at ss and 85 C), and the ramp lag 2.17 to 2.55 us. At tt and 27 C they are 0.52 and 2.43 us. These come from the sign-off's delay runs on commit 7bd8c4a.
+`rhips size --verify` and `rhips models --check` run the same deck on the schematic, and `make models-check` also runs it on the extracted pixel beside the model given the extracted wiring. On the extracted pixel the delay at 20 mV is 0.43 to 0.58 us over tt, ss and ff at -40, 27 and 85 C (worst at ss and 85 C), and the ramp lag 2.25 to 2.77 us. At tt and 27 C they are 0.52 and 2.59 us. These come from the sign-off's delay runs in `.ci/run` on a clean clone of commit 38bd25e.
 
-The planted fault `tests/faults/tail_tenfold.patch` divides the tail's W/L by ten in the sizing file (7.94/2.00 to 0.79/2.00, inside the model's bins) and the sign-off's faults check rebuilds the cells with it. The bench's 4.2/2 reference is a constant of the deck, so the tail then mirrors about 10 nA, and the delay at 20 mV becomes several microseconds, which fails the row on a measured figure. (On the sizing before commit 7bd8c4a, with an 8.40/2.00 tail, it was 3.2 to 5.4 us over the nine corner and temperature points, from `rhips bench delay` on the faulted copy's extracted pixel.)
+The planted fault `tests/faults/tail_tenfold.patch` divides the tail's W/L by ten in the sizing file (7.94/2.00 to 0.79/2.00, inside the model's bins) and the sign-off's faults check rebuilds the cells with it. The bench's 4.2/2 reference is a constant of the deck, so the tail then mirrors about 10 nA, and the delay at 20 mV becomes several microseconds, which fails the row on a measured figure. In the faults check of the same CI run it was 3.4 to 5.8 us over the nine corner and temperature points. (On the sizing before commit 7bd8c4a, with an 8.40/2.00 tail, it was 3.2 to 5.4 us over the nine corner and temperature points, from `rhips bench delay` on the faulted copy's extracted pixel.)
 
 ### Comparator offset
 
@@ -349,11 +351,11 @@ The deck sets `mc_mm_switch=1`, which signoff takes as a request for the kit's m
 
 | Corner | Sigma of 30 samples (mV) | Mean (mV) | Hysteresis, mean and greatest (mV) |
 |---|---|---|---|
-| tt | 7.16 | +0.33 | 0.96, 1.14 |
-| ss | 7.15 | +0.31 | 0.97, 1.15 |
-| ff | 7.18 | +0.35 | 0.94, 1.12 |
+| tt | 7.26 | +0.36 | 0.99, 1.16 |
+| ss | 7.24 | +0.34 | 1.01, 1.17 |
+| ff | 7.28 | +0.38 | 0.98, 1.15 |
 
-These come from the sign-off's offset runs on commit 7bd8c4a. The sizer's model gives 7.19 mV at the same sizing. The following were measured on the sizing before that commit (pair 5.96/2.02, sigma 5.50 mV at tt): against a sweep at 0.05 mV/us, the same 30 samples at tt moved by +0.004 to +0.017 mV at 0.1 mV/us, and by +0.019 to +0.069 mV at 0.2 mV/us, the rate of the sizer's check. A sigma of 30 samples scatters widely. The sizer's check gave 4.77 mV with seed 1 and 8.16, 5.81 and 7.32 mV with seeds 2 to 4. With 200 samples, the bench gave 6.44 mV on the extracted pixel and 6.45 mV on the schematic, so the layout adds no measurable mismatch. One run takes 1.3 to 2.6 s, and the 30 samples at tt took 26 s on two cores.
+These come from the sign-off's offset runs in `.ci/run` on a clean clone of commit 38bd25e, tt from the locked row `offset` and ss and ff from the project's row `offset_corners`. The sizer's model gives 7.18 mV at the same sizing. The following were measured on the sizing before commit 7bd8c4a (pair 5.96/2.02, sigma 5.50 mV at tt): against a sweep at 0.05 mV/us, the same 30 samples at tt moved by +0.004 to +0.017 mV at 0.1 mV/us, and by +0.019 to +0.069 mV at 0.2 mV/us, the rate of the sizer's check. A sigma of 30 samples scatters widely. The sizer's check gave 4.77 mV with seed 1 and 8.16, 5.81 and 7.32 mV with seeds 2 to 4. With 200 samples, the bench gave 6.44 mV on the extracted pixel and 6.45 mV on the schematic, so the layout adds no measurable mismatch. In the sign-off's runs of commit 38bd25e one run took 1.4 to 2.6 s, and the 30 samples at tt took 58 s of ngspice time in all.
 
 The sizer's check keeps its own deck of 30 pixels in one run (`rhips/reference.py`), because 30 runs of one pixel at each of three corners would add about 90 ngspice starts to `rhips size --verify`.
 
@@ -374,19 +376,19 @@ The deck sets `reltol` to 1e-4, `chgtol` to 1e-15 and `gmin` to 1e-18, with a la
 | `kick_mv` | PD minus VDD of a dark pixel 1.2 us after RST_B starts to rise |
 | a line per target | the crossing of VREF and the WWL fall in frame time, the R0 cycle and nibble read, the decoded step and its error |
 
-The errors below come from the sign-off's code runs in `.ci/run` on a clean clone of commit 7e573f5, on two cores. The row is met at every corner.
+The errors below come from the sign-off's code runs in `.ci/run` on a clean clone of commit 38bd25e, on two cores. The row is met at every corner at exactly its limit of 2 LSB, reached at steps 456 and 1350, so its margin is zero.
 
 | Corner | step 2 | step 6 | step 18 | step 52 | step 154 | step 456 | step 1350 | step 3999 | step 4085 | `error_lsb` | kick (mV) | run (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 27 C | +0 | +0 | +1 | +1 | +1 | +1 | +1 | -1 | +0 | 1 | -0.383 | 239 |
-| ss 27 C | +0 | +0 | +1 | +1 | +1 | +1 | +1 | -1 | +0 | 1 | -0.426 | 229 |
-| ff 27 C | +0 | +0 | +1 | +1 | +1 | +1 | +1 | -1 | +0 | 1 | -0.337 | 245 |
+| tt 27 C | +0 | +0 | +1 | +1 | +1 | +2 | +2 | +1 | +1 | 2 | -0.338 | 302 |
+| ss 27 C | +0 | +0 | +1 | +1 | +1 | +2 | +2 | +1 | +1 | 2 | -0.380 | 304 |
+| ff 27 C | +0 | +0 | +1 | +1 | +1 | +2 | +2 | +1 | +1 | 2 | -0.293 | 266 |
 
-The longest target was compared once with a run at half the largest step (25 ns) at tt and 27 C: PD crossed VREF at 4082.805 against 4082.876 us, WWL fell at 4085.177 against 4085.214 us, and both decoded step 4085 (runs of that target alone on the same working tree, before the light's PD floor was added, which does not act at that target).
+On an older tree (the working tree of commit b008e4e with this bench, before the light's PD floor was added, which does not act at that target), the step-4085 target was compared once with a run at half the largest step (25 ns) at tt and 27 C: PD crossed VREF at 4082.805 against 4082.876 us, WWL fell at 4085.177 against 4085.214 us, and both decoded step 4085. On commit 38bd25e at tt, a run of the step-3999 target with a largest step of 25 ns crossed VREF 73 ns earlier than with the bench's 50 ns (3998.561 against 3998.634 us) and WWL fell at 4000.598 against 4000.671 us, and both decoded step 4000. Runs with a largest step of 15 ns or less stop at the fire on a timestep too small.
 
-`make code-report` (`python3 -m rhips.measure.code_report`) writes `doc/code_check.md` (the committed one from the same run), the code-error model's prediction beside the bench for every target and corner. The two differ by more than 1 LSB at steps 3999 and 4085, where the model predicts +2 (`rhips:case:code_model`).
+`make code-report` (`python3 -m rhips.measure.code_report`) writes `doc/code_check.md` (the committed one from the same CI run), the code-error model's prediction beside the bench for every target and corner. The two agree within 1 LSB at every target and corner.
 
-The tail fault is planted against this row as well (`tail_tenfold_code`). With it, the tt corner decoded steps 2, 52 and 3999 as 3, 55 and dark (4095), errors of +1, +3 and +96, in a run of those three targets on the faulted copy.
+The tail fault is planted against this row as well (`tail_tenfold_code`). In the faults check of the CI run of commit 38bd25e the row failed at 12, 13 and 15 LSB at ff, tt and ss. The nine targets at three corners cost about 13 minutes of core time in the faults check, so from the commit that added the array bench the fault is caught by `tests/test_code_bench.py::test_short_targets_meet_the_row` instead, which runs the code command on its two shortest targets (steps 2 and 52) at tt on the faulted copy's extracted pixel and fails when `error_lsb` exceeds the row's 2 LSB. On the faulted copy it gave 3 LSB (step 52 decoded as 55). At tt the steps 2, 52 and 3999 decoded as 3, 55 and 4012, errors of +1, +3 and +13. A run of those three targets on an older faulted copy, whose frames still ended with their target's cycle, read step 3999 back as dark (4095, +96).
 
 ### Pattern
 
@@ -413,28 +415,53 @@ For each pixel the bench takes the time at which its WWL fell through VDD/2, and
 
 The run takes steps of at most 100 ns, with a breakpoint every 10 ns from 40 ns before each light to 700 ns after it and across every read. The bench fails when the words that the pixels stored do not cover all 16 nibbles in two cycles, so a light that fires a pixel in the wrong step cannot pass it.
 
-The bench was run with `signoff sim` at tt, ss and ff on the layout before the read-line shields (a working tree of commit 3840df3 with the pattern bench and its column load, drawn from that layout's own `pwm_array16`) and on the committed layout. Before the shields, six bits read 1 where a 0 was stored, at every corner: the 0 of 1010, 1011, 0101 and 1101 that lay between two lines that discharged, and both middle 0s of 1001, which fell together. With the shields no bit is wrong.
+The bench was run with `signoff sim` at tt, ss and ff on the layout before the read-line shields (a working tree of commit 3840df3 with the pattern bench and its column load, drawn from that layout's own `pwm_array16`). The rows with the shields come from the sign-off's pattern runs in `.ci/run` on a clean clone of commit 38bd25e. Before the shields, six bits read 1 where a 0 was stored, at every corner: the 0 of 1010, 1011, 0101 and 1101 that lay between two lines that discharged, and both middle 0s of 1001, which fell together. With the shields no bit is wrong.
 
 | Layout | Corner | `errors` | `zero_line_min_v` (V) | Lowest 0 line | Run (s) |
 |---|---|---|---|---|---|
 | before the shields | tt | 6 | 0.769 | RBL1 of column 2, readout of row 3 | 297 |
 | before the shields | ss | 6 | 0.776 | RBL1 of column 2, readout of row 3 | 286 |
 | before the shields | ff | 6 | 0.763 | RBL1 of column 2, readout of row 3 | 300 |
-| with the shields | tt | 0 | 3.215 | RBL3 of column 0, readout of row 2 | 288 |
-| with the shields | ss | 0 | 3.214 | RBL3 of column 0, readout of row 2 | 294 |
-| with the shields | ff | 0 | 3.214 | RBL0 of column 3, readout of row 3 | 342 |
+| with the shields | tt | 0 | 3.215 | RBL3 of column 0, readout of row 2 | 225 |
+| with the shields | ss | 0 | 3.214 | RBL3 of column 0, readout of row 2 | 244 |
+| with the shields | ff | 0 | 3.214 | RBL0 of column 3, readout of row 3 | 214 |
 
 With the shields the lowest 0 line stays 1.56 V above the sense threshold. It loses 85 mV, about three times the 28 mV that one fully discharged neighbour couples into a floating line (see "Hand checks"), and the rest of the loss was not traced.
 
+### Array
+
+The command bench `array` (`python3 -m rhips.measure.array`, deck `benches/array.sp`) runs the extracted `pwm_array8`, with its dummy ring and straps, through a frame of 48 steps that `rhips stimulus` writes for eight rows, with an R0 scan after each of the three cycles and the readout of every row after the last. Every column line has its precharge device and the rest of a 16-row column from `benches/array8_column_load.spice`, which `python3 -m rhips.measure.lines build/extracted/pwm_array16.spice --column-load benches/array8_column_load.spice --rows 8 --columns 8` writes (8/18 of the extracted column). The four corner pixels are lit and the other 60 stay dark.
+
+| Pixel | Target step | Side of the boundary |
+|---|---|---|
+| 0,0 | 15 | last step of cycle 0 |
+| 7,7 | 16 | first step of cycle 1 |
+| 0,7 | 31 | last step of cycle 1 |
+| 7,0 | 32 | first step of cycle 2 |
+
+The bench first measures the corner pixels' photodiode nodes inside the array. One swept source holds the four corner PDs, through followers and sense sources, on a 0.1 V grid from VDD to VREF, with the other pixels of rows 0 and 7 held dark, their fire latches clear and the other rows in reset, and a 1 kHz small-signal run at each point gives C(V). Every point costs an operating point of the whole array, so the grid is coarser than the lone pixel's 5 mV, and its last interval overstates the charge by a few tenths of a percent at the comparator's capacitance peak, less than 0.1 us of a 33 us crossing. The charge of a corner pixel in the array is 262.3 fC at tt on that grid, against 257.4 fC for the lone extracted pixel on its 5 mV grid. Each light is I = Q / t - I_dark as in the code bench, but with the ideal crossing 0.15 us into its step in place of the middle. The comparator fires 0.44 to 0.63 us after the crossing, so each fire lands in its target step and the targets at steps 15 and 31 store their word before the cycle boundary. With crossings in the middle of the steps every corner pixel fired 57 to 194 ns into the next step, so no pixel stored a word before a boundary.
+
+The frame is judged as in the code bench: `error_lsb` is the largest distance of a corner pixel's decoded step from its target. A dark pixel counts in `false_fires` when any of its R0 reads is 1. Its nibble is not used, because a pixel that never fires keeps WWL high and its memory follows the bus to the end of the frame (1000, the nibble of step 47).
+
+The frame takes steps of at most 200 ns, with a breakpoint every 20 ns from 200 ns before each ideal crossing to 1.5 us after it, and runs with KLU. Against breakpoints every 10 ns across every fire and read with 100 ns steps, these settings decoded every pixel alike and moved each WWL fall by at most 4 ns at tt and 2 ns at ss (runs with the crossings in the middle of their steps, on the working tree of this change).
+
+| Corner | Crossings (us) | WWL falls (us) | Decoded steps | `error_lsb` | `false_fires` | Run (s) |
+|---|---|---|---|---|---|---|
+| tt | 15.263, 16.258, 31.224, 32.221 | 15.720, 16.716, 31.836, 32.836 | 15, 16, 31, 32 | 0 | 0 | 399 |
+| ss | 15.256, 16.252, 31.214, 32.211 | 15.721, 16.724, 31.840, 32.844 | 15, 16, 31, 32 | 0 | 0 | 385 |
+| ff | 15.266, 16.261, 31.231, 32.228 | 15.704, 16.701, 31.824, 32.821 | 15, 16, 31, 32 | 0 | 0 | 391 |
+
+These come from `signoff sim` of the bench at each corner on the working tree of the commit that added it. No dark pixel's WWL fell, and every dark pixel read back 1000.
+
 ### Supply current
 
-`benches/current.sp` includes the frame stimulus of two rows and holds a dark pixel in row 0 and a bright one in row 1 of one column. The bright pixel has 160 nA of light from frame t = 0 to 2.25 us and fires at 1.6 to 2.1 us (sign-off runs on commit 7bd8c4a). Its light then ends, because light left on forward-biased PD and stopped the run at ss on a timestep too small (`rhips:case:light_stall`). A third pixel is held in the fired state with PD set by a source, at VREF - 0.5 V for the sizer's check and then swept from ground to 10 mV below VREF. Each pixel's VDD runs through an ammeter of its own, so the bias reference, the bus and the read lines are not counted. The run covers the reset and the first 32 steps. Its last whole cycle (frame 16 to 32 us) gives the static current, which fills the rest of the 4098 us frame (2 us of reset and 4096 steps):
+`benches/current.sp` includes the frame stimulus of two rows and holds a dark pixel in row 0 and a bright one in row 1 of one column. The bright pixel has 160 nA of light from frame t = 0 to 2.25 us and fires at 1.7 to 2.2 us (the sign-off's runs in `.ci/run` on a clean clone of commit 38bd25e). Its light then ends, because light left on forward-biased PD and stopped the run at ss on a timestep too small (`rhips:case:light_stall`). A third pixel is held in the fired state with PD set by a source, at VREF - 0.5 V for the sizer's check and then swept from ground to 10 mV below VREF. Each pixel's VDD runs through an ammeter of its own, so the bias reference, the bus and the read lines are not counted. The run covers the reset and the first 32 steps. Its last whole cycle (frame 16 to 32 us) gives the static current, which fills the rest of the 4098 us frame (2 us of reset and 4096 steps):
 
     I_frame = (Q_window + I_static x (T_frame - T_window)) / T_frame
 
-`python3 -m rhips.measure.current` reads the run's log and prints `dark_na`, `bright_na`, `fired_static_na`, `fired_peak_na` and the worse of the first two as `supply_na`. The dark pixel's rest of the frame takes its own static current, and the bright pixel's takes `fired_peak`, as the comparison below explains. A fired pixel's static current depends on where PD settles. The first stage carries its whole tail current only while PD is within a few hundred millivolts of VREF, so at the end of the window the bright pixel draws 64 nA with PD at 0.64 V (tt, -40 C) and 150 nA with PD at 0.92 V (ss, 85 C), while `fired_peak` is 152 to 159 nA. The frame average `supply_na` is 151 to 158 nA over the nine points, the bright pixel's everywhere.
+`python3 -m rhips.measure.current` reads the run's log and prints `dark_na`, `bright_na`, `fired_static_na`, `fired_peak_na` and the worse of the first two as `supply_na`. The dark pixel's rest of the frame takes its own static current, and the bright pixel's takes `fired_peak`, as the comparison below explains. A fired pixel's static current depends on where PD settles. The first stage carries its whole tail current only while PD is within a few hundred millivolts of VREF, so at the end of the window the bright pixel draws 78 nA with PD at 0.49 V (ff, -40 C) and 165 nA with PD at 1.02 V (ss, 85 C), while `fired_peak` is 165 to 170 nA. The frame average `supply_na` is 165 to 170 nA over the nine points (worst at ff and 85 C), the bright pixel's everywhere, and `dark_na` is 97.7 to 99.4 nA.
 
-The extension was compared with a full-frame run of the same deck at tt and 27 C (`make current-full`, 255 s for the full frame):
+The extension was compared on older commits with a full-frame run of the same deck at tt and 27 C (`make current-full`, 255 s for the full frame), which CI does not run:
 
 | Pixel | Full frame (nA) | Window of 34 us, extended (nA) | Run |
 |---|---|---|---|
@@ -469,15 +496,15 @@ At 85 C it also runs `benches/dark_pixel.sp`, a dark pixel released from a 2 us 
 
 | Corner | Crossing at 85 C (ms) | Transient at 85 C (ms) | Charge from VDD to VREF (fC) | C at VDD and at VREF (fF) |
 |---|---|---|---|---|
-| tt | 3.265 | 3.256 | 245.6 | 110.4, 154.5 |
-| ss | 3.657 | 3.648 | 275.9 | 124.2, 172.7 |
-| ff | 2.847 | 2.837 | 212.3 | 95.4, 134.5 |
+| tt | 3.350 | 3.350 | 259.3 | 117.0, 168.9 |
+| ss | 3.744 | 3.744 | 290.6 | 131.5, 188.8 |
+| ff | 2.930 | 2.930 | 224.9 | 101.4, 147.5 |
 
-These come from the sign-off's dark runs on commit 7bd8c4a. The kit's photodiode leaks the same at every corner (75.2 pA at mid-swing at 85 C, and 286 fA at 27 C for the drawn 135 um2), so the corners differ only in capacitance. A dark pixel at 85 C therefore fires after 2.8 ms at ff, before the frame ends, and the stretch row `dark_hot` is not met. At 27 C the crossing is 750 to 950 ms, and at -40 C the dark current is about 0.02 fA, at the solver's resolution, so the crossing of about 1e7 ms is an order of magnitude only. The transient lands within 0.05 % of the integral taken from its level after the reset kick, which was -5.5 to -7.1 mV in the transient on that commit, before the row lines were reordered (see "The pixel").
+These come from the sign-off's dark runs in `.ci/run` on a clean clone of commit 38bd25e, with the charge integrated on the 5 mV grid. The kit's photodiode leaks the same at every corner (77.76 pA at VDD and 76.8 to 77.6 pA at mid-swing at 85 C, and 289 to 295 fA at mid-swing at 27 C in the code runs, for the drawn 139.5 um2), so the corners differ almost only in capacitance. A dark pixel at 85 C therefore fires after 2.9 ms at ff, before the frame ends, and the stretch row `dark_hot` is not met. On commit 7bd8c4a the crossing at 27 C was 750 to 950 ms, and at -40 C the dark current was about 0.02 fA, at the solver's resolution, so the crossing of about 1e7 ms is an order of magnitude only. The transient lands within 0.01 % of the integral taken from its level after the reset kick, which was -0.59 to -0.62 mV in the transient. On commit 7bd8c4a, before the row lines were reordered (see "The pixel"), that kick was -5.5 to -7.1 mV.
 
 ### Hand checks
 
-`tests/test_retention_bench.py` compares the droop of a stored 1 at ff and 85 C over 2 ms with the write device's off current over the storage node's capacitance. The off current comes from an operating point with `gmin` and `abstol` at 1e-18, and the capacitance is the read gate's W L Cox plus the extracted wiring on SN0, without the overlaps and the junction (about 0.5 fF). The test passes between 0.65 and 1.5 times the hand figure, and it halves `gmin` and requires the droop time to 1 V to move by less than 5 %. `tests/test_delay_bench.py` compares the 200 mV step delay at tt and 27 C with the first-stage output slewing one PMOS threshold on the tail current and COMP slewing to VDD/2 on the stage-2 sink current, with the extracted wiring and gate capacitance on each node, and passes between 0.6 and 1.4 times the hand figure. It is a listed miss (`rhips:case:delay_hand_split`, marked xfail). At the sizing of commit 7bd8c4a the bench landed at 0.57 of the hand figure, because the stage-2 driver soon carries far more than the sink's current that the hand figure charges COMP with. At the committed sizing it lands at 0.618, just inside the band, so the test passes unexpectedly while the split between the stages is still unexplained. `tests/test_current_bench.py` compares the static currents of the extracted pixel with the mirror ratios of the tail and the stage-2 sink against the 4.2/2 reference, within 25 %. The `line_dip` bench (`benches/line_dip.sp`, `python3 -m rhips.measure.line_dip`) floats every read line of the extracted `pwm_tile4` with its column load and pulls RBL1 of column 1 to ground through a testbench switch. The dip of each neighbouring line is compared with its coupling to RBL1 over its total capacitance, both summed from the capacitors of the tile's extraction and of the column load, times RBL1's simulated swing. The junctions of the select and precharge devices are not capacitor cards, so the hand figure reads 3 to 4 % high. The project rows `line_dip_hand_low` and `line_dip_hand_high` hold the ratio between 0.7 and 1.4 at tt. The bench judges the neighbour whose ratio lies farthest from 1. At ss and ff the ratio was 0.971 and 1.000, where at ff the lines' leakage adds about 1 mV to the dip. The planted fault `tests/faults/dip_tile_total.patch` sums C_total from the tile's own extraction alone, which makes the hand dip about three times too large, and the faults check requires `line_dip_hand_low` to fail with it.
+`tests/test_retention_bench.py` compares the droop of a stored 1 at ff and 85 C over 2 ms with the write device's off current over the storage node's capacitance. The off current comes from an operating point with `gmin` and `abstol` at 1e-18, and the capacitance is the read gate's W L Cox plus the extracted wiring on SN0, without the overlaps and the junction (about 0.5 fF). The test passes between 0.65 and 1.5 times the hand figure, and it halves `gmin` and requires the droop time to 1 V to move by less than 5 %. `tests/test_delay_bench.py` compares the 200 mV step delay at tt and 27 C with the first-stage output slewing one PMOS threshold on the tail current and COMP slewing to VDD/2 on the stage-2 sink current, with the extracted wiring and gate capacitance on each node, and passes between 0.6 and 1.4 times the hand figure. It is a listed miss (`rhips:case:delay_hand_split`, marked xfail). At the sizing of commit 7bd8c4a the bench landed at 0.57 of the hand figure, because the stage-2 driver soon carries far more than the sink's current that the hand figure charges COMP with. At the committed sizing it lands at 0.618, just inside the band, so the test passes unexpectedly while the split between the stages is still unexplained. `tests/test_current_bench.py` compares the static currents of the extracted pixel with the mirror ratios of the tail and the stage-2 sink against the 4.2/2 reference, within 25 %. The `line_dip` bench (`benches/line_dip.sp`, `python3 -m rhips.measure.line_dip`) floats every read line of the extracted `pwm_tile4` with its column load and pulls RBL1 of column 1 to ground through a testbench switch. The dip of each neighbouring line is compared with its coupling to RBL1 over its total capacitance, both summed from the capacitors of the tile's extraction and of the column load, times RBL1's simulated swing. The junctions of the select and precharge devices are not capacitor cards, so the hand figure reads a few percent high (ratios of 0.978 on RBL0 and 0.987 on RBL2 at tt in the sign-off's run in `.ci/run` on a clean clone of commit 38bd25e). The project rows `line_dip_hand_low` and `line_dip_hand_high` hold the ratio between 0.7 and 1.4 at tt. The bench judges the neighbour whose ratio lies farthest from 1. On commit ab5156c, which added the bench, the ratio at ss and ff was 0.971 and 1.000, where at ff the lines' leakage added about 1 mV to the dip. The planted fault `tests/faults/dip_tile_total.patch` sums C_total from the tile's own extraction alone, which makes the hand dip about three times too large, and the faults check requires `line_dip_hand_low` to fail with it.
 
 | Check | Bench | By hand | Run |
 |---|---|---|---|
@@ -489,36 +516,40 @@ These come from the sign-off's dark runs on commit 7bd8c4a. The kit's photodiode
 | Offset of the nominal pixel, tt 27 C | +0.226 mV extracted | +0.249 mV from the sizer's sweep on the schematic | `pytest tests/test_offset_bench.py`, the same commit |
 | Dark crossing, tt 85 C | 3.3522 ms | 110.6 fF x 2 V / 77.76 pA = 2.844 ms | `pytest tests/test_dark_bench.py`, the same commit |
 | PD capacitance at 2.3 V, tt 85 C | 127.487 fF small-signal | 127.488 fF from a 10 mV/us ramp | the same |
-| Dip of floating RBL0 as RBL1 is pulled down, `pwm_tile4` column 1, tt 27 C | 28.24 mV | 0.843 fF / 96.54 fF x 3.305 V = 28.86 mV | `signoff sim` of `line_dip` on the commit that added the pattern bench |
+| Dip of floating RBL0 as RBL1 is pulled down, `pwm_tile4` column 1, tt 27 C | 28.24 mV | 0.843 fF / 96.54 fF x 3.305 V = 28.86 mV, ratio 0.978 | the sign-off's `line_dip` run in `.ci/run` on a clean clone of commit 38bd25e |
 
 ## Run times
 
-These were measured on 2026-12-23 in `.ci/run` on a clean clone of commit 7e573f5 with an empty HOME, held to two cores by `taskset -c 0,1`, on an 8-core machine of the project's kind whose other cores ran other work.
+These were measured on 2026-12-23 in `.ci/run` on a clean clone of commit 38bd25e with an empty HOME, held to two cores by `taskset -c 0,1`, on an 8-core machine of the project's kind whose other cores ran other work.
 
 | Step | Time |
 |---|---|
-| `make cells` | 9.7 s |
-| Unit tests | 222 s, 519 tests and one listed miss |
-| `rhips size --verify` (`make size-verify`) | 202 s on 2 jobs |
-| `make tables-rebuilt` | 107 s |
-| `make sizing-rebuilt` | 220 s |
-| Sign-off drc | 186 s |
-| Sign-off lvs and pex, sharing one extraction | 195 s |
-| Sign-off spec | 790 s |
-| Sign-off faults check, four faults caught | 817 s |
-| `.ci/run` | 2377 s, green, ending SIGNOFF OPEN |
+| `make cells` | 10.5 s |
+| Unit tests | 291 s, 630 passed and 1 xpassed (the listed miss) |
+| `rhips size --verify` (`make size-verify`) | 253 s on 2 jobs |
+| `make tables-rebuilt` | 128 s |
+| `make sizing-rebuilt` | 223 s |
+| Sign-off drc | 200 s |
+| Sign-off lvs and pex, sharing one extraction | 269 s |
+| Sign-off spec | 1307 s |
+| Sign-off faults check, five faults caught | 942 s |
+| `.ci/run` | 3164 s, green, ending SIGNOFF OPEN |
 
 The spec check's benches took, as each printed its own run time (ngspice's elapsed time, or `run_s` for a command bench):
 
 | Bench | Runs | Each | All |
 |---|---|---|---|
-| `retention` | 9 | 19 to 46 s | 235 s |
-| `retention_lit` | 3 | 18 to 20 s | 57 s |
-| `retention_mismatch` | 1 | 20 s | 20 s |
-| `current` | 9 | 2 to 5 s | 31 s |
-| `delay` | 9 | 11 to 14 s | 108 s |
-| `offset` (30 samples at tt, ss and ff) | 90 | 1 to 2 s | 140 s |
-| `dark` | 3 | 2 s | 5 s |
-| `code` | 3 | 229 to 245 s | 714 s |
+| `retention` | 9 | 20 to 47 s | 240 s |
+| `retention_lit` | 3 | 20 to 45 s | 85 s |
+| `retention_mismatch` | 1 | 21 s | 21 s |
+| `current` | 9 | 2 to 7 s | 34 s |
+| `delay` | 9 | 13 to 35 s | 183 s |
+| `offset` (30 samples at tt, ss and ff) | 90 | 1.4 to 2.6 s | 154 s |
+| `dark` | 3 | 4 s | 11 s |
+| `code` | 3 | 266 to 304 s | 872 s |
+| `pattern` | 3 | 214 to 244 s | 683 s |
+| `line_dip` | 1 | 18 s | 18 s |
 
-The faults check repeats the delay and code rows at every corner on the faulted copy, so the code bench takes about 24 minutes of core time in CI, about 12 minutes of wall time on two cores.
+The command benches `fill`, `coupling` and `coupling_tile` ran once per corner and print no run time, because they read the drawn layout or the extraction and simulate nothing.
+
+In that run the faults check repeated the delay and code rows at every corner on the faulted copy (9 delay runs of 11 to 13 s, and code runs of 261 to 291 s, 827 s in all), so the code bench took about 28 minutes of core time in CI, about 14 minutes of wall time on two cores.
