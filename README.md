@@ -118,7 +118,7 @@ The derivation is printed and written to `doc/sizing.md`. Each row gives its equ
 - the hold of a write device whose gate is raised by 4.32 sigma, in a copy of the netlist, reaches 5 ms at 3.0 V
 - the schematic delay is at most 0.8 us, the simulated offset sigma at most 10 mV, and the step-3999 target decodes within 2 LSB with the simulated kick and ramp lag
 
-The report of the check on the committed sizing is `doc/sizing_verify.md` (2 jobs, 266 s, on a clean clone of commit 200fad7). Every barred figure landed within 27 % and every target was met. Holds came out 4 to 19 % long and 20 mV delays 14 to 27 % short. The comparator model still overstates the ramp lag by 31 to 41 % and the offset sigma by 17 to 20 %, and the kick model is 18 to 34 % larger than simulation, all on the safe side.
+The report of the check on the committed sizing is `doc/sizing_verify.md` (2 jobs, 245 s, on a clean clone of commit 9606a4b). Every barred figure landed within 27 % and every target was met. Holds came out 4 to 19 % long and 20 mV delays 14 to 27 % short. The comparator model still overstates the ramp lag by 31 to 41 % and the offset sigma by 17 to 20 %, and the kick model is 18 to 34 % larger than simulation, all on the safe side.
 
 `--only retention` runs the low-supply retention alone. The sign-off's faults check applies `tests/faults/least_leaky_corner.patch`, which makes the worst-case pick under a min limit take the greatest figure, and requires `rhips size --verify --only retention` to fail with it.
 

@@ -1,6 +1,6 @@
 # Sizing derivation
 
-Written by `rhips size` from `tables` and `signoff/pwm_pixel.limits.toml` on commit 200fad7, in 281 s. Each row gives the model's figure at the point that the worst-case pick chose, the target that the sizer held and the margin to the limit.
+Written by `rhips size` from `tables` and `signoff/pwm_pixel.limits.toml` on commit 9606a4b, in 234 s. Each row gives the model's figure at the point that the worst-case pick chose, the target that the sizer held and the margin to the limit.
 
 | Device | W (um) | L (um) |
 |---|---|---|
@@ -19,8 +19,8 @@ Written by `rhips size` from `tables` and `signoff/pwm_pixel.limits.toml` on com
 
 | Row | Equation | Values used at the worst point | Worst point | Predicted | Target | Limit | Margin |
 |---|---|---|---|---|---|---|---|
-| retention | t = integral of C_SN(V) / I_leak(V) dV, weakest 1 to the read threshold; 3 V, write device 3.3 sigma leaky, 121 fF read line | written 1.820 V, reads 1 down to 0.699 V, C_SN 2.94 fF, I_leak 36.87 fA | ff 27 C 3 V | 89.41 ms | >= 5 ms | >= 5 ms | +1688 % |
-| retention0 | same integral for a stored 0 under a bus at VDD; 3 V, write device 3.3 sigma leaky, 121 fF read line | written 1.796 V, reads 1 down to 0.765 V, C_SN 2.91 fF, I_leak 12.25 fA | tt 27 C 3 V | never ms | >= 5 ms | >= 5 ms | unbounded |
+| retention | t = integral of C_SN(V) / I_leak(V) dV, weakest 1 to the read threshold; 3 V, write device 4.32 sigma leaky, 121 fF read line | written 1.820 V, reads 1 down to 0.699 V, C_SN 2.94 fF, I_leak 48.44 fA | ff 27 C 3 V | 68.05 ms | >= 5 ms | >= 5 ms | +1261 % |
+| retention0 | same integral for a stored 0 under a bus at VDD; 3 V, write device 4.32 sigma leaky, 121 fF read line | written 1.796 V, reads 1 down to 0.765 V, C_SN 2.91 fF, I_leak 16.22 fA | tt 27 C 3 V | never ms | >= 5 ms | >= 5 ms | unbounded |
 | delay | two-node comparator model, 20 mV step, wiring estimated from the floorplan | tail 93.7 nA, C_stage1 7.41 fF incl. 2.42 wiring, C_COMP 13.14 fF incl. 7.73 wiring | ss 85 C 3.3 V | 0.5023 us | <= 0.8 us | <= 1 us | +50 % |
 | current | frame average of the worse of a dark pixel and one fired at 2 us, the fired one at its worst PD below VREF | dark 98.2 nA, fired 170.5 nA static at PD 1.29 V | ff 27 C 3.3 V | 170.5 nA | <= 180 nA | <= 200 nA | +15 % |
 | offset | sigma = sqrt(2) * hypot(A_n / sqrt(WL_pair), gm_load / gm_pair * A_p / sqrt(WL_load)) | pair 18.83 um2, load 7.49 um2 | tt 27 C 3.3 V | 7.18 mV | <= 8 mV | <= 10 mV | +28 % |

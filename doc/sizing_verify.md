@@ -1,6 +1,6 @@
 # Sizer verification
 
-Written by `rhips size --verify` from `sizing/pwm_pixel.toml` on commit 200fad7, in 266 s on 2 jobs, scope all. Each prediction is compared with a fresh ngspice run of the sized schematic at every corner. Retention and the 20 mV delay must land within 40 %.
+Written by `rhips size --verify` from `sizing/pwm_pixel.toml` on commit 9606a4b, in 245 s on 2 jobs, scope all. Each prediction is compared with a fresh ngspice run of the sized schematic at every corner. Retention and the 20 mV delay must land within 40 %.
 
 | Figure | Corner | Model | Simulation | Unit | Error | Result |
 |---|---|---|---|---|---|---|
@@ -175,13 +175,13 @@ The sizer's figure at the point that it picked as worst must bound the simulatio
 
 ## Targets
 
-Simulated figures against the sizer's targets (delay) or the limits (retention of a write device 3.3 sigma leaky at 3 V, code with the simulated kick and ramp lag).
+Simulated figures against the sizer's targets (delay) or the limits (retention of a write device 4.32 sigma leaky at 3 V, code with the simulated kick and ramp lag).
 
 | Figure | Point | Simulated | Bound | Unit | Result |
 |---|---|---|---|---|---|
-| retention, write gate raised 30.1 mV | tt 27 C 3 V | 217.9 | >= 5 | ms | met |
-| retention, write gate raised 30.1 mV | ss 27 C 3 V | 608.1 | >= 5 | ms | met |
-| retention, write gate raised 30.1 mV | ff 27 C 3 V | 76.97 | >= 5 | ms | met |
+| retention, write gate raised 39.4 mV | tt 27 C 3 V | 166.1 | >= 5 | ms | met |
+| retention, write gate raised 39.4 mV | ss 27 C 3 V | 462 | >= 5 | ms | met |
+| retention, write gate raised 39.4 mV | ff 27 C 3 V | 59.29 | >= 5 | ms | met |
 | delay at 20 mV, schematic | tt -40 C | 0.3221 | <= 0.8 | us | met |
 | delay at 20 mV, schematic | tt 27 C | 0.3713 | <= 0.8 | us | met |
 | delay at 20 mV, schematic | tt 85 C | 0.4042 | <= 0.8 | us | met |
