@@ -89,7 +89,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata lines.txt v(PRDY_0) v(RBL0_0) v(RBL1_0) v(RBL2_0) v(RBL3_0) v(PRDY_1) v(RBL0_1) v(RBL1_1) v(RBL2_1) v(RBL3_1) v(PRDY_2) v(RBL0_2) v(RBL1_2) v(RBL2_2) v(RBL3_2) v(PRDY_3) v(RBL0_3) v(RBL1_3) v(RBL2_3) v(RBL3_3) v(PRDY_4) v(RBL0_4) v(RBL1_4) v(RBL2_4) v(RBL3_4) v(PRDY_5) v(RBL0_5) v(RBL1_5) v(RBL2_5) v(RBL3_5) v(PRDY_6) v(RBL0_6) v(RBL1_6) v(RBL2_6) v(RBL3_6) v(PRDY_7) v(RBL0_7) v(RBL1_7) v(RBL2_7) v(RBL3_7)
 wrdata wwl.txt v(WWL_0_0) v(WWL_0_1) v(WWL_0_2) v(WWL_0_3) v(WWL_0_4) v(WWL_0_5) v(WWL_0_6) v(WWL_0_7) v(WWL_1_0) v(WWL_1_1) v(WWL_1_2) v(WWL_1_3) v(WWL_1_4) v(WWL_1_5) v(WWL_1_6) v(WWL_1_7) v(WWL_2_0) v(WWL_2_1) v(WWL_2_2) v(WWL_2_3) v(WWL_2_4) v(WWL_2_5) v(WWL_2_6) v(WWL_2_7) v(WWL_3_0) v(WWL_3_1) v(WWL_3_2) v(WWL_3_3) v(WWL_3_4) v(WWL_3_5) v(WWL_3_6) v(WWL_3_7) v(WWL_4_0) v(WWL_4_1) v(WWL_4_2) v(WWL_4_3) v(WWL_4_4) v(WWL_4_5) v(WWL_4_6) v(WWL_4_7) v(WWL_5_0) v(WWL_5_1) v(WWL_5_2) v(WWL_5_3) v(WWL_5_4) v(WWL_5_5) v(WWL_5_6) v(WWL_5_7) v(WWL_6_0) v(WWL_6_1) v(WWL_6_2) v(WWL_6_3) v(WWL_6_4) v(WWL_6_5) v(WWL_6_6) v(WWL_6_7) v(WWL_7_0) v(WWL_7_1) v(WWL_7_2) v(WWL_7_3) v(WWL_7_4) v(WWL_7_5) v(WWL_7_6) v(WWL_7_7)
-wrdata pd.txt v(PD_0_0) v(PD_0_7) v(PD_7_0) v(PD_7_7)
+wrdata pd.txt v(PD_0_0) v(PD_7_7) v(PD_0_7) v(PD_7_0) v(PD_0_1) v(PD_1_0) v(PD_1_1) v(PD_6_6) v(PD_6_7) v(PD_7_6) v(PD_0_6) v(PD_1_6) v(PD_1_7) v(PD_6_0) v(PD_6_1) v(PD_7_1) v(PD_3_3)
 rusage all
 .endc
 .end

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from rhips import frame
+from rhips.bench import BENCHES
 from rhips.errors import RhipsError
 from rhips.gray import DARK_CODE, cycle, decode, nibble
 from rhips.measure import array
@@ -144,3 +145,88 @@ def test_breakpoints_increase_where_windows_overlap():
     assert np.diff(times).min() >= 5e-9 * (1 - 1e-9)
     lines = array.grid_lines(list(times))
     assert lines[1] == "vgrid GRID 0 pwl(" and lines[-1] == "rgrid GRID 0 1k"
+
+
+# Neighbour dips and the decoded step against the WWL fall
+
+def corner_result(row=0, column=0, crossing=15.2e-6, fall=15.7e-6, step=15):
+    read = frame.Pixel(row, column, cycle(step), nibble(step), step, False)
+    return array.Result(row, column, 15, crossing, fall, read)
+
+
+def pd_table(path, dips, crossing=15.2e-6):
+    """PD probes at VDD, with each named neighbour dipping by its amount 0.3 us after the crossing."""
+    names = [array.pd_node(*place) for place in array.watched()]
+    times = np.arange(0.0, sim_time(SCHEDULE.end) + 0.5e-6, 20e-9)
+    rows = ["time " + " ".join(f"v({name})" for name in names)]
+    for moment in times:
+        near = abs(moment - sim_time(crossing + 0.3e-6)) < 30e-9
+        rows.append(" ".join([f"{moment:.9e}", *(f"{3.3 - (dips.get(name, 0.0) if near else 0.0):.6f}"
+                                                  for name in names)]))
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_deck_writes_every_watched_pd():
+    deck = (BENCHES / "array.sp").read_text()
+    line = next(line for line in deck.splitlines() if line.startswith("wrdata pd.txt"))
+    assert line.split()[2:] == [f"v({array.pd_node(*place)})" for place in array.watched()]
+
+
+@pytest.mark.parametrize("first, second", [(0.003, 0.005), (0.005, 0.003)])
+def test_largest_neighbour_dip_in_both_orders(tmp_path, first, second):
+    path = pd_table(tmp_path / "pd.txt", {"PD_0_1": first, "PD_1_1": second})
+    found = array.pd_dips(path, [corner_result()])
+    print(f"\ndips: {found}", flush=True)
+    (place, corner), dip = array.worst.greatest(found, "PD dips")
+    assert dip == pytest.approx(max(first, second), abs=1e-9)
+    assert place == ((0, 1) if first > second else (1, 1)) and corner == (0, 0)
+
+
+def test_dip_table_without_a_neighbour_fails(tmp_path):
+    path = pd_table(tmp_path / "pd.txt", {})
+    text = path.read_text().splitlines()
+    drop = text[0].split().index("v(PD_1_0)")
+    path.write_text("\n".join(" ".join(word for index, word in enumerate(line.split()) if index != drop)
+                              for line in text) + "\n")
+    with pytest.raises(RhipsError, match="no column v\\(PD_1_0\\)"):
+        array.pd_dips(path, [corner_result()])
+
+
+def test_dip_table_cut_before_the_fire_fails(tmp_path):
+    path = pd_table(tmp_path / "pd.txt", {})
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:200]) + "\n")
+    with pytest.raises(RhipsError, match="does not cover"):
+        array.pd_dips(path, [corner_result()])
+
+
+@pytest.mark.parametrize("decoded, off", [(15, False), (14, True), (16, True)])
+def test_decoded_step_against_the_fall(decoded, off):
+    # WWL fell 0.7 us into step 15, far from both of its edges
+    result = corner_result(step=decoded)
+    assert array.fall_steps(result) == (15,)
+    assert (result in array.off_the_fall([result])) == off
+
+
+def test_fall_at_the_boundary_accepts_either_step():
+    result = corner_result(fall=16e-6 + 10e-9, step=16)
+    assert array.fall_steps(result) == (15, 16)
+    assert array.off_the_fall([result]) == []
+
+
+def test_dip_shared_with_the_reference_is_no_dip(tmp_path):
+    names = [array.pd_node(*place) for place in array.watched()]
+    path = pd_table(tmp_path / "pd.txt", {name: 0.001 for name in names})
+    found = array.pd_dips(path, [corner_result()])
+    assert max(found.values()) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dip_table_without_the_reference_fails(tmp_path):
+    path = pd_table(tmp_path / "pd.txt", {})
+    text = path.read_text().splitlines()
+    drop = text[0].split().index(f"v({array.pd_node(*array.REFERENCE)})")
+    path.write_text("\n".join(" ".join(word for index, word in enumerate(line.split()) if index != drop)
+                              for line in text) + "\n")
+    with pytest.raises(RhipsError, match="no column"):
+        array.pd_dips(path, [corner_result()])

@@ -16,7 +16,7 @@ from rhips.devices import NFET, VDD
 from rhips.errors import RhipsError
 from rhips.files import write_atomic
 from rhips.gray import CYCLE_STEPS, cycle, nibble
-from rhips.measure import code, dark
+from rhips.measure import code, dark, pattern
 from rhips.measure.pattern import environment, inner
 from rhips.stimulus import READ_PULSE, frame_schedule, frame_text, sim_time
 
@@ -60,6 +60,13 @@ FIRE_AFTER = 1.5e-6
 READ_BEFORE = 40e-9
 READ_AFTER = 40e-9
 STOP_MARGIN = 0.5e-6
+
+# A neighbour's PD dip is taken from this long before a corner's crossing to this long after its
+# fire, against a dark pixel far from every corner. Every dark PD moves by about 1 mV at the bus
+# and scan edges, the same in every pixel, and the reference takes that out.
+DIP_BEFORE = 200e-9
+DIP_AFTER = 1e-6
+REFERENCE = (3, 3)
 
 NETLIST_CELL = re.compile(rf"^\.subckt\s+{CELL}\b", re.IGNORECASE | re.MULTILINE)
 ENDS = re.compile(r"^\.ends\b", re.IGNORECASE | re.MULTILINE)
@@ -232,6 +239,20 @@ def pd_node(row, column):
     return f"PD_{row}_{column}"
 
 
+def neighbours(row, column):
+    """Dark pixels beside a corner pixel, diagonals included."""
+    return [(near_row, near_column) for near_row in range(row - 1, row + 2) for near_column in range(column - 1, column + 2)
+            if 0 <= near_row < ROWS and 0 <= near_column < COLUMNS and (near_row, near_column) not in CORNERS]
+
+
+def watched():
+    """PD nodes that the run writes: the corners', their dark neighbours' and the reference pixel's."""
+    found = list(CORNERS)
+    for row, column in CORNERS:
+        found += [place for place in neighbours(row, column) if place not in found]
+    return found + [REFERENCE]
+
+
 def pixel_lines(netlist_text, corners, vdd):
     """Probes of every WWL and of the lit PD nodes, and the corner lights.
 
@@ -244,9 +265,9 @@ def pixel_lines(netlist_text, corners, vdd):
         for column in range(COLUMNS):
             node = wwl_node(row, column)
             lines.append(f"e{node.lower()} {node} 0 {inner(netlist_text, row, column, 'wwl')} 0 1")
-    for corner in corners:
-        node = pd_node(corner.row, corner.column)
-        lines.append(f"e{node.lower()} {node} 0 {inner(netlist_text, corner.row, corner.column, 'pd')} 0 1")
+    for row, column in watched():
+        node = pd_node(row, column)
+        lines.append(f"e{node.lower()} {node} 0 {inner(netlist_text, row, column, 'pd')} 0 1")
     lines.append("* lights")
     for corner in corners:
         wwl = inner(netlist_text, corner.row, corner.column, "wwl")
@@ -300,7 +321,7 @@ def save_lines():
     """Vectors that the run keeps. Keeping every node of the array would hold some 22 000 vectors."""
     nodes = [*frame.line_nodes(COLUMNS),
              *(wwl_node(row, column) for row in range(ROWS) for column in range(COLUMNS)),
-             *(pd_node(row, column) for row, column in CORNERS)]
+             *(pd_node(row, column) for row, column in watched())]
     return [".save " + " ".join(f"v({node})" for node in nodes[start:start + 10])
             for start in range(0, len(nodes), 10)]
 
@@ -397,6 +418,47 @@ def measure(run_folder, schedule):
     return results, reads, fall
 
 
+def pd_dips(path, results, before=DIP_BEFORE, after=DIP_AFTER):
+    """How far each dark neighbour's PD falls while its corner pixel crosses and fires.
+
+    Returns {(neighbour, corner): volts}, the largest fall of the neighbour's PD below the reference
+    pixel's, from before the corner's crossing until after its WWL has fallen.
+    """
+    times, columns = frame.read_table(path)
+    reference = pd_node(*REFERENCE)
+    if reference not in columns:
+        raise RhipsError(f"table {path} has no column v({reference})")
+    found = {}
+    for result in results:
+        if result.crossing is None:
+            raise RhipsError(f"pixel {result.row},{result.column} never crossed VREF, so no dip is defined")
+        start = sim_time(result.crossing) - before
+        stop = sim_time(result.fall if result.fall is not None else result.crossing) + after
+        if times[0] > start or times[-1] < stop:
+            raise RhipsError(f"table {path} does not cover {start:.6g} to {stop:.6g} s")
+        for place in neighbours(result.row, result.column):
+            node = pd_node(*place)
+            if node not in columns:
+                raise RhipsError(f"table {path} has no column v({node})")
+            volts = columns[node] - columns[reference]
+            inside = (times >= start) & (times <= stop)
+            level = float(np.interp(start, times, volts))
+            found[(place, (result.row, result.column))] = level - float(min(volts[inside].min(), level))
+    if not found:
+        raise RhipsError("no dark pixel lies beside a corner pixel")
+    return found
+
+
+def fall_steps(result):
+    """Steps whose word the WWL fall may have stored, the code model applied to the simulated fall."""
+    return pattern.candidate_steps(result.fall, STEPS)
+
+
+def off_the_fall(results):
+    """Corner pixels whose decoded step is none of the steps that their WWL fall may store."""
+    return [result for result in results if result.read.step not in fall_steps(result)]
+
+
 def usage(log):
     """ngspice's own counts and times of the frame's transient."""
     text = Path(log).read_text(errors="replace")
@@ -484,6 +546,9 @@ def main(argv=None):
         fired = false_fires(reads)
         fell = sorted(place for place, moment in fall.items() if place not in CORNERS and moment is not None)
         chosen = worst_corner(results)
+        dips = pd_dips(run_folder / "pd.txt", results)
+        (dipped, beside), dip = worst.greatest(dips, "PD dips")
+        apart = off_the_fall(results)
         counts = usage(run_folder / "run.log")
     except (RhipsError, OSError) as error:
         print(f"array: error: {error}", file=sys.stderr)
@@ -504,9 +569,18 @@ def main(argv=None):
           + (f" ({', '.join(f'{row},{column}' for row, column in fell)})" if fell else ""))
     print("frame transient: " + (", ".join(f"{name} {value:g}" for name, value in counts.items())
                                  or "no counts in the log"))
+    for result in results:
+        steps = " or ".join(map(str, fall_steps(result))) or "none"
+        print(f"pixel {result.row},{result.column}: WWL fell at {microseconds(result.fall)}, which stores the word of "
+              f"step {steps}; decoded {result.read.step}")
+    print(f"largest PD dip of a dark pixel against pixel {REFERENCE[0]},{REFERENCE[1]}: {dip * 1e3:.3f} mV at pixel "
+          f"{dipped[0]},{dipped[1]} as pixel {beside[0]},{beside[1]} crossed and fired, against {VDD - VREF:g} V "
+          f"that would fire it")
     print(f"worst at pixel {chosen.row},{chosen.column}")
     print(f"error_lsb = {abs(chosen.error)}")
     print(f"false_fires = {len(fired)}")
+    print(f"pd_dip_mv = {dip * 1e3:.4f}")
+    print(f"decoded_off_fall = {len(apart)}")
     print(f"sim_s = {simulated:.1f}")
     print(f"run_s = {time.monotonic() - started:.1f}")
     return 0

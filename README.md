@@ -453,6 +453,8 @@ The frame takes steps of at most 200 ns, with a breakpoint every 20 ns from 200 
 
 These come from `signoff sim` of the bench at each corner on the working tree of the commit that added it. No dark pixel's WWL fell, and every dark pixel read back 1000.
 
+From the same run the bench prints two checks. The decoded step of each corner pixel is compared with the word that its simulated WWL fall stores, the code model applied to the fall (`decoded_off_fall` counts the corner pixels whose decoded step is not that step, or either neighbour where the fall lies within 30 ns of a change of the word). The PD of every dark pixel beside a corner pixel is written with that of pixel 3,3, far from every corner, and `pd_dip_mv` is the largest fall of a neighbour's PD below the reference from 0.2 us before the corner's crossing to 1 us after its fire. The dark PDs move by about 1 mV at the bus and scan edges (1.3 mV at pixel 6,1 as the bus changed at step 33, the same to the microvolt at pixel 1,1 at the other end of the array), and the reference takes that common movement out. In a run at tt on the working tree of the commit that added them, `decoded_off_fall` was 0 and `pd_dip_mv` 0.041 mV (pixel 1,7 as pixel 0,7 fired), against the 2 V that would fire a dark pixel. The largest supply droop is not measured, because the extraction that signoff runs gives no wiring resistance.
+
 ### Supply current
 
 `benches/current.sp` includes the frame stimulus of two rows and holds a dark pixel in row 0 and a bright one in row 1 of one column. The bright pixel has 160 nA of light from frame t = 0 to 2.25 us and fires at 1.7 to 2.2 us (the sign-off's runs in `.ci/run` on a clean clone of commit 38bd25e). Its light then ends, because light left on forward-biased PD and stopped the run at ss on a timestep too small (`rhips:case:light_stall`). A third pixel is held in the fired state with PD set by a source, at VREF - 0.5 V for the sizer's check and then swept from ground to 10 mV below VREF. Each pixel's VDD runs through an ammeter of its own, so the bias reference, the bus and the read lines are not counted. The run covers the reset and the first 32 steps. Its last whole cycle (frame 16 to 32 us) gives the static current, which fills the rest of the 4098 us frame (2 us of reset and 4096 steps):
