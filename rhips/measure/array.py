@@ -68,8 +68,6 @@ DIP_BEFORE = 200e-9
 DIP_AFTER = 1e-6
 REFERENCE = (3, 3)
 
-NETLIST_CELL = re.compile(rf"^\.subckt\s+{CELL}\b", re.IGNORECASE | re.MULTILINE)
-ENDS = re.compile(r"^\.ends\b", re.IGNORECASE | re.MULTILINE)
 POINT = re.compile(r"^pd_point\s+(\d+)\s+(\d+)\s+(.*)$")
 USAGE = {"time points": r"Transient timepoints", "rejected": r"Rejected timepoints",
          "iterations": r"Transient iterations", "equations": r"Circuit Equations",
@@ -326,16 +324,6 @@ def save_lines():
             for start in range(0, len(nodes), 10)]
 
 
-def check_netlist(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RhipsError(f"netlist {path} is missing")
-    text = path.read_text(errors="replace")
-    if not NETLIST_CELL.search(text) or not ENDS.search(text):
-        raise RhipsError(f"netlist {path} holds no complete .subckt {CELL}")
-    return text
-
-
 def run(opening, netlist_text, corners, vdd, folder, max_step=MAX_STEP, grid=(FIRE_GRID, READ_GRID),
         window=(FIRE_BEFORE, FIRE_AFTER), options=None):
     """Run the array through its frame and return the schedule and the run's folder."""
@@ -522,7 +510,7 @@ def main(argv=None):
                 raise RhipsError(f"--option '{option}' is not NAME=VALUE")
             options[name] = value
         netlist, header, folder, vdd = environment()
-        netlist_text = check_netlist(netlist)
+        netlist_text = pattern.check_netlist(netlist, CELL)
         opening = ["* array bench", f".include {header}", f".include {netlist}"]
 
         # Measure each corner's photodiode node inside the array and set its light

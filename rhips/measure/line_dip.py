@@ -2,8 +2,6 @@
 
 import argparse
 import math
-import os
-import re
 import sys
 import time
 from dataclasses import dataclass
@@ -14,6 +12,7 @@ import numpy as np
 from rhips import frame, spice, worst
 from rhips.bench import BENCHES, compose
 from rhips.errors import RhipsError
+from rhips.measure import pattern
 from rhips.measure.lines import read
 
 DECK = "line_dip"
@@ -39,7 +38,6 @@ BEFORE = 5e-9
 # Simulated / hand ratio of the rows line_dip_hand_low and _high, which a factor of 2 either way falls well outside
 AGREEMENT = (0.7, 1.4)
 
-NETLIST_CELL = re.compile(rf"^\.subckt\s+{CELL}\b", re.IGNORECASE | re.MULTILINE)
 
 
 @dataclass(frozen=True)
@@ -140,21 +138,9 @@ def disagreeing(found):
 # Run
 
 def environment():
-    names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise RhipsError(f"{', '.join(missing)} not set; run this as a signoff command bench")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise RhipsError(f"SIGNOFF_VDD '{os.environ['SIGNOFF_VDD']}' is not a number") from None
-    netlist, header, folder = (Path(os.environ[name]) for name in names[:3])
-    if not header.is_file():
-        raise RhipsError(f"model header {header} is missing")
-    if not netlist.is_file():
-        raise RhipsError(f"netlist {netlist} is missing")
-    if not NETLIST_CELL.search(netlist.read_text(errors="replace")):
-        raise RhipsError(f"netlist {netlist} holds no .subckt {CELL}")
+    """The signoff command's netlist, header, folder and supply, with the netlist holding the tile."""
+    netlist, header, folder, vdd = pattern.environment()
+    pattern.check_netlist(netlist, CELL)
     return netlist, header, folder, vdd
 
 

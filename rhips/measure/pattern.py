@@ -58,7 +58,6 @@ GRID_BEFORE = 40e-9
 GRID_AFTER = 40e-9
 FIRE_WINDOW = 700e-9
 
-NETLIST_CELL = re.compile(rf"^\.subckt\s+{CELL}\b", re.IGNORECASE | re.MULTILINE)
 ENDS = re.compile(r"^\.ends\b", re.IGNORECASE | re.MULTILINE)
 
 
@@ -275,13 +274,14 @@ def grid_lines(schedule, step=GRID_STEP):
     return lines + ["+ )", "rgrid GRID 0 1k"]
 
 
-def check_netlist(path):
+def check_netlist(path, cell=CELL):
+    """The text of a netlist that holds a complete subcircuit of the cell."""
     path = Path(path)
     if not path.is_file():
         raise RhipsError(f"netlist {path} is missing")
     text = path.read_text(errors="replace")
-    if not NETLIST_CELL.search(text) or not ENDS.search(text):
-        raise RhipsError(f"netlist {path} holds no complete .subckt {CELL}")
+    if not re.search(rf"^\.subckt\s+{cell}\b", text, re.IGNORECASE | re.MULTILINE) or not ENDS.search(text):
+        raise RhipsError(f"netlist {path} holds no complete .subckt {cell}")
     return text
 
 

@@ -103,7 +103,7 @@ The memory cell and the front end are sized apart, because no row of one reads t
 | `area` | layout | 900 um2 | |
 | `fill_factor` | layout | 15 % | the only stretch row that is held, as the photodiode's lower bound, because area alone would shrink the photodiode to nothing |
 
-The write device is derated by 4.32 sigma because a 16 x 16 array holds 1280 gain cells (four memory bits and R0 in each pixel). A threshold 4.32 sigma below nominal lies in the one-sided tail with a probability of 7.8e-6, so 99.0 % of such arrays hold every cell inside the derating (`sizer.array_yield`, checked by hand in `tests/test_sizer.py`). The 3.3 sigma used before left only 53.9 % of arrays so. The sizing did not move with the change, because retention is far from binding. The other stretch rows (85 C hold, dark crossing, 50 nA) are printed only. The reset and cancel devices keep the plan's balanced 2.1/0.5 and 0.42/0.5, and the devices on VBN (tail and stage-2 sink) keep the 2 um length of the bench's reference device, so that they mirror it over the corners. The optimiser can only set their widths. Both choices follow the sizer's review in `doc/design_review.rst`.
+The write device is derated by 4.32 sigma because a 16 x 16 array holds 1280 gain cells (four memory bits and R0 in each pixel). A threshold 4.32 sigma below nominal lies in the one-sided tail with a probability of 7.8e-6, so 99.0 % of such arrays hold every cell inside the derating (`sizer.array_yield`, which `tests/test_sizer.py` compares with the tail probabilities worked out for 4.32, 4.31 and 3.3 sigma). The 3.3 sigma used before left only 53.9 % of arrays so. The sizing did not move with the change, because retention is far from binding. The other stretch rows (85 C hold, dark crossing, 50 nA) are printed only. The reset and cancel devices keep the plan's balanced 2.1/0.5 and 0.42/0.5, and the devices on VBN (tail and stage-2 sink) keep the 2 um length of the bench's reference device, so that they mirror it over the corners. The optimiser can only set their widths. Both choices follow the sizer's review in `doc/design_review.rst`.
 
 The derivation is printed and written to `doc/sizing.md`. Each row gives its equation, the values used at the worst point, the point, the prediction, the target, the limit and the margin. A specification that no size can meet ends with a message that names each binding row and the best figure found, and no file is written:
 
