@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/pwm_pixel.toml
 
 .PHONY: all cells netlist stimulus tables tables-rebuilt size sizing-rebuilt size-verify models models-check test \
-	unit signoff lines column-load retention-full current-full code-report pending clean
+	unit signoff lines column-load retention-full current-full array16 array-droop code-report pending clean
 
 all: cells tables-rebuilt sizing-rebuilt size-verify signoff
 
@@ -73,6 +73,13 @@ current-full: cells stimulus
 	$(PYTHON) -m rhips.measure.current build/runs/bench_current_tt_27_3.3v/run.log
 	$(PYTHON) -m rhips bench current --corner tt --set window=4098u --set static_from=4082u --show fire_us,window
 	$(PYTHON) -m rhips.measure.current build/runs/bench_current_tt_27_3.3v_window4098u_static_from4082u/run.log
+
+array16: cells
+	signoff sim signoff/arrays.toml array16 --corner tt --out build/array16
+
+array-droop: cells
+	signoff sim $(CONFIG) array --corner tt --out build/array_c
+	signoff sim signoff/array_rc.toml array_rc --corner tt --out build/array_rc
 
 code-report:
 	$(PYTHON) -m rhips.measure.code_report build/signoff/pwm_pixel/spec/code --out doc/code_check.md

@@ -17,15 +17,11 @@ def draw_array(sizing, rows, cols, build, netlist_only):
     """Tile one array, write its netlist once the tiling has passed, and return the report."""
     from rhips import netlists
     from rhips.array import supply, tiler
-    from rhips.cells import pixel_layout, strap
-    from rhips.layout import microns
+    from rhips.cells import pixel_layout
 
     name, text = netlists.array(sizing, rows, cols)
     lines = pixel_layout.lines(sizing, build)
-    row_width = microns(60)
-    vss = strap.verticals()["VSS"]
-    report = [supply.report(rows, cols, (microns(lines.width), microns(lines.height), row_width),
-                            (microns(vss.width), microns(vss.width - 40)))]
+    report = [supply.report(rows, cols, *supply.outline(sizing))]
     if not netlist_only:
         report.append(tiler.build(rows, cols, lines, build))
     written = netlists.write(build, {name: text})

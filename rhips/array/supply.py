@@ -20,6 +20,10 @@ VIA2_SIZE, VIA2_SPACE, VIA2_BORDER = 0.2, 0.2, 0.04
 # Per-pixel current that the sizer holds the frame average to
 PIXEL_CURRENT = 180e-9
 
+# Metal-3 row line of VDD and of VSS, in layout units, and the via2 contact's margin inside the strap
+ROW_WIDTH_UNITS = 60
+VIA_MARGIN_UNITS = 40
+
 
 def via2_cuts(length_um):
     return max(1, math.floor((length_um - 2 * VIA2_BORDER + VIA2_SPACE) / (VIA2_SIZE + VIA2_SPACE)))
@@ -87,6 +91,21 @@ def worst(rows, cols, pixel_width_um, pixel_height_um, row_width_um, strap_width
     sag = row_current * row_total / (8 if straps == 2 else 2)
     drop = sag + (row_current / straps) * via + strap_current * strap_total / 2
     return Supply(row_ohm=row, via_ohm=via, strap_ohm=strap_total, path_ohm=path, drop_v=drop)
+
+
+def outline(sizing):
+    """The pixel's width and height and the row line's width, and the strap's width and via length, in um.
+
+    These are the values that the tiler draws from, read from the floorplan and the strap's
+    generator rather than from a drawn layout.
+    """
+    from rhips.cells import strap
+    from rhips.layout import microns
+    from rhips.models.area import HEIGHT, plan
+
+    vss = strap.verticals()["VSS"]
+    return ((microns(plan(sizing).width), microns(HEIGHT), microns(ROW_WIDTH_UNITS)),
+            (microns(vss.width), microns(vss.width - VIA_MARGIN_UNITS)))
 
 
 def report(rows, cols, lines_um, strap_um, placed=None):

@@ -11,28 +11,68 @@ from pathlib import Path
 import numpy as np
 
 from rhips import frame, spice, worst
+from rhips.array import supply
 from rhips.bench import BIAS_CURRENT, BIAS_DEVICE, VREF, compose
-from rhips.devices import NFET, VDD
+from rhips.devices import NFET, PFET, VDD
 from rhips.errors import RhipsError
 from rhips.files import write_atomic
 from rhips.gray import CYCLE_STEPS, cycle, nibble
 from rhips.measure import code, dark, pattern
 from rhips.measure.pattern import environment, inner
+from rhips.sizing import load_sizing
 from rhips.stimulus import READ_PULSE, frame_schedule, frame_text, sim_time
 
-DECK = "array"
 NODE_DECK = "array_node"
-CELL = "pwm_array8"
-ROWS = COLUMNS = 8
 
 # Three whole cycles, so that the last scan records the cycle of step 32
 STEPS = 3 * CYCLE_STEPS
 
-# Target step of each corner pixel. The two targets of each cycle boundary sit on opposite
-# corners, so every boundary is met in the first and the last scanned row and in both outer columns.
-CORNERS = {(0, 0): 15, (7, 7): 16, (0, 7): 31, (7, 0): 32}
+
+@dataclass(frozen=True)
+class Array:
+    """One array that the bench runs: its cell, its size, its deck and the rest of the column it lacks.
+
+    The target step of each corner pixel is fixed. The two targets of each cycle boundary sit on
+    opposite corners, so every boundary is met in the first and the last scanned row and in both
+    outer columns. The reference pixel, against which the neighbours' PD dips are taken, lies near
+    the middle, away from every corner.
+    """
+    cell: str
+    size: int
+    deck: str
+    load: str | None
+
+    @property
+    def rows(self):
+        return self.size
+
+    @property
+    def columns(self):
+        return self.size
+
+    @property
+    def corners(self):
+        last = self.size - 1
+        return {(0, 0): 15, (last, last): 16, (0, last): 31, (last, 0): 32}
+
+    @property
+    def reference(self):
+        middle = self.size // 2 - 1
+        return (middle, middle)
+
+
+# The 8 x 8 array runs in CI with the rest of a 16-row column on every line. The 16 x 16 array
+# is a whole column and runs once, outside CI.
+ARRAY8 = Array("pwm_array8", 8, "array", "column_load_8x8")
+ARRAY16 = Array("pwm_array16", 16, "array16", None)
+ARRAYS = {array.size: array for array in (ARRAY8, ARRAY16)}
+DECK, CELL, ROWS, COLUMNS = ARRAY8.deck, ARRAY8.cell, ARRAY8.rows, ARRAY8.columns
+CORNERS, REFERENCE = ARRAY8.corners, ARRAY8.reference
 
 LIGHT_FLOOR = 0.6
+
+# Precharge device of every column line
+PRECHARGE = f"{PFET} w=1 l=0.5"
 
 # Ideal crossings 0.15 us into each target step. The comparator fires 0.55 to 0.7 us after the
 # crossing at every corner, so each fire lands late in its own step, and the targets at steps
@@ -66,7 +106,11 @@ STOP_MARGIN = 0.5e-6
 # and scan edges, the same in every pixel, and the reference takes that out.
 DIP_BEFORE = 200e-9
 DIP_AFTER = 1e-6
-REFERENCE = (3, 3)
+
+# The static supply droop is the average over a quiet window, which ends this long before the
+# first fire's breakpoints and lasts this long, well after the bus edge that starts its step.
+QUIET_GAP = 100e-9
+QUIET_LENGTH = 500e-9
 
 POINT = re.compile(r"^pd_point\s+(\d+)\s+(\d+)\s+(.*)$")
 USAGE = {"time points": r"Transient timepoints", "rejected": r"Rejected timepoints",
@@ -105,30 +149,31 @@ def corner_name(row, column):
     return f"{row}_{column}"
 
 
-def node_text(opening, netlist_text, vdd, step=NODE_STEP, frequency=NODE_FREQUENCY):
+def node_text(opening, netlist_text, vdd, step=NODE_STEP, frequency=NODE_FREQUENCY, array=ARRAY8):
     """A deck that holds every corner's PD on a grid from VDD to VREF inside the array and prints C and I.
 
     The corner rows are out of reset with their other pixels held dark at VDD, and the other rows
     stay in reset. One swept source drives each corner's PD through a follower and a sense
     source, so that one sweep and one small-signal run a point serve all four corners.
     """
-    corner_rows = sorted({row for row, _ in CORNERS})
-    rows = ["RUN_B LOW LOW LOW LOW" if row in corner_rows else "LOW RUN_B LOW LOW LOW" for row in range(ROWS)]
-    columns = ["LOW LOW LOW LOW LINES LINES LINES LINES LINES"] * COLUMNS
+    corners = array.corners
+    corner_rows = sorted({row for row, _ in corners})
+    rows = ["RUN_B LOW LOW LOW LOW" if row in corner_rows else "LOW RUN_B LOW LOW LOW" for row in range(array.rows)]
+    columns = ["LOW LOW LOW LOW LINES LINES LINES LINES LINES"] * array.columns
     lines = [*opening, "", ".option gmin=1e-18 abstol=1e-18 klu", f".param vdd={vdd:g}", "",
              "* supplies and the VBN reference device",
              "vdd VDD 0 {vdd}", f"vref VREF 0 {VREF}", f"ibias VDD VBN {BIAS_CURRENT:g}",
              f"xbias VBN VBN 0 0 {NFET} {BIAS_DEVICE}", "",
              "* array with the bus and row lines quiet and the read lines precharged",
              "vrun_b RUN_B 0 {vdd}", "vlow LOW 0 0", "vlines LINES 0 {vdd}",
-             f"xdut VDD 0 VREF VBN {' '.join(rows)}", f"+ {' '.join(columns)} {CELL}", "",
+             f"xdut VDD 0 VREF VBN {' '.join(rows)}", f"+ {' '.join(columns)} {array.cell}", "",
              "* corner PD nodes on the swept source, the rest of their rows dark, every latch of those rows clear",
              "vsweep SWEEP 0 dc {vdd} ac 1"]
     for row in corner_rows:
-        for column in range(COLUMNS):
+        for column in range(array.columns):
             pd = inner(netlist_text, row, column, "pd")
             lines.append(f"vfired_{row}_{column} {inner(netlist_text, row, column, 'fired')} 0 0")
-            if (row, column) in CORNERS:
+            if (row, column) in corners:
                 name = corner_name(row, column)
                 lines += [f"epd_{name} HOLD_{name} 0 SWEEP 0 1", f"vpd_{name} HOLD_{name} {pd} 0"]
             else:
@@ -142,7 +187,7 @@ def node_text(opening, netlist_text, vdd, step=NODE_STEP, frequency=NODE_FREQUEN
                "set top = $&top", "set bottom = $&bottom", "set spacing = $&spacing",
                "dc vsweep $top $bottom -$spacing", "set sweep = $curplot", "setplot const",
                "let volts = {$sweep}.v(SWEEP)"]
-    for row, column in CORNERS:
+    for row, column in corners:
         name = corner_name(row, column)
         control += [f"let leak_{name} = {{$sweep}}.i(vpd_{name})",
                     f"let pd_{name} = {{$sweep}}.v({inner(netlist_text, row, column, 'pd')})",
@@ -157,12 +202,12 @@ def node_text(opening, netlist_text, vdd, step=NODE_STEP, frequency=NODE_FREQUEN
                 "  alter vsweep dc = level", f"  ac lin 1 {frequency:g} {frequency:g}",
                 "  set small = $curplot", "  setplot const"]
     control += [f"  let cap_{corner_name(row, column)}[index] = imag({{$small}}.i(vpd_{corner_name(row, column)}))"
-                f" / (2 * pi * {frequency:g})" for row, column in CORNERS]
+                f" / (2 * pi * {frequency:g})" for row, column in corners]
     control += ["  destroy $small", "  let index = index + 1", "end", ""]
 
     # Print the grid and check that every corner stayed before its fire
     control += ["let index = 0", "while index < count", "  let level = volts[index]"]
-    for row, column in CORNERS:
+    for row, column in corners:
         name = corner_name(row, column)
         control += [f"  let point_c = cap_{name}[index]", f"  let point_i = leak_{name}[index]",
                     f"  let point_pd = pd_{name}[index]", f"  let point_comp = comp_{name}[index]",
@@ -177,13 +222,13 @@ def node_text(opening, netlist_text, vdd, step=NODE_STEP, frequency=NODE_FREQUEN
     return "\n".join([*lines, "", *control]) + "\n"
 
 
-def read_nodes(log, top, bottom=VREF):
+def read_nodes(log, top, bottom=VREF, array=ARRAY8):
     """Grid points (volts, farads, amperes) of every corner from the node deck's log."""
     log = Path(log)
     text = dark.node_log(log)
 
     # Collect the points of each corner
-    points = {place: [] for place in CORNERS}
+    points = {place: [] for place in array.corners}
     for number, line in enumerate(text.splitlines(), start=1):
         match = POINT.match(line.strip())
         if not match:
@@ -216,10 +261,10 @@ def mid_current(points):
     return float(np.interp((volts[0] + volts[-1]) / 2, volts, leaks))
 
 
-def make_corners(points):
+def make_corners(points, array=ARRAY8):
     """Each corner's target from its own charge and dark current, with I = Q / t - I_dark."""
     corners = []
-    for (row, column), step in CORNERS.items():
+    for (row, column), step in array.corners.items():
         found = points[(row, column)]
         charge, dark_current = dark.charge(found), mid_current(found)
         target, = code.make_targets(charge, dark_current, [step], INTO_STEP)
@@ -237,33 +282,89 @@ def pd_node(row, column):
     return f"PD_{row}_{column}"
 
 
-def neighbours(row, column):
+def neighbours(row, column, array=ARRAY8):
     """Dark pixels beside a corner pixel, diagonals included."""
     return [(near_row, near_column) for near_row in range(row - 1, row + 2) for near_column in range(column - 1, column + 2)
-            if 0 <= near_row < ROWS and 0 <= near_column < COLUMNS and (near_row, near_column) not in CORNERS]
+            if 0 <= near_row < array.rows and 0 <= near_column < array.columns
+            and (near_row, near_column) not in array.corners]
 
 
-def watched():
+def watched(array=ARRAY8):
     """PD nodes that the run writes: the corners', their dark neighbours' and the reference pixel's."""
-    found = list(CORNERS)
-    for row, column in CORNERS:
-        found += [place for place in neighbours(row, column) if place not in found]
-    return found + [REFERENCE]
+    found = list(array.corners)
+    for row, column in array.corners:
+        found += [place for place in neighbours(row, column, array) if place not in found]
+    return found + [array.reference]
 
 
-def pixel_lines(netlist_text, corners, vdd):
-    """Probes of every WWL and of the lit PD nodes, and the corner lights.
+CURRENT_NODE = "ISUP"
+
+
+def supply_node(row, column):
+    return f"SUP_{row}_{column}"
+
+
+def base(node):
+    """An extracted node's net: Magic's resistance extraction splits a net into NET__suffix nodes."""
+    return node.split("__")[0]
+
+
+def top_node(node):
+    """A node of the array's subcircuit as the bench names it."""
+    return {"VDD": "VDD", "VSS": "0"}.get(node, f"xdut.{node}")
+
+
+def supply_nodes(netlist_text, array=ARRAY8):
+    """Each pixel's own VDD and VSS nodes: the source of its comparator's output device, and of a tail device.
+
+    In an extraction without wiring resistance both are the array's ports. A pixel whose two
+    devices are not both found is refused.
+    """
+    found = {}
+    pattern = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__([pn])fet_g5v0d10v5\b",
+                         re.IGNORECASE | re.MULTILINE)
+    for match in pattern.finditer(netlist_text):
+        drain, gate, source, kind = match.groups()
+        ends = {base(drain): drain, base(source): source}
+        owner = re.fullmatch(r"xpixel_(\d+)_(\d+)_xcomp_(stage1|tail)", base(gate) if kind == "p" else
+                             next((name for name in ends if name.startswith("xpixel_")), ""))
+        if not owner:
+            continue
+        place = (int(owner.group(1)), int(owner.group(2)))
+        if kind == "p" and owner.group(3) == "stage1" and "VDD" in ends:
+            found.setdefault(place, {}).setdefault("VDD", ends["VDD"])
+        elif kind == "n" and owner.group(3) == "tail" and base(gate) == "VBN" and "VSS" in ends:
+            found.setdefault(place, {}).setdefault("VSS", ends["VSS"])
+    nodes = {}
+    for row in range(array.rows):
+        for column in range(array.columns):
+            pair = found.get((row, column), {})
+            if set(pair) != {"VDD", "VSS"}:
+                raise RhipsError(f"the netlist holds no comparator output device and tail device of pixel "
+                                 f"{row},{column} on VDD and VSS")
+            nodes[(row, column)] = (pair["VDD"], pair["VSS"])
+    return nodes
+
+
+def pixel_lines(netlist_text, corners, vdd, array=ARRAY8):
+    """Probes of every WWL, of each pixel's supply and of the watched PD nodes, and the corner lights.
 
     Each light is on from the start, as in the code bench, and ends as its WWL falls or as PD
     reaches LIGHT_FLOOR below VREF, because an ideal light left on drives PD below ground and
     stops the run.
     """
-    lines = ["* probes of every WWL and of the lit PD nodes"]
-    for row in range(ROWS):
-        for column in range(COLUMNS):
+    lines = ["* probes of every WWL"]
+    for row in range(array.rows):
+        for column in range(array.columns):
             node = wwl_node(row, column)
             lines.append(f"e{node.lower()} {node} 0 {inner(netlist_text, row, column, 'wwl')} 0 1")
-    for row, column in watched():
+    lines += ["* probes of the array's supply current, 1 V per ampere into the array, and of each pixel's supply,",
+              "* VDD less VSS at its comparator", f"h{CURRENT_NODE.lower()} {CURRENT_NODE} 0 vdd -1"]
+    for (row, column), (high, low) in supply_nodes(netlist_text, array).items():
+        node = supply_node(row, column)
+        lines.append(f"e{node.lower()} {node} 0 {top_node(high)} {top_node(low)} 1")
+    lines.append("* probes of the watched PD nodes")
+    for row, column in watched(array):
         node = pd_node(row, column)
         lines.append(f"e{node.lower()} {node} 0 {inner(netlist_text, row, column, 'pd')} 0 1")
     lines.append("* lights")
@@ -315,29 +416,79 @@ def grid_lines(times):
     return lines + ["+ )", "rgrid GRID 0 1k"]
 
 
-def save_lines():
-    """Vectors that the run keeps. Keeping every node of the array would hold some 22 000 vectors."""
-    nodes = [*frame.line_nodes(COLUMNS),
-             *(wwl_node(row, column) for row in range(ROWS) for column in range(COLUMNS)),
-             *(pd_node(row, column) for row, column in watched())]
-    return [".save " + " ".join(f"v({node})" for node in nodes[start:start + 10])
-            for start in range(0, len(nodes), 10)]
+def places(array):
+    return [(row, column) for row in range(array.rows) for column in range(array.columns)]
+
+
+def saved(array=ARRAY8):
+    """Vectors that the run keeps, by table. Keeping every node of the array would hold some 22 000 vectors."""
+    return {"lines.txt": [f"v({node})" for node in frame.line_nodes(array.columns)],
+            "wwl.txt": [f"v({wwl_node(*place)})" for place in places(array)],
+            "pd.txt": [f"v({pd_node(*place)})" for place in watched(array)],
+            "supply.txt": [f"v({CURRENT_NODE})", *(f"v({supply_node(*place)})" for place in places(array))]}
+
+
+def save_lines(array=ARRAY8):
+    vectors = [vector for table in saved(array).values() for vector in table]
+    return [".save " + " ".join(vectors[start:start + 10]) for start in range(0, len(vectors), 10)]
 
 
 def run(opening, netlist_text, corners, vdd, folder, max_step=MAX_STEP, grid=(FIRE_GRID, READ_GRID),
-        window=(FIRE_BEFORE, FIRE_AFTER), options=None):
+        window=(FIRE_BEFORE, FIRE_AFTER), options=None, array=ARRAY8):
     """Run the array through its frame and return the schedule and the run's folder."""
-    schedule = frame_schedule(ROWS, STEPS)
+    schedule = frame_schedule(array.rows, STEPS)
     folder = Path(folder)
-    stimulus = folder / f"{DECK}_frame.spice"
+    stimulus = folder / f"{array.deck}_frame.spice"
     write_atomic(stimulus, frame_text(schedule))
     times = grid_times(grid_windows(schedule, corners, *grid, *window))
-    lines = [*opening, f".include {stimulus}", *pixel_lines(netlist_text, corners, vdd), *grid_lines(times),
-             *save_lines()]
+    lines = [*opening, f".include {stimulus}", *pixel_lines(netlist_text, corners, vdd, array), *grid_lines(times),
+             *save_lines(array)]
     stop = sim_time(schedule.end) + STOP_MARGIN
-    deck = compose(DECK, lines, {"vdd": vdd}, {"stop": f"{stop:.9g}", "max_step": f"{max_step:g}"}, options)
-    spice.run(deck, DECK, folder)
-    return schedule, folder / DECK
+    deck = compose(array.deck, lines, {"vdd": vdd}, {"stop": f"{stop:.9g}", "max_step": f"{max_step:g}"}, options)
+    spice.run(deck, array.deck, folder)
+    return schedule, folder / array.deck
+
+
+# Bench decks
+
+def deck_text(array):
+    """The bench deck of an array: supplies, the array on the frame's lines, the column periphery and the tables."""
+    schedule = frame_schedule(array.rows, STEPS)
+    stop = (sim_time(schedule.end) + STOP_MARGIN) * 1e6
+    rows = [f"RST_B RST CCLK RMRE_{row} RRRE_{row}" for row in range(array.rows)]
+    columns = [f"D0 D1 D2 D3 RBL0_{column} RBL1_{column} RBL2_{column} RBL3_{column} PRDY_{column}"
+               for column in range(array.columns)]
+    lit = len(array.corners)
+    rest = ["* and the rest of a 16-row column."] if array.load else []
+    lines = [f"* {array.cell} array bench, four corner pixels lit across the first two cycle boundaries and "
+             f"{array.rows * array.columns - lit} dark",
+             f"* Written by python3 -m rhips.measure.array --deck --size {array.size} > benches/{array.deck}.sp; "
+             "tests/test_array_bench.py",
+             "* checks that the committed deck is what this writes.", "",
+             "* The array bench places the corner lights, the WWL, supply and PD probes, the breakpoint grid and",
+             f"* the frame's sources before this deck. Every column line has its precharge device{'' if rest else '.'}",
+             *rest, "",
+             ".param vdd=3.3 vref=1.3 ibias=50n", f".csparam stop={stop:g}u max_step=200n", "",
+             "* KLU solved the 8 x 8 array's 22 000 equations in two thirds of the time that the default",
+             "* solver took, with the same waveforms", ".option klu", "",
+             "* supplies and the VBN reference device", "vdd VDD 0 {vdd}", "vref VREF 0 {vref}",
+             "ibias VDD VBN {ibias}", f"xbias VBN VBN 0 0 {NFET} {BIAS_DEVICE}", "",
+             "* array, rows and columns sharing the frame's row and bus sources", "xdut VDD 0 VREF VBN"]
+    lines += [f"+ {' '.join(rows[start:start + 2])}" for start in range(0, len(rows), 2)]
+    lines += [f"+ {' '.join(columns[start:start + 2])}" for start in range(0, len(columns), 2)]
+    lines += [f"+ {array.cell}", "", "* precharge of the memory lines (HOLD_B) and the PRDY lines (PCH_B)"]
+    for column in range(array.columns):
+        for line, gate in [*((f"RBL{bit}_{column}", "HOLD_B") for bit in range(4)), (f"PRDY_{column}", "PCH_B")]:
+            lines.append(f"xpch_{line.lower()} {line} {gate} VDD VDD {PRECHARGE}")
+    if array.load:
+        lines += ["", "* rest of a 16-row column on every line, from the extracted pwm_array16",
+                  f".include {array.cell.replace('pwm_', '')}_column_load.spice", "xload VDD 0"]
+        lines += [f"+ {' '.join(columns[start:start + 2])}" for start in range(0, len(columns), 2)]
+        lines.append(f"+ {array.load}")
+    lines += ["", ".control", "set num_threads=1", "set stop = $&stop", "set max_step = $&max_step",
+              "tran 10n $stop 0 $max_step", "set wr_singlescale", "set wr_vecnames"]
+    lines += [f"wrdata {table} {' '.join(vectors)}" for table, vectors in saved(array).items()]
+    return "\n".join([*lines, "rusage all", ".endc", ".end"]) + "\n"
 
 
 # Tables
@@ -369,21 +520,21 @@ def falls(path, schedule, nodes, level):
     return found
 
 
-def decode(path, schedule):
+def decode(path, schedule, array=ARRAY8):
     """Every pixel of the array from its line table, refusing a missing, cut or garbled table."""
-    reads = frame.decode_table(path, schedule, COLUMNS)
-    if len(reads) != ROWS * COLUMNS:
-        raise RhipsError(f"table {path} decoded into {len(reads)} pixels, not {ROWS * COLUMNS}")
+    reads = frame.decode_table(path, schedule, array.columns)
+    if len(reads) != array.rows * array.columns:
+        raise RhipsError(f"table {path} decoded into {len(reads)} pixels, not {array.rows * array.columns}")
     return reads
 
 
-def false_fires(reads):
+def false_fires(reads, array=ARRAY8):
     """Dark pixels that report a fire, which is a 1 in any of their R0 reads.
 
     The nibble is not used, because a pixel that never fires keeps WWL high and its memory
     follows the bus, which holds 1000 after step 47.
     """
-    return [read for read in reads if (read.row, read.column) not in CORNERS and read.cycle is not None]
+    return [read for read in reads if (read.row, read.column) not in array.corners and read.cycle is not None]
 
 
 def worst_corner(results):
@@ -393,27 +544,26 @@ def worst_corner(results):
     return next(result for result in results if (result.row, result.column) == place)
 
 
-def measure(run_folder, schedule):
+def measure(run_folder, schedule, array=ARRAY8):
     """Decode every pixel of a finished run and time the corners' crossings and every WWL fall."""
     run_folder = Path(run_folder)
-    reads = decode(run_folder / "lines.txt", schedule)
-    places = [(row, column) for row in range(ROWS) for column in range(COLUMNS)]
-    fall = falls(run_folder / "wwl.txt", schedule, {place: wwl_node(*place) for place in places}, VDD / 2)
-    cross = falls(run_folder / "pd.txt", schedule, {place: pd_node(*place) for place in CORNERS}, VREF)
+    reads = decode(run_folder / "lines.txt", schedule, array)
+    fall = falls(run_folder / "wwl.txt", schedule, {place: wwl_node(*place) for place in places(array)}, VDD / 2)
+    cross = falls(run_folder / "pd.txt", schedule, {place: pd_node(*place) for place in array.corners}, VREF)
     by_place = {(read.row, read.column): read for read in reads}
     results = [Result(row, column, step, cross[(row, column)], fall[(row, column)], by_place[(row, column)])
-               for (row, column), step in CORNERS.items()]
+               for (row, column), step in array.corners.items()]
     return results, reads, fall
 
 
-def pd_dips(path, results, before=DIP_BEFORE, after=DIP_AFTER):
+def pd_dips(path, results, before=DIP_BEFORE, after=DIP_AFTER, array=ARRAY8):
     """How far each dark neighbour's PD falls while its corner pixel crosses and fires.
 
     Returns {(neighbour, corner): volts}, the largest fall of the neighbour's PD below the reference
     pixel's, from before the corner's crossing until after its WWL has fallen.
     """
     times, columns = frame.read_table(path)
-    reference = pd_node(*REFERENCE)
+    reference = pd_node(*array.reference)
     if reference not in columns:
         raise RhipsError(f"table {path} has no column v({reference})")
     found = {}
@@ -424,7 +574,7 @@ def pd_dips(path, results, before=DIP_BEFORE, after=DIP_AFTER):
         stop = sim_time(result.fall if result.fall is not None else result.crossing) + after
         if times[0] > start or times[-1] < stop:
             raise RhipsError(f"table {path} does not cover {start:.6g} to {stop:.6g} s")
-        for place in neighbours(result.row, result.column):
+        for place in neighbours(result.row, result.column, array):
             node = pd_node(*place)
             if node not in columns:
                 raise RhipsError(f"table {path} has no column v({node})")
@@ -456,6 +606,75 @@ def usage(log):
         if match:
             found[name] = float(match.group(1))
     return found
+
+
+def supply_droops(path, vdd, array=ARRAY8):
+    """Each pixel's largest supply droop, VDD less VSS at its comparator below the source's VDD.
+
+    Returns {(row, column): (volts, frame time)} over the frame, from a table that must cover it.
+    """
+    times, columns = frame.read_table(path)
+    if times[0] > sim_time(0.0):
+        raise RhipsError(f"table {path} starts at {times[0]:.6g} s, after the frame's start")
+    inside = times >= sim_time(0.0)
+    found = {}
+    for place in places(array):
+        node = supply_node(*place)
+        if node not in columns:
+            raise RhipsError(f"table {path} has no column v({node})")
+        volts = columns[node][inside]
+        index = int(np.argmin(volts))
+        found[place] = (vdd - float(volts[index]), float(times[inside][index]) - sim_time(0.0))
+    return found
+
+
+def quiet_window(corners):
+    """Frame times (start, stop) of a stretch with every pixel dark and no line moving, before the first fire."""
+    stop = min(corner.target.time for corner in corners) - FIRE_BEFORE - QUIET_GAP
+    return stop - QUIET_LENGTH, stop
+
+
+def quiet_droops(path, window, vdd, array=ARRAY8):
+    """Each pixel's average droop and the array's average supply current over a window of frame time.
+
+    Returns ({(row, column): volts}, amperes). The current is what the VDD source gives, the bias
+    reference's included.
+    """
+    times, columns = frame.read_table(path)
+    start, stop = (sim_time(moment) for moment in window)
+    inside = (times >= start) & (times <= stop)
+    if times[0] > start or times[-1] < stop or inside.sum() < 2:
+        raise RhipsError(f"table {path} does not cover the quiet window {start:.6g} to {stop:.6g} s")
+    missing = [node for node in [CURRENT_NODE, *(supply_node(*place) for place in places(array))]
+               if node not in columns]
+    if missing:
+        raise RhipsError(f"table {path} has no column v({missing[0]})")
+
+    def average(values):
+        kept, moments = values[inside], times[inside]
+        area = np.sum((kept[1:] + kept[:-1]) / 2 * np.diff(moments))
+        return float(area / (moments[-1] - moments[0]))
+
+    droops = {place: vdd - average(columns[supply_node(*place)]) for place in places(array)}
+    return droops, average(columns[CURRENT_NODE])
+
+
+def hand_droop(array, current, sizing=None):
+    """The tiler's hand figure of VDD less VSS lost at the worst pixel, both rails, with the array fed at one strap.
+
+    Each of the (rows + 2) x (cols + 2) cells draws an equal share of current. The extraction
+    carries the array's one VDD and one VSS label, at the top of the left strap, so the figure
+    for one strap applies: the far pixel of the bottom row, along its row line and up the strap.
+    """
+    outline = supply.outline(load_sizing() if sizing is None else sizing)
+    cells = (array.rows + 2) * (array.columns + 2)
+    found = supply.worst(array.rows, array.columns, *outline[0], *outline[1], current=current / cells, straps=1)
+    return 2 * found.drop_v
+
+
+def resistive(nodes):
+    """Whether any pixel's supply node is other than the array's own ports."""
+    return any(pair != ("VDD", "VSS") for pair in nodes.values())
 
 
 # Report
@@ -499,7 +718,17 @@ def main(argv=None):
                         help="end of each fire's breakpoints after its ideal crossing, in s")
     parser.add_argument("--option", action="append", default=[], metavar="NAME=VALUE",
                         help="an ngspice option of the frame's run, for runs by hand, such as reltol=1e-4")
+    parser.add_argument("--size", type=int, choices=sorted(ARRAYS), default=ARRAY8.size,
+                        help="the array to run, one of the tiler's (default 8; 16 runs outside CI)")
+    parser.add_argument("--deck", action="store_true", help="print the array's bench deck and stop")
+    parser.add_argument("--nodes", type=Path, default=None, metavar="LOG",
+                        help="take the corners' photodiode grid from the node deck's log of an earlier run of the "
+                             "same array at the same corner, in place of running it")
     arguments = parser.parse_args(argv)
+    array = ARRAYS[arguments.size]
+    if arguments.deck:
+        print(deck_text(array), end="")
+        return 0
     window = (arguments.fire_before, arguments.fire_after)
     started = time.monotonic()
     try:
@@ -510,33 +739,45 @@ def main(argv=None):
                 raise RhipsError(f"--option '{option}' is not NAME=VALUE")
             options[name] = value
         netlist, header, folder, vdd = environment()
-        netlist_text = pattern.check_netlist(netlist, CELL)
+        netlist_text = pattern.check_netlist(netlist, array.cell)
+        nodes = supply_nodes(netlist_text, array)
         opening = ["* array bench", f".include {header}", f".include {netlist}"]
 
-        # Measure each corner's photodiode node inside the array and set its light
-        spice.run(node_text(opening, netlist_text, vdd), NODE_DECK, folder, expect=["grid_points"])
-        corners = make_corners(read_nodes(Path(folder) / NODE_DECK / "run.log", vdd))
+        # Measure each corner's photodiode node inside the array, or take it from an earlier run, and set its light
+        log = arguments.nodes
+        if log is None:
+            spice.run(node_text(opening, netlist_text, vdd, array=array), NODE_DECK, folder, expect=["grid_points"])
+            log = Path(folder) / NODE_DECK / "run.log"
+        else:
+            print(f"photodiode grid taken from {log}", flush=True)
+        corners = make_corners(read_nodes(log, vdd, array=array), array)
         node_seconds = time.monotonic() - started
         for corner in corners:
             print(f"pixel {corner.row},{corner.column}: charge {corner.charge * 1e15:.2f} fC from VDD to VREF, "
                   f"dark current {corner.dark_current * 1e15:.1f} fA at mid-swing, target step "
                   f"{corner.target.step}, light {corner.target.photocurrent * 1e9:.4f} nA", flush=True)
-        print(f"photodiode nodes in {node_seconds:.1f} s; frame of {STEPS} steps on {ROWS} rows, largest step "
+        print(f"photodiode nodes in {node_seconds:.1f} s; frame of {STEPS} steps on {array.rows} rows, largest step "
               f"{arguments.max_step * 1e9:g} ns, breakpoints {spacing(arguments.fire_grid)} from "
               f"{arguments.fire_before * 1e9:g} ns before to {arguments.fire_after * 1e9:g} ns after each ideal "
               f"crossing and {spacing(arguments.read_grid)} across each read", flush=True)
 
         # Run the frame and judge every pixel
         schedule, run_folder = run(opening, netlist_text, corners, vdd, folder, arguments.max_step,
-                                   (arguments.fire_grid, arguments.read_grid), window, options or None)
+                                   (arguments.fire_grid, arguments.read_grid), window, options or None, array)
         simulated = time.monotonic() - started - node_seconds
-        results, reads, fall = measure(run_folder, schedule)
-        fired = false_fires(reads)
-        fell = sorted(place for place, moment in fall.items() if place not in CORNERS and moment is not None)
+        results, reads, fall = measure(run_folder, schedule, array)
+        fired = false_fires(reads, array)
+        fell = sorted(place for place, moment in fall.items() if place not in array.corners and moment is not None)
         chosen = worst_corner(results)
-        dips = pd_dips(run_folder / "pd.txt", results)
+        dips = pd_dips(run_folder / "pd.txt", results, array=array)
         (dipped, beside), dip = worst.greatest(dips, "PD dips")
         apart = off_the_fall(results)
+        droops = quiet = None
+        if resistive(nodes):
+            droops = supply_droops(run_folder / "supply.txt", vdd, array)
+            window = quiet_window(corners)
+            quiet, current = quiet_droops(run_folder / "supply.txt", window, vdd, array)
+            hand = hand_droop(array, current - BIAS_CURRENT)
         counts = usage(run_folder / "run.log")
     except (RhipsError, OSError) as error:
         print(f"array: error: {error}", file=sys.stderr)
@@ -549,7 +790,7 @@ def main(argv=None):
             print(note)
     for read in fired:
         print(f"dark pixel {read.row},{read.column} reports a fire: read cycle {read.cycle} nibble {read.nibble:04b}")
-    unlit = [read for read in reads if (read.row, read.column) not in CORNERS]
+    unlit = [read for read in reads if (read.row, read.column) not in array.corners]
     bus = nibble(STEPS - 1)
     print(f"dark pixels that read back the bus nibble {bus:04b} of step {STEPS - 1}: "
           f"{sum(read.nibble == bus for read in unlit)} of {len(unlit)}")
@@ -561,14 +802,32 @@ def main(argv=None):
         steps = " or ".join(map(str, fall_steps(result))) or "none"
         print(f"pixel {result.row},{result.column}: WWL fell at {microseconds(result.fall)}, which stores the word of "
               f"step {steps}; decoded {result.read.step}")
-    print(f"largest PD dip of a dark pixel against pixel {REFERENCE[0]},{REFERENCE[1]}: {dip * 1e3:.3f} mV at pixel "
+    print(f"largest PD dip of a dark pixel against pixel {array.reference[0]},{array.reference[1]}: {dip * 1e3:.3f} mV "
+          f"at pixel "
           f"{dipped[0]},{dipped[1]} as pixel {beside[0]},{beside[1]} crossed and fired, against {VDD - VREF:g} V "
           f"that would fire it")
+    if droops is None:
+        print("supply droop: not measured, because every pixel's comparator sits on the array's own VDD and VSS "
+              "ports in this netlist, which has no wiring resistance")
+    else:
+        place, droop = worst.greatest({place: value for place, (value, _) in droops.items()}, "supply droops")
+        moment = droops[place][1]
+        print(f"largest supply droop: {droop * 1e3:.3f} mV at pixel {place[0]},{place[1]} at {moment * 1e6:.3f} us, "
+              f"against {VDD / 2:g} V between a precharged line and the sense threshold")
+        still, still_droop = worst.greatest(quiet, "quiet droops")
+        print(f"static supply droop from {window[0] * 1e6:.2f} to {window[1] * 1e6:.2f} us with every pixel dark: "
+              f"{still_droop * 1e3:.4f} mV at pixel {still[0]},{still[1]}, with {current * 1e6:.3f} uA from VDD; "
+              f"the tiler's hand figure for one strap at that current is {hand * 1e3:.4f} mV "
+              f"(ratio {still_droop / hand:.3f})")
     print(f"worst at pixel {chosen.row},{chosen.column}")
     print(f"error_lsb = {abs(chosen.error)}")
     print(f"false_fires = {len(fired)}")
     print(f"pd_dip_mv = {dip * 1e3:.4f}")
     print(f"decoded_off_fall = {len(apart)}")
+    if droops is not None:
+        print(f"supply_droop_mv = {droop * 1e3:.4f}")
+        print(f"static_droop_mv = {still_droop * 1e3:.4f}")
+        print(f"static_hand_ratio = {still_droop / hand:.4f}")
     print(f"sim_s = {simulated:.1f}")
     print(f"run_s = {time.monotonic() - started:.1f}")
     return 0

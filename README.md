@@ -48,6 +48,8 @@ The Python packages are numpy (2 or later), scipy and klayout, and pytest for th
 | Full hold grid | `make retention-full` | the retention benches read to 20 ms, outside CI |
 | Code model against the bench | `make code-report` | `doc/code_check.md` from the last sign-off's code runs |
 | Full-frame current | `make current-full` | the current bench over a whole frame beside its 34 us window, outside CI |
+| 16 x 16 array | `make array16` | the array bench on the extracted `pwm_array16` at tt, outside CI (`signoff/arrays.toml`) |
+| Array supply droop | `make array-droop` | the array bench on a resistance extraction of `pwm_array8` at tt, outside CI (`signoff/array_rc.toml`) |
 
 A command that fails prints one line, `rhips: error: ...`, exits with status 1 and leaves no output of the failed step. `--jobs` takes 1 or more. Without it, a command uses every core that it may run on.
 
@@ -430,7 +432,7 @@ With the shields the lowest 0 line stays 1.56 V above the sense threshold. It lo
 
 ### Array
 
-The command bench `array` (`python3 -m rhips.measure.array`, deck `benches/array.sp`) runs the extracted `pwm_array8`, with its dummy ring and straps, through a frame of 48 steps that `rhips stimulus` writes for eight rows, with an R0 scan after each of the three cycles and the readout of every row after the last. Every column line has its precharge device and the rest of a 16-row column from `benches/array8_column_load.spice`, which `python3 -m rhips.measure.lines build/extracted/pwm_array16.spice --column-load benches/array8_column_load.spice --rows 8 --columns 8` writes (8/18 of the extracted column). The four corner pixels are lit and the other 60 stay dark.
+The command bench `array` (`python3 -m rhips.measure.array`, deck `benches/array.sp`, which `python3 -m rhips.measure.array --deck --size 8` writes and `tests/test_array_bench.py` compares with the committed file) runs the extracted `pwm_array8`, with its dummy ring and straps, through a frame of 48 steps that `rhips stimulus` writes for eight rows, with an R0 scan after each of the three cycles and the readout of every row after the last. Every column line has its precharge device and the rest of a 16-row column from `benches/array8_column_load.spice`, which `python3 -m rhips.measure.lines build/extracted/pwm_array16.spice --column-load benches/array8_column_load.spice --rows 8 --columns 8` writes (8/18 of the extracted column). The four corner pixels are lit and the other 60 stay dark.
 
 | Pixel | Target step | Side of the boundary |
 |---|---|---|
