@@ -79,7 +79,9 @@ array16: cells
 
 array-droop: cells
 	signoff sim $(CONFIG) array --corner tt --out build/array_c
-	signoff sim signoff/array_rc.toml array_rc --corner tt --out build/array_rc
+	signoff extract signoff/array_rc.toml pwm_array8 --out build/array_rc --to build/array_rc/extracted
+	$(PYTHON) -m rhips.measure.droop build/array_rc/extracted/pwm_array8.spice \
+		--table build/array_c/spec/array/tt/array/supply.txt
 
 code-report:
 	$(PYTHON) -m rhips.measure.code_report build/signoff/pwm_pixel/spec/code --out doc/code_check.md

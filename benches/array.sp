@@ -2,7 +2,7 @@
 * Written by python3 -m rhips.measure.array --deck --size 8 > benches/array.sp; tests/test_array_bench.py
 * checks that the committed deck is what this writes.
 
-* The array bench places the corner lights, the WWL, supply and PD probes, the breakpoint grid and
+* The array bench places the corner lights, the WWL, current and PD probes, the breakpoint grid and
 * the frame's sources before this deck. Every column line has its precharge device
 * and the rest of a 16-row column.
 
@@ -19,8 +19,9 @@ vref VREF 0 {vref}
 ibias VDD VBN {ibias}
 xbias VBN VBN 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=2
 
-* array, rows and columns sharing the frame's row and bus sources
-xdut VDD 0 VREF VBN
+* array on an ammeter of its own, rows and columns sharing the frame's row and bus sources
+varray VDD VDD_ARRAY 0
+xdut VDD_ARRAY 0 VREF VBN
 + RST_B RST CCLK RMRE_0 RRRE_0 RST_B RST CCLK RMRE_1 RRRE_1
 + RST_B RST CCLK RMRE_2 RRRE_2 RST_B RST CCLK RMRE_3 RRRE_3
 + RST_B RST CCLK RMRE_4 RRRE_4 RST_B RST CCLK RMRE_5 RRRE_5
@@ -92,7 +93,7 @@ set wr_vecnames
 wrdata lines.txt v(PRDY_0) v(RBL0_0) v(RBL1_0) v(RBL2_0) v(RBL3_0) v(PRDY_1) v(RBL0_1) v(RBL1_1) v(RBL2_1) v(RBL3_1) v(PRDY_2) v(RBL0_2) v(RBL1_2) v(RBL2_2) v(RBL3_2) v(PRDY_3) v(RBL0_3) v(RBL1_3) v(RBL2_3) v(RBL3_3) v(PRDY_4) v(RBL0_4) v(RBL1_4) v(RBL2_4) v(RBL3_4) v(PRDY_5) v(RBL0_5) v(RBL1_5) v(RBL2_5) v(RBL3_5) v(PRDY_6) v(RBL0_6) v(RBL1_6) v(RBL2_6) v(RBL3_6) v(PRDY_7) v(RBL0_7) v(RBL1_7) v(RBL2_7) v(RBL3_7)
 wrdata wwl.txt v(WWL_0_0) v(WWL_0_1) v(WWL_0_2) v(WWL_0_3) v(WWL_0_4) v(WWL_0_5) v(WWL_0_6) v(WWL_0_7) v(WWL_1_0) v(WWL_1_1) v(WWL_1_2) v(WWL_1_3) v(WWL_1_4) v(WWL_1_5) v(WWL_1_6) v(WWL_1_7) v(WWL_2_0) v(WWL_2_1) v(WWL_2_2) v(WWL_2_3) v(WWL_2_4) v(WWL_2_5) v(WWL_2_6) v(WWL_2_7) v(WWL_3_0) v(WWL_3_1) v(WWL_3_2) v(WWL_3_3) v(WWL_3_4) v(WWL_3_5) v(WWL_3_6) v(WWL_3_7) v(WWL_4_0) v(WWL_4_1) v(WWL_4_2) v(WWL_4_3) v(WWL_4_4) v(WWL_4_5) v(WWL_4_6) v(WWL_4_7) v(WWL_5_0) v(WWL_5_1) v(WWL_5_2) v(WWL_5_3) v(WWL_5_4) v(WWL_5_5) v(WWL_5_6) v(WWL_5_7) v(WWL_6_0) v(WWL_6_1) v(WWL_6_2) v(WWL_6_3) v(WWL_6_4) v(WWL_6_5) v(WWL_6_6) v(WWL_6_7) v(WWL_7_0) v(WWL_7_1) v(WWL_7_2) v(WWL_7_3) v(WWL_7_4) v(WWL_7_5) v(WWL_7_6) v(WWL_7_7)
 wrdata pd.txt v(PD_0_0) v(PD_7_7) v(PD_0_7) v(PD_7_0) v(PD_0_1) v(PD_1_0) v(PD_1_1) v(PD_6_6) v(PD_6_7) v(PD_7_6) v(PD_0_6) v(PD_1_6) v(PD_1_7) v(PD_6_0) v(PD_6_1) v(PD_7_1) v(PD_3_3)
-wrdata supply.txt v(ISUP) v(SUP_0_0) v(SUP_0_1) v(SUP_0_2) v(SUP_0_3) v(SUP_0_4) v(SUP_0_5) v(SUP_0_6) v(SUP_0_7) v(SUP_1_0) v(SUP_1_1) v(SUP_1_2) v(SUP_1_3) v(SUP_1_4) v(SUP_1_5) v(SUP_1_6) v(SUP_1_7) v(SUP_2_0) v(SUP_2_1) v(SUP_2_2) v(SUP_2_3) v(SUP_2_4) v(SUP_2_5) v(SUP_2_6) v(SUP_2_7) v(SUP_3_0) v(SUP_3_1) v(SUP_3_2) v(SUP_3_3) v(SUP_3_4) v(SUP_3_5) v(SUP_3_6) v(SUP_3_7) v(SUP_4_0) v(SUP_4_1) v(SUP_4_2) v(SUP_4_3) v(SUP_4_4) v(SUP_4_5) v(SUP_4_6) v(SUP_4_7) v(SUP_5_0) v(SUP_5_1) v(SUP_5_2) v(SUP_5_3) v(SUP_5_4) v(SUP_5_5) v(SUP_5_6) v(SUP_5_7) v(SUP_6_0) v(SUP_6_1) v(SUP_6_2) v(SUP_6_3) v(SUP_6_4) v(SUP_6_5) v(SUP_6_6) v(SUP_6_7) v(SUP_7_0) v(SUP_7_1) v(SUP_7_2) v(SUP_7_3) v(SUP_7_4) v(SUP_7_5) v(SUP_7_6) v(SUP_7_7)
+wrdata supply.txt v(ISUP)
 rusage all
 .endc
 .end

@@ -256,117 +256,51 @@ def test_array16_corners_and_reference():
     assert array.ARRAY8.reference == array.REFERENCE == (3, 3)
 
 
-# Each pixel's supply nodes and droops
+# The array's supply current
 
-TWO = array.Array("pwm_array8", 2, "array", None)
-
-
-def flat_netlist(split):
-    """A flat extraction of a 2 x 2 array with each comparator's output, tail and sink devices.
-
-    With split, the supply nodes carry Magic's resistance-extraction suffixes, as in a run with
-    parasitics "rc"; the tail of pixel 0,1 is drawn with drain and source the other way round.
-    """
-    lines = [".subckt pwm_array8 VDD VSS VREF VBN"]
-    for index, (row, column) in enumerate(array.places(TWO)):
-        vdd = f"VDD__label0xt{index}" if split else "VDD"
-        vss = f"VSS__label1xt{index}" if split else "VSS"
-        pixel = f"xpixel_{row}_{column}"
-        lines.append(f"X{index}1 {pixel}_comp {pixel}_xcomp_stage1__a_5t1 {vdd} {vdd} "
-                     "sky130_fd_pr__pfet_g5v0d10v5 w=0.86 l=1.02")
-        tail = [f"{pixel}_xcomp_tail__a_1_2t0", "VBN__label3xt4", vss] if (row, column) != (0, 1) else \
-            [vss, "VBN", f"{pixel}_xcomp_tail"]
-        lines.append(f"X{index}2 {' '.join(tail)} {vss} sky130_fd_pr__nfet_g5v0d10v5 w=3.97 l=2")
-        lines.append(f"X{index}3 {pixel}_comp VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.92 l=2")
-    return "\n".join([*lines, ".ends"]) + "\n"
-
-
-def test_supply_nodes_without_resistance_are_the_ports():
-    nodes = array.supply_nodes(flat_netlist(False), TWO)
-    assert nodes == {place: ("VDD", "VSS") for place in array.places(TWO)}
-    assert not array.resistive(nodes)
-
-
-def test_supply_nodes_with_resistance_are_the_devices_own():
-    nodes = array.supply_nodes(flat_netlist(True), TWO)
-    assert nodes == {place: (f"VDD__label0xt{index}", f"VSS__label1xt{index}")
-                     for index, place in enumerate(array.places(TWO))}
-    assert array.resistive(nodes)
-    assert array.top_node("VDD__label0xt1") == "xdut.VDD__label0xt1"
-    assert array.top_node("VDD") == "VDD" and array.top_node("VSS") == "0"
-
-
-def test_pixel_without_its_tail_device_fails():
-    text = "\n".join(line for line in flat_netlist(True).splitlines() if not line.startswith("X12 "))
-    with pytest.raises(RhipsError, match="pixel 0,1"):
-        array.supply_nodes(text, TWO)
-
-
-def supply_table(path, droops, chosen, vdd=3.3, start=0.0):
-    """A supply table of every pixel at VDD, with each named pixel dipping by its amount at frame t = 5 us."""
-    names = [f"v({array.CURRENT_NODE})", *(f"v({array.supply_node(*place)})" for place in array.places(chosen))]
-    rows = ["time " + " ".join(names)]
+def current_table(path, peak_at=5e-6, start=0.0, quiet=6.4e-6, peak=30e-6):
+    """A supply table with the array at a steady current and one spike, at frame times."""
+    rows = [f"time v({array.CURRENT_NODE})"]
     for moment in np.arange(start, sim_time(20e-6), 50e-9):
-        near = abs(moment - sim_time(5e-6)) < 30e-9
-        values = [vdd - (droops.get(place, 0.0) if near else 0.0) for place in array.places(chosen)]
-        rows.append(" ".join([f"{moment:.9e}", "6.4e-06", *(f"{value:.6f}" for value in values)]))
+        near = abs(moment - sim_time(peak_at)) < 30e-9
+        rows.append(f"{moment:.9e} {peak if near else quiet:.6g}")
     path.write_text("\n".join(rows) + "\n")
     return path
 
 
-@pytest.mark.parametrize("first, second", [(0.002, 0.003), (0.003, 0.002)])
-def test_largest_supply_droop_in_both_orders(tmp_path, first, second):
-    path = supply_table(tmp_path / "supply.txt", {(0, 0): first, (1, 1): second}, TWO)
-    found = array.supply_droops(path, 3.3, TWO)
-    place, droop = array.worst.greatest({place: value for place, (value, _) in found.items()}, "droops")
-    assert place == ((0, 0) if first > second else (1, 1))
-    assert droop == pytest.approx(0.003, abs=1e-9)
-    assert found[place][1] == pytest.approx(5e-6, abs=30e-9)
-
-
-def test_supply_table_without_a_pixel_fails(tmp_path):
-    path = supply_table(tmp_path / "supply.txt", {}, TWO)
+@pytest.mark.parametrize("first, second", [(3e-6, 12e-6), (12e-6, 3e-6)])
+def test_largest_current_in_both_orders(tmp_path, first, second):
+    path = current_table(tmp_path / "supply.txt", peak_at=first)
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
-    with pytest.raises(RhipsError, match="no column v\\(SUP_1_1\\)"):
-        array.supply_droops(path, 3.3, TWO)
+    spike = min(range(1, len(lines)), key=lambda index: abs(float(lines[index].split()[0]) - sim_time(second)))
+    lines[spike] = f"{lines[spike].split()[0]} 2e-05"
+    path.write_text("\n".join(lines) + "\n")
+    average, peak, moment = array.supply_current(path, (8e-6, 9e-6))
+    assert average == pytest.approx(6.4e-6, rel=1e-9)
+    assert peak == pytest.approx(30e-6, rel=1e-9)
+    assert moment == pytest.approx(first, abs=30e-9)
 
 
-def test_supply_table_that_starts_late_fails(tmp_path):
-    path = supply_table(tmp_path / "supply.txt", {}, TWO, start=sim_time(1e-6))
-    with pytest.raises(RhipsError, match="after the frame's start"):
-        array.supply_droops(path, 3.3, TWO)
+def test_current_window_outside_the_table_fails(tmp_path):
+    path = current_table(tmp_path / "supply.txt")
+    with pytest.raises(RhipsError, match="does not cover the window"):
+        array.supply_current(path, (19.8e-6, 21e-6))
 
 
-def test_garbled_supply_table_fails(tmp_path):
-    path = supply_table(tmp_path / "supply.txt", {}, TWO)
+def test_current_table_without_the_probe_fails(tmp_path):
+    path = current_table(tmp_path / "supply.txt")
+    path.write_text(path.read_text().replace(f"v({array.CURRENT_NODE})", "v(ISUP2)", 1))
+    with pytest.raises(RhipsError, match="no column"):
+        array.supply_current(path, (8e-6, 9e-6))
+
+
+def test_garbled_current_table_fails(tmp_path):
+    path = current_table(tmp_path / "supply.txt")
     lines = path.read_text().splitlines()
-    lines[5] = lines[5].replace("3.300000", "3.3x", 1)
+    lines[5] = lines[5].replace("6.4e-06", "6.4e-0x")
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(RhipsError, match="not a number"):
-        array.supply_droops(path, 3.3, TWO)
-
-
-def test_quiet_droop_is_the_window_average(tmp_path):
-    # Pixel 1,0 sits 2 mV low for the whole table, pixel 0,0 dips only at 5 us, outside the window
-    path = supply_table(tmp_path / "supply.txt", {(0, 0): 0.004}, TWO)
-    lines = path.read_text().splitlines()
-    index = 2 + array.places(TWO).index((1, 0))
-    for number in range(1, len(lines)):
-        words = lines[number].split()
-        words[index] = f"{float(words[index]) - 0.002:.6f}"
-        lines[number] = " ".join(words)
-    path.write_text("\n".join(lines) + "\n")
-    droops, current = array.quiet_droops(path, (8e-6, 9e-6), 3.3, TWO)
-    assert droops[(1, 0)] == pytest.approx(0.002, abs=1e-9)
-    assert droops[(0, 0)] == pytest.approx(0.0, abs=1e-9)
-    assert current == pytest.approx(6.4e-6, rel=1e-9)
-
-
-def test_quiet_window_outside_the_table_fails(tmp_path):
-    path = supply_table(tmp_path / "supply.txt", {}, TWO)
-    with pytest.raises(RhipsError, match="does not cover the quiet window"):
-        array.quiet_droops(path, (19.8e-6, 21e-6), 3.3, TWO)
+        array.supply_current(path, (8e-6, 9e-6))
 
 
 def test_quiet_window_ends_before_the_first_fire():
@@ -379,12 +313,8 @@ def test_quiet_window_ends_before_the_first_fire():
     assert stop - start == pytest.approx(0.5e-6, rel=1e-9)
 
 
-def test_hand_droop_by_hand():
-    # One strap, 10 x 10 cells of 28.13 x 30.5 um at 100 nA each: metal-3 row 0.047 ohm/sq over
-    # 10 cells of a 0.3 um line, four via2 cuts of 3.41 ohm, metal-2 strap 0.125 ohm/sq over 10
-    # rows of a 2 um strap. The row sags I R / 2 at its far end, the strap carries 10 rows and
-    # drops I R / 2 on average.
-    cell = 100e-9
-    row, via, strap = 0.047 * 10 * 28.13 / 0.3, 3.41 / 4, 0.125 * 10 * 30.5 / 2
-    rail = 10 * cell * row / 2 + 10 * cell * via + 100 * cell * strap / 2
-    assert array.hand_droop(array.ARRAY8, 100 * cell) == pytest.approx(2 * rail, rel=1e-3)
+def test_deck_measures_the_array_alone():
+    deck = array.deck_text(array.ARRAY8)
+    assert f"{array.AMMETER} VDD {array.ARRAY_SUPPLY} 0" in deck
+    assert f"xdut {array.ARRAY_SUPPLY} 0 VREF VBN" in deck
+    assert "xpch_rbl0_0 RBL0_0 HOLD_B VDD VDD" in deck

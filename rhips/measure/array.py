@@ -11,7 +11,6 @@ from pathlib import Path
 import numpy as np
 
 from rhips import frame, spice, worst
-from rhips.array import supply
 from rhips.bench import BIAS_CURRENT, BIAS_DEVICE, VREF, compose
 from rhips.devices import NFET, PFET, VDD
 from rhips.errors import RhipsError
@@ -19,7 +18,6 @@ from rhips.files import write_atomic
 from rhips.gray import CYCLE_STEPS, cycle, nibble
 from rhips.measure import code, dark, pattern
 from rhips.measure.pattern import environment, inner
-from rhips.sizing import load_sizing
 from rhips.stimulus import READ_PULSE, frame_schedule, frame_text, sim_time
 
 NODE_DECK = "array_node"
@@ -71,6 +69,12 @@ CORNERS, REFERENCE = ARRAY8.corners, ARRAY8.reference
 
 LIGHT_FLOOR = 0.6
 
+# The array's supply current runs through an ammeter of its own, so that the precharge devices
+# and the bias reference are not counted, and a probe gives it as a voltage
+AMMETER = "varray"
+ARRAY_SUPPLY = "VDD_ARRAY"
+CURRENT_NODE = "ISUP"
+
 # Precharge device of every column line
 PRECHARGE = f"{PFET} w=1 l=0.5"
 
@@ -107,7 +111,7 @@ STOP_MARGIN = 0.5e-6
 DIP_BEFORE = 200e-9
 DIP_AFTER = 1e-6
 
-# The static supply droop is the average over a quiet window, which ends this long before the
+# The array's quiet supply current is the average over a window that ends this long before the
 # first fire's breakpoints and lasts this long, well after the bus edge that starts its step.
 QUIET_GAP = 100e-9
 QUIET_LENGTH = 500e-9
@@ -297,57 +301,10 @@ def watched(array=ARRAY8):
     return found + [array.reference]
 
 
-CURRENT_NODE = "ISUP"
-
-
-def supply_node(row, column):
-    return f"SUP_{row}_{column}"
-
-
-def base(node):
-    """An extracted node's net: Magic's resistance extraction splits a net into NET__suffix nodes."""
-    return node.split("__")[0]
-
-
-def top_node(node):
-    """A node of the array's subcircuit as the bench names it."""
-    return {"VDD": "VDD", "VSS": "0"}.get(node, f"xdut.{node}")
-
-
-def supply_nodes(netlist_text, array=ARRAY8):
-    """Each pixel's own VDD and VSS nodes: the source of its comparator's output device, and of a tail device.
-
-    In an extraction without wiring resistance both are the array's ports. A pixel whose two
-    devices are not both found is refused.
-    """
-    found = {}
-    pattern = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__([pn])fet_g5v0d10v5\b",
-                         re.IGNORECASE | re.MULTILINE)
-    for match in pattern.finditer(netlist_text):
-        drain, gate, source, kind = match.groups()
-        ends = {base(drain): drain, base(source): source}
-        owner = re.fullmatch(r"xpixel_(\d+)_(\d+)_xcomp_(stage1|tail)", base(gate) if kind == "p" else
-                             next((name for name in ends if name.startswith("xpixel_")), ""))
-        if not owner:
-            continue
-        place = (int(owner.group(1)), int(owner.group(2)))
-        if kind == "p" and owner.group(3) == "stage1" and "VDD" in ends:
-            found.setdefault(place, {}).setdefault("VDD", ends["VDD"])
-        elif kind == "n" and owner.group(3) == "tail" and base(gate) == "VBN" and "VSS" in ends:
-            found.setdefault(place, {}).setdefault("VSS", ends["VSS"])
-    nodes = {}
-    for row in range(array.rows):
-        for column in range(array.columns):
-            pair = found.get((row, column), {})
-            if set(pair) != {"VDD", "VSS"}:
-                raise RhipsError(f"the netlist holds no comparator output device and tail device of pixel "
-                                 f"{row},{column} on VDD and VSS")
-            nodes[(row, column)] = (pair["VDD"], pair["VSS"])
-    return nodes
 
 
 def pixel_lines(netlist_text, corners, vdd, array=ARRAY8):
-    """Probes of every WWL, of each pixel's supply and of the watched PD nodes, and the corner lights.
+    """Probes of every WWL, of the array's supply current and of the watched PD nodes, and the corner lights.
 
     Each light is on from the start, as in the code bench, and ends as its WWL falls or as PD
     reaches LIGHT_FLOOR below VREF, because an ideal light left on drives PD below ground and
@@ -358,11 +315,8 @@ def pixel_lines(netlist_text, corners, vdd, array=ARRAY8):
         for column in range(array.columns):
             node = wwl_node(row, column)
             lines.append(f"e{node.lower()} {node} 0 {inner(netlist_text, row, column, 'wwl')} 0 1")
-    lines += ["* probes of the array's supply current, 1 V per ampere into the array, and of each pixel's supply,",
-              "* VDD less VSS at its comparator", f"h{CURRENT_NODE.lower()} {CURRENT_NODE} 0 vdd -1"]
-    for (row, column), (high, low) in supply_nodes(netlist_text, array).items():
-        node = supply_node(row, column)
-        lines.append(f"e{node.lower()} {node} 0 {top_node(high)} {top_node(low)} 1")
+    lines += ["* probe of the array's own supply current, 1 V per ampere",
+              f"h{CURRENT_NODE.lower()} {CURRENT_NODE} 0 {AMMETER} 1"]
     lines.append("* probes of the watched PD nodes")
     for row, column in watched(array):
         node = pd_node(row, column)
@@ -425,7 +379,7 @@ def saved(array=ARRAY8):
     return {"lines.txt": [f"v({node})" for node in frame.line_nodes(array.columns)],
             "wwl.txt": [f"v({wwl_node(*place)})" for place in places(array)],
             "pd.txt": [f"v({pd_node(*place)})" for place in watched(array)],
-            "supply.txt": [f"v({CURRENT_NODE})", *(f"v({supply_node(*place)})" for place in places(array))]}
+            "supply.txt": [f"v({CURRENT_NODE})"]}
 
 
 def save_lines(array=ARRAY8):
@@ -465,7 +419,7 @@ def deck_text(array):
              f"* Written by python3 -m rhips.measure.array --deck --size {array.size} > benches/{array.deck}.sp; "
              "tests/test_array_bench.py",
              "* checks that the committed deck is what this writes.", "",
-             "* The array bench places the corner lights, the WWL, supply and PD probes, the breakpoint grid and",
+             "* The array bench places the corner lights, the WWL, current and PD probes, the breakpoint grid and",
              f"* the frame's sources before this deck. Every column line has its precharge device{'' if rest else '.'}",
              *rest, "",
              ".param vdd=3.3 vref=1.3 ibias=50n", f".csparam stop={stop:g}u max_step=200n", "",
@@ -473,7 +427,8 @@ def deck_text(array):
              "* solver took, with the same waveforms", ".option klu", "",
              "* supplies and the VBN reference device", "vdd VDD 0 {vdd}", "vref VREF 0 {vref}",
              "ibias VDD VBN {ibias}", f"xbias VBN VBN 0 0 {NFET} {BIAS_DEVICE}", "",
-             "* array, rows and columns sharing the frame's row and bus sources", "xdut VDD 0 VREF VBN"]
+             "* array on an ammeter of its own, rows and columns sharing the frame's row and bus sources",
+             f"{AMMETER} VDD {ARRAY_SUPPLY} 0", f"xdut {ARRAY_SUPPLY} 0 VREF VBN"]
     lines += [f"+ {' '.join(rows[start:start + 2])}" for start in range(0, len(rows), 2)]
     lines += [f"+ {' '.join(columns[start:start + 2])}" for start in range(0, len(columns), 2)]
     lines += [f"+ {array.cell}", "", "* precharge of the memory lines (HOLD_B) and the PRDY lines (PCH_B)"]
@@ -608,73 +563,29 @@ def usage(log):
     return found
 
 
-def supply_droops(path, vdd, array=ARRAY8):
-    """Each pixel's largest supply droop, VDD less VSS at its comparator below the source's VDD.
-
-    Returns {(row, column): (volts, frame time)} over the frame, from a table that must cover it.
-    """
-    times, columns = frame.read_table(path)
-    if times[0] > sim_time(0.0):
-        raise RhipsError(f"table {path} starts at {times[0]:.6g} s, after the frame's start")
-    inside = times >= sim_time(0.0)
-    found = {}
-    for place in places(array):
-        node = supply_node(*place)
-        if node not in columns:
-            raise RhipsError(f"table {path} has no column v({node})")
-        volts = columns[node][inside]
-        index = int(np.argmin(volts))
-        found[place] = (vdd - float(volts[index]), float(times[inside][index]) - sim_time(0.0))
-    return found
-
-
 def quiet_window(corners):
     """Frame times (start, stop) of a stretch with every pixel dark and no line moving, before the first fire."""
     stop = min(corner.target.time for corner in corners) - FIRE_BEFORE - QUIET_GAP
     return stop - QUIET_LENGTH, stop
 
 
-def quiet_droops(path, window, vdd, array=ARRAY8):
-    """Each pixel's average droop and the array's average supply current over a window of frame time.
+def supply_current(path, window):
+    """The array's average supply current over a window of frame time, and its largest over the frame.
 
-    Returns ({(row, column): volts}, amperes). The current is what the VDD source gives, the bias
-    reference's included.
+    Returns (amperes, amperes, frame time of the largest).
     """
     times, columns = frame.read_table(path)
+    if CURRENT_NODE not in columns:
+        raise RhipsError(f"table {path} has no column v({CURRENT_NODE})")
     start, stop = (sim_time(moment) for moment in window)
     inside = (times >= start) & (times <= stop)
     if times[0] > start or times[-1] < stop or inside.sum() < 2:
-        raise RhipsError(f"table {path} does not cover the quiet window {start:.6g} to {stop:.6g} s")
-    missing = [node for node in [CURRENT_NODE, *(supply_node(*place) for place in places(array))]
-               if node not in columns]
-    if missing:
-        raise RhipsError(f"table {path} has no column v({missing[0]})")
-
-    def average(values):
-        kept, moments = values[inside], times[inside]
-        area = np.sum((kept[1:] + kept[:-1]) / 2 * np.diff(moments))
-        return float(area / (moments[-1] - moments[0]))
-
-    droops = {place: vdd - average(columns[supply_node(*place)]) for place in places(array)}
-    return droops, average(columns[CURRENT_NODE])
-
-
-def hand_droop(array, current, sizing=None):
-    """The tiler's hand figure of VDD less VSS lost at the worst pixel, both rails, with the array fed at one strap.
-
-    Each of the (rows + 2) x (cols + 2) cells draws an equal share of current. The extraction
-    carries the array's one VDD and one VSS label, at the top of the left strap, so the figure
-    for one strap applies: the far pixel of the bottom row, along its row line and up the strap.
-    """
-    outline = supply.outline(load_sizing() if sizing is None else sizing)
-    cells = (array.rows + 2) * (array.columns + 2)
-    found = supply.worst(array.rows, array.columns, *outline[0], *outline[1], current=current / cells, straps=1)
-    return 2 * found.drop_v
-
-
-def resistive(nodes):
-    """Whether any pixel's supply node is other than the array's own ports."""
-    return any(pair != ("VDD", "VSS") for pair in nodes.values())
+        raise RhipsError(f"table {path} does not cover the window {start:.6g} to {stop:.6g} s")
+    values, moments = columns[CURRENT_NODE][inside], times[inside]
+    average = float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(moments)) / (moments[-1] - moments[0]))
+    framed = times >= sim_time(0.0)
+    index = int(np.argmax(columns[CURRENT_NODE][framed]))
+    return average, float(columns[CURRENT_NODE][framed][index]), float(times[framed][index]) - sim_time(0.0)
 
 
 # Report
@@ -740,7 +651,6 @@ def main(argv=None):
             options[name] = value
         netlist, header, folder, vdd = environment()
         netlist_text = pattern.check_netlist(netlist, array.cell)
-        nodes = supply_nodes(netlist_text, array)
         opening = ["* array bench", f".include {header}", f".include {netlist}"]
 
         # Measure each corner's photodiode node inside the array, or take it from an earlier run, and set its light
@@ -772,12 +682,8 @@ def main(argv=None):
         dips = pd_dips(run_folder / "pd.txt", results, array=array)
         (dipped, beside), dip = worst.greatest(dips, "PD dips")
         apart = off_the_fall(results)
-        droops = quiet = None
-        if resistive(nodes):
-            droops = supply_droops(run_folder / "supply.txt", vdd, array)
-            window = quiet_window(corners)
-            quiet, current = quiet_droops(run_folder / "supply.txt", window, vdd, array)
-            hand = hand_droop(array, current - BIAS_CURRENT)
+        quiet = quiet_window(corners)
+        current, peak, peak_time = supply_current(run_folder / "supply.txt", quiet)
         counts = usage(run_folder / "run.log")
     except (RhipsError, OSError) as error:
         print(f"array: error: {error}", file=sys.stderr)
@@ -806,28 +712,19 @@ def main(argv=None):
           f"at pixel "
           f"{dipped[0]},{dipped[1]} as pixel {beside[0]},{beside[1]} crossed and fired, against {VDD - VREF:g} V "
           f"that would fire it")
-    if droops is None:
-        print("supply droop: not measured, because every pixel's comparator sits on the array's own VDD and VSS "
-              "ports in this netlist, which has no wiring resistance")
-    else:
-        place, droop = worst.greatest({place: value for place, (value, _) in droops.items()}, "supply droops")
-        moment = droops[place][1]
-        print(f"largest supply droop: {droop * 1e3:.3f} mV at pixel {place[0]},{place[1]} at {moment * 1e6:.3f} us, "
-              f"against {VDD / 2:g} V between a precharged line and the sense threshold")
-        still, still_droop = worst.greatest(quiet, "quiet droops")
-        print(f"static supply droop from {window[0] * 1e6:.2f} to {window[1] * 1e6:.2f} us with every pixel dark: "
-              f"{still_droop * 1e3:.4f} mV at pixel {still[0]},{still[1]}, with {current * 1e6:.3f} uA from VDD; "
-              f"the tiler's hand figure for one strap at that current is {hand * 1e3:.4f} mV "
-              f"(ratio {still_droop / hand:.3f})")
+    cells = (array.rows + 2) * (array.columns + 2)
+    print(f"array supply current: {current * 1e6:.3f} uA on average from {quiet[0] * 1e6:.2f} to "
+          f"{quiet[1] * 1e6:.2f} us with every pixel dark ({current / cells * 1e9:.1f} nA in each of the {cells} "
+          f"cells, dummies included), largest {peak * 1e6:.3f} uA at {peak_time * 1e6:.3f} us; the supply droop "
+          f"is not simulated here, because this netlist gives the wiring no resistance (python3 -m "
+          f"rhips.measure.droop)")
     print(f"worst at pixel {chosen.row},{chosen.column}")
     print(f"error_lsb = {abs(chosen.error)}")
     print(f"false_fires = {len(fired)}")
     print(f"pd_dip_mv = {dip * 1e3:.4f}")
     print(f"decoded_off_fall = {len(apart)}")
-    if droops is not None:
-        print(f"supply_droop_mv = {droop * 1e3:.4f}")
-        print(f"static_droop_mv = {still_droop * 1e3:.4f}")
-        print(f"static_hand_ratio = {still_droop / hand:.4f}")
+    print(f"supply_quiet_ua = {current * 1e6:.4f}")
+    print(f"supply_peak_ua = {peak * 1e6:.4f}")
     print(f"sim_s = {simulated:.1f}")
     print(f"run_s = {time.monotonic() - started:.1f}")
     return 0
