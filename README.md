@@ -447,15 +447,44 @@ The frame is judged as in the code bench: `error_lsb` is the largest distance of
 
 The frame takes steps of at most 200 ns, with a breakpoint every 20 ns from 200 ns before each ideal crossing to 1.5 us after it, and runs with KLU. Against breakpoints every 10 ns across every fire and read with 100 ns steps, these settings decoded every pixel alike and moved each WWL fall by at most 4 ns at tt and 2 ns at ss (runs with the crossings in the middle of their steps, on the working tree of this change).
 
-| Corner | Crossings (us) | WWL falls (us) | Decoded steps | `error_lsb` | `false_fires` | Run (s) |
-|---|---|---|---|---|---|---|
-| tt | 15.263, 16.258, 31.224, 32.221 | 15.720, 16.716, 31.836, 32.836 | 15, 16, 31, 32 | 0 | 0 | 399 |
-| ss | 15.256, 16.252, 31.214, 32.211 | 15.721, 16.724, 31.840, 32.844 | 15, 16, 31, 32 | 0 | 0 | 385 |
-| ff | 15.266, 16.261, 31.231, 32.228 | 15.704, 16.701, 31.824, 32.821 | 15, 16, 31, 32 | 0 | 0 | 391 |
+| Corner | Crossings (us) | WWL falls (us) | Decoded steps | `error_lsb` | `false_fires` | `pd_dip_mv` | Frame (s) | Bench (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15.263, 16.258, 31.224, 32.221 | 15.716, 16.716, 31.836, 32.836 | 15, 16, 31, 32 | 0 | 0 | 0.0409 | 299 | 408 |
+| ss | 15.256, 16.252, 31.214, 32.211 | 15.721, 16.724, 31.840, 32.844 | 15, 16, 31, 32 | 0 | 0 | 0.0383 | 264 | 359 |
+| ff | 15.266, 16.261, 31.231, 32.228 | 15.704, 16.701, 31.824, 32.821 | 15, 16, 31, 32 | 0 | 0 | 0.0451 | 264 | 358 |
 
-These come from `signoff sim` of the bench at each corner on the working tree of the commit that added it. No dark pixel's WWL fell, and every dark pixel read back 1000.
+These come from the sign-off's array runs in `.ci/run` on a clean clone of commit 632e71d, each on one core (two ran at once). Frame is the bench's `sim_s`, the frame's transient, and Bench its `run_s`, which adds the photodiode deck and the reading of the tables (94 to 109 s). No dark pixel's WWL fell, every dark pixel read back 1000, and `decoded_off_fall` was 0 at every corner.
 
-From the same run the bench prints two checks. The decoded step of each corner pixel is compared with the word that its simulated WWL fall stores, the code model applied to the fall (`decoded_off_fall` counts the corner pixels whose decoded step is not that step, or either neighbour where the fall lies within 30 ns of a change of the word). The PD of every dark pixel beside a corner pixel is written with that of pixel 3,3, far from every corner, and `pd_dip_mv` is the largest fall of a neighbour's PD below the reference from 0.2 us before the corner's crossing to 1 us after its fire. The dark PDs move by about 1 mV at the bus and scan edges (1.3 mV at pixel 6,1 as the bus changed at step 33, the same to the microvolt at pixel 1,1 at the other end of the array), and the reference takes that common movement out. In a run at tt on the working tree of the commit that added them, `decoded_off_fall` was 0 and `pd_dip_mv` 0.041 mV (pixel 1,7 as pixel 0,7 fired), against the 2 V that would fire a dark pixel. The largest supply droop is not measured, because the extraction that signoff runs gives no wiring resistance.
+From the same run the bench prints two checks. The decoded step of each corner pixel is compared with the word that its simulated WWL fall stores, the code model applied to the fall (`decoded_off_fall` counts the corner pixels whose decoded step is not that step, or either neighbour where the fall lies within 30 ns of a change of the word). The PD of every dark pixel beside a corner pixel is written with that of pixel 3,3, far from every corner, and `pd_dip_mv` is the largest fall of a neighbour's PD below the reference from 0.2 us before the corner's crossing to 1 us after its fire. The dark PDs move by about 1 mV at the bus and scan edges (1.3 mV at pixel 6,1 as the bus changed at step 33, the same to the microvolt at pixel 1,1 at the other end of the array), and the reference takes that common movement out. The largest dip, 0.041 mV at tt (pixel 1,7 as pixel 0,7 fired), is 2e-5 of the 2 V that would fire a dark pixel.
+
+#### Supply current and droop
+
+The array draws its supply through an ammeter of its own (`varray`), so that the precharge devices and the bias reference are not counted, and the bench prints the array's average current over 0.5 us with every pixel dark, ending 0.3 us before the first fire's breakpoints, and its largest current in the frame. In the run of `make array-droop` on a clean clone of commit 842d7a9 (tt), the quiet current was 9.906 uA, 99.1 nA in each of the 100 cells, which agrees with the dark pixel's 98 nA and the dummy's 103 nA (see "Supply current" and "Dummy pixel"). The largest current was 72.26 uA at frame t = 7.012 us.
+
+The extraction that signoff runs gives the wiring no resistance, so every pixel's comparator sits on the array's own VDD and VSS ports and no droop can be seen in the frame. The droop comes instead from a resistance extraction of `pwm_array8` (`signoff/array_rc.toml`, `parasitics = "rc"`), which gives the VDD and VSS wiring 69 173 resistors. The frame itself does not run on that netlist: its first operating point was still in gmin stepping when the bench's 30-minute limit stopped it (`rhips:case:droop_transient` in `signoff/pending`). `python3 -m rhips.measure.droop` therefore keeps only the VDD and VSS resistors and solves an operating point in ngspice with each cell's tail current in place of its devices. The current enters the VDD wiring at the source of the comparator's diode-connected load, which carries all of it while PD sits above VREF, and leaves the VSS wiring at the sources of the two tail fingers. The dummies draw the same current, and the array is fed at its only VDD and VSS labels, at the top of the left strap. `tests/test_droop.py` checks the solve against a hand calculation on a hand-written network of one pixel and eight dummies (0.1 mV on VDD and 0.25 mV on VSS at 100 nA).
+
+| At 180 nA in every cell | Pixel | Drop (mV) | Tiler's hand figure, one strap (mV) | Ratio |
+|---|---|---|---|---|
+| VDD | 7,6 | 0.1728 | 0.2128 | 0.812 |
+| VSS | 7,3 | 0.0547 | not compared | |
+| VDD less VSS | 7,6 | 0.2274 | | |
+
+These come from `make array-droop` on a clean clone of commit 842d7a9. The hand figure is the tiler's supply calculation (`rhips.array.supply.worst`) with one strap, because the extraction is fed at the left strap only: the far pixel of the bottom row, along its metal-3 row line and up the strap. It leaves out the pixels' metal-2 column lines and the second strap, so it bounds the drawn VDD wiring from above, and the bench fails unless the extracted drop lies between 0.5 and 1.0 of it; a hand figure off by a factor of 2 either way falls outside. The worst pixel is 7,6, beside the far corner of the bottom row, as the hand figure places it. VSS is not compared, because the light shield (metal 4 and 5) and the read-line shields (metal 2) tie metal over the whole array to it, which the hand figure does not hold; its rise is a quarter of VDD's drop.
+
+Scaled by the frame's largest current (72.26 uA against 18 uA), the same wiring with the same spread over the cells would lose 0.91 mV of VDD less VSS. That is an estimate: the current of an edge is not spread evenly over the cells. Against 1.65 V between a precharged read line and the sense threshold, and 2 V between a dark PD and VREF, both the static 0.23 mV and the estimate lie far below the 20 % at which the plan asks for a listing, as does the largest PD dip.
+
+#### 16 x 16 array
+
+`make array16` runs the same bench on the extracted `pwm_array16` at tt, outside CI (`signoff/arrays.toml`, deck `benches/array16.sp`, which `python3 -m rhips.measure.array --deck --size 16` writes). Every column line has its precharge device and no column load, because 16 rows are a whole column. The corner pixels are 0,0, 15,15, 0,15 and 15,0 with targets 15, 16, 31 and 32, and the reference pixel of the PD dips is 7,7. In the run on a clean clone of commit 632e71d, on one core (taskset) while two other runs used other cores:
+
+| Pixel | Target | Crossing (us) | WWL fall (us) | Decoded step |
+|---|---|---|---|---|
+| 0,0 | 15 | 15.257 | 15.700 | 15 |
+| 15,15 | 16 | 16.254 | 16.707 | 16 |
+| 0,15 | 31 | 31.227 | 31.827 | 31 |
+| 15,0 | 32 | 32.226 | 32.836 | 32 |
+
+`error_lsb` 0, `false_fires` 0 (no dark pixel's WWL fell, and all 252 read back 1000), `decoded_off_fall` 0 and `pd_dip_mv` 0.041 (pixel 14,0 as pixel 15,0 fired). The photodiode deck took 750 s and the frame 1341 s (5904 time points, 67 127 equations), 2092 s in all, and ngspice held about 6 GB.
 
 ### Supply current
 
@@ -524,36 +553,37 @@ These come from the sign-off's dark runs in `.ci/run` on a clean clone of commit
 
 ## Run times
 
-These were measured on 2026-12-23 in `.ci/run` on a clean clone of commit 38bd25e with an empty HOME, held to two cores by `taskset -c 0,1`, on an 8-core machine of the project's kind whose other cores ran other work.
+These were measured on 2026-12-23 in `.ci/run` on a clean clone of commit 632e71d with an empty HOME, held to two cores by `taskset -c 0,1`, on an 8-core machine of the project's kind whose other cores ran the 16 x 16 array bench and other work. `make test` runs with two jobs, so the unit tests, the sizer's check and the sign-off's preparation overlap.
 
 | Step | Time |
 |---|---|
-| `make cells` | 10.5 s |
-| Unit tests | 291 s, 630 passed and 1 xpassed (the listed miss) |
-| `rhips size --verify` (`make size-verify`) | 253 s on 2 jobs |
-| `make tables-rebuilt` | 128 s |
-| `make sizing-rebuilt` | 223 s |
-| Sign-off drc | 200 s |
-| Sign-off lvs and pex, sharing one extraction | 269 s |
-| Sign-off spec | 1307 s |
-| Sign-off faults check, five faults caught | 942 s |
-| `.ci/run` | 3164 s, green, ending SIGNOFF OPEN |
+| `make cells` | 25.2 s |
+| Unit tests | 410 s, 686 passed and 1 xpassed (the listed miss) |
+| `rhips size --verify` (`make size-verify`) | 299 s on 2 jobs |
+| `make tables-rebuilt` | 170 s |
+| `make sizing-rebuilt` | 263 s |
+| Sign-off drc | 255 s |
+| Sign-off lvs and pex, sharing one extraction | 226 s |
+| Sign-off spec | 1716 s |
+| Sign-off faults check, five faults caught | 200 s |
+| `.ci/run` | 2503 s, green, ending SIGNOFF PASS |
 
 The spec check's benches took, as each printed its own run time (ngspice's elapsed time, or `run_s` for a command bench):
 
-| Bench | Runs | Each | All |
+| Bench | ngspice runs | Each | All |
 |---|---|---|---|
-| `retention` | 9 | 20 to 47 s | 240 s |
-| `retention_lit` | 3 | 20 to 45 s | 85 s |
-| `retention_mismatch` | 1 | 21 s | 21 s |
-| `current` | 9 | 2 to 7 s | 34 s |
-| `delay` | 9 | 13 to 35 s | 183 s |
-| `offset` (30 samples at tt, ss and ff) | 90 | 1.4 to 2.6 s | 154 s |
-| `dark` | 3 | 4 s | 11 s |
-| `code` | 3 | 266 to 304 s | 872 s |
-| `pattern` | 3 | 214 to 244 s | 683 s |
-| `line_dip` | 1 | 18 s | 18 s |
+| `retention` | 9 | 19 to 42 s | 210 s |
+| `retention_lit` | 3 | 18 to 43 s | 81 s |
+| `retention_mismatch` | 1 | 23 s | 23 s |
+| `current` | 9 | 5 to 8 s | 50 s |
+| `delay` | 9 | 11 to 33 s | 130 s |
+| `offset` (30 samples at tt, ss and ff) | 90 | 1.4 to 1.8 s | 133 s |
+| `dark` (node deck and frame at three corners) | 9 | 1.4 to 3.7 s | 21 s |
+| `code` | 3 | 257 to 271 s | 791 s |
+| `pattern` | 3 | 182 to 201 s | 568 s |
+| `array` | 3 | 358 to 408 s | 1125 s |
+| `line_dip` | 1 | 15 s | 15 s |
 
 The command benches `fill`, `coupling` and `coupling_tile` ran once per corner and print no run time, because they read the drawn layout or the extraction and simulate nothing.
 
-In that run the faults check repeated the delay and code rows at every corner on the faulted copy (9 delay runs of 11 to 13 s, and code runs of 261 to 291 s, 827 s in all), so the code bench took about 28 minutes of core time in CI, about 14 minutes of wall time on two cores.
+The array bench is the longest at every corner (358 to 408 s on one core). With the code and pattern benches it fills most of the spec check's 1716 s on two cores, and `.ci/run` ended 18 minutes inside its 60. The faults check no longer repeats the code bench: its tail fault is caught by `tests/test_code_bench.py::test_short_targets_meet_the_row`, which runs two short targets at tt.
