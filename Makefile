@@ -86,6 +86,10 @@ array-droop: cells
 code-report:
 	$(PYTHON) -m rhips.measure.code_report build/signoff/pwm_pixel/spec/code --out doc/code_check.md
 
+.PHONY: verilog-test
+verilog-test:
+	$(PYTHON) -m rhips.verilog --pattern tests/fixtures/pattern_tt_words.txt
+
 pending:
 	@cat signoff/pending
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from rhips.devices import MODELS
 from rhips.errors import RhipsError
+from rhips.lef import port_commands
 from rhips.spice import pdk_root, tool_environment
 
 # Magic's sky130A internal grid with magscale 1 2
@@ -250,6 +251,14 @@ CONTACTS = {
 WIDTH = {"locali": 34, "metal1": 32, "metal2": 32, "metal3": 60, "poly": 100}
 
 
+@dataclass(frozen=True)
+class Label:
+    text: str
+    layer: str
+    rect: Rect
+    port: bool
+
+
 @dataclass
 class Layout:
     name: str
@@ -257,6 +266,10 @@ class Layout:
     commands: list = field(default_factory=list)
     devices: dict = field(default_factory=dict)
     boundary: Rect = None
+    ports: tuple = None
+    probes: tuple = ()
+    lef: bool = False
+    labels: list = field(default_factory=list)
 
     def device(self, instance, spec, x, y):
         placed = self.library.shape(spec).placed(x, y)
@@ -307,12 +320,13 @@ class Layout:
         return core
 
     def label(self, text, layer, rect, port=False):
+        self.labels.append(Label(text, layer, rect, port))
         self.commands += [f"box values {rect.x0} {rect.y0} {rect.x1} {rect.y1}",
                           f"label {text} c {layer}"]
         if port:
-            self.commands += [f"port make"]
+            self.commands += port_commands(text, self.ports)
 
-    def script(self, mag_folder, gds_path=None):
+    def script(self, mag_folder, gds_path=None, lef_path=None):
         lines = ["drc off", "snap internal", f"load {self.name} -silent"]
         lines += self.commands
         lines += ["select top cell", "expand"]
@@ -322,5 +336,8 @@ class Layout:
         lines += [f"cd {mag_folder}", "writeall force"]
         if gds_path is not None:
             lines += [f"gds write {gds_path}"]
+        # Write each pin as its label's area alone, and the rest of its net as obstruction
+        if lef_path is not None:
+            lines += [f"lef write {lef_path} -pinonly"]
         lines += ["quit -noprompt"]
         return "\n".join(lines) + "\n"

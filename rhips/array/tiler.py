@@ -3,10 +3,12 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+from rhips import lef
 from rhips.array.netlist import COLUMN_PORTS, GLOBAL_PORTS, ROW_PORTS, cell_name, grid, ports
 from rhips.cells import strap
 from rhips.errors import RhipsError
-from rhips.layout import Rect, microns, run_magic
+from rhips.layout import Label, Rect, microns, run_magic
+from rhips.magic import lef_path
 
 LABEL_DEPTH = 40
 
@@ -57,12 +59,12 @@ def labels(floor, lines):
             x = x0 + lines.columns[net]
             found[f"{net}_{col}"] = ("metal2", Rect(x - 20, top - LABEL_DEPTH, x + 20, top))
     order = ports(floor.rows, floor.cols)
-    if sorted(found) != sorted(order):
-        raise RhipsError("the drawn labels and the port list differ")
+    lef.check_labels(cell_name(floor.rows, floor.cols), order,
+                     [Label(name, layer, rect, True) for name, (layer, rect) in found.items()])
     return [(name, *found[name]) for name in order]
 
 
-def script(name, floor, lines, mag_folder, gds_path):
+def script(name, floor, lines, mag_folder, gds_path, lef_file):
     commands = ["drc off", "snap internal", f"load {name} -silent", f"addpath {mag_folder}"]
 
     # Cells, each with its lower-left corner on its grid point
@@ -74,12 +76,14 @@ def script(name, floor, lines, mag_folder, gds_path):
                      f"identify {kind}_{line}_{place + 1}"]
 
     # Port labels on a pad of their own line's metal, in port order
+    order = ports(floor.rows, floor.cols)
     for text, layer, rect in labels(floor, lines):
         commands += [f"box values {rect.x0} {rect.y0} {rect.x1} {rect.y1}", f"paint {layer}",
-                     f"label {text} c {layer}", "port make"]
+                     f"label {text} c {layer}", *lef.port_commands(text, order)]
 
+    # Write each pin as its label's area alone, and the rest of its net as obstruction
     commands += ["select top cell", f"property FIXED_BBOX \"0 0 {floor.width} {floor.height}\"",
-                 f"save {name}", f"gds write {gds_path}", "quit -noprompt"]
+                 f"save {name}", f"gds write {gds_path}", f"lef write {lef_file} -pinonly", "quit -noprompt"]
     return "\n".join(commands) + "\n"
 
 
@@ -95,19 +99,32 @@ def build(rows, cols, lines, build_folder):
     for folder in (tcl_folder, mag_folder, gds_folder):
         folder.mkdir(parents=True, exist_ok=True)
 
-    # Magic saves the top cell beside its script, and both views move into place only when complete
+    # Magic saves the top cell beside its script, and the views move into place only when all are complete
     gds = gds_folder / f"{name}.gds"
     partial = gds_folder / f"{name}.gds.part"
     saved = tcl_folder / f"{name}.mag"
-    for stale in (partial, saved):
+    view = lef_path(build_folder, name)
+    partial_view = view.with_name(view.name + ".part")
+    view.parent.mkdir(parents=True, exist_ok=True)
+    for stale in (partial, saved, partial_view):
         stale.unlink(missing_ok=True)
     tcl = tcl_folder / f"{name}.tcl"
-    tcl.write_text(script(name, floor, lines, mag_folder, partial))
+    tcl.write_text(script(name, floor, lines, mag_folder, partial, partial_view))
     log = run_magic(tcl, tcl_folder, f"{name}.log")
-    if not partial.is_file() or not saved.is_file() or "Error" in log:
+    if not partial.is_file() or not saved.is_file() or not partial_view.is_file() or "Error" in log:
         errors = [line for line in log.splitlines() if "rror" in line][:5]
-        raise RhipsError(f"magic wrote no GDS or view for {name}: {errors}, see {tcl_folder / (name + '.log')}")
+        raise RhipsError(f"magic wrote no GDS, view or LEF for {name}: {errors}, see {tcl_folder / (name + '.log')}")
+
+    # Hold the LEF to the port list and the drawn labels
+    placed = [Label(text, layer, rect, True) for text, layer, rect in labels(floor, lines)]
+    try:
+        lef.check(partial_view, name, ports(rows, cols), placed, Rect(0, 0, floor.width, floor.height), shown=view)
+    except RhipsError:
+        for written in (partial, saved, partial_view):
+            written.unlink(missing_ok=True)
+        raise
     saved.replace(mag_folder / f"{name}.mag")
     partial.replace(gds)
+    partial_view.replace(view)
     return (f"drew {gds}: {rows} x {cols} pixels, {microns(floor.width):.2f} x {microns(floor.height):.2f} um "
-            f"with the dummy ring and straps")
+            f"with the dummy ring and straps\nwrote {view}: {len(placed)} pins")

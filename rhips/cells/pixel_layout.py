@@ -2,10 +2,10 @@
 
 from dataclasses import dataclass
 
-from rhips.cells import comparator, fire_latch, gain_cell
+from rhips.cells import comparator, fire_latch, gain_cell, pixel
 from rhips.errors import RhipsError
 from rhips.layout import DeviceLibrary, DeviceSpec, Layout, Rect, microns
-from rhips.magic import draw
+from rhips.magic import draw, lef_path
 from rhips.models.area import (HEIGHT, LATCH_SPACE, LATCH_Y, MEMORY_PITCH, MEMORY_TAP, MEMORY_Y, READ_SHIELD_WIDTH,
                                RESET_DIFF_X, plan)
 
@@ -153,7 +153,8 @@ def build(sizing, build_folder, dummy=False):
     width, columns = floor.width, floor.columns
 
     library = DeviceLibrary((build_folder / "devices").resolve())
-    layout = Layout("dummy_pixel" if dummy else "pwm_pixel", library)
+    layout = Layout("dummy_pixel" if dummy else "pwm_pixel", library, ports=DUMMY_PORTS if dummy else pixel.PORTS,
+                    probes=pixel.PROBES, lef=not dummy)
     layout.boundary = Rect(0, 0, width, HEIGHT)
     rows = dict(ROW_Y)
 
@@ -390,5 +391,8 @@ def build(sizing, build_folder, dummy=False):
     gds = draw(layout, build_folder)
     area = microns(width) * microns(HEIGHT)
     diode = microns(photodiode.width) * microns(photodiode.height)
-    return (f"drew {gds}: {microns(width):.2f} x {microns(HEIGHT):.2f} um = {area:.1f} um2, "
+    drew = (f"drew {gds}: {microns(width):.2f} x {microns(HEIGHT):.2f} um = {area:.1f} um2, "
             f"photodiode {diode:.1f} um2 ({100 * diode / area:.1f} %)")
+    if layout.lef:
+        drew += f"\nwrote {lef_path(build_folder, layout.name)}: {len(layout.ports)} pins"
+    return drew

@@ -49,7 +49,7 @@ def subckt():
 
 def build(lines, build_folder):
     library = DeviceLibrary((build_folder / "devices").resolve())
-    layout = Layout("strap", library)
+    layout = Layout("strap", library, ports=PORTS)
     height = lines.height
     layout.boundary = Rect(0, 0, WIDTH, height)
     strips = verticals()

@@ -25,12 +25,14 @@ These come with the machine and are not installed by the project: Magic and the 
 
 The Python packages are numpy (2 or later), scipy and klayout, and pytest for the tests, all from PyPI.
 
+Icarus Verilog (`iverilog` and `vvp`) runs the check of the behavioural models. `.ci/run` installs Debian's `iverilog` package, together with `make` and `patch`, when it is missing.
+
 ## Flow
 
 | Step | Command | Output |
 |---|---|---|
 | Netlist only | `make netlist` | `build/spice/*.spice` of the pixel, the dummy pixel, the strap and the three arrays |
-| Cells | `make cells` | the netlists above, `build/gds/*.gds` of the same cells, Magic views in `build/mag` |
+| Cells | `make cells` | the netlists above, `build/gds/*.gds` of the same cells, Magic views in `build/mag`, and `build/lef/*.lef` of the pixel, the tile and the two arrays, checked by the sign-off's `lef` check |
 | Read-line load | `make lines` | extracted arrays in `build/extracted/` and the printed capacitance of one column's read lines |
 | Column load of the tile and array benches | `make column-load` | the committed `benches/tile4_column_load.spice` and `benches/array8_column_load.spice`, from the extracted `pwm_array16` |
 | Device tables | `make tables` | the committed `tables/*.csv` |
@@ -43,6 +45,7 @@ The Python packages are numpy (2 or later), scipy and klayout, and pytest for th
 | Crossings | `signoff sim signoff/crossings.toml delay --corner NAME --at temp=T` | the delay bench at one crossing of the operating range, outside CI (`doc/crossings.rst`) |
 | Bench stimulus | `make stimulus` | `build/stimulus/pixel_frame.spice`, the frame of two rows that the pixel benches include |
 | One bench by hand | `rhips bench NAME` | the figures of `benches/NAME.sp` on the extracted pixel, at the corners asked for |
+| Verilog check | `make verilog-test` | the behavioural models `verilog/pwm_pixel.v` and `verilog/pwm_array.v` against the code model over all 4096 steps and against the pattern bench, in Icarus |
 | Unit tests | `make unit` | |
 | Sign-off | `make signoff` | `build/signoff/pwm_pixel/report.json` and the spec table |
 | Full hold grid | `make retention-full` | the retention benches read to 20 ms, outside CI |
@@ -284,6 +287,43 @@ The tile benches load every line of `pwm_tile4` with the rest of a 16-row column
 | `pwm_array16` | 12636 | 88.9 | 130.6 | 118.1 |
 
 In one run, `signoff run signoff/pwm_pixel.toml --only drc,lvs,pex` on the same build and cores took 198 s for all four cells, because lvs and pex share one extraction. `make lines` took a further 120 s to extract the three arrays, and `make cells` built every cell in 8 s. The device counts above are those of commit 1dc722b. In the sign-off's runs in `.ci/run` on a clean clone of commit 38bd25e, LVS matched 37 devices in `pwm_pixel`, 1332 in `pwm_tile4`, 3700 in `pwm_array8` and 11988 in `pwm_array16` (see "Run times" for that run's times).
+
+
+### LEF
+
+`make cells` writes the LEF of `pwm_pixel`, `pwm_tile4`, `pwm_array8` and `pwm_array16` to `build/lef/`, and the sign-off's `lef` check judges each against its GDS (`lef` in `signoff/pwm_pixel.toml`). Each is a CLASS BLOCK macro whose SIZE is the drawn outline. Every port of the port list is a PIN, in port order, that covers exactly its label's area on the label's metal. All other metal of the cell, the rest of each pin's own net included, is OBS. The dummy pixel and the strap get no LEF, because only the tiler places them.
+
+| Port | DIRECTION | USE |
+|---|---|---|
+| VDD | INOUT | POWER |
+| VSS | INOUT | GROUND |
+| VREF, VBN | INPUT | ANALOG |
+| RST_B, RST, CCLK, RMRE, RRRE, D0 to D3 | INPUT | SIGNAL |
+| RBL0 to RBL3, PRDY | OUTPUT | SIGNAL |
+
+An array port takes the row of the pixel port that it continues. The read lines and PRDY are given as outputs, although the pixel only pulls them down against the column's precharge. Magic writes the LEF with `lef write -pinonly` in the same run that draws the cell, from the port labels that the generator numbers in port order, so the LEF is never read back from a GDS. Before that run, rhips refuses a cell in which a port has no label, a port is labelled twice, or a label is on a net that is neither a port nor a probe. After it, rhips reads the LEF and refuses it unless its size, pins, layers, directions and uses agree with the drawing (`rhips/lef.py`, `tests/test_lef.py`). The OBS lists every drawn rectangle, so the LEF of `pwm_array16` is about 6.8 MB.
+
+Two weaknesses are listed in `signoff/pending`. The VSS pin of `pwm_pixel` is only 0.2 by 0.07 um, because Magic attaches the label to the top guard's via2 below it, and the OBS leaves the metal above each photodiode open to a router (`rhips:case:lef_pins`).
+
+
+### Verilog models
+
+`verilog/pwm_pixel.v` and `verilog/pwm_array.v` are behavioural models of the pixel and of an array, for the digital simulation of the periphery. The pixel has the netlist's ports in the netlist's order and one more input, COMP, which stands for the comparator's output, because PD, the photocurrent and the comparator are analog. RST clears the fire latch and COMP sets it, and WWL is the complement of FIRED. The storage nodes SN0 to SN3 follow D0 to D3 while WWL is high, and R0 follows FIRED while CCLK is high. A selected row pulls a read line low for a stored 1 and otherwise releases it (z), so the lines must be precharged as in the benches. A line that is low reads 1.
+
+| Port | Direction | Model |
+|---|---|---|
+| VDD, VSS, VREF, VBN | inout | no function |
+| RST_B | input | no function (it drives only the reset device on PD) |
+| RST | input | clears the fire latch while high |
+| D0 to D3 | input | stored while WWL is high |
+| CCLK | input | writes FIRED into R0 while high |
+| RMRE, RRRE | input | select the memory and R0 onto their lines |
+| RBL0 to RBL3, PRDY | output | 0 for a stored 1 while selected, z otherwise |
+| COMP | input | the comparator's output |
+
+`pwm_array` takes the parameters ROWS and COLUMNS and the port names of the tiler. Verilog has no port names per index, so each group is a vector named after the tiler's net (RST_B[3] is RST_B_3 and RBL0[12] is RBL0_12), and COMP has one bit per pixel, at row x COLUMNS + column. The dummy ring and the straps are not modelled.
+
+`make verilog-test` (`python3 -m rhips.verilog`, in Icarus) first runs the pixel's own testbench. It then plays the frame stimulus that `rhips stimulus` writes, taken at VDD/2, through a 16 x 16 array for 16 frames, firing every one of the 4096 steps once at 0.1 to 0.9 us into its step. Each word is read back through the precharged lines, decoded with `rhips/frame.py` and compared with the code model of `rhips/gray.py`, and a mismatch prints the step, the expected and the read word. Last, it replays four pixels of the pattern bench on the extracted `pwm_tile4` at tt at their WWL falls (`tests/fixtures/pattern_tt_words.txt`, taken from a `signoff sim` of the pattern bench on commit 193c658) and expects the words that the transistor tile read. `tests/test_verilog.py` runs the same checks in CI, in about 12 s, with a deliberate fault (`tests/faults/verilog_one_word.patch`) that makes a pixel storing 0110 also pull RBL0 low, which must make the comparison fail (16 mismatches in one frame of 256 steps). The model has no analog effects: a WWL fall within 30 ns of a bus edge stores the word on the bus at that instant, where the transistor bench accepts either neighbouring word, and the PRDY to D3 coupling, weak writes and retention are left out.
 
 ## Benches
 
