@@ -86,6 +86,10 @@ array-droop: cells
 code-report:
 	$(PYTHON) -m rhips.measure.code_report build/signoff/pwm_pixel/spec/code --out doc/code_check.md
 
+.PHONY: study
+study:
+	$(PYTHON) -m rhips study --out doc/study.md
+
 .PHONY: verilog-test
 verilog-test:
 	$(PYTHON) -m rhips.verilog --pattern tests/fixtures/pattern_tt_words.txt

@@ -162,6 +162,14 @@ def command_stimulus(arguments):
           f"{len(schedule.scans)} R0 scans, readout ends at {schedule.end * 1e6:.6g} us of frame time")
 
 
+def command_study(arguments):
+    from rhips import study
+
+    out = output_file(arguments.out, "--out")
+    study.run(out, arguments.bits, arguments.t_min, arguments.t_max)
+    print(f"wrote {out}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rhips")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -233,6 +241,13 @@ def main(argv=None):
     frame.add_argument("--steps", type=int, default=4096, help="frame length in steps, 1 to 4096")
     frame.add_argument("--out", default="build/stimulus/frame.spice")
     frame.set_defaults(run=command_stimulus)
+
+    thesis = commands.add_parser("study", help="recompute the thesis's step and 300 pA example")
+    thesis.add_argument("--bits", action="append", metavar="N", help="counter bits, repeatable (default 10, 11, 12)")
+    thesis.add_argument("--t-min", default="100n", help="shortest crossing in seconds, such as 100n")
+    thesis.add_argument("--t-max", default="1m", help="longest crossing in seconds, such as 1m")
+    thesis.add_argument("--out", default="doc/study.md")
+    thesis.set_defaults(run=command_study)
 
     arguments = parser.parse_args(argv)
     try:

@@ -46,6 +46,7 @@ Icarus Verilog (`iverilog` and `vvp`) runs the check of the behavioural models. 
 | Bench stimulus | `make stimulus` | `build/stimulus/pixel_frame.spice`, the frame of two rows that the pixel benches include |
 | One bench by hand | `rhips bench NAME` | the figures of `benches/NAME.sp` on the extracted pixel, at the corners asked for |
 | Verilog check | `make verilog-test` | the behavioural models `verilog/pwm_pixel.v` and `verilog/pwm_array.v` against the code model over all 4096 steps and against the pattern bench, in Icarus |
+| Study | `make study` | `doc/study.md`, the thesis's Equation 4.2 and 300 pA example recomputed |
 | Unit tests | `make unit` | |
 | Sign-off | `make signoff` | `build/signoff/pwm_pixel/report.json` and the spec table |
 | Full hold grid | `make retention-full` | the retention benches read to 20 ms, outside CI |
@@ -590,6 +591,13 @@ These come from the sign-off's dark runs in `.ci/run` on a clean clone of commit
 | Dark crossing, tt 85 C | 3.3522 ms | 110.6 fF x 2 V / 77.76 pA = 2.844 ms | `pytest tests/test_dark_bench.py`, the same commit |
 | PD capacitance at 2.3 V, tt 85 C | 127.487 fF small-signal | 127.488 fF from a 10 mV/us ramp | the same |
 | Dip of floating RBL0 as RBL1 is pulled down, `pwm_tile4` column 1, tt 27 C | 28.24 mV | 0.843 fF / 96.54 fF x 3.305 V = 28.86 mV, ratio 0.978 | the sign-off's `line_dip` run in `.ci/run` on a clean clone of commit 38bd25e |
+
+
+## Study
+
+`make study` (`rhips study`) writes `doc/study.md`, which recomputes Equation 4.2 and the 300 pA example of the thesis "CMOS Digital Pixel Sensors with In-Pixel Analog-to-Digital Conversion" (Chapter 4) and sets each result beside the thesis's figure and this design. The results are reported, not used as pass marks, and `tests/test_study.py` checks that the committed page is what the generator writes.
+
+Over the thesis's range of 100 ns to 1 ms, Equation 4.2 gives a step of 976.5, 488.2 and 244.1 ns at 10, 11 and 12 bits, so the thesis's 1 us step is the 10-bit figure rounded up, not that of its 12-bit counter. Its 4096 steps of 1 us span 4.096 ms, which is this design's frame. The range sentence of Section 4.3 (100 nA to 1 pA for 100 ns to 1 ms) does not fit one node capacitance: at the 0.3 V swing the two ends imply 33.3 fF and 3.33 fF, and the thesis states no capacitance. The stated 11.79 us at 300 pA needs 11.79 fF. At a 1 us step, 11.79 us falls in step 11, which this design stores as nibble 1110 and cycle 0, or 111111110001 in the thesis's coding (the bitwise complement of the reflected Gray code), against the stated 111111100011. The thesis's word decodes to step 23: its stored nibble 0011 belongs to step 8, and it joins that nibble to cycle 1, in which R0 is read, where this design records cycle 0, whose closing CCLK pulse wrote R0. The thesis does not say when its counter starts, so the three-step offset of its nibble is reported without a cause.
 
 ## Run times
 
