@@ -1,6 +1,6 @@
 # Thesis study
 
-Written by `rhips study` on commit ea0a292 with uncommitted changes.
+Written by `rhips study` on commit 4b2768d.
 
 This design counts 4096 steps of 1 us with a 12-bit reflected Gray code (`STEP` in `rhips/stimulus.py`), and each pixel stores the low nibble of the word and its cycle in R0. The step, the counter length and the two-stage write follow Chapter 4 of the thesis "CMOS Digital Pixel Sensors with In-Pixel Analog-to-Digital Conversion". This page recomputes the thesis's Equation 4.2 and its 300 pA example from the thesis's own figures and sets each result beside the thesis's stated value and this design. The results are reported, not judged, and every difference is explained below.
 
