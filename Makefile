@@ -86,6 +86,13 @@ array-droop: cells
 code-report:
 	$(PYTHON) -m rhips.measure.code_report build/signoff/pwm_pixel/spec/code --out doc/code_check.md
 
+# The run's commit is read from the project root that its benches ran in, unless COMMIT names it
+DATASHEET_RUN ?= build/signoff/pwm_pixel
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m rhips datasheet $(DATASHEET_RUN) $(if $(COMMIT),--commit $(COMMIT)) $(if $(GDS),--gds $(GDS)) \
+		$(if $(NOTE),--note "$(NOTE)")
+
 .PHONY: study
 study:
 	$(PYTHON) -m rhips study --out doc/study.md

@@ -170,6 +170,13 @@ def command_study(arguments):
     print(f"wrote {out}")
 
 
+def command_datasheet(arguments):
+    from rhips import datasheet
+
+    out = output_file(arguments.out, "--out")
+    datasheet.write(arguments.folder, out, arguments.limits, arguments.gds, arguments.commit, arguments.note)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rhips")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -248,6 +255,16 @@ def main(argv=None):
     thesis.add_argument("--t-max", default="1m", help="longest crossing in seconds, such as 1m")
     thesis.add_argument("--out", default="doc/study.md")
     thesis.set_defaults(run=command_study)
+
+    sheet = commands.add_parser("datasheet", help="write the datasheet from a sign-off run folder")
+    sheet.add_argument("folder", nargs="?", metavar="RUN", default="build/signoff/pwm_pixel",
+                       help="sign-off run folder")
+    sheet.add_argument("--out", default="doc/datasheet.md")
+    sheet.add_argument("--limits", default="signoff/pwm_pixel.limits.toml")
+    sheet.add_argument("--gds", default="build/gds", help="folder of the GDS that the run judged")
+    sheet.add_argument("--commit", default=None, help="commit of the run, read from its project root if not given")
+    sheet.add_argument("--note", default="", help="how the run was made, such as the CI run on a clean clone")
+    sheet.set_defaults(run=command_datasheet)
 
     arguments = parser.parse_args(argv)
     try:

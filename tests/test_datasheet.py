@@ -1,0 +1,132 @@
+"""Datasheet writer."""
+
+import csv
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from rhips import datasheet
+from rhips.cli import main
+from rhips.errors import RhipsError
+
+REPO = Path(__file__).resolve().parents[1]
+LIMITS = REPO / "signoff" / "pwm_pixel.limits.toml"
+PORTS = "VDD VSS RST_B RST VREF VBN D0 D1 D2 D3 CCLK RMRE RRRE RBL0 RBL1 RBL2 RBL3 PRDY"
+
+
+def make_run(folder, values, statuses, stretch=()):
+    """A minimal sign-off run folder: values.csv, report.json, the pixel's netlist and one bench command."""
+    (folder / "spec" / "dark" / "tt_temp_85").mkdir(parents=True)
+    (folder / "netlists").mkdir()
+    with (folder / "spec" / "values.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["row", "where", "value", "unit", "netlist"])
+        for row, where, value in values:
+            writer.writerow([row, where, value, "", "layout"])
+    report = {"verdict": "OPEN", "inputs": {},
+              "checks": {"spec": {"status": "fail",
+                                  "items": [{"name": name, "status": state} for name, state in statuses.items()],
+                                  "notes": [f"stretch row {name}, {state}: ..." for name, state in stretch]}}}
+    (folder / "report.json").write_text(json.dumps(report))
+    (folder / "netlists" / "pwm_pixel.spice").write_text(f"* pixel\n.subckt pwm_pixel {PORTS}\n.ends\n")
+    (folder / "spec" / "dark" / "tt_temp_85" / "command.log.cmd").write_text(
+        f"cd {folder}/build/signoff/pwm_pixel/spec/dark/tt_temp_85 && true\n")
+    return folder
+
+
+def sheet_rows(run, tmp_path):
+    out = tmp_path / "doc" / "datasheet.md"
+    datasheet.write(run, out, LIMITS, tmp_path / "no_gds", commit="0000000")
+    rows = {}
+    for line in out.read_text().splitlines():
+        if line.startswith("| `"):
+            cells = [cell.strip() for cell in line.strip("|").split("|")]
+            rows[cells[0].strip("`")] = cells
+    return rows
+
+
+def test_missing_and_garbled_files_are_refused(tmp_path, capsys):
+    run = make_run(tmp_path / "run", [("delay", "tt temp=27", "0.5")], {"delay": "pass"})
+    print("values.csv missing", flush=True)
+    (run / "spec" / "values.csv").rename(run / "spec" / "kept.csv")
+    with pytest.raises(RhipsError, match="values.csv is missing"):
+        datasheet.write(run, tmp_path / "out.md", LIMITS, tmp_path, commit="0000000")
+
+    print("values.csv garbled", flush=True)
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ndelay,tt temp=27,fast,us,layout\n")
+    with pytest.raises(RhipsError, match="not a number"):
+        datasheet.write(run, tmp_path / "out.md", LIMITS, tmp_path, commit="0000000")
+    (run / "spec" / "kept.csv").replace(run / "spec" / "values.csv")
+
+    print("report garbled, then missing", flush=True)
+    (run / "report.json").write_text('{"verdict": "PASS", "checks": {')
+    with pytest.raises(RhipsError, match="not JSON"):
+        datasheet.write(run, tmp_path / "out.md", LIMITS, tmp_path, commit="0000000")
+    (run / "report.json").write_text('{"verdict": "PASS", "checks": {}}')
+    with pytest.raises(RhipsError, match="no spec check"):
+        datasheet.write(run, tmp_path / "out.md", LIMITS, tmp_path, commit="0000000")
+    (run / "report.json").unlink()
+    capsys.readouterr()
+    assert main(["datasheet", str(run), "--out", str(tmp_path / "out.md"), "--commit", "0000000"]) == 1
+    error = capsys.readouterr().err.strip()
+    print(error, flush=True)
+    assert error.startswith("rhips: error: ") and "report.json is missing" in error and "\n" not in error
+    assert not (tmp_path / "out.md").exists()
+
+
+def test_an_unnamed_run_is_refused(tmp_path):
+    run = make_run(tmp_path / "run", [("delay", "tt temp=27", "0.5")], {"delay": "pass"})
+    shutil.rmtree(run / "spec" / "dark")
+    print("no bench command and no --commit", flush=True)
+    with pytest.raises(RhipsError, match="cannot be named"):
+        datasheet.write(run, tmp_path / "out.md", LIMITS, tmp_path)
+
+
+def test_only_a_passed_row_is_met(tmp_path):
+    values = [("delay", "tt temp=27", "0.5"), ("code", "tt", "1"), ("area", "the bounding box of pwm_pixel", "800"),
+              ("dark_hot", "tt temp=85", "5.0")]
+    statuses = {"delay": "fail", "code": "pending", "area": "pass"}
+    run = make_run(tmp_path / "run", values, statuses, stretch=[("dark_hot", "missed")])
+    rows = sheet_rows(run, tmp_path)
+    for name in ("delay", "code", "area", "dark_hot", "retention", "current_low"):
+        print(f"{name}: {rows[name][-1]}", flush=True)
+    assert rows["delay"][-1] == "not met"
+    assert rows["code"][-1] == "not met (pending)"
+    assert rows["area"][-1] == "met"
+    assert rows["dark_hot"][-1] == "not met"
+    assert rows["retention"][-1] == "not measured"
+    assert rows["current_low"][-1] == "not measured"
+
+
+def test_a_passed_row_outside_its_limit_is_refused(tmp_path):
+    run = make_run(tmp_path / "run", [("delay", "tt temp=27", "1.5")], {"delay": "pass"})
+    print("delay passed at 1.5 us against 1 us", flush=True)
+    with pytest.raises(RhipsError, match="outside its limit"):
+        sheet_rows(run, tmp_path)
+
+
+@pytest.mark.parametrize("order", [(0.6, 0.9), (0.9, 0.6)])
+def test_the_worst_corner_is_picked_in_either_order(tmp_path, order):
+    first, second = order
+    values = [("delay", "tt temp=27", str(first)), ("delay", "ss temp=85", str(second)),
+              ("retention", "tt temp=27", str(first * 10)), ("retention", "ff temp=85", str(second * 10))]
+    run = make_run(tmp_path / "run", values, {"delay": "pass", "retention": "pass"})
+    rows = sheet_rows(run, tmp_path)
+    print(f"order {order}: delay {rows['delay'][3:8]}, retention {rows['retention'][3:8]}", flush=True)
+    assert rows["delay"][6] == ("ss temp=85" if second > first else "tt temp=27")
+    assert float(rows["delay"][7]) == pytest.approx(1 - max(order))
+    assert rows["retention"][6] == ("tt temp=27" if first < second else "ff temp=85")
+    assert float(rows["retention"][7]) == pytest.approx(min(order) * 10 - 5)
+
+
+def test_a_plot_is_written_from_a_table(tmp_path):
+    data = datasheet.read_table(REPO / "tests" / "cases" / "datasheet_delay.csv")
+    source = datasheet.Source(tmp_path, "/clone", "0000000", "")
+    path = datasheet.plot_series(tmp_path / "delay.png", data, "Delay", "overdrive (mV)", "delay (us)", source,
+                                 log_x=True, log_y=True)
+    size = path.stat().st_size
+    print(f"wrote {path.name}, {size} bytes, series {sorted(data)}", flush=True)
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert 1000 < size < datasheet.PLOT_LIMIT

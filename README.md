@@ -23,7 +23,7 @@ The commands need Python 3.11 or later with a pip that may install packages. Deb
 
 These come with the machine and are not installed by the project: Magic and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice, and `signoff`, the sign-off command that judges what the flow builds. rhips hands the kit path that it uses (`$PDK_ROOT`, or `/opt/pdk` when it is unset) to Magic and ngspice, and a failure names that path. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
 
-The Python packages are numpy (2 or later), scipy and klayout, and pytest for the tests, all from PyPI.
+The Python packages are numpy (2 or later), scipy, klayout and matplotlib, and pytest for the tests, all from PyPI.
 
 Icarus Verilog (`iverilog` and `vvp`) runs the check of the behavioural models. `.ci/run` installs Debian's `iverilog` package, together with `make` and `patch`, when it is missing.
 
@@ -47,6 +47,7 @@ Icarus Verilog (`iverilog` and `vvp`) runs the check of the behavioural models. 
 | One bench by hand | `rhips bench NAME` | the figures of `benches/NAME.sp` on the extracted pixel, at the corners asked for |
 | Verilog check | `make verilog-test` | the behavioural models `verilog/pwm_pixel.v` and `verilog/pwm_array.v` against the code model over all 4096 steps and against the pattern bench, in Icarus |
 | Study | `make study` | `doc/study.md`, the thesis's Equation 4.2 and 300 pA example recomputed |
+| Datasheet | `make datasheet DATASHEET_RUN=RUN` | `doc/datasheet.md` and `doc/datasheet_*.png` from a finished sign-off run |
 | Unit tests | `make unit` | |
 | Sign-off | `make signoff` | `build/signoff/pwm_pixel/report.json` and the spec table |
 | Full hold grid | `make retention-full` | the retention benches read to 20 ms, outside CI |
@@ -598,6 +599,17 @@ These come from the sign-off's dark runs in `.ci/run` on a clean clone of commit
 `make study` (`rhips study`) writes `doc/study.md`, which recomputes Equation 4.2 and the 300 pA example of the thesis "CMOS Digital Pixel Sensors with In-Pixel Analog-to-Digital Conversion" (Chapter 4) and sets each result beside the thesis's figure and this design. The results are reported, not used as pass marks, and `tests/test_study.py` checks that the committed page is what the generator writes.
 
 Over the thesis's range of 100 ns to 1 ms, Equation 4.2 gives a step of 976.5, 488.2 and 244.1 ns at 10, 11 and 12 bits, so the thesis's 1 us step is the 10-bit figure rounded up, not that of its 12-bit counter. Its 4096 steps of 1 us span 4.096 ms, which is this design's frame. The range sentence of Section 4.3 (100 nA to 1 pA for 100 ns to 1 ms) does not fit one node capacitance: at the 0.3 V swing the two ends imply 33.3 fF and 3.33 fF, and the thesis states no capacitance. The stated 11.79 us at 300 pA needs 11.79 fF. At a 1 us step, 11.79 us falls in step 11, which this design stores as nibble 1110 and cycle 0, or 111111110001 in the thesis's coding (the bitwise complement of the reflected Gray code), against the stated 111111100011. The thesis's word decodes to step 23: its stored nibble 0011 belongs to step 8, and it joins that nibble to cycle 1, in which R0 is read, where this design records cycle 0, whose closing CCLK pulse wrote R0. The thesis does not say when its counter starts, so the three-step offset of its nibble is reported without a cause.
+
+
+## Datasheet
+
+`make datasheet` (`rhips datasheet RUN`) writes `doc/datasheet.md` and its plots (`doc/datasheet_*.png`, with matplotlib) from a finished sign-off run folder, `build/signoff/pwm_pixel` by default. It gives the pixel's function, its ports in the order of the run's netlist, the frame timing from `rhips/stimulus.py`, and every row of the specification with its limit, the worst figure at tt, ss and ff, the worst point and the margin. A row is printed as met only when the run's `report.json` passes it, a row without figures is printed as not measured, and a report that passes a figure outside its limit is refused (`tests/test_datasheet.py`). The plots of the dark crossing, code error, retention droop, delay and offset histogram are drawn from the benches' own logs in the run folder, and the pixel and tile are drawn with KLayout only when their GDS matches the one that the report recorded. Anything missing is listed as not in this run. The commit comes from `--commit` (make: `COMMIT=`) or from the git tree that the benches ran in, and a run that names no commit is refused.
+
+The committed datasheet comes from the `.ci/run` of commit ea0a292 (SIGNOFF PASS), whose run folder and GDS were copied to `build/datasheet_run`:
+
+    make datasheet DATASHEET_RUN=build/datasheet_run GDS=build/datasheet_run/gds COMMIT=ea0a292 NOTE="the CI run (.ci/run on a clean clone, SIGNOFF PASS)"
+
+The table lists the rows of the locked specification only. The project's own rows in `signoff/pwm_pixel.toml` (`bus_charge`, `offset_corners` and the others) are in the sign-off's `spec/table.md`, not in the datasheet.
 
 ## Run times
 

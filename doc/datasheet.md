@@ -1,0 +1,115 @@
+# PWM pixel datasheet
+
+The pixel converts light into a 12-bit time code. RST_B resets the photodiode node PD to VDD, and the photocurrent then discharges it. When PD falls through VREF, a two-stage comparator sets the fire latch, and the falling write word line WWL stores the low nibble of the Gray counter on D0 to D3 in four gain cells (SN0 to SN3). The CCLK pulse at the end of the cycle then sets R0, the fifth gain cell. The periphery reads R0 through PRDY at each cycle's scan, which gives the high eight bits, and reads the nibble through RBL0 to RBL3 after the frame. A pixel that never fires reads back as step 4095. Every device is a SKY130 thick-oxide (g5v0d10v5) transistor at 3.3 V.
+
+Every figure, table and picture below comes from the sign-off run `build/datasheet_run`, whose benches ran in `/work/ci_run` at commit ea0a292, the CI run (.ci/run on a clean clone, SIGNOFF PASS). Its verdict is SIGNOFF PASS.
+
+## Ports
+
+Ports are listed in the order of the pixel's subcircuit.
+
+| Port | Kind | Shared along | Function |
+|---|---|---|---|
+| VDD | supply | row and column | 3.3 V supply |
+| VSS | supply | row and column | ground, light shield and guards |
+| RST_B | input | row | reset of PD, active low |
+| RST | input | row | complement of RST_B |
+| VREF | input | row | comparator threshold for PD |
+| VBN | input | row | bias of the comparator tail and stage-2 sink |
+| D0 | input | column | counter bus, bit 0 of the Gray count |
+| D1 | input | column | counter bus, bit 1 |
+| D2 | input | column | counter bus, bit 2 |
+| D3 | input | column | counter bus, bit 3 |
+| CCLK | input | row | high in the last step of each cycle, writes R0 in a fired pixel |
+| RMRE | input | row | memory read enable, selects the row onto RBL0 to RBL3 |
+| RRRE | input | row | R0 read enable, selects the row onto PRDY |
+| RBL0 | output | column | read line of bit 0, pulled low by a stored 1 |
+| RBL1 | output | column | read line of bit 1 |
+| RBL2 | output | column | read line of bit 2 |
+| RBL3 | output | column | read line of bit 3 |
+| PRDY | output | column | pulled low during RRRE once R0 holds a fire |
+
+## Timing
+
+The periphery must drive the pixel with these times, which the frame stimulus uses. Frame t = 0 is where RST_B starts to rise.
+
+| Parameter | Value | Unit | Note |
+|---|---|---|---|
+| Counter step | 1 | us | D0 to D3 change at each whole microsecond |
+| Cycle | 16 | steps | CCLK is high in the last step of each cycle |
+| Frame | 4096 | steps | 12-bit Gray count |
+| Reset low before frame t = 0 | 2 | us | RST_B low, RST high |
+| Reset edge | 200 | ns | RST_B rise and RST fall |
+| Other edges | 20 | ns |  |
+| RRRE and RMRE pulse | 200 | ns | a line is judged at the pulse's end |
+| PRDY precharge before RRRE | 300 | ns | PCH_B low |
+| Read-line precharge off after RMRE | 30 | ns | HOLD_B returns this long after RMRE is fully low |
+| R0 scan after a cycle boundary | 100 | ns | row r follows at r x 15 us / H |
+| Final R0 scan, 16 rows | 4096.1 | us | frame time |
+| Memory readout, 16 rows | 4111.3 | us | row r follows r us later |
+| End of the frame, 16 rows | 4127 | us |  |
+
+Each read line must be held at VDD by its precharge device from before RST_B rises until the memory readout, because a floating line leaks down and pulls PD with it.
+
+## Specification
+
+Each corner's column gives the worst figure of the row over that corner's temperatures and supplies. The margin is measured from the worst point to the limit, and a negative margin is outside it. A row is printed as met only when the sign-off report passes it, and a row without figures is printed as not measured.
+
+| Row | Figure | Limit | tt | ss | ff | Worst at | Margin | Status |
+|---|---|---|---|---|---|---|---|---|
+| `retention` | longest hold after which a stored 1 still reads as 1, data bus held low | >= 5 ms | 8 | 8 | 8 | tt temp=27 | +3 | met |
+| `retention0` | longest hold after which a stored 0 still reads as 0, data bus held high | >= 5 ms | 8 | 8 | 8 | tt temp=27 | +3 | met |
+| `current` | average pixel supply current over a frame, worst photocurrent | <= 200 nA | 168.3 | 166.5 | 170 | ff temp=85 | +30.04 | met |
+| `delay` | comparator delay at 20 mV overdrive | <= 1 us | 0.5586 | 0.5849 | 0.5272 | ss temp=85 | +0.4151 | met |
+| `offset` | comparator input offset, sigma of 30 fixed-seed samples | <= 10 mV | 7.257 |  |  | tt, sigma of 30 samples | +2.743 | met |
+| `code` | worst 12-bit code error of eight photocurrents whose ideal crossings span 2 us to 4 ms | <= 2 LSB | 2 | 2 | 2 | tt | +0 | met |
+| `area` | pixel layout area | <= 900 um2 | 858 |  |  | the bounding box of pwm_pixel | +42.03 | met |
+| `array_code` | worst code error of the 8x8 array's corner pixels, fired on both sides of a cycle boundary | <= 2 LSB | 0 | 0 | 0 | tt | +2 | met |
+| `array_dark` | dark pixels of the 8x8 array that report a fire | <= 0 pixels | 0 | 0 | 0 | tt | +0 | met |
+| `pattern` | bits of the extracted 4x4 tile that read back differently from the counter word at their write | <= 0 bits | 0 | 0 | 0 | tt | +0 | met |
+
+### Stretch rows
+
+These rows are targets beyond the specification and gate nothing.
+
+| Row | Figure | Limit | tt | ss | ff | Worst at | Margin | Status |
+|---|---|---|---|---|---|---|---|---|
+| `retention_hot` | retention of a stored 1 at 85 C | >= 5 ms | 8 | 8 | 6 | ff temp=85 | +1 | met |
+| `retention_low_supply` | retention of a stored 1 at the low end of the supply range | >= 5 ms | 8 | 8 | 8 | tt temp=27 vdd=3.0 | +3 | met |
+| `dark_hot` | time for the dark current alone to bring PD to VREF, so a dark pixel stays dark for a frame | >= 4.13 ms | 3.35 | 3.744 | 2.93 | ff temp=85 | -1.2 | not met |
+| `fill_factor` | drawn photodiode junction area over pixel area | >= 15 % | 16.26 | 16.26 | 16.26 | tt | +1.257 | met |
+| `current_low` | average pixel supply current, stretch target | <= 50 nA | 168.3 | 166.5 | 170 | ff temp=85 | -120 | not met |
+
+## Plots
+
+![Dark-limited integration time](datasheet_dark.png)
+
+Dark-limited integration time, from run build/datasheet_run (/work/ci_run), commit ea0a292.
+
+![Code error against crossing time](datasheet_code.png)
+
+Code error against crossing time, from run build/datasheet_run (/work/ci_run), commit ea0a292.
+
+![Retention droop](datasheet_retention.png)
+
+Retention droop, from run build/datasheet_run (/work/ci_run), commit ea0a292.
+
+![Delay against overdrive](datasheet_delay.png)
+
+Delay against overdrive, from run build/datasheet_run (/work/ci_run), commit ea0a292.
+
+![Monte Carlo offset](datasheet_offset.png)
+
+Monte Carlo offset, from run build/datasheet_run (/work/ci_run), commit ea0a292.
+
+## Layout
+
+The pictures show the wells, diffusion, poly, local interconnect and metal 1 to 3. The light shield (metal 4 and 5) covers everything but the photodiode and is left out.
+
+![pwm_pixel](datasheet_pwm_pixel.png)
+
+Drawn `pwm_pixel`, the GDS that run build/datasheet_run (/work/ci_run), commit ea0a292 judged.
+
+![pwm_tile4](datasheet_pwm_tile4.png)
+
+Drawn `pwm_tile4`, the GDS that run build/datasheet_run (/work/ci_run), commit ea0a292 judged.
