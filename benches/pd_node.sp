@@ -12,10 +12,10 @@
 .param check_at=2.3 check_slew=1e4
 
 * Switches: grid step in volts, small-signal frequency in Hz, and the slow ramp that checks
-* the capacitance at check_at. The grid is 5 mV apart because the comparator's Miller
-* capacitance rises steeply in the last 20 mV above VREF, where a 50 mV grid overstated the
-* charge by 0.1 % (0.3 fC), which moves a 4 ms crossing 4 us early.
-.csparam step=0.005 frequency=1000 check=0 check_level={check_at} check_rate={check_slew}
+* the capacitance at check_at. The comparator's input capacitance moves by about 1 fF over the
+* last few millivolts above VREF, and a 2 mV grid takes the charge to within 0.001 % of a
+* 0.8 mV grid, where 0.01 % is 0.4 us of a 4 ms crossing.
+.csparam step=0.002 frequency=1000 check=0 check_level={check_at} check_rate={check_slew}
 
 * supplies and the VBN reference device
 vdd VDD 0 {vdd}
@@ -101,8 +101,8 @@ while index < count
   let index = index + 1
 end
 
-* Print the grid and check that the pixel stayed in its pre-fire state. The comparator trips
-* within a few mV of VREF, so COMP may be high at the last point.
+* Print the grid with COMP at each point, and check that the pixel stayed in its pre-fire
+* state. The comparator trips within a few mV of VREF, so COMP may be high at the last point.
 let index = 0
 while index < count
   let level = volts[index]
@@ -110,7 +110,7 @@ while index < count
   let point_i = leaks[index]
   let point_comp = comps[index]
   let point_wwl = wwls[index]
-  echo "pd_point $&level $&point_c $&point_i"
+  echo "pd_point $&level $&point_c $&point_i $&point_comp"
   if point_wwl < half or (level > bottom + guard and point_comp > half)
     echo "Error: the pixel left its pre-fire state at PD $&level V (COMP $&point_comp V, WWL $&point_wwl V)"
   end

@@ -175,3 +175,18 @@ def test_crossing_placed_into_its_step(into_step, crossing):
 def test_crossing_outside_its_step_fails(into_step):
     with pytest.raises(RhipsError, match="outside the step"):
         code.make_targets(CHARGE, DARK, [15], into_step)
+
+
+@pytest.mark.parametrize("lags, expected", [
+    ({1350: 2.02, 3999: 2.18}, (3999, 2.18)),
+    ({3999: 2.18, 1350: 2.02}, (3999, 2.18)),
+    ({1350: 2.3, 3999: 1.9}, (1350, 2.3)),
+    ({3999: 1.9, 1350: 2.3}, (1350, 2.3)),
+])
+def test_longest_lag_in_both_orders(lags, expected):
+    assert code.longest_lag(lags, list(lags)) == expected
+
+
+@pytest.mark.parametrize("lags, steps", [({1350: 2.0}, [1350, 3999]), ({}, [1350]), ({}, [])])
+def test_lag_without_a_fall_is_missing(lags, steps):
+    assert code.longest_lag(lags, steps) is None

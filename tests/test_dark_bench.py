@@ -28,8 +28,9 @@ def grid(capacitance, leakage, step=0.05, top=VDD, bottom=VREF):
     return [(v, capacitance(v), leakage(v)) for v in voltages]
 
 
-def log_text(points, charge_fc=None, dark_mid_fa=75244.4, count=None):
-    lines = [f"pd_point {v:g} {c:.6g} {i:.6g}" for v, c, i in points]
+def log_text(points, charge_fc=None, dark_mid_fa=75244.4, count=None, comps=None):
+    comps = comps or [0.0] * len(points)
+    lines = [f"pd_point {v:g} {c:.6g} {i:.6g} {comp:g}" for (v, c, i), comp in zip(points, comps)]
     if charge_fc is None:
         charge_fc = dark.charge(points) * 1e15
     lines += [f"grid_points = {len(points) if count is None else count}", "grid_step_mv = 50",
@@ -123,17 +124,75 @@ def test_log_gives_the_grid(tmp_path):
     assert dark.crossing_time(points) == pytest.approx(3.2e-3)
 
 
+# Capacitance past the comparator's trip
+
+def sloped(v):
+    return 100e-15 + 20e-15 * (VDD - v)
+
+
+SLOPED = grid(sloped, lambda v: 75e-12, step=0.25)
+SPIKE = 9e-15
+
+
+def tripped(comps):
+    """SLOPED with a Miller peak at every point whose COMP is given high, and that grid with its COMP column."""
+    spiked = [(v, c + SPIKE if comp > 0 else c, i) for (v, c, i), comp in zip(SLOPED, comps)]
+    return [(*point, comp) for point, comp in zip(spiked, comps)]
+
+
+def foot(comp, count=1):
+    return [0.0] * (len(SLOPED) - count) + [comp] * count
+
+
+@pytest.mark.parametrize("comp, kept", [(1.6499, True), (1.6501, False), (3.3, False)])
+def test_trip_peak_at_the_foot(comp, kept):
+    points = dark.pre_fire(tripped(foot(comp)), VDD, "made-up")
+    assert points[-1][1] == pytest.approx(sloped(VREF) + (SPIKE if kept else 0.0), rel=1e-9)
+    assert dark.charge(points) == pytest.approx(dark.charge(SLOPED) + (SPIKE / 2 * 0.25 if kept else 0.0), rel=1e-9)
+
+
+def test_two_tripped_points_take_the_slope_above():
+    points = dark.pre_fire(tripped(foot(3.3, count=2)), VDD, "made-up")
+    assert [c for _, c, _ in points] == pytest.approx([c for _, c, _ in SLOPED], rel=1e-9)
+
+
+def test_trip_charge_by_hand():
+    # A 9 fF peak over the last 0.25 V interval adds half of 9 fF times 0.25 V
+    raw = dark.charge([point[:3] for point in tripped(foot(3.3))])
+    assert raw - dark.charge(dark.pre_fire(tripped(foot(3.3)), VDD, "made-up")) == pytest.approx(1.125e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("comps, says", [
+    ([0.0] * (len(SLOPED) - 2) + [3.3, 0.0], "low again"),
+    ([0.0, 3.3] + [3.3] * (len(SLOPED) - 2), "fewer than two"),
+    ([3.3] * len(SLOPED), "fewer than two"),
+])
+def test_trip_away_from_the_foot_fails(comps, says):
+    with pytest.raises(RhipsError, match=says):
+        dark.pre_fire(tripped(comps), VDD, "made-up")
+
+
+def test_log_charge_is_taken_before_the_trip(tmp_path):
+    grid_points = tripped(foot(3.3))
+    raw = [point[:3] for point in grid_points]
+    text = log_text(raw, comps=[point[3] for point in grid_points])
+    points, figures = dark.read_node(write_log(tmp_path, text), VDD)
+    assert figures["charge_fc"] == pytest.approx(dark.charge(raw) * 1e15, rel=1e-5)
+    assert dark.charge(points) == pytest.approx(dark.charge(SLOPED), rel=1e-5)
+
+
 def test_missing_log_fails(tmp_path):
     with pytest.raises(RhipsError, match="missing"):
         dark.read_node(tmp_path / "absent.log", VDD)
 
 
 @pytest.mark.parametrize("edit, says", [
-    (lambda text: text.replace("pd_point 2.3 1.2e-13 7.5e-11", "pd_point 2.3 garbage 7.5e-11"), "garbled"),
-    (lambda text: text.replace("pd_point 2.3 1.2e-13 7.5e-11", "pd_point 2.3 nan 7.5e-11"), "garbled"),
-    (lambda text: text.replace("pd_point 2.3 1.2e-13 7.5e-11", "pd_point 2.3 1.2e-13"), "garbled"),
+    (lambda text: text.replace("pd_point 2.3 1.2e-13 7.5e-11 0", "pd_point 2.3 garbage 7.5e-11 0"), "garbled"),
+    (lambda text: text.replace("pd_point 2.3 1.2e-13 7.5e-11 0", "pd_point 2.3 nan 7.5e-11 0"), "garbled"),
+    (lambda text: text.replace("pd_point 2.3 1.2e-13 7.5e-11 0", "pd_point 2.3 1.2e-13 7.5e-11"), "garbled"),
+    (lambda text: text.replace("pd_point 2.3 1.2e-13 7.5e-11 0", "pd_point 2.3 1.2e-13 7.5e-11 x"), "garbled"),
     (lambda text: re.sub(r"(?m)^pd_point.*\n", "", text), "no grid point"),
-    (lambda text: text.replace("pd_point 1.3 1.2e-13 7.5e-11\n", ""), "not from VDD"),
+    (lambda text: text.replace("pd_point 1.3 1.2e-13 7.5e-11 0\n", ""), "not from VDD"),
     (lambda text: text.replace("charge_fc = 240", "charge_fc = garbage"), "no charge_fc"),
     (lambda text: text.replace("dark_mid_fa = 75244.4\n", ""), "no dark_mid_fa"),
     (lambda text: text.replace("dark_mid_fa = 75244.4", "dark_mid_fa = -3"), "mid-swing"),
@@ -266,18 +325,68 @@ def test_capacitance_by_two_methods(extracted_netlist, tmp_path):
     assert found["check_ramp_ff"] == pytest.approx(found["check_ac_ff"], rel=0.02)
 
 
-@pytest.mark.parametrize("step, close", [(0.005, True), (0.05, False)])
-def test_grid_resolves_the_charge_at_vref(extracted_netlist, tmp_path, step, close):
-    """The charge on the bench's grid against a 1 mV grid, at tt and 27 C.
+def pre_fire_charge(netlist, folder, step):
+    bench.run_deck("pd_node", netlist, "tt", 27, folder, f"pd_node_{step:g}", csparams={"step": step},
+                   expect=["charge_fc"])
+    points, _ = dark.read_node(folder / f"pd_node_{step:g}" / "run.log", VDD)
+    return dark.charge(points)
 
-    The comparator's capacitance on PD peaks at VREF, so a coarse grid's trapezoids overstate
-    the charge, and 0.02 % of it is 0.4 us of a 4 ms crossing.
+
+@pytest.mark.parametrize("step, close", [(0.002, True), (0.01, False)])
+def test_grid_resolves_the_charge_at_vref(extracted_netlist, tmp_path, step, close):
+    """The pre-fire charge on a grid against a 0.8 mV grid, at tt and 27 C.
+
+    The comparator's input capacitance moves in the last few millivolts above VREF, and
+    0.001 % of the charge is 0.04 us of a 4 ms crossing.
     """
-    found = {}
-    for spacing in (step, 0.001):
-        found[spacing] = bench.run_deck("pd_node", extracted_netlist, "tt", 27, tmp_path, f"pd_node_{spacing:g}",
-                                        csparams={"step": spacing}, expect=["charge_fc"])["charge_fc"]
-    error = found[step] / found[0.001] - 1
-    print(f"\ncharge {found[step]:.3f} fC on a {step * 1e3:g} mV grid, {found[0.001]:.3f} fC on 1 mV: "
-          f"{100 * error:+.3f} %", flush=True)
-    assert (abs(error) < 2e-4) == close
+    found = {spacing: pre_fire_charge(extracted_netlist, tmp_path, spacing) for spacing in (step, 0.0008)}
+    error = found[step] / found[0.0008] - 1
+    print(f"\ncharge {found[step] * 1e15:.4f} fC on a {step * 1e3:g} mV grid, {found[0.0008] * 1e15:.4f} fC on "
+          f"0.8 mV: {100 * error:+.4f} %", flush=True)
+    assert (abs(error) < 1e-5) == close
+
+
+def foot_time(points, current, top):
+    """Integral of C / (I + I_dark) from top down to the grid's foot."""
+    total = 0.0
+    for (upper, c_upper, i_upper), (lower, c_lower, i_lower) in zip(points, points[1:]):
+        if lower >= top:
+            continue
+        if upper > top:
+            share = (top - lower) / (upper - lower)
+            c_upper, i_upper, upper = c_lower + (c_upper - c_lower) * share, i_lower + (i_upper - i_lower) * share, top
+        total += (c_upper / (current + i_upper) + c_lower / (current + i_lower)) / 2 * (upper - lower)
+    return total
+
+
+def test_charge_at_the_trip_against_a_transient(extracted_netlist, tmp_path):
+    """A lit pixel released 20 mV above VREF crosses as the pre-fire grid says, not the raw one.
+
+    At the last point the comparator has tripped, and its small-signal capacitance holds the
+    trip's Miller peak. The light of the step-3999 target (64 pA at tt) must not see it.
+    """
+    current, top = 64e-12, VREF + 0.02
+    bench.run_deck("pd_node", extracted_netlist, "tt", 27, tmp_path, "pd_node", expect=["charge_fc"])
+    log = tmp_path / "pd_node" / "run.log"
+    points, _ = dark.read_node(log, VDD)
+    raw = [point[:3] for point in dark.read_grid(log.read_text(), log)]
+    expected, counted = foot_time(points, current, top), foot_time(raw, current, top)
+
+    deck = "\n".join([
+        "* lit pixel from 20 mV above VREF", spice.lib_line("tt"), ".temp 27", f".include {extracted_netlist}",
+        ".option reltol=1e-4 gmin=1e-18 chgtol=1e-15", f"vdd VDD 0 {VDD}", f"vref VREF 0 {VREF}",
+        *bench.bias(), bench.pixel(nets={"RST_B": "VDD", "RST": "0", "D0": "0", "D1": "0", "D2": "0", "D3": "0",
+                                         "CCLK": "0", "RMRE": "0", "RRRE": "0", "RBL0": "VDD", "RBL1": "VDD",
+                                         "RBL2": "VDD", "RBL3": "VDD", "PRDY": "VDD"}),
+        f"iph xdut.pd 0 {current:g}", f".ic v(xdut.pd)={top:g} v(xdut.fired)=0",
+        ".control", f"tran 1n {1.4 * expected:.6g} 0 20n", "meas tran cross when v(xdut.pd)=1.3 fall=1",
+        "print cross", ".endc", ".end"]) + "\n"
+    simulated = spice.run(deck, "foot", tmp_path, expect=["cross"])["cross"]
+    print(f"\nfrom {top:g} V to VREF at {current * 1e12:g} pA: transient {simulated * 1e6:.3f} us, pre-fire grid "
+          f"{expected * 1e6:.3f} us, grid with the trip's peak {counted * 1e6:.3f} us", flush=True)
+
+    # The peak is worth about 0.18 us here, and the transient must sit near the pre-fire figure
+    peak = counted - expected
+    assert peak > 0.1e-6
+    assert abs(simulated - expected) < 0.4 * peak
+    assert abs(simulated - counted) > 0.6 * peak

@@ -95,6 +95,14 @@ def worst_error(errors):
     return step, errors[step]
 
 
+def longest_lag(lags, steps):
+    """The step and the longest time from PD crossing VREF to the WWL fall, in us, or None
+    when WWL did not fall in the run of one of the steps."""
+    if not steps or any(step not in lags for step in steps):
+        return None
+    return worst.greatest(lags, "lags")
+
+
 def decode(table, schedule):
     """The pixel of a run's line table, refusing a missing, cut or garbled table.
 
@@ -133,6 +141,8 @@ def main(argv=None):
     parser.add_argument("--steps", default=None, help="comma-separated target steps, for runs by hand")
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step of a run, in s")
     parser.add_argument("--chgtol", type=float, default=None, help="ngspice's chgtol, for runs by hand")
+    parser.add_argument("--into-step", type=float, default=0.5,
+                        help="where in its step each ideal crossing lies, 0 to below 1 (the middle by default)")
     arguments = parser.parse_args(argv)
     started = time.monotonic()
     try:
@@ -144,7 +154,7 @@ def main(argv=None):
         # Measure the photodiode node and the reset kick, then set the targets
         points, node = dark.measure_node(opening, vdd, folder)
         charge, dark_current = dark.charge(points), node["dark_mid_fa"] * 1e-15
-        targets = make_targets(charge, dark_current, steps)
+        targets = make_targets(charge, dark_current, steps, arguments.into_step)
         kick = reset_kick(opening, vdd, folder)
         print(f"charge {charge * 1e15:.2f} fC from VDD to VREF, dark current {dark_current * 1e15:.1f} fA "
               f"at mid-swing, reset kick {kick:+.3f} mV", flush=True)
@@ -156,7 +166,7 @@ def main(argv=None):
               f"{FRAME_STEPS}", flush=True)
 
         # Run and decode each target
-        errors, nodark, lines = {}, {}, []
+        errors, nodark, lags, lines = {}, {}, {}, []
         for target in targets:
             begun = time.monotonic()
             pixel, figures = run_target(target, opening, vdd, folder, arguments.max_step,
@@ -164,7 +174,10 @@ def main(argv=None):
             errors[target.step] = pixel.step - target.step
             nodark[target.step] = pixel.step - target.nodark_step
             read = "dark" if pixel.dark else f"cycle {pixel.cycle}"
-            fall = "WWL did not fall" if figures.get("fall_us") is None else f"WWL fell at {figures['fall_us']:.3f} us"
+            fall = "WWL did not fall"
+            if figures.get("fall_us") is not None:
+                lags[target.step] = figures["fall_us"] - figures["cross_us"]
+                fall = f"WWL fell at {figures['fall_us']:.3f} us, {lags[target.step]:.3f} us after the crossing"
             lines.append(f"step {target.step}: crossing {figures['cross_us']:.3f} us, {fall}, read {read} nibble "
                          f"{pixel.nibble:04b}, decoded {pixel.step}, error {errors[target.step]:+d}, "
                          f"{time.monotonic() - begun:.0f} s")
@@ -179,6 +192,11 @@ def main(argv=None):
     print(f"worst at step {step}")
     print(f"error_lsb = {abs(error)}")
     print(f"error_nodark_lsb = {abs(error_nodark)}")
+    longest = longest_lag(lags, errors)
+    if longest:
+        print(f"lag_us = {longest[1]:.4f}")
+    else:
+        print("no lag_us, because WWL did not fall in every run")
     print(f"run_s = {time.monotonic() - started:.1f}")
     return 0
 

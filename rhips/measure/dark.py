@@ -38,7 +38,7 @@ ENDS = re.compile(r"^\.ends\b", re.IGNORECASE | re.MULTILINE)
 
 
 def read_grid(text, where):
-    """Points (volts, farads, amperes) of the node deck's log, in the order printed."""
+    """Points (volts, farads, amperes, COMP volts) of the node deck's log, in the order printed."""
     points = []
     for number, line in enumerate(text.splitlines(), start=1):
         match = POINT.match(line.strip())
@@ -49,11 +49,35 @@ def read_grid(text, where):
             values = tuple(float(field) for field in fields)
         except ValueError:
             values = ()
-        if len(values) != 3 or not all(math.isfinite(value) for value in values):
+        if len(values) != 4 or not all(math.isfinite(value) for value in values):
             raise RhipsError(f"{where}:{number}: garbled grid point '{line.strip()}'")
         points.append(values)
     if not points:
         raise RhipsError(f"{where}: no grid point (pd_point lines)")
+    return points
+
+
+def pre_fire(grid, vdd, where):
+    """The grid as (volts, farads, amperes), with the capacitance of the pixel before its fire.
+
+    The comparator trips a fraction of a millivolt from VREF, and at a point past its trip
+    (COMP above VDD/2) the small-signal capacitance holds the trip's Miller peak, about 9 fF
+    at tt. A lit pixel's PD reaches VREF with the comparator still lagging, so that peak is
+    not charge that the light must remove. At such points the capacitance is extrapolated
+    from the two points above.
+    """
+    points = []
+    for index, (voltage, capacitance, leakage, comp) in enumerate(grid):
+        if comp >= vdd / 2:
+            if len(points) < 2:
+                raise RhipsError(f"{where}: COMP is high at {voltage:g} V with fewer than two points before "
+                                 f"it, so the pre-fire capacitance there is unknown")
+            (upper, c_upper, _), (lower, c_lower, _) = points[-2], points[-1]
+            capacitance = c_lower + (c_lower - c_upper) * (voltage - lower) / (lower - upper)
+        elif points and grid[index - 1][3] >= vdd / 2:
+            raise RhipsError(f"{where}: COMP is high at {grid[index - 1][0]:g} V but low again at "
+                             f"{voltage:g} V below it")
+        points.append((voltage, capacitance, leakage))
     return points
 
 
@@ -112,20 +136,23 @@ def node_log(log):
 
 
 def read_node(log, top, bottom=VREF):
-    """The checked grid and the printed figures of a node deck's log."""
+    """The checked pre-fire grid and the printed figures of a node deck's log."""
     text = node_log(log)
-    points = read_grid(text, log)
-    check_grid(points, top, bottom, log)
+    grid = read_grid(text, log)
+    check_grid([point[:3] for point in grid], top, bottom, log)
     figures = spice.parse_figures(text)
     missing = [name for name in ("grid_points", "charge_fc", "dark_mid_fa") if name not in figures]
     if missing:
         raise RhipsError(f"{log}: no {', '.join(missing)}")
-    if round(figures["grid_points"]) != len(points):
-        raise RhipsError(f"{log}: {len(points)} grid points printed against grid_points = "
+    if round(figures["grid_points"]) != len(grid):
+        raise RhipsError(f"{log}: {len(grid)} grid points printed against grid_points = "
                          f"{figures['grid_points']:g}")
-    if not math.isclose(charge(points) * 1e15, figures["charge_fc"], rel_tol=1e-3):
-        raise RhipsError(f"{log}: the grid holds {charge(points) * 1e15:.4g} fC against charge_fc = "
+    printed = charge([point[:3] for point in grid])
+    if not math.isclose(printed * 1e15, figures["charge_fc"], rel_tol=1e-3):
+        raise RhipsError(f"{log}: the grid holds {printed * 1e15:.4g} fC against charge_fc = "
                          f"{figures['charge_fc']:g}")
+    points = pre_fire(grid, top, log)
+    check_grid(points, top, bottom, log)
     if figures["dark_mid_fa"] <= 0:
         raise RhipsError(f"{log}: the dark current at mid-swing is {figures['dark_mid_fa']:g} fA")
     return points, figures
