@@ -387,6 +387,6 @@ def test_charge_at_the_trip_against_a_transient(extracted_netlist, tmp_path):
 
     # The peak is worth about 0.18 us here, and the transient must sit near the pre-fire figure
     peak = counted - expected
-    assert peak > 0.1e-6
-    assert abs(simulated - expected) < 0.4 * peak
-    assert abs(simulated - counted) > 0.6 * peak
+    assert peak > 0.1e-6, f"trip charge: the grid's charge holds only {peak * 1e6:.3f} us of trip peak"
+    assert abs(simulated - expected) < 0.4 * peak, "trip charge: the transient is off the pre-fire grid"
+    assert abs(simulated - counted) > 0.6 * peak, "trip charge: the transient sees the trip's peak"
