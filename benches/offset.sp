@@ -22,8 +22,9 @@ vref VREF 0 {vref}
 ibias VDD VBN {ibias}
 xbias VBN VBN 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=2
 
-* pixel out of reset, bus low, reads off and read lines high
-xdut VDD 0 VDD 0 VREF VBN 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD pwm_pixel
+* Pixel out of reset, bus low, reads off and read lines high. RST is held high, because a
+* fired latch switches stage 2's sink off and COMP would then never fall on the way back up.
+xdut VDD 0 VDD VDD VREF VBN 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD pwm_pixel
 
 * triangle on PD, down through VREF and back
 vpd xdut.pd 0 pwl(0 {vref+span} {settle} {vref+span} {settle+2*span/rate} {vref-span}

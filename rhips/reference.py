@@ -42,8 +42,11 @@ def held(levels):
     return [source(f"v{node.lower()}", node, [(0.0, level)]) for node, level in levels.items()]
 
 
-def quiet_inputs(reset=False, bus=0.0, vdd=VDD):
-    """Static inputs of a pixel that is neither written through CCLK nor read."""
+def quiet_inputs(reset=False, bus=0.0, vdd=VDD, cleared=False):
+    """Static inputs of a pixel that is neither written through CCLK nor read.
+
+    A cleared pixel has RST held high, so that its latch never sets and stage 2's sink stays on.
+    """
     levels = {"CCLK": 0.0, "RMRE": 0.0, "RRRE": 0.0, **{line: vdd for line in READ_LINES}}
     if bus is not None:
         levels.update({bit: bus for bit in BUS})
@@ -51,7 +54,7 @@ def quiet_inputs(reset=False, bus=0.0, vdd=VDD):
     if reset:
         lines += reset_sources(vdd)
     else:
-        lines += held({"RST_B": vdd, "RST": 0.0})
+        lines += held({"RST_B": vdd, "RST": vdd if cleared else 0.0})
     return lines
 
 
@@ -325,7 +328,7 @@ def trip_points(netlist, corner, temperature, runs_folder, figure, samples, mism
     for index in names:
         lines += [pixel(f"xs{index}", {"VBN": f"VBN{index}"}),
                   f"vpd{index} xs{index}.pd SWEEP 0"]
-    lines += ["", "* quiet inputs", *quiet_inputs()]
+    lines += ["", "* quiet inputs, latches held clear for the rising sweep", *quiet_inputs(cleared=True)]
 
     # Find the trip points on both sweeps
     analysis = [f"tran 1n {stop:.10g} 0 {max_step:g}"]

@@ -16,7 +16,7 @@ from rhips.limits import DEFAULT_LIMITS, load_limits, required
 from rhips.models import Point, area, code_error, comparator, current, photodiode, retention
 from rhips.models.check import commit
 from rhips.sizing import MIN_LENGTH, MIN_WIDTH, Size, Sizing
-from rhips.worst import worst
+from rhips.worst import greatest, worst
 
 CORNERS = device_tables.CORNERS
 TEMPERATURES = device_tables.TEMPERATURES
@@ -32,7 +32,12 @@ GRID = 0.01
 DELAY_TARGET = 0.8e-6
 CURRENT_SHARE = 0.9
 OFFSET_SHARE = 0.8
-CODE_TARGET = 2.0
+# The word is the count at the WWL fall, so a crossing a fraction f into its step decodes
+# floor(f + d) steps off, d being the fire's distance from the ideal crossing in steps. The
+# row then holds for a crossing anywhere in its step while -2 <= d < 2. The model's lag on the
+# faster ramps of the middle targets ran up to 0.4 us short of the code bench's, so the
+# sizer holds one step.
+CODE_TARGET = 1.0
 # A 16 x 16 array holds 1280 gain cells, and a write device 4.32 sigma leaky in one direction
 # leaves 99 % of such arrays with every cell inside the derating (array_yield)
 MISMATCH_SIGMAS = 4.32
@@ -66,7 +71,7 @@ SNAP_ALLOWANCE = 0.02
 START = {"reset": Size(2.1, 0.5), "cancel": Size(0.42, 0.5), "pair": Size(4.0, 2.0), "load": Size(2.0, 4.0),
          "tail": Size(8.4, 2.0), "stage2_p": Size(0.84, 1.0), "stage2_n": Size(6.8, 2.0),
          "latch": Size(0.42, 0.5), "write": Size(0.42, 1.5), "read": Size(1.5, 1.5),
-         "select": Size(0.42, 0.5)}
+         "select": Size(0.42, 0.5), "stage2_switch": Size(0.42, 0.5)}
 START_SIDE = 12.0
 
 
@@ -183,7 +188,7 @@ class Figures:
     def kick(self, point):
         return self._once(("kick", point), lambda: photodiode.reset_kick(self.tables, point, self.sizing))
 
-    def code(self, point, steps=(code_error.LAST_TARGET,)):
+    def code(self, point, steps=tuple(code_error.target_steps())):
         return self._once(("code", point, tuple(steps)), lambda: code_error.predict(
             self.tables, point, self.sizing, steps=list(steps), coupling=self.coupling,
             model=self.comparator(point, wired=False), kick=self.kick(point)))
@@ -245,8 +250,14 @@ def comparator_inputs(figures, point):
             f"wiring, C_COMP {model.output * 1e15:.2f} fF incl. {output * 1e15:.2f} wiring")
 
 
+def code_deviation(figures, point):
+    """The target whose fire lies farthest from its ideal crossing, and that distance in steps."""
+    return greatest({target.step: abs(target.deviation) for target in figures.code(point)}, "code targets")
+
+
 def code_inputs(figures, point):
-    target = figures.code(point)[-1]
+    step, _ = code_deviation(figures, point)
+    target = next(target for target in figures.code(point) if target.step == step)
     return (f"step {target.step}: kick {target.kick * 1e3:+.2f} mV, offset {target.offset * 1e3:+.2f} mV, "
             f"ramp lag {target.lag * 1e6:.2f} us")
 
@@ -287,9 +298,9 @@ def build_rows(limits, project):
             "mV",
             limits["offset"], inputs=lambda f, p: f"pair {f.sizing['pair'].w * f.sizing['pair'].l:.2f} um2, "
                                                   f"load {f.sizing['load'].w * f.sizing['load'].l:.2f} um2"),
-        Row("code", f"(crossing + ramp lag) / 1 us - middle of step {code_error.LAST_TARGET}, with kick, "
+        Row("code", "(crossing + ramp lag) / 1 us - ideal crossing, the largest of the eight targets, with kick, "
             f"offset, dark current and {project['bus_charge'].value:g} aC of bus charge",
-            nominal, lambda f, p: abs(f.code(p)[-1].deviation), "max", CODE_TARGET, 1.0, "LSB",
+            nominal, lambda f, p: code_deviation(f, p)[1], "max", CODE_TARGET, 1.0, "LSB",
             limits["code"], inputs=code_inputs),
         Row("area", "outline of the floorplan", (Point("tt"),), lambda f, p: f.plan().area_um2, "max",
             limits["area"].value, 1.0, "um2", limits["area"],

@@ -2,7 +2,7 @@
 
 import math
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import partial
 from pathlib import Path
 
@@ -16,7 +16,7 @@ from rhips.models.check import BAR
 from rhips.models import code_error
 from rhips.sizer import (CORNERS, DELAY_TARGET, LOW_SUPPLY, MISMATCH_SIGMAS, NOMINAL, PROJECT_ROWS, Figures,
                          build_rows)
-from rhips.stimulus import STEP
+from rhips.worst import greatest
 from rhips.sizing import load_sizing
 
 SCOPES = ("all", "retention")
@@ -170,17 +170,18 @@ def targets(tables, sizing, simulated, scope, limits, project, shift):
                             simulated[("offset", corner, NOMINAL)]["sigma"], "max",
                             limits["offset"].value * 1e-3, "mV", 1e3))
 
-    # Put the simulated kick and lag into the step-3999 target
+    # Put the simulated kick, and the lag of the slowest ramp, into every target, with its crossing
+    # anywhere in its step
     coupling = project["bus_charge"].value * 1e-18
     for corner in CORNERS:
         point = Point(corner, NOMINAL)
         kick = simulated[("reset_kick", corner, NOMINAL)]["kick_1us"]
         lag = simulated[("ramp_lag", corner, NOMINAL)]["lag"]
-        target = code_error.predict(tables, point, sizing, steps=[code_error.LAST_TARGET], coupling=coupling,
-                                    kick=kick)[-1]
-        error = math.floor((target.crossing + lag) / STEP) - target.step
-        found.append(Target(f"code at step {target.step}, simulated kick {kick * 1e3:+.2f} mV and lag "
-                            f"{lag * 1e6:.2f} us", f"{corner} 27 C", abs(error), "max",
+        predicted = code_error.predict(tables, point, sizing, coupling=coupling, kick=kick)
+        errors = {target.step: replace(target, lag=lag).worst_error for target in predicted}
+        step, error = greatest(errors, "code errors")
+        found.append(Target(f"code at step {step} with its crossing anywhere in its step, simulated kick "
+                            f"{kick * 1e3:+.2f} mV and lag {lag * 1e6:.2f} us", f"{corner} 27 C", error, "max",
                             limits["code"].value, "LSB", 1.0))
     return found
 

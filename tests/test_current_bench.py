@@ -92,7 +92,10 @@ def test_garbled_or_failed_log_fails(tmp_path, capsys, edit, says):
 
 
 def test_bias_currents_by_hand(extracted_netlist, repo_root, tmp_path):
-    """Static currents of the extracted pixel against the mirror ratios of its bias devices."""
+    """Static currents of the extracted pixel against the mirror ratios of its bias devices.
+
+    A fired pixel's WWL is low, which switches stage 2's sink off, so it draws the tail alone.
+    """
     sizing = load_sizing(repo_root / "sizing" / "pwm_pixel.toml")
     reference = bench.BIAS_WIDTH / bench.BIAS_LENGTH
     tail = bench.BIAS_CURRENT * (sizing["tail"].w / sizing["tail"].l) / reference
@@ -102,8 +105,10 @@ def test_bias_currents_by_hand(extracted_netlist, repo_root, tmp_path):
                              expect=["dark_static", "fired_static"])
     dark, fired = figures["dark_static"], figures["fired_static"]
     print(f"\ndark {dark * 1e9:.1f} nA against the tail's {tail * 1e9:.1f} nA, fired {fired * 1e9:.1f} nA "
-          f"against tail and stage 2 {(tail + stage2) * 1e9:.1f} nA", flush=True)
+          f"against the tail alone, with stage 2's {stage2 * 1e9:.1f} nA switched off", flush=True)
 
-    # A 25 % band catches a mirror ratio off by two either way
+    # A 25 % band catches a mirror ratio off by two either way, and half the sink's current
+    # a sink left on
     assert dark == pytest.approx(tail, rel=0.25)
-    assert fired == pytest.approx(tail + stage2, rel=0.25)
+    assert fired == pytest.approx(tail, rel=0.25)
+    assert fired < tail + stage2 / 2

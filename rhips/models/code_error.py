@@ -43,8 +43,18 @@ class Target:
 
     @property
     def deviation(self):
-        """Fire time less the middle of the target step, in LSB, before the decoder rounds it."""
+        """Fire time less the ideal crossing, which lies in the middle of the target step, in LSB."""
         return (self.crossing + self.lag) / STEP - (self.step + 0.5)
+
+    @property
+    def worst_error(self):
+        """The largest decoded error, in LSB, of the same light with its crossing anywhere in its step.
+
+        The word is the count at the fire, so a crossing a fraction f into its step decodes
+        floor(f + d) steps off for a fire d steps after the ideal crossing, which runs from
+        floor(d) to ceil(d).
+        """
+        return max(abs(math.floor(self.deviation)), abs(math.ceil(self.deviation)))
 
 
 def crossing_time(node, photocurrent, start, stop):

@@ -38,18 +38,17 @@ def predict(tables, point, sizing, fired_pd=FIRED_PD):
     """Static and frame-average VDD current of a dark pixel and of one that fires at 2 us.
 
     A dark pixel carries only the tail, through the mirror, because stage 2's driver is
-    off. A fired pixel adds stage 2's sink, with its output at VDD, to a tail that
-    shrinks as PD falls. Where PD sits after the fire depends on when the light ends, and
-    PD then drifts up on the reset device's leakage, so the rest of the frame of a pixel
-    that fires at 2 us takes the worst fired state at any PD below VREF. Each frame also
-    recharges PD from about ground.
+    off. Once a pixel has fired, WWL is low and stage 2's sink is switched off, so a fired
+    pixel carries only the tail, which shrinks as PD falls. Where PD sits after the fire
+    depends on when the light ends, and PD then drifts up on the reset device's leakage, so
+    the rest of the frame of a pixel that fires at 2 us takes the worst fired state at any
+    PD below VREF. Each frame also recharges PD from about ground.
     """
     model = comparator.build(tables, point, sizing)
     dark = model.tail_current(point.vdd)
-    sink = model.sink(point.vdd)
-    fired = model.tail_current(fired_pd) + sink
-    low = model.tail_current(0.0) + sink
-    levels = {level: model.tail_current(level) + sink for level in FIRED_LEVELS if level < model.vref}
+    fired = model.tail_current(fired_pd)
+    low = model.tail_current(0.0)
+    levels = {level: model.tail_current(level) for level in FIRED_LEVELS if level < model.vref}
     peak_pd, peak = greatest(levels, "fired currents")
     recharge = photodiode.Node(tables, point, sizing).charge(point.vdd, 0.0)
     length = RESET_LOW + FRAME
