@@ -17,10 +17,15 @@ MIN_WIDTH = 0.42
 MIN_LENGTH = 0.5
 MAX_LENGTH = 20.0
 
-# Comparator devices, which its layout draws in at most two equal fingers
-COMPARATOR = ("pair", "load", "tail", "stage2_p", "stage2_n")
-MAX_FINGERS = 2
+# Equal fingers of at most 4.2 um that the comparator layout draws, by device. Row A
+# holds a third tail finger beside the sink when the sink has one.
 MAX_FINGER_WIDTH = 4.2
+MAX_FINGERS = {"pair": 2, "load": 2, "tail": 3, "stage2_p": 2, "stage2_n": 2}
+
+
+def widest(name):
+    """Widest drawable W of a comparator device, in um."""
+    return round(MAX_FINGERS[name] * MAX_FINGER_WIDTH, 6)
 
 
 @dataclass(frozen=True)
@@ -104,10 +109,11 @@ def load_sizing(path=DEFAULT_SIZING):
         if size.l > MAX_LENGTH + 1e-9:
             raise RhipsError(f"{where}: L = {size.l} um is beyond the model bins "
                              f"({MAX_LENGTH} um); draw a series stack instead")
-        if name in COMPARATOR and size.w > MAX_FINGERS * MAX_FINGER_WIDTH + 1e-9:
+        if name in MAX_FINGERS and size.w > widest(name) + 1e-9:
+            count = MAX_FINGERS[name]
             raise RhipsError(f"{where}: W = {size.w:g} um is wider than the comparator layout "
-                             f"draws, at most {MAX_FINGERS} fingers of {MAX_FINGER_WIDTH} um "
-                             f"({MAX_FINGERS * MAX_FINGER_WIDTH:g} um)")
+                             f"draws, at most {count} finger{'s' if count > 1 else ''} of "
+                             f"{MAX_FINGER_WIDTH} um ({widest(name):g} um)")
         devices[name] = size
 
     if "photodiode" not in data or not isinstance(data["photodiode"], dict):

@@ -5,7 +5,7 @@ import time
 import klayout.db as db
 import pytest
 
-from rhips.cells import pixel_layout
+from rhips.cells import comparator, pixel_layout
 from rhips.errors import RhipsError
 from rhips.layout import UNITS_PER_UM, DeviceLibrary, DeviceSpec
 from rhips.measure import fill
@@ -16,7 +16,7 @@ from rhips.sizing import Size, Sizing, load_sizing
 # Sizes that exercise both kinds, both gate sides, one to three fingers and the range's ends
 DEVICES = [
     ("nfet", 0.42, 0.5, 1, "top"), ("nfet", 0.43, 0.5, 1, "bottom"), ("nfet", 4.2, 8.0, 2, "top"),
-    ("nfet", 1.5, 0.75, 3, "bottom"), ("nfet", 2.15, 2.0, 2, "bottom"),
+    ("nfet", 1.5, 0.75, 3, "bottom"), ("nfet", 2.15, 2.0, 2, "bottom"), ("nfet", 4.0, 2.0, 3, "top"),
     ("pfet", 0.42, 0.5, 1, "bottom"), ("pfet", 0.84, 1.0, 1, "top"), ("pfet", 4.2, 8.0, 2, "bottom"),
     ("pfet", 3.0, 0.6, 3, "top"), ("pfet", 1.01, 4.0, 2, "bottom"),
 ]
@@ -57,6 +57,25 @@ def test_contact_offsets_equal_magic(shapes):
         assert shape.gates[0].cy - box.y0 == device.gate_y()
         assert shape.gates[0].cx - box.x0 == device.gate_x()
         assert shape.diffusions[0].y0 - 12 - box.y0 == device.diffusion[0]
+
+
+def test_three_finger_tail_splits_drains_and_sources(shapes):
+    placed = shapes[DeviceSpec("nfet", 4.0, 2.0, 3, "top")].placed(0, 0)
+    drains = comparator.drains_of(placed, 1)
+    sources = comparator.sources_of(placed, drains)
+    print(f"\ntail of three fingers: contacts at x {[contact.cx for contact in placed.diffusions]}, "
+          f"drains {drains}, sources at x {[contact.cx for contact in sources]}", flush=True)
+
+    # Check that the contacts run source, drain, source, drain from the left
+    assert drains == [1, 3]
+    assert sources == [placed.diffusions[0], placed.diffusions[2]]
+    with pytest.raises(RhipsError, match="2 drains"):
+        comparator.drain_of(placed, 1)
+
+    # Check that two fingers keep their middle drain and one finger the given side
+    for fingers, single, wanted in ((2, 0, [1]), (1, 0, [0]), (1, 1, [1])):
+        spec = next(spec for spec in shapes if spec.fingers == fingers and spec.kind == "nfet")
+        assert comparator.drains_of(shapes[spec].placed(0, 0), single) == wanted
 
 
 def test_magic_snaps_off_grid_sizes_as_modelled():

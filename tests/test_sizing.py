@@ -9,7 +9,7 @@ import pytest
 from rhips import cli
 from rhips.errors import RhipsError
 from rhips.sizing import (DEVICES, MAX_FINGER_WIDTH, MAX_FINGERS, MAX_LENGTH, MIN_WIDTH, Size,
-                          load_sizing)
+                          load_sizing, widest)
 
 
 @pytest.fixture
@@ -112,10 +112,18 @@ def test_length_limit(committed, tmp_path, length, good):
         rejects(path, "beyond the model bins")
 
 
+def test_finger_limits_by_device():
+    print(f"\nfingers of {MAX_FINGER_WIDTH} um at most: {MAX_FINGERS}", flush=True)
+    assert MAX_FINGER_WIDTH == 4.2
+    assert MAX_FINGERS == {"pair": 2, "load": 2, "tail": 3, "stage2_p": 2, "stage2_n": 2}
+    assert [widest(name) for name in ("tail", "pair")] == [12.6, 8.4]
+
+
 @pytest.mark.parametrize("table, width, good", [("pair", 8.4, True), ("pair", 8.41, False),
-                                                ("stage2_p", 8.4, True), ("stage2_p", 8.41, False)])
+                                                ("stage2_p", 8.4, True), ("stage2_p", 8.41, False),
+                                                ("tail", 12.6, True), ("tail", 12.61, False),
+                                                ("stage2_n", 8.41, False)])
 def test_comparator_finger_limit(committed, tmp_path, table, width, good):
-    assert MAX_FINGERS * MAX_FINGER_WIDTH == 8.4
     path = edited(committed, tmp_path, lambda data: data[table].update(w=width))
     if good:
         assert load_sizing(path)[table].w == width

@@ -102,13 +102,23 @@ def row_b_space(row_a_width, pair_width):
     return max(ROW_B_SPACE, OXIDE_SPACE + margin(row_a_width) + margin(pair_width))
 
 
+def drains_of(placed, single):
+    """Indices of the drain contacts: every other one from the second of two or more
+    fingers, so that three run source, drain, source, drain, else the given side."""
+    count = len(placed.diffusions)
+    return list(range(1, count, 2)) if count > 2 else [single]
+
+
 def drain_of(placed, single):
-    """Index of the drain contact: the middle one of two fingers, else the given side."""
-    return 1 if len(placed.diffusions) == 3 else single
+    """Index of the one drain contact of a device with one or two fingers."""
+    drains = drains_of(placed, single)
+    if len(drains) != 1:
+        raise RhipsError(f"a device of {len(placed.diffusions) - 1} fingers has {len(drains)} drains")
+    return drains[0]
 
 
-def sources_of(placed, drain):
-    return [contact for index, contact in enumerate(placed.diffusions) if index != drain]
+def sources_of(placed, drains):
+    return [contact for index, contact in enumerate(placed.diffusions) if index not in drains]
 
 
 def draw(layout, sizing, x, y, inp_x, inm_x, bias_x):
@@ -123,9 +133,9 @@ def draw(layout, sizing, x, y, inp_x, inm_x, bias_x):
 
     device = specs(sizing)
     for name, spec in device.items():
-        if spec.fingers > MAX_FINGERS:
+        if spec.fingers > MAX_FINGERS[name]:
             raise RhipsError(f"comparator {name}: W = {sizing[name].w} um needs {spec.fingers} "
-                             f"fingers; the layout draws at most {MAX_FINGERS}")
+                             f"fingers; the layout draws at most {MAX_FINGERS[name]}")
     pair_shape = layout.library.shape(device["pair"])
 
     # Place row A
@@ -158,8 +168,9 @@ def draw(layout, sizing, x, y, inp_x, inm_x, bias_x):
     nwell = Rect(x - WELL_SIDE, row_c, drive.bbox.x1 + WELL_SIDE, well_tap.y1 + WELL_OVER_TAP)
     layout.paint("nwell", nwell)
 
-    # Drains: the middle contact of two fingers, else the right one but for INP's
-    tail_drain = tail.diffusions[drain_of(tail, 1)]
+    # Drains: every other contact from the second of two or three fingers, else the right
+    # one but for INP's
+    tail_drains = drains_of(tail, 1)
     sink_drain = sink.diffusions[drain_of(sink, 1)]
     inp_drain_index, inm_drain_index = drain_of(inp, 0), drain_of(inm, 1)
     inp_drain, inm_drain = inp.diffusions[inp_drain_index], inm.diffusions[inm_drain_index]
@@ -168,12 +179,12 @@ def draw(layout, sizing, x, y, inp_x, inm_x, bias_x):
     drive_drain = drive.diffusions[drain_of(drive, 1)]
 
     # Tie the sources to the taps in local interconnect
-    for placed, drain in ((tail, tail_drain), (sink, sink_drain)):
-        for contact in sources_of(placed, placed.diffusions.index(drain)):
+    for placed, drains in ((tail, tail_drains), (sink, [sink.diffusions.index(sink_drain)])):
+        for contact in sources_of(placed, drains):
             layout.paint("locali", Rect(contact.x0, substrate.y1 - TAP_INSET - 10,
                                         contact.x1, contact.y0 + 10))
     for placed, drain in ((mirror, mirror_drain), (load, load_drain), (drive, drive_drain)):
-        for contact in sources_of(placed, placed.diffusions.index(drain)):
+        for contact in sources_of(placed, [placed.diffusions.index(drain)]):
             layout.paint("locali", Rect(contact.x0, contact.y1 - 10,
                                         contact.x1, well_tap.y0 + TAP_INSET + 10))
 
@@ -193,15 +204,17 @@ def draw(layout, sizing, x, y, inp_x, inm_x, bias_x):
     layout.paint("locali", inp_strip)
     layout.paint("locali", inm_strip)
 
-    # Join the pair sources and the tail drain (TAIL) on a track above row A
+    # Join the pair sources and the tail drains (TAIL) on a track above row A
     track = row_a_top + TAIL_TRACK
-    pair_sources = sources_of(inp, inp_drain_index) + sources_of(inm, inm_drain_index)
+    pair_sources = sources_of(inp, [inp_drain_index]) + sources_of(inm, [inm_drain_index])
     for contact in pair_sources:
         layout.contact("mcon", contact.cx, contact.y0 + 30)
         layout.wire("metal1", (contact.cx, contact.y0 + 30), (contact.cx, track))
-    layout.contact("mcon", tail_drain.cx, tail_drain.y1 - 30)
-    layout.wire("metal1", (tail_drain.cx, tail_drain.y1 - 30), (tail_drain.cx, track))
-    tail_points = [contact.cx for contact in pair_sources] + [tail_drain.cx]
+    for index in tail_drains:
+        drain = tail.diffusions[index]
+        layout.contact("mcon", drain.cx, drain.y1 - 30)
+        layout.wire("metal1", (drain.cx, drain.y1 - 30), (drain.cx, track))
+    tail_points = [contact.cx for contact in pair_sources] + [tail.diffusions[index].cx for index in tail_drains]
     layout.wire("metal1", (min(tail_points), track), (max(tail_points), track))
 
     # Join the mirror and load gates (MIRROR) and tie the mirror drain down to them

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 from rhips.cells import comparator, fire_latch, gain_cell
 from rhips.layout import UNITS_PER_UM, Rect, microns, units
+from rhips.sizing import MAX_FINGERS, widest
 
 # Magic's thick-oxide devices, in layout units: diffusion and contact beside
 # each finger, contacts and poly beyond the channel width, and the n-well
@@ -265,7 +266,6 @@ def plan(sizing):
     cycle_select_gate = memory_x + cell["cycle_select_gate"]
     write_gate = memory_x + cell["write_gate"]
     pads = (cycle_write_gate, cycle_select_gate, write_gate)
-    largest = max(sizing[name].w for name in ("pair", "load", "tail", "stage2_p", "stage2_n"))
     slack = {
         "comparator_height": MEMORY_Y - MEMORY_TAP[0] - COMPARATOR_SPACE - comparator_top,
         "memory_pitch": MEMORY_PITCH - MEMORY_GAP - cell["height"],
@@ -275,7 +275,7 @@ def plan(sizing):
         "cycle_ground": min(vss - cycle_write_gate - PAD_SPACE, cycle_select_gate - PAD_SPACE - vss),
         "vss_column": abs(write_gate - vss) - PAD_SPACE,
         "vdd_column": min(abs(pad - vdd) for pad in pads) - PAD_SPACE,
-        "comparator_fingers": units(comparator.MAX_FINGERS * comparator.MAX_FINGER_WIDTH - largest),
+        "comparator_fingers": min(units(widest(name) - sizing[name].w) for name in MAX_FINGERS),
     }
     return Plan(width=width, height=HEIGHT, side=side, origin=origin, latch_x=latch_x, columns=columns,
                 read_shields=read_shields, memory_x=memory_x, comp_x=comp_x, vref_x=vref_x, vbn_x=vbn_x,
