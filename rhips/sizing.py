@@ -9,7 +9,7 @@ from rhips.errors import RhipsError
 
 DEFAULT_SIZING = Path("sizing/pwm_pixel.toml")
 
-DEVICES = ("reset", "cancel", "pair", "load", "tail", "stage2_p", "stage2_n",
+DEVICES = ("reset", "cancel", "pair", "load", "tail", "stage2_p", "stage2_n", "stage2_switch",
            "latch", "write", "read", "select")
 
 # Smallest drawable thick-oxide device and the longest that the model bins cover
@@ -18,9 +18,9 @@ MIN_LENGTH = 0.5
 MAX_LENGTH = 20.0
 
 # Equal fingers of at most 4.2 um that the comparator layout draws, by device. Row A
-# holds a third tail finger beside the sink when the sink has one.
+# holds a third tail finger beside a one-finger sink, and the stage-2 switch is never split.
 MAX_FINGER_WIDTH = 4.2
-MAX_FINGERS = {"pair": 2, "load": 2, "tail": 3, "stage2_p": 2, "stage2_n": 2}
+MAX_FINGERS = {"pair": 2, "load": 2, "tail": 3, "stage2_p": 2, "stage2_n": 2, "stage2_switch": 1}
 
 
 def widest(name):

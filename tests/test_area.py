@@ -96,7 +96,10 @@ def test_floorplan_takes_under_a_millisecond(repo_root):
 
 
 def test_first_pass_sizes_fit_the_first_outline():
-    plan = area.floorplan(start_sizing())
+    # Give a first pass without a stage-2 switch the committed one
+    start = start_sizing()
+    devices = {"stage2_switch": Size(0.42, 0.5), **start.devices}
+    plan = area.floorplan(Sizing(devices=devices, photodiode_side=start.photodiode_side, source=start.source))
     print(f"\n{plan.width_um:.3f} x {plan.height_um:.3f} um, slack {plan.slack}", flush=True)
     assert (plan.width_um, plan.height_um) == pytest.approx((28.32, 30.5))
     assert plan.fits

@@ -110,7 +110,7 @@ def test_dummy_ties(sizing):
     assert devices["xreset"][2] == "VSS"
     assert devices["xcancel"][2] == "VDD"
     assert devices["xlatch"][2] == "VDD"
-    assert devices["xcomp"][1:4] == ["PD", "VREF", "VBN"]
+    assert devices["xcomp"][1:6] == ["PD", "VREF", "VBN", "COMP", "WWL"]
     for bit in range(4):
         data, word_line, select, line = devices[f"xmem{bit}"][1:5]
         assert (data, word_line, select) == ("VSS", "WWL", "VSS")

@@ -49,6 +49,7 @@ def test_committed_sizing_loads(committed):
     # Devices that the sizer holds: the balanced reset pair and the reference length on VBN
     assert sizing["reset"] == Size(2.1, 0.5) and sizing["cancel"] == Size(0.42, 0.5)
     assert sizing["tail"].l == 2.0 and sizing["stage2_n"].l == 2.0
+    assert sizing["stage2_switch"] == Size(0.42, 0.5)
     assert 8.0 <= sizing.photodiode_side <= 14.0
     assert sizing.source == committed
 
@@ -68,7 +69,7 @@ def test_garbled_toml_fails(tmp_path):
     rejects(path, "garbled")
 
 
-@pytest.mark.parametrize("table", ["latch", "photodiode"])
+@pytest.mark.parametrize("table", ["latch", "stage2_switch", "photodiode"])
 def test_missing_table_fails(committed, tmp_path, table):
     path = edited(committed, tmp_path, lambda data: data.pop(table))
     rejects(path, rf"missing table \[{table}\]")
@@ -115,20 +116,26 @@ def test_length_limit(committed, tmp_path, length, good):
 def test_finger_limits_by_device():
     print(f"\nfingers of {MAX_FINGER_WIDTH} um at most: {MAX_FINGERS}", flush=True)
     assert MAX_FINGER_WIDTH == 4.2
-    assert MAX_FINGERS == {"pair": 2, "load": 2, "tail": 3, "stage2_p": 2, "stage2_n": 2}
-    assert [widest(name) for name in ("tail", "pair")] == [12.6, 8.4]
+    assert MAX_FINGERS == {"pair": 2, "load": 2, "tail": 3, "stage2_p": 2, "stage2_n": 2, "stage2_switch": 1}
+    assert [widest(name) for name in ("tail", "pair", "stage2_switch")] == [12.6, 8.4, 4.2]
 
 
 @pytest.mark.parametrize("table, width, good", [("pair", 8.4, True), ("pair", 8.41, False),
                                                 ("stage2_p", 8.4, True), ("stage2_p", 8.41, False),
                                                 ("tail", 12.6, True), ("tail", 12.61, False),
-                                                ("stage2_n", 8.41, False)])
+                                                ("stage2_n", 8.41, False),
+                                                ("stage2_switch", 4.2, True), ("stage2_switch", 4.21, False)])
 def test_comparator_finger_limit(committed, tmp_path, table, width, good):
     path = edited(committed, tmp_path, lambda data: data[table].update(w=width))
     if good:
         assert load_sizing(path)[table].w == width
     else:
         rejects(path, rf"\[{table}\]: W = {width:g} um is wider than the comparator layout draws")
+
+
+def test_switch_refusal_names_one_finger(committed, tmp_path):
+    path = edited(committed, tmp_path, lambda data: data["stage2_switch"].update(w=8.4))
+    rejects(path, r"\[stage2_switch\]: W = 8.4 um .* at most 1 finger of 4.2 um \(4.2 um\)$")
 
 
 def test_cells_refuses_a_50um_pair_before_any_netlist(repo_root, tmp_path, capsys):
@@ -176,6 +183,17 @@ def test_netlist_from_committed_sizing(committed, tmp_path):
     assert len(diodes) == 1
     assert diodes[0][1:3] == ["VSS", "PD"]
     assert f"area={side * side:g}" in diodes[0] and f"perim={4 * side:g}" in diodes[0]
+
+    # Check that WWL gates the stage-2 sink through the comparator's switch
+    subckt = next(line.split() for line in lines if line.startswith(".subckt comparator "))
+    switch = next(fields for fields in instances if fields[0] == "xswitch")
+    sinks = [fields for fields in instances if fields[0].startswith("xsink")]
+    comp = next(fields for fields in instances if fields[0] == "xcomp")
+    print(f"comparator ports {subckt[2:]}, {' '.join(switch[:6])}, pixel {' '.join(comp)}", flush=True)
+    assert subckt[2:] == ["INP", "INM", "VBN", "OUT", "ENABLE", "VDD", "VSS"]
+    assert switch[1:5] == ["OUT", "ENABLE", "SINK", "VSS"] and "w=0.42" in switch and "l=0.5" in switch
+    assert sinks and all(fields[1:5] == ["SINK", "VBN", "VSS", "VSS"] for fields in sinks)
+    assert comp[1:-1] == ["PD", "VREF", "VBN", "COMP", "WWL", "VDD", "VSS"]
 
 
 @pytest.mark.parametrize("table, key", [("tail", "wdith"), ("photodiode", "area")])

@@ -7,7 +7,7 @@ from rhips.errors import RhipsError
 from rhips.layout import DeviceSpec
 from rhips.sizing import MAX_FINGER_WIDTH, MAX_FINGERS
 
-SUBCKT_PORTS = "INP INM VBN OUT VDD VSS"
+SUBCKT_PORTS = "INP INM VBN OUT ENABLE VDD VSS"
 
 
 def fingers(size):
@@ -30,7 +30,8 @@ def subckt(sizing):
     lines += device_lines("load", "STAGE1 MIRROR VDD VDD", pfet, sizing["load"])
     lines += device_lines("tail", "TAIL VBN VSS VSS", nfet, sizing["tail"])
     lines += device_lines("drive", "OUT STAGE1 VDD VDD", pfet, sizing["stage2_p"])
-    lines += device_lines("sink", "OUT VBN VSS VSS", nfet, sizing["stage2_n"])
+    lines += device_lines("sink", "SINK VBN VSS VSS", nfet, sizing["stage2_n"])
+    lines += device_lines("switch", "OUT ENABLE SINK VSS", nfet, sizing["stage2_switch"])
     lines.append(".ends comparator")
     return "\n".join(lines)
 
@@ -38,7 +39,7 @@ def subckt(sizing):
 def specs(sizing):
     result = {}
     for name, kind in (("pair", "nfet"), ("load", "pfet"), ("tail", "nfet"),
-                       ("stage2_p", "pfet"), ("stage2_n", "nfet")):
+                       ("stage2_p", "pfet"), ("stage2_n", "nfet"), ("stage2_switch", "nfet")):
         count, width = fingers(sizing[name])
         gate = "top" if kind == "nfet" and name != "pair" else "bottom"
         result[name] = DeviceSpec(kind, width, sizing[name].l, count, gate)
@@ -59,6 +60,7 @@ ROW_A_Y = 260
 # diffusion to row B diffusion, row B box to row C box, and the overlap of the
 # PMOS boxes in their shared n-well
 SINK_GAP = 64
+SWITCH_GAP = 64
 PAIR_GAP = 60
 ROW_B_SPACE = 220
 ROW_C_SPACE = 180
@@ -94,6 +96,11 @@ LANDING_SPACE = 100
 LI_OVERHANG = 16
 PAD_HEIGHT = 74
 
+# Row A's top stands at least this far above the stage-2 switch's diffusion, so
+# that the VBN strip passes 0.17 um over the switch's gate and its ENABLE strip
+# even when the tail and sink are no taller than the switch
+SWITCH_HEADROOM = 68
+
 
 def row_b_space(row_a_width, pair_width):
     """Row A diffusion to row B diffusion, from the widths of the taller row A device and the pair."""
@@ -121,13 +128,14 @@ def sources_of(placed, drains):
     return [contact for index, contact in enumerate(placed.diffusions) if index not in drains]
 
 
-def draw(layout, sizing, x, y, inp_x, inm_x, bias_x):
+def draw(layout, sizing, x, y, inp_x, inm_x, bias_x, enable_x):
     """Draw the comparator with row A's lower-left corner at (x, y).
 
-    Row A holds the tail and stage-2 sink, row B the input pair, row C the
-    PMOS mirror, load and stage-2 driver inside an n-well. INP leaves in
-    local interconnect to inp_x on the left, INM and VBN to inm_x and bias_x
-    on the right, so that the comparator puts no metal 2 under the columns.
+    Row A holds the tail, the stage-2 sink and its switch, row B the input
+    pair, row C the PMOS mirror, load and stage-2 driver inside an n-well.
+    INP leaves in local interconnect to inp_x on the left, INM, VBN and
+    ENABLE to inm_x, bias_x and enable_x on the right, so that the comparator
+    puts no metal 2 under the columns.
     """
     from rhips.layout import Rect
 
@@ -141,8 +149,12 @@ def draw(layout, sizing, x, y, inp_x, inm_x, bias_x):
     # Place row A
     tail = layout.device("comp_tail", device["tail"], x, y)
     sink = layout.device("comp_sink", device["stage2_n"], tail.bbox.x1 + SINK_GAP, y)
-    row_a_top = max(tail.diffusions[0].y1, sink.diffusions[0].y1) + 12
-    row_a_width = max(placed.diffusions[0].height for placed in (tail, sink)) + 24
+    switch = layout.device("comp_switch", device["stage2_switch"], sink.bbox.x1 + SWITCH_GAP, y)
+    row_a = (tail, sink, switch)
+    tallest = max(tail.diffusions[0].y1, sink.diffusions[0].y1)
+    lift = max(0, switch.diffusions[0].y1 + SWITCH_HEADROOM - tallest)
+    row_a_top = tallest + lift + 12
+    row_a_width = max(placed.diffusions[0].height for placed in row_a) + 24
 
     # Place row B above the taller of row A, so the thick-oxide markers stay apart
     space = row_b_space(row_a_width, pair_shape.diffusions[0].height + 24)
@@ -155,10 +167,10 @@ def draw(layout, sizing, x, y, inp_x, inm_x, bias_x):
     mirror = layout.device("comp_mirror", device["load"], x, row_c)
     load = layout.device("comp_load", device["load"], mirror.bbox.x1 - PMOS_SHARE, row_c)
     drive = layout.device("comp_drive", device["stage2_p"], load.bbox.x1 - PMOS_SHARE, row_c)
-    right = max(sink.bbox.x1, inm.bbox.x1, drive.bbox.x1 + WELL_SIDE)
+    right = max(switch.bbox.x1, inm.bbox.x1, drive.bbox.x1 + WELL_SIDE)
 
     # Tap the substrate below row A and the well above row C
-    substrate = Rect(x, y - SUBSTRATE_TAP[0], max(sink.bbox.x1, inm.bbox.x1, drive.bbox.x1),
+    substrate = Rect(x, y - SUBSTRATE_TAP[0], max(switch.bbox.x1, inm.bbox.x1, drive.bbox.x1),
                      y - SUBSTRATE_TAP[1])
     layout.tap("p", substrate)
     pdiff_top = max(placed.diffusions[0].y1 for placed in (mirror, load, drive)) + 12
@@ -172,6 +184,7 @@ def draw(layout, sizing, x, y, inp_x, inm_x, bias_x):
     # one but for INP's
     tail_drains = drains_of(tail, 1)
     sink_drain = sink.diffusions[drain_of(sink, 1)]
+    switch_source, switch_drain = switch.diffusions
     inp_drain_index, inm_drain_index = drain_of(inp, 0), drain_of(inm, 1)
     inp_drain, inm_drain = inp.diffusions[inp_drain_index], inm.diffusions[inm_drain_index]
     mirror_drain = mirror.diffusions[drain_of(mirror, 1)]
@@ -188,14 +201,20 @@ def draw(layout, sizing, x, y, inp_x, inm_x, bias_x):
             layout.paint("locali", Rect(contact.x0, contact.y1 - 10,
                                         contact.x1, well_tap.y0 + TAP_INSET + 10))
 
-    # Join the row A gates (VBN) along the taller device's gates and run them out to bias_x
-    gate_row = max(tail.gates[0], sink.gates[0], key=lambda rect: rect.y0)
+    # Join the tail and sink gates (VBN) along the taller device's gates, lifted clear of
+    # the switch, and run them out to bias_x
+    gate_row = max(tail.gates[0], sink.gates[0], key=lambda rect: rect.y0).moved(0, lift)
     bias = Rect(tail.gates[0].x0, gate_row.y0, bias_x + 17, gate_row.y1)
     layout.paint("locali", bias)
     # Cover the gate contacts' own overhang, so that no notch is left under the strip
     for placed in (tail, sink):
         layout.paint("locali", Rect(placed.gates[0].x0 - LI_OVERHANG, placed.gates[0].y0,
                                     placed.gates[-1].x1 + LI_OVERHANG, bias.y1))
+
+    # Run the switch gate (ENABLE) out to enable_x, under the OUT column
+    switch_gate = switch.gates[0]
+    enable = Rect(switch_gate.x0, switch_gate.y0, enable_x + 17, switch_gate.y1)
+    layout.paint("locali", enable)
 
     # Run INP out to the left and INM out to the right
     inp_gates, inm_gates = inp.gates, inm.gates
@@ -250,12 +269,18 @@ def draw(layout, sizing, x, y, inp_x, inm_x, bias_x):
     layout.contact("mcon", inm_drain.cx, inm_drain.y1 - 30)
     layout.wire("metal1", (inm_drain.cx, inm_drain.y1 - 30), (inm_drain.cx, gate_y))
 
-    # Bring OUT from the sink drain up to the driver drain, clear of rows A and B
-    out_x = max(drive_drain.cx, sink.bbox.x1 + OUT_SPACE, inm.bbox.x1 + OUT_SPACE)
-    sink_y = sink_drain.y1 - 30
+    # Join the sink drain to the switch source (SINK)
+    sink_y, source_y = sink_drain.y1 - 30, switch_source.y1 - 30
     layout.contact("mcon", sink_drain.cx, sink_y)
+    layout.contact("mcon", switch_source.cx, source_y)
+    layout.wire("metal1", (sink_drain.cx, sink_y), (switch_source.cx, source_y))
+
+    # Bring OUT from the switch drain up to the driver drain, clear of rows A and B
+    out_x = max(drive_drain.cx, switch.bbox.x1 + OUT_SPACE, inm.bbox.x1 + OUT_SPACE)
+    out_y = switch_drain.y1 - 30
+    layout.contact("mcon", switch_drain.cx, out_y)
     layout.contact("mcon", drive_drain.cx, drive_drain.cy)
-    layout.wire("metal1", (sink_drain.cx, sink_y), (out_x, drive_drain.cy))
+    layout.wire("metal1", (switch_drain.cx, out_y), (out_x, drive_drain.cy))
     layout.wire("metal1", (drive_drain.cx, drive_drain.cy), (out_x, drive_drain.cy), PAD_HEIGHT)
 
     # Strap both taps in metal 1
@@ -268,6 +293,7 @@ def draw(layout, sizing, x, y, inp_x, inm_x, bias_x):
         inp=(inp_x, inp_strip.cy),
         inm=(inm_x, inm_strip.cy),
         bias=(bias_x, bias.cy),
+        enable=(enable_x, enable.cy),
         out=(out_x, drive_drain.cy),
         vss_strap=substrate, vdd_strap=well_tap,
         nwell=nwell, row_c=row_c,

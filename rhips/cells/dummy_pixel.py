@@ -20,7 +20,7 @@ def subckt(sizing):
              mosfet("xreset", f"PD {tie('RST_B')} VDD VDD", "pfet", reset.w, reset.l),
              mosfet("xcancel", f"PD {tie('RST')} PD VDD", "pfet", cancel.w, cancel.l),
              f"xphotodiode VSS PD {PHOTODIODE} area={area:g} perim={perimeter:g}",
-             "xcomp PD VREF VBN COMP VDD VSS comparator",
+             "xcomp PD VREF VBN COMP WWL VDD VSS comparator",
              f"xlatch COMP {tie('RST')} FIRED WWL VDD VSS fire_latch"]
     for bit in range(4):
         lines.append(f"xmem{bit} {tie(f'D{bit}')} WWL {tie('RMRE')} {tie(f'RBL{bit}')} SN{bit} VSS gain_cell")

@@ -22,7 +22,7 @@ def subckt(sizing):
              mosfet("xreset", "PD RST_B VDD VDD", "pfet", reset.w, reset.l),
              mosfet("xcancel", "PD RST PD VDD", "pfet", cancel.w, cancel.l),
              f"xphotodiode VSS PD {PHOTODIODE} area={area:g} perim={perimeter:g}",
-             "xcomp PD VREF VBN COMP VDD VSS comparator",
+             "xcomp PD VREF VBN COMP WWL VDD VSS comparator",
              "xlatch COMP RST FIRED WWL VDD VSS fire_latch"]
     for bit in range(4):
         lines.append(f"xmem{bit} D{bit} WWL RMRE RBL{bit} SN{bit} VSS gain_cell")

@@ -165,7 +165,8 @@ def build(sizing, build_folder, dummy=False):
 
     # Comparator at the right column's origin, with its supplies run to the columns
     gap_x = photodiode.x1 + 70
-    comp = comparator.draw(layout, sizing, floor.origin, comparator.ROW_A_Y, gap_x, floor.vref_x, floor.vbn_x)
+    comp = comparator.draw(layout, sizing, floor.origin, comparator.ROW_A_Y, gap_x, floor.vref_x, floor.vbn_x,
+                           floor.wwl_x)
     check_drawn("comparator box", comp.bbox.x1, floor.comparator_right)
     check_drawn("comparator top", comp.bbox.y1, floor.comparator_top)
     check_drawn("comparator OUT column", comp.out[0], floor.out_x)
@@ -299,13 +300,19 @@ def build(sizing, build_folder, dummy=False):
     layout.wire("metal1", (fired_x, cycle.data[1]), cycle.data)
     layout.label("FIRED", "metal2", Rect(fired_x - 10, fired_y + 200, fired_x + 10, fired_y + 220))
 
-    # WWL from the driver up to its track
+    # WWL from the driver up to its track, and along it past the memory
     wwl_bottom_x, wwl_bottom_y = latch.wwl
     layout.contact("via1", wwl_bottom_x, wwl_bottom_y)
     layout.wire("metal2", (wwl_bottom_x, wwl_bottom_y), (wwl_bottom_x, rows["WWL"]), 72)
     layout.contact("via2", wwl_bottom_x, rows["WWL"])
-    layout.wire("metal3", (wwl_bottom_x, rows["WWL"]), (wwl_x, rows["WWL"]))
+    layout.wire("metal3", (wwl_bottom_x, rows["WWL"]), (floor.wwl_x, rows["WWL"]))
     layout.label("WWL", "metal3", Rect(wwl_x - 10, rows["WWL"] - 10, wwl_x + 10, rows["WWL"] + 10))
+
+    # Drop WWL beside PRDY to the gate of the comparator's stage-2 switch
+    enable_x, enable_y = comp.enable
+    layout.contact("via2", enable_x, rows["WWL"])
+    layout.wire("metal2", (enable_x, rows["WWL"]), (enable_x, enable_y))
+    stack(layout, enable_x, enable_y, top="metal2")
 
     # Reset gates up to RST_B and RST, or in a dummy to the supply rows on the way
     for gate, net in ((reset.gates[0], "RST_B"), (cancel_gate, "RST")):

@@ -55,10 +55,15 @@ MEMORY_OFFSET = 704
 READ_SHIELD_OFFSET = (134, 322, 510)
 READ_SHIELD_WIDTH = 28
 
-# Right edge: COMP track beyond the columns, then the VREF and VBN drops,
-# clear of the comparator, and the shield spine
-COMP_OFFSET = 2539
-VREF_SPACE = 155
+# Right edge: the WWL drop beyond PRDY and the OUT column, the COMP track, then
+# the VREF and VBN drops, clear of the comparator, and the shield spine. The WWL
+# drop keeps its via pads 0.14 um from PRDY and its wire 0.14 um from COMP's via
+# pads. Beside PRDY rather than VREF, its fall at the fire kicks a digital line
+# and leaves the comparators' shared threshold alone.
+WWL_OFFSET = 2460
+WWL_BEYOND_OUT = 73
+COMP_SPACE = 80
+VREF_SPACE = 154
 VREF_BEYOND_COMPARATOR = 50
 VBN_SPACE = 100
 EDGE_SPACE = 150
@@ -154,21 +159,22 @@ def comparator_devices(sizing):
 def comparator_outline(sizing, x, y):
     """Right edge, top and OUT column of the comparator drawn at (x, y)."""
     device = comparator_devices(sizing)
-    tail, sink, pair = device["tail"], device["stage2_n"], device["pair"]
+    tail, sink, switch, pair = device["tail"], device["stage2_n"], device["stage2_switch"], device["pair"]
     load, drive = device["load"], device["stage2_p"]
 
     # Row A, then the pair and the PMOS row
     sink_x = x + tail.width + comparator.SINK_GAP
-    row_a_top = y + max(tail.diffusion[1], sink.diffusion[1])
-    row_b = row_a_top + comparator.row_b_space(max(tail.w, sink.w), pair.w) - pair.diffusion[0]
+    switch_x = sink_x + sink.width + comparator.SWITCH_GAP
+    row_a_top = y + max(tail.diffusion[1], sink.diffusion[1], switch.diffusion[1] + comparator.SWITCH_HEADROOM)
+    row_b = row_a_top + comparator.row_b_space(max(tail.w, sink.w, switch.w), pair.w) - pair.diffusion[0]
     inm_x = x + pair.width + comparator.PAIR_GAP
     row_c = row_b + pair.height + comparator.ROW_C_SPACE
     drive_x = x + 2 * (load.width - comparator.PMOS_SHARE)
     pdiff_top = row_c + max(load.diffusion[1], drive.diffusion[1])
 
-    right = max(sink_x + sink.width, inm_x + pair.width, drive_x + drive.width + comparator.WELL_SIDE)
+    right = max(switch_x + switch.width, inm_x + pair.width, drive_x + drive.width + comparator.WELL_SIDE)
     top = pdiff_top + comparator.TAP_SPACE + comparator.TAP_WIDTH + comparator.WELL_OVER_TAP
-    out_x = max(drive_x + drive.contact_x(1), sink_x + sink.width + comparator.OUT_SPACE,
+    out_x = max(drive_x + drive.contact_x(1), switch_x + switch.width + comparator.OUT_SPACE,
                 inm_x + pair.width + comparator.OUT_SPACE)
     return right, top, out_x
 
@@ -214,6 +220,7 @@ class Plan:
     read_shields: tuple
     memory_x: int
     comp_x: int
+    wwl_x: int
     vref_x: int
     vbn_x: int
     comparator_right: int
@@ -255,7 +262,8 @@ def plan(sizing):
 
     # Comparator at the origin, and the right edge beyond it or beyond the columns
     comparator_right, comparator_top, out_x = comparator_outline(sizing, origin, comparator.ROW_A_Y)
-    comp_x = max(out_x, origin + COMP_OFFSET)
+    wwl_x = max(origin + WWL_OFFSET, out_x + WWL_BEYOND_OUT)
+    comp_x = wwl_x + COMP_SPACE
     vref_x = max(comp_x + VREF_SPACE, comparator_right + VREF_BEYOND_COMPARATOR)
     vbn_x = vref_x + VBN_SPACE
     width = vbn_x + EDGE_SPACE
@@ -278,7 +286,7 @@ def plan(sizing):
         "comparator_fingers": min(units(widest(name) - sizing[name].w) for name in MAX_FINGERS),
     }
     return Plan(width=width, height=HEIGHT, side=side, origin=origin, latch_x=latch_x, columns=columns,
-                read_shields=read_shields, memory_x=memory_x, comp_x=comp_x, vref_x=vref_x, vbn_x=vbn_x,
+                read_shields=read_shields, memory_x=memory_x, comp_x=comp_x, wwl_x=wwl_x, vref_x=vref_x, vbn_x=vbn_x,
                 comparator_right=comparator_right, comparator_top=comparator_top, out_x=out_x,
                 memory_right=memory_right, slack=slack)
 

@@ -34,6 +34,10 @@ l = 1.0
 w = 6.8
 l = 2.0
 
+[stage2_switch]
+w = 0.42
+l = 0.5
+
 [latch]
 w = 0.42
 l = 0.5

@@ -32,6 +32,10 @@ l = 8.0
 w = 8.4
 l = 8.0
 
+[stage2_switch]
+w = 0.42
+l = 0.5
+
 [latch]
 w = 0.42
 l = 0.5

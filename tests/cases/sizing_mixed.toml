@@ -32,6 +32,10 @@ l = 0.8
 w = 5.6
 l = 1.2
 
+[stage2_switch]
+w = 0.42
+l = 0.5
+
 [latch]
 w = 0.42
 l = 0.5

@@ -29,6 +29,10 @@ l = 0.93
 w = 6.66
 l = 2.00
 
+[stage2_switch]
+w = 0.42
+l = 0.50
+
 [latch]
 w = 0.42
 l = 0.50

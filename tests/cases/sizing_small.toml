@@ -32,6 +32,10 @@ l = 0.5
 w = 0.42
 l = 0.5
 
+[stage2_switch]
+w = 0.42
+l = 0.5
+
 [latch]
 w = 0.42
 l = 0.5
