@@ -21,8 +21,8 @@ DEVICES = [
     ("pfet", 3.0, 0.6, 3, "top"), ("pfet", 1.01, 4.0, 2, "bottom"),
 ]
 
-SIZINGS = ["sizing/pwm_pixel.toml", "tests/cases/sizing_small.toml",
-           "tests/cases/sizing_large.toml", "tests/cases/sizing_mixed.toml"]
+SIZINGS = ["sizing/pwm_pixel.toml", "tests/cases/sizing_small.toml", "tests/cases/sizing_large.toml",
+           "tests/cases/sizing_mixed.toml", "tests/cases/sizing_three_finger_tail.toml"]
 
 # One layout unit, in um
 GRID = 1 / UNITS_PER_UM
