@@ -58,7 +58,15 @@ Icarus Verilog (`iverilog` and `vvp`) runs the check of the behavioural models. 
 
 A command that fails prints one line, `rhips: error: ...`, exits with status 1 and leaves no output of the failed step. `--jobs` takes 1 or more. Without it, a command uses every core that it may run on.
 
-Every generator reads its device sizes from `sizing/pwm_pixel.toml`, which `rhips size` writes. A sizing file is refused before anything is written when a device is smaller than 0.42/0.5 um or longer than 20 um, or when a comparator device is wider than the two fingers of 4.2 um (8.4 um) that the comparator layout draws. The schematic gives every device the source and drain junctions that Magic's generator draws (0.29 um of diffusion on each side), so that junction leakage and capacitance are present before extraction.
+Every generator reads its device sizes from `sizing/pwm_pixel.toml`, which `rhips size` writes. A sizing file is refused before anything is written when a device is smaller than 0.42/0.5 um or longer than 20 um, or when a comparator device is wider than the comparator layout draws it. The layout draws each comparator device in equal fingers of at most 4.2 um (`MAX_FINGERS` in `rhips/sizing.py`):
+
+| Device | Fingers at most | Widest W (um) |
+|---|---|---|
+| `tail` | 3 | 12.6 |
+| `pair`, `load`, `stage2_p`, `stage2_n` | 2 | 8.4 |
+| `stage2_switch` | 1 | 4.2 |
+
+The schematic gives every device the source and drain junctions that Magic's generator draws (0.29 um of diffusion on each side), so that junction leakage and capacitance are present before extraction.
 
 ## Device tables
 
@@ -141,6 +149,8 @@ The report of the check on the committed sizing is `doc/sizing_verify.md` (2 job
 The inner nets PD, COMP, FIRED, WWL, SN0 to SN3 and SNR are labelled so that a testbench can probe them as `xdut.pd` and so on.
 
 At the committed sizing the drawn pixel is 28.13 um by 30.5 um (857.97 um2) with an 11.81 um by 11.81 um photodiode, a fill factor of 16.3 % (the sign-off's `area` and `fill_factor` rows in `.ci/run` on a clean clone of commit 38bd25e). The read lines RBL0 to RBL3 run between the photodiode's route and the memory, 1.88 um apart, with a 0.28 um metal-2 shield tied to VSS halfway between each pair, and the data bus and PRDY run on the far side of the memory. The periphery must therefore hold each read line at VDD through its precharge device from before RST_B rises until the memory readout, and turn the precharge back on only 30 ns after each RMRE pulse is fully low. A floating read line leaks down through the off select devices and pulls PD with it. The row lines run, from the bottom, WWL (the pixel's own track), RMRE, RST_B, RST, VSS, VBN, VREF and VDD, with CCLK and RRRE above them at the cycle register. VBN and VREF therefore lie between supply lines, and RST_B and RST, which move in opposite directions, lie side by side. With RST beside VBN, the falling RST coupled 2.2 fF into the high-impedance VBN, the tail current dipped while the reset device still held PD, and the dip was left on PD as a reset kick of -5.3 to -7.1 mV, against -0.3 to -1.0 mV for the schematic. In the present order the extracted kick lay within 0.03 mV of the schematic's at tt, ss and ff and -40, 27 and 85 C on commit e68f737, which reordered the lines. In the same CI run the code bench's kick on the shielded layout at 27 C is -0.338, -0.380 and -0.293 mV at tt, ss and ff, and the sizer's check gives -0.326, -0.367 and -0.282 mV for the schematic. Grounded guards along the top edge (metal 1 and metal 3) and up the right edge (local interconnect, metal 1 and metal 2) keep RRRE, FIRED, COMP and PRDY off the photodiodes of the neighbouring pixels. Everything but the photodiode is covered by a light shield tied to VSS, so that light reaches no storage node. The shield is drawn as metal-5 stripes with metal-4 stripes over their gaps, overlapping by 0.3 um, which keeps each layer inside the kit's density window (45 % of the pixel each).
+
+The comparator's second stage sinks COMP through a switch whose gate is the pixel's WWL (the comparator's port ENABLE). WWL is high until the pixel fires and low after it, so the sink of a fired pixel carries no current while the stage-2 driver holds COMP high. The switch is placed in the comparator's bottom row, right of the sink, with OUT rising from its drain to the driver's. WWL runs on along its own metal-3 track past the memory to a metal-2 drop between PRDY and COMP, and enters the switch's gate in local interconnect under the OUT column. In the extracted pixel WWL couples 10.9 aF to PD, 3.9 aF to the first stage's output, 0.44 fF to VREF and 1.6 fF to PRDY. The drop is placed beside PRDY because beside VREF it coupled 1.36 fF into the threshold that every comparator shares.
 
 Magic's own generators draw every transistor. The photodiode is painted as an `ndiode` junction with one contact, because the kit's diode generator covers the whole junction with contacts and local interconnect, which would block the light.
 
@@ -227,7 +237,7 @@ The dummy pixel is drawn by the pixel's own generator (`pixel_layout.build` with
 | Pixel port | Dummy net | Effect |
 |---|---|---|
 | RST_B | VSS | the reset device holds PD at VDD |
-| RST | VDD | the fire latch stays cleared, so FIRED is low and WWL high |
+| RST | VDD | the fire latch stays cleared, so FIRED is low and WWL high, which keeps the comparator's stage-2 switch on |
 | D0 to D3 | VSS | the storage nodes sit at 0 V through the open write devices |
 | RMRE, RRRE | VSS | the select devices are off |
 | CCLK | VDD | R0's storage node follows FIRED, which stays low |
