@@ -4,7 +4,9 @@
 * read lines precharged. The run ends at stop, which the dark bench sets from the integral of
 * the photodiode node, and the crossing is timed from frame t = 0, where RST_B starts to rise.
 
-.option gmin=1e-18 abstol=1e-18
+* Gear integration, because with the trapezoidal rule the run at tt and 85 C stopped on a
+* timestep too small just before the reset edge once the stage-2 switch was drawn
+.option gmin=1e-18 abstol=1e-18 method=gear
 .param vdd=3.3 vref=1.3 ibias=50n
 .csparam stop=5m max_step=2u
 

@@ -15,7 +15,7 @@ from rhips.errors import RhipsError
 from rhips.limits import DEFAULT_LIMITS, load_limits, required
 from rhips.models import Point, area, code_error, comparator, current, photodiode, retention
 from rhips.models.check import commit
-from rhips.sizing import MIN_LENGTH, MIN_WIDTH, Size, Sizing
+from rhips.sizing import MAX_FINGER_WIDTH, MIN_LENGTH, MIN_WIDTH, Size, Sizing, widest
 from rhips.worst import greatest, worst
 
 CORNERS = device_tables.CORNERS
@@ -91,14 +91,16 @@ class Variable:
         return f"{self.device}.{self.dimension}"
 
 
-# The memory cell and the front end are sized apart, because no row of one reads the other
+# The memory cell and the front end are sized apart, because no row of one reads the other.
+# The stage-2 sink keeps one finger, so that it fits row A beside a three-finger tail and the
+# stage-2 switch.
 CELL = (Variable("write", "l", MIN_LENGTH, 4.0),
         Variable("read", "w", MIN_WIDTH, 2.0), Variable("read", "l", MIN_LENGTH, 4.0))
-FRONT = (Variable("pair", "w", MIN_WIDTH, 8.4), Variable("pair", "l", MIN_LENGTH, 8.0),
+FRONT = (Variable("pair", "w", MIN_WIDTH, widest("pair")), Variable("pair", "l", MIN_LENGTH, 8.0),
          Variable("load", "w", MIN_WIDTH, 4.2), Variable("load", "l", MIN_LENGTH, 8.0),
-         Variable("tail", "w", MIN_WIDTH, 8.4),
+         Variable("tail", "w", MIN_WIDTH, widest("tail")),
          Variable("stage2_p", "w", MIN_WIDTH, 4.2), Variable("stage2_p", "l", MIN_LENGTH, 8.0),
-         Variable("stage2_n", "w", MIN_WIDTH, 8.4),
+         Variable("stage2_n", "w", MIN_WIDTH, MAX_FINGER_WIDTH),
          Variable("photodiode", "side", 8.0, 14.0))
 
 
@@ -385,7 +387,7 @@ def block(tables, start, variables, rows, coupling, evaluations):
     # Least outline
     first = [{"type": "ineq", "fun": lambda x, check=check: check(figures_at(x))} for check in checks]
     first += [{"type": "ineq", "fun": lambda x, rule=rule: figures_at(x).plan().slack[rule]} for rule in rules]
-    x0 = np.log([variable.read(start) for variable in variables])
+    x0 = np.clip(np.log([variable.read(start) for variable in variables]), lows, highs)
     least, count = search(lambda x: figures_at(x).plan().area_um2, x0, first, optimize.Bounds(lows, highs),
                           lambda x: (violation(figures_at(x)), figures_at(x).plan().area_um2))
     ceiling = figures_at(least).plan().area_um2 + AREA_TOLERANCE

@@ -94,7 +94,8 @@ def test_garbled_or_failed_log_fails(tmp_path, capsys, edit, says):
 def test_bias_currents_by_hand(extracted_netlist, repo_root, tmp_path):
     """Static currents of the extracted pixel against the mirror ratios of its bias devices.
 
-    A fired pixel's WWL is low, which switches stage 2's sink off, so it draws the tail alone.
+    A fired pixel's WWL is low, which switches stage 2's sink off, so at its worst, with PD
+    just below VREF where the tail is whole, it draws the tail alone.
     """
     sizing = load_sizing(repo_root / "sizing" / "pwm_pixel.toml")
     reference = bench.BIAS_WIDTH / bench.BIAS_LENGTH
@@ -102,13 +103,14 @@ def test_bias_currents_by_hand(extracted_netlist, repo_root, tmp_path):
     stage2 = bench.BIAS_CURRENT * (sizing["stage2_n"].w / sizing["stage2_n"].l) / reference
 
     figures = bench.run_deck("current", extracted_netlist, "tt", 27, tmp_path, "current_tt_27",
-                             expect=["dark_static", "fired_static"])
-    dark, fired = figures["dark_static"], figures["fired_static"]
-    print(f"\ndark {dark * 1e9:.1f} nA against the tail's {tail * 1e9:.1f} nA, fired {fired * 1e9:.1f} nA "
-          f"against the tail alone, with stage 2's {stage2 * 1e9:.1f} nA switched off", flush=True)
+                             expect=["dark_static", "fired_peak"])
+    dark, peak = figures["dark_static"], figures["fired_peak"]
+    print(f"\ndark {dark * 1e9:.1f} nA against the tail's {tail * 1e9:.1f} nA, fired at its worst "
+          f"{peak * 1e9:.1f} nA against the tail alone, with stage 2's {stage2 * 1e9:.1f} nA switched off",
+          flush=True)
 
     # A 25 % band catches a mirror ratio off by two either way, and half the sink's current
     # a sink left on
+    assert peak < tail + stage2 / 2, f"sink left on: a fired pixel draws up to {peak * 1e9:.1f} nA"
     assert dark == pytest.approx(tail, rel=0.25)
-    assert fired == pytest.approx(tail, rel=0.25)
-    assert fired < tail + stage2 / 2
+    assert peak == pytest.approx(tail, rel=0.25)

@@ -87,26 +87,25 @@ def test_pair_split_at_20_mv_is_the_tanh(tables, sizing):
 
 
 def test_bias_currents_follow_the_mirror_ratios(tables, sizing):
-    # 50 nA into a 4.2/2 reference: the 8.4/2 tail and 6.8/2 sink copy it by their widths
+    # 50 nA into a 4.2/2 reference: the 8.4/2 tail copies it by its width
     model = comparator.build(tables, Point("tt"), sizing)
     tail_hand = 50e-9 * 8.4 / 4.2
-    sink_hand = 50e-9 * 6.8 / 4.2
     currents = current.predict(tables, Point("tt"), sizing)
     print(f"\ntail {model.tail * 1e9:.1f} nA (hand {tail_hand * 1e9:.0f}), "
-          f"fired with PD at ground {currents.fired_low * 1e9:.1f} nA (hand {sink_hand * 1e9:.0f}), "
+          f"fired with PD at ground {currents.fired_low * 1e9:.1f} nA, "
           f"fired with PD at 0.8 V {currents.fired_static * 1e9:.1f} nA, "
           f"dark {currents.dark_static * 1e9:.1f} nA", flush=True)
     assert model.tail == pytest.approx(tail_hand, rel=0.10)
     assert currents.dark_static == pytest.approx(tail_hand, rel=0.10)
 
-    # Once PD is at ground the tail is starved and only the sink is left
-    assert currents.fired_low == pytest.approx(sink_hand, rel=0.10)
-    assert sink_hand < currents.fired_static < sink_hand + tail_hand
+    # A fired pixel's sink is switched off, so once PD is at ground the starved tail leaves nothing
+    assert currents.fired_low < 0.05 * tail_hand
+    assert currents.fired_low < currents.fired_static < tail_hand
 
     # Just below VREF the pair still carries the whole tail, the most that a fired pixel draws
     print(f"fired at its worst {currents.fired_peak * 1e9:.1f} nA with PD at {currents.fired_peak_pd:.2f} V "
-          f"(hand {(tail_hand + sink_hand) * 1e9:.0f})", flush=True)
-    assert currents.fired_peak == pytest.approx(tail_hand + sink_hand, rel=0.10)
+          f"(hand {tail_hand * 1e9:.0f})", flush=True)
+    assert currents.fired_peak == pytest.approx(tail_hand, rel=0.10)
     assert currents.fired_peak >= currents.fired_static
     assert 1.2 < currents.fired_peak_pd < 1.3
 

@@ -123,8 +123,12 @@ def test_reset_kick(netlist, runs):
 
 def test_supply_current(netlist, runs):
     current = reference.supply_current(netlist, CORNER, TEMPERATURE, runs)
-    print(f"dark {current['dark'] * 1e9:.2f} nA, fired {current['fired'] * 1e9:.2f} nA", flush=True)
-    assert 10e-9 < current["dark"] < current["fired"] < 1e-6
+    print(f"dark {current['dark'] * 1e9:.2f} nA, fired {current['fired'] * 1e9:.2f} nA, "
+          f"fired at its worst {current['peak'] * 1e9:.2f} nA", flush=True)
+
+    # A fired pixel's sink is switched off and its tail starves as PD falls below VREF
+    assert 10e-9 < current["fired"] < current["dark"] < 1e-6
+    assert current["fired"] <= current["peak"] < 1.1 * current["dark"]
 
 
 def test_offset_samples(netlist, runs):

@@ -209,9 +209,13 @@ def build(tables, point, sizing, vref=VREF, wiring=(0.0, 0.0)):
               + load_count * (pfet.capacitance("cgd_w", load_width, load.l, vdd - stage1_node, load_gate)
                               + junction_capacitance(tables, point, load_width, vdd - stage1_node))
               + wiring[0])
+    # Before the fire the stage-2 switch is on, so its channel and both its diffusions load OUT
+    switch = sizing["stage2_switch"]
     output = (sink_count * (nfet.capacitance("cgd_w", sink_width, sink.l, vdd / 2, vbn)
                             + junction_capacitance(tables, point, sink_width, vdd / 2))
               + count * junction_capacitance(tables, point, width, vdd / 2)
+              + nfet.capacitance("cgg_w", switch.w, switch.l, 0.1, vdd / 2)
+              + 2 * junction_capacitance(tables, point, switch.w, vdd / 2)
               + nfet.capacitance("cgg_w", latch.w, latch.l, 0.1, vdd / 2)
               + pfet.capacitance("cgg_w", latch.w, latch.l, 0.1, vdd / 2)
               + wiring[1])
