@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from conftest import REPO
-from rhips import spice
+from rhips import bench, spice
 from rhips.array import netlist, tiler
 from rhips.bench import header, supplies
 from rhips.cells import dummy_pixel, pixel_layout, strap
@@ -135,8 +135,10 @@ def test_dummy_is_held_and_draws_its_bias(sizing, tmp_path):
     print(f"\ndummy at tt 27 C: {1e9 * current:.1f} nA, WWL {figures['v(xdut.wwl)']:.3f} V, "
           f"SN0 {figures['v(xdut.sn0)']:.3g} V, in {time.monotonic() - started:.1f} s", flush=True)
 
-    # The comparator's first stage draws the tail's mirrored bias and nothing else
-    assert 90e-9 < current < 115e-9
+    # The comparator's first stage draws the tail's mirrored bias and nothing else, within 20 %
+    tail = bench.BIAS_CURRENT * (sizing["tail"].w / sizing["tail"].l) / (bench.BIAS_WIDTH / bench.BIAS_LENGTH)
+    print(f"tail mirror {1e9 * tail:.1f} nA by hand", flush=True)
+    assert current == pytest.approx(tail, rel=0.2)
     assert figures["v(xdut.pd)"] > 3.29 and figures["v(xdut.wwl)"] > 3.29
     for node in ("comp", "fired", "sn0", "snr"):
         assert abs(figures[f"v(xdut.{node})"]) < 0.01

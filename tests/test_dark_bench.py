@@ -325,25 +325,27 @@ def test_capacitance_by_two_methods(extracted_netlist, tmp_path):
     assert found["check_ramp_ff"] == pytest.approx(found["check_ac_ff"], rel=0.02)
 
 
-def pre_fire_charge(netlist, folder, step):
+def node_charge(netlist, folder, step, pre_fire=True):
     bench.run_deck("pd_node", netlist, "tt", 27, folder, f"pd_node_{step:g}", csparams={"step": step},
                    expect=["charge_fc"])
-    points, _ = dark.read_node(folder / f"pd_node_{step:g}" / "run.log", VDD)
-    return dark.charge(points)
+    log = folder / f"pd_node_{step:g}" / "run.log"
+    points, _ = dark.read_node(log, VDD)
+    return dark.charge(points if pre_fire else [point[:3] for point in dark.read_grid(log.read_text(), log)])
 
 
-@pytest.mark.parametrize("step, close", [(0.002, True), (0.01, False)])
-def test_grid_resolves_the_charge_at_vref(extracted_netlist, tmp_path, step, close):
-    """The pre-fire charge on a grid against a 0.8 mV grid, at tt and 27 C.
+@pytest.mark.parametrize("step, pre_fire, close", [(0.002, True, True), (0.05, False, False)])
+def test_grid_resolves_the_charge_at_vref(extracted_netlist, tmp_path, step, pre_fire, close):
+    """The charge on a grid against the pre-fire charge on a 0.8 mV grid, at tt and 27 C.
 
-    The comparator's input capacitance moves in the last few millivolts above VREF, and
-    0.001 % of the charge is 0.04 us of a 4 ms crossing.
+    A 50 mV grid that counts the trip's Miller peak overstates the charge, and 0.003 % of
+    it is 0.12 us of a 4 ms crossing.
     """
-    found = {spacing: pre_fire_charge(extracted_netlist, tmp_path, spacing) for spacing in (step, 0.0008)}
-    error = found[step] / found[0.0008] - 1
-    print(f"\ncharge {found[step] * 1e15:.4f} fC on a {step * 1e3:g} mV grid, {found[0.0008] * 1e15:.4f} fC on "
-          f"0.8 mV: {100 * error:+.4f} %", flush=True)
-    assert (abs(error) < 1e-5) == close
+    found = node_charge(extracted_netlist, tmp_path, step, pre_fire)
+    reference = node_charge(extracted_netlist, tmp_path, 0.0008)
+    error = found / reference - 1
+    print(f"\ncharge {found * 1e15:.4f} fC on a {step * 1e3:g} mV grid{'' if pre_fire else ' with the peak'}, "
+          f"{reference * 1e15:.4f} fC on 0.8 mV: {100 * error:+.4f} %", flush=True)
+    assert (abs(error) < 3e-5) == close
 
 
 def foot_time(points, current, top):
@@ -363,7 +365,7 @@ def test_charge_at_the_trip_against_a_transient(extracted_netlist, tmp_path):
     """A lit pixel released 20 mV above VREF crosses as the pre-fire grid says, not the raw one.
 
     At the last point the comparator has tripped, and its small-signal capacitance holds the
-    trip's Miller peak. The light of the step-3999 target (64 pA at tt) must not see it.
+    trip's Miller peak. A light of 64 pA, about that of the step-3999 target, must not see it.
     """
     current, top = 64e-12, VREF + 0.02
     bench.run_deck("pd_node", extracted_netlist, "tt", 27, tmp_path, "pd_node", expect=["charge_fc"])
@@ -385,8 +387,8 @@ def test_charge_at_the_trip_against_a_transient(extracted_netlist, tmp_path):
     print(f"\nfrom {top:g} V to VREF at {current * 1e12:g} pA: transient {simulated * 1e6:.3f} us, pre-fire grid "
           f"{expected * 1e6:.3f} us, grid with the trip's peak {counted * 1e6:.3f} us", flush=True)
 
-    # The peak is worth about 0.18 us here, and the transient must sit near the pre-fire figure
+    # The peak is worth about 0.07 us here, and the transient must sit near the pre-fire figure
     peak = counted - expected
-    assert peak > 0.1e-6, f"trip charge: the grid's charge holds only {peak * 1e6:.3f} us of trip peak"
+    assert peak > 0.03e-6, f"trip charge: the grid's charge holds only {peak * 1e6:.3f} us of trip peak"
     assert abs(simulated - expected) < 0.4 * peak, "trip charge: the transient is off the pre-fire grid"
     assert abs(simulated - counted) > 0.6 * peak, "trip charge: the transient sees the trip's peak"

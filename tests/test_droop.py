@@ -5,9 +5,11 @@ import pytest
 from rhips import spice
 from rhips.errors import RhipsError
 from rhips.measure import droop
+from conftest import REPO
 from rhips.sizing import load_sizing
 
-SIZING = load_sizing()
+# The hand-written network below holds this sizing's load and two tail fingers
+SIZING = load_sizing(REPO / "tests" / "cases" / "sizing_two_finger_tail.toml")
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 

@@ -1,6 +1,7 @@
 """LEF views of the pixel and the arrays."""
 
 import dataclasses
+import re
 import shutil
 
 import pytest
@@ -127,13 +128,20 @@ def test_label_on_no_port_is_refused(pixel_drawing, label):
     assert not (build / "gds").exists()
 
 
+def drawn_size(text):
+    """The pixel LEF's SIZE line and its width."""
+    line = re.search(r"SIZE (\d+)\.(\d+) BY", text)
+    return line.group(0), float(f"{line.group(1)}.{line.group(2)}")
+
+
 def test_missing_or_garbled_lef_is_refused(tmp_path):
     text = pixel_lef_text()
+    size, width = drawn_size(text)
     cases = {"missing": (None, "cannot read the LEF"),
              "cut off": (text[:len(text) // 2], "cut off or is not LEF"),
              "not LEF": ("this is no abstract\n", "this begins a statement with no ';'"),
              "no end": (text.replace("END LIBRARY", ""), "no END LIBRARY"),
-             "bad number": (text.replace("SIZE 28.130", "SIZE 28,130", 1), "cut off or is not LEF")}
+             "bad number": (text.replace(size, size.replace(".", ",", 1), 1), "cut off or is not LEF")}
     for case, (content, message) in cases.items():
         path = tmp_path / f"{case.replace(' ', '_')}.lef"
         if content is not None:
@@ -147,10 +155,11 @@ def test_missing_or_garbled_lef_is_refused(tmp_path):
 def test_lef_that_differs_from_the_drawing_is_refused(pixel_drawing, tmp_path):
     layout, _ = pixel_drawing
     text = pixel_lef_text()
+    size, width = drawn_size(text)
     start, end = text.index("  PIN D2\n"), text.index("  END D2\n") + len("  END D2\n")
     cases = {"no PIN D2": (text[:start] + text[end:], "the port D2 of pwm_pixel has no PIN"),
              "PIN twice": (text[:end] + text[start:], "PIN D2 is written more than once"),
-             "wider": (text.replace("SIZE 28.130", "SIZE 28.630", 1), "drawn outline is 28.13 by 30.5 um"),
+             "wider": (text.replace(size, f"SIZE {width + 0.5:.3f} BY", 1), f"drawn outline is {width:g} by 30.5 um"),
              "VSS as power": (text.replace("USE GROUND", "USE POWER", 1), "PIN VSS is DIRECTION INOUT USE POWER"),
              "D2 on metal 3": (text[:start] + text[start:end].replace("met2", "met3") + text[end:],
                                "PIN D2 has no RECT on met2 inside its label")}

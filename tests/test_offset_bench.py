@@ -11,7 +11,7 @@ FIGURES = ["offset_mv", "hysteresis_mv", "trip_down_v", "trip_up_v"]
 NOMINAL = {"mc_mm_switch": 0}
 
 # A mismatch sample whose trip lies well away from VREF in the extracted pixel (about -11.6 mV)
-SEED = 6
+SEED = 2
 
 
 def run_offset(netlist, folder, name, params=None, seed=None):

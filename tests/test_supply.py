@@ -161,7 +161,7 @@ def test_standard_arrays_print_the_readme_figures(repo_root, tmp_path, capsys):
     output = capsys.readouterr().out
     print(f"\n{output}", flush=True)
     assert code == 0
-    assert printed_supply(output) == {"4 x 4": (25.5, 0.023), "8 x 8": (42.0, 0.096), "16 x 16": (74.8, 0.534)}
+    assert printed_supply(output) == {"4 x 4": (25.4, 0.023), "8 x 8": (41.8, 0.096), "16 x 16": (74.5, 0.534)}
     assert output.count("through the left and right straps: middle pixel") == 3
 
 
@@ -177,6 +177,6 @@ def test_tiling_with_one_strap_column_prints_one_strap(repo_root, tmp_path, monk
     straps = re.findall(r"^xstrap_(\w+)_\d+ ", (build / "spice" / "pwm_array16.spice").read_text(), re.M)
     assert straps == ["left"] * 18
 
-    # 114.5 ohm and 1.132 mV by hand, from test_hand_figure_16x16_one_strap on the drawn pixel
-    assert printed_supply(output) == {"16 x 16": (114.5, 1.132)}
+    # The figures of test_hand_figure_16x16_one_strap for the drawn pixel's 27.89 um in place of 28.13 um
+    assert printed_supply(output) == {"16 x 16": (113.8, 1.131)}
     assert "through the left strap only: far pixel of the bottom row" in output
