@@ -29,15 +29,17 @@ xbias200 VBN200 VBN200 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=2
 ibiasr VDD VBNR {ibias}
 xbiasr VBNR VBNR 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=2
 
-* pixels out of reset with quiet inputs, named by overdrive in mV
-xod2 VDD 0 VDD 0 VREF VBN2 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD pwm_pixel
-xod5 VDD 0 VDD 0 VREF VBN5 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD pwm_pixel
-xod10 VDD 0 VDD 0 VREF VBN10 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD pwm_pixel
-xod20 VDD 0 VDD 0 VREF VBN20 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD pwm_pixel
-xod50 VDD 0 VDD 0 VREF VBN50 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD pwm_pixel
-xod100 VDD 0 VDD 0 VREF VBN100 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD pwm_pixel
-xod200 VDD 0 VDD 0 VREF VBN200 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD pwm_pixel
-xramp VDD 0 VDD 0 VREF VBNR 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD pwm_pixel
+* Pixels out of reset with quiet inputs, named by overdrive in mV. RST is held high, because
+* the latch may settle either way at the operating point, and a set latch switches stage 2's
+* sink off.
+xod2 VDD 0 VDD VDD VREF VBN2 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD pwm_pixel
+xod5 VDD 0 VDD VDD VREF VBN5 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD pwm_pixel
+xod10 VDD 0 VDD VDD VREF VBN10 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD pwm_pixel
+xod20 VDD 0 VDD VDD VREF VBN20 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD pwm_pixel
+xod50 VDD 0 VDD VDD VREF VBN50 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD pwm_pixel
+xod100 VDD 0 VDD VDD VREF VBN100 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD pwm_pixel
+xod200 VDD 0 VDD VDD VREF VBN200 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD pwm_pixel
+xramp VDD 0 VDD VDD VREF VBNR 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD pwm_pixel
 
 * PD steps
 vpd2 xod2.pd 0 pwl(0 {vref+0.1} {step_at} {vref+0.1} {step_at+1n} {vref-2m})
