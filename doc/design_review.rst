@@ -235,3 +235,40 @@ The sizer's rules were given to a fresh reviewer with only the plan, the locked 
      - ``doc/sizing.md`` (the memory cell fills its slot).
 
 The reviewer found no fault in the read disturb (a read lifts a stored 1 by 0.24 V and a stored 0 by 0.40 to 0.44 V only while it lasts), the WWL edge, the stored 0, the planted tail fault on the first run's tail, the guard's catch of the least-leaky-corner fault (the ss to ff hold ratio at 27 C is 3.2 to 3.9), or holding only the step-3999 target (the other targets stay within about 0.75 LSB). It suspected without showing them that bus coupling onto a small storage node, the yield of 1280 cells at 3.3 sigma (about 46 % of 16 x 16 arrays hold one cell beyond it) and a fill factor sized exactly at 15 % could matter. The bus coupling onto the storage node stands as a pending row. The yield was closed by derating the write device by 4.32 sigma, at which 99.0 % of 16 x 16 arrays hold every cell inside the derating, and the sizing did not move. The committed sizing's fill factor is above 16 %.
+
+Review of the faster comparator
+-------------------------------
+
+A crossing late in its step exposed a first-stage lag of 2.0 to 2.3 us on the slow ramps. The fix (a three-finger tail and a stage-2 sink switched off by WWL) was given to a fresh reviewer with only the plan, the locked specification and the change (``doc/probes/review_lag``), who worked on the pixel extracted before the change with the new devices edited in. The first row records the fault that led to the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - LC0
+     - high
+     - A crossing late in its step decoded late, because the first stage lagged 2.0 to 2.3 us.
+     - Three-finger tail, sink gated by WWL, sizer holding one step.
+     - Rows ``code_late`` and ``code_late_lag``.
+   * - LC1
+     - high
+     - In a 16 x 16 array on one 50 nA VBN reference, the reset of a bright scene's fired pixels kicks the shared VBN, whose charge reaches every dim pixel's PD. A dim pixel at 1350.5 us decoded +16 LSB at tt (+15 at ss, +17 at ff) and +44 at 3999.5 us, against +3 and +6 for the pixel before the change. VBN stood 60.3 mV high at the RST_B edge, against 7.5 mV before. A fired pixel's tail node rises from 0 to 1.84 V at its reset, the wider tail couples more of it, and the sink behind the switch no longer cancels it as COMP falls.
+     - Not made. The periphery must drive VBN stiffly enough that the kick of a fully fired array settles before RST_B rises (a 1 nF decoupling capacitor in the review's deck gave +0.2 mV and +2 LSB), and a bright-scene bench must judge it. Moving the switch to the sink's source gave +24.8 mV and +6 LSB.
+     - Not covered. Listed in ``signoff/pending`` as ``rhips:case:vbn_bright_scene``.
+   * - LC2
+     - medium
+     - On a VBN shared with a dark 16 x 16 array, the fire of a step-3999 target lay 2.01 to 2.19 us after its ideal crossing at tt and ss, past the 2 us that a crossing anywhere in its step allows. A lone bench pixel speeds its own fire through its private VBN, which the array's 32 pF of gates does not allow.
+     - Not made. The code bench and the sizer's check still bias the pixel with its own reference, as the plan's benches do.
+     - Not covered. Listed in ``signoff/pending`` as ``rhips:case:vbn_array_lag``.
+   * - LC3
+     - low
+     - A dark pixel draws 146.8 to 151.9 nA, against 97.7 to 99.2 nA before, and sets the current row everywhere. The ``current_low`` stretch row (50 nA) is missed by three times.
+     - Accepted. The tail alone now sets the current.
+     - The ``current`` row and the stretch row ``current_low`` in ``signoff/pending``.
+
+The reviewer found no fault in the reset recovery of a fired pixel (COMP falls below 0.5 V 1.44 to 1.56 us before RST_B rises at tt, ss and ff and -40, 27 and 85 C), the 20 mV delay (0.294 to 0.397 us), the race between a bus edge and the WWL fall (no wrong word in 21 runs), or COMP after the fire. At the fire itself a pixel kicks VBN by +24 mV, against +60 mV before. The offset and retention benches, the supply and passive crossings and the extracted arrays were not run in the review. The figures above come from the review's own netlist, whose tail (12/2) and sink (4.2/2) differ from the sizing that was built (10.92/2 and 3.89/2).
