@@ -157,7 +157,7 @@ def test_short_targets_meet_the_row(extracted_netlist, tmp_path, monkeypatch, ca
     for name, value in (("NETLIST", extracted_netlist), ("HEADER", header), ("DIR", folder), ("VDD", 3.3),
                         ("TEMP", 27)):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
-    assert code.main(["--steps", "2,52"]) == 0
+    assert code.main(["--steps", "2,154"]) == 0
     printed = capsys.readouterr().out
     print(printed, flush=True)
     error = int(re.search(r"^error_lsb = (\d+)", printed, re.MULTILINE).group(1))

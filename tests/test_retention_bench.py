@@ -142,7 +142,7 @@ def test_leaky_copy_moves_only_the_write_gate():
     copy = retention_mismatch.leaky_copy(NETLIST, lines, 0.03)
     assert "X8 D0 wwl_leaky sn0 VSS" in copy
     assert "X9 VSS sn0 mid VSS" in copy
-    assert copy.index("vleaky wwl_leaky wwl dc 0.03") < copy.index(".ends")
+    assert copy.index("vleaky wwl_shifted wwl dc 0.03") < copy.index("rleaky wwl_shifted wwl_leaky 1k") < copy.index(".ends")
 
 
 @pytest.mark.parametrize("edit, says", [

@@ -59,7 +59,9 @@ def leaky_copy(text, lines, shift):
     ends = re.search(r"^\.ends\b", text, re.MULTILINE | re.IGNORECASE)
     if not ends:
         raise RhipsError("the pixel netlist has no .ends")
-    source = f"vleaky wwl_leaky {GATE} dc {shift:.6g}\n"
+    # Feed the raised gate through 1 kOhm, because an ideal source on bare gates stopped the run
+    # on a timestep too small at the bench's abstol once WWL also drove the stage-2 switch
+    source = f"vleaky wwl_shifted {GATE} dc {shift:.6g}\nrleaky wwl_shifted wwl_leaky 1k\n"
     return text[:ends.start()] + source + text[ends.start():]
 
 
