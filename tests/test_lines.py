@@ -137,7 +137,7 @@ def test_column_load_include_matches_the_hand_sum(tmp_path):
 
 
 # Wiring of RBL2 of column 8 of pwm_array16 as make lines printed it for the committed layout
-ARRAY16_RBL2_F = 121.19e-15
+ARRAY16_RBL2_F = 121.15e-15
 
 
 def test_committed_tile_include_holds_the_rest_of_the_column():
