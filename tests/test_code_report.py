@@ -36,3 +36,10 @@ def test_report_names_targets_beyond_the_bar():
     assert "1 of 3 targets differ by more than 1 LSB:" in text
     assert "- tt step 3999: model +1 against bench -10 LSB" in text
     assert "ss step 52" not in text.split("targets differ")[1]
+
+
+def test_log_with_the_lag_of_each_target(repo_root):
+    # A log of the code command at tt from the CI run of commit b6fa577, which prints each target's lag
+    runs, kick = code_report.read_runs(repo_root / "tests" / "cases" / "code_tt_command_lag.txt")
+    assert runs[1350] == (1351, 1) and runs[3999] == (3999, 0) and len(runs) == 9
+    assert kick == pytest.approx(-0.399e-3)

@@ -14,8 +14,8 @@ from rhips.models.check import commit
 from rhips.sizing import load_sizing
 
 CORNERS = ("tt", "ss", "ff")
-LINE = re.compile(r"^step (\d+): crossing (\S+) us, WWL fell at (\S+) us, read cycle (\S+) nibble ([01]{4}), "
-                  r"decoded (\d+), error ([+-]\d+),")
+LINE = re.compile(r"^step (\d+): crossing (\S+) us, WWL fell at (\S+) us, (?:\S+ us after the crossing, )?"
+                  r"read cycle (\S+) nibble ([01]{4}), decoded (\d+), error ([+-]\d+),")
 KICK = re.compile(r"^kick_mv = (\S+)$", re.MULTILINE)
 
 # Differences larger than this many steps between model and bench are named in the report
