@@ -61,7 +61,7 @@ Without ``--at``, the delay row's list of temperatures replaces the corner's, an
 Results
 -------
 
-The figures below were made by the command above at each crossing, on commit 3646eca. The delay row allows at most 1 us at 20 mV of overdrive.
+The figures below were made by the command above at each crossing, on commit b6fa577. The delay row allows at most 1 us at 20 mV of overdrive.
 
 .. list-table::
    :header-rows: 1
@@ -73,49 +73,49 @@ The figures below were made by the command above at each crossing, on commit 364
      - ``ramp_lag_us``
      - Delay row
    * - ``ss_cold_low``
-     - 0.473
-     - 2.351
-     - 0.172
-     - 2.345
+     - 0.328
+     - 1.525
+     - 0.122
+     - 1.428
      - met
    * - ``ff_hot_low``
-     - 0.524
-     - 2.354
-     - 0.159
-     - 2.179
+     - 0.362
+     - 1.529
+     - 0.112
+     - 1.157
      - met
    * - ``ff_cold_high``
-     - 0.428
-     - 2.107
-     - 0.157
-     - 2.184
+     - 0.296
+     - 1.363
+     - 0.112
+     - 1.294
      - met
    * - ``ff_rc_high``
-     - 0.490
-     - 2.325
-     - 0.159
-     - 2.311
+     - 0.337
+     - 1.501
+     - 0.112
+     - 1.304
      - met
    * - ``ff_rc_low``
-     - 0.490
-     - 2.325
-     - 0.159
-     - 2.311
+     - 0.337
+     - 1.501
+     - 0.112
+     - 1.304
      - met
    * - ``ss_rc_high``
-     - 0.543
-     - 2.622
-     - 0.173
-     - 2.552
+     - 0.372
+     - 1.692
+     - 0.122
+     - 1.531
      - met
    * - ``ss_rc_low``
-     - 0.543
-     - 2.622
-     - 0.173
-     - 2.552
+     - 0.372
+     - 1.692
+     - 0.122
+     - 1.531
      - met
 
-Every crossing meets the delay row with at least 45 % margin. The delay depends little on the process (11 % between ss and ff at 27 C), because the stage currents are mirrored from the bench's fixed 50 nA reference, and it grows with temperature. The 0.5 mV/us ramp lag is not a row of its own and enters the code row through the code bench.
+Every crossing meets the delay row with at least 62 % margin. The delay depends little on the process (10 % between ss and ff at 27 C), because the stage currents are mirrored from the bench's fixed 50 nA reference, and it grows with temperature. The 0.5 mV/us ramp lag is not a row of its own and enters the code row through the code bench.
 
 The passive crossings repeat ff and ss at 27 C to every printed digit. The kit's resistor and capacitor corners change only the parameters of its resistor and capacitor devices, and the pixel holds none. The extracted wiring capacitors are plain capacitors at their extracted values, so these four crossings do not vary the wiring. To bound that spread by hand, every wiring capacitor of the extracted netlist was scaled by 0.8 and by 1.2, and the deck was run on each copy with ``rhips.bench.run_deck``, on the working tree of commit d53789a, whose sizing came before commit 7bd8c4a:
 
@@ -155,7 +155,7 @@ Hand check of the step delay
 
 ``tests/test_delay_bench.py`` estimates the 200 mV step at tt and 27 C from the stage currents and node capacitances, and runs the same deck on the extracted pixel. The first stage is taken as fully steered, so the tail current alone pulls its output down by one PMOS threshold before stage 2 turns on. Stage 2 then charges COMP to VDD/2, with the sink's own current taken as the net charge current. Each node's capacitance is its extracted wiring plus the gate area of the devices on it times Cox (2.98 fF/um2 for the 11.6 nm oxide).
 
-The table below was made on the sizing before commit 7bd8c4a. At the committed sizing the bench gives 165.8 ns against 289.3 ns by hand (0.57), outside the test's band, so the test is a listed miss (``rhips:case:delay_hand_split``).
+The table below was made on the sizing before commit 7bd8c4a. At the committed sizing the bench gives 116.9 ns against 354.3 ns by hand (0.33, with 30.8 ns for stage 1 and 323.5 ns for COMP on the one-finger sink's 46.3 nA), outside the test's band, so the test is a listed miss (``rhips:case:delay_hand_split``).
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,7 @@
 
 The pixel converts light into a 12-bit time code. RST_B resets the photodiode node PD to VDD, and the photocurrent then discharges it. When PD falls through VREF, a two-stage comparator sets the fire latch, and the falling write word line WWL stores the low nibble of the Gray counter on D0 to D3 in four gain cells (SN0 to SN3). The CCLK pulse at the end of the cycle then sets R0, the fifth gain cell. The periphery reads R0 through PRDY at each cycle's scan, which gives the high eight bits, and reads the nibble through RBL0 to RBL3 after the frame. A pixel that never fires reads back as step 4095. Every device is a SKY130 thick-oxide (g5v0d10v5) transistor at 3.3 V.
 
-Every figure, table and picture below comes from the sign-off run `build/datasheet_run`, whose benches ran in `/work/ci_run` at commit ea0a292, the CI run (.ci/run on a clean clone, SIGNOFF PASS). Its verdict is SIGNOFF PASS.
+Every figure, table and picture below comes from the sign-off run `/tmp/ci_b6fa577/build/signoff/pwm_pixel`, whose benches ran in `/tmp/ci_b6fa577` at commit b6fa577, the CI run (.ci/run on a clean clone, SIGNOFF PASS). Its verdict is SIGNOFF PASS.
 
 ## Ports
 
@@ -59,11 +59,11 @@ Each corner's column gives the worst figure of the row over that corner's temper
 |---|---|---|---|---|---|---|---|---|
 | `retention` | longest hold after which a stored 1 still reads as 1, data bus held low | >= 5 ms | 8 | 8 | 8 | tt temp=27 | +3 | met |
 | `retention0` | longest hold after which a stored 0 still reads as 0, data bus held high | >= 5 ms | 8 | 8 | 8 | tt temp=27 | +3 | met |
-| `current` | average pixel supply current over a frame, worst photocurrent | <= 200 nA | 168.3 | 166.5 | 170 | ff temp=85 | +30.04 | met |
-| `delay` | comparator delay at 20 mV overdrive | <= 1 us | 0.5586 | 0.5849 | 0.5272 | ss temp=85 | +0.4151 | met |
-| `offset` | comparator input offset, sigma of 30 fixed-seed samples | <= 10 mV | 7.257 |  |  | tt, sigma of 30 samples | +2.743 | met |
-| `code` | worst 12-bit code error of eight photocurrents whose ideal crossings span 2 us to 4 ms | <= 2 LSB | 2 | 2 | 2 | tt | +0 | met |
-| `area` | pixel layout area | <= 900 um2 | 858 |  |  | the bounding box of pwm_pixel | +42.03 | met |
+| `current` | average pixel supply current over a frame, worst photocurrent | <= 200 nA | 135.6 | 134.5 | 137 | ff temp=85 | +62.97 | met |
+| `delay` | comparator delay at 20 mV overdrive | <= 1 us | 0.3856 | 0.4014 | 0.3636 | ss temp=85 | +0.5986 | met |
+| `offset` | comparator input offset, sigma of 30 fixed-seed samples | <= 10 mV | 5.782 |  |  | tt, sigma of 30 samples | +4.218 | met |
+| `code` | worst 12-bit code error of eight photocurrents whose ideal crossings span 2 us to 4 ms | <= 2 LSB | 1 | 1 | 1 | tt | +1 | met |
+| `area` | pixel layout area | <= 900 um2 | 850.6 |  |  | the bounding box of pwm_pixel | +49.36 | met |
 | `array_code` | worst code error of the 8x8 array's corner pixels, fired on both sides of a cycle boundary | <= 2 LSB | 0 | 0 | 0 | tt | +2 | met |
 | `array_dark` | dark pixels of the 8x8 array that report a fire | <= 0 pixels | 0 | 0 | 0 | tt | +0 | met |
 | `pattern` | bits of the extracted 4x4 tile that read back differently from the counter word at their write | <= 0 bits | 0 | 0 | 0 | tt | +0 | met |
@@ -76,31 +76,31 @@ These rows are targets beyond the specification and gate nothing.
 |---|---|---|---|---|---|---|---|---|
 | `retention_hot` | retention of a stored 1 at 85 C | >= 5 ms | 8 | 8 | 6 | ff temp=85 | +1 | met |
 | `retention_low_supply` | retention of a stored 1 at the low end of the supply range | >= 5 ms | 8 | 8 | 8 | tt temp=27 vdd=3.0 | +3 | met |
-| `dark_hot` | time for the dark current alone to bring PD to VREF, so a dark pixel stays dark for a frame | >= 4.13 ms | 3.35 | 3.744 | 2.93 | ff temp=85 | -1.2 | not met |
-| `fill_factor` | drawn photodiode junction area over pixel area | >= 15 % | 16.26 | 16.26 | 16.26 | tt | +1.257 | met |
-| `current_low` | average pixel supply current, stretch target | <= 50 nA | 168.3 | 166.5 | 170 | ff temp=85 | -120 | not met |
+| `dark_hot` | time for the dark current alone to bring PD to VREF, so a dark pixel stays dark for a frame | >= 4.13 ms | 3.224 | 3.616 | 2.806 | ff temp=85 | -1.324 | not met |
+| `fill_factor` | drawn photodiode junction area over pixel area | >= 15 % | 15.74 | 15.74 | 15.74 | tt | +0.7369 | met |
+| `current_low` | average pixel supply current, stretch target | <= 50 nA | 135.6 | 134.5 | 137 | ff temp=85 | -87.03 | not met |
 
 ## Plots
 
 ![Dark-limited integration time](datasheet_dark.png)
 
-Dark-limited integration time, from run build/datasheet_run (/work/ci_run), commit ea0a292.
+Dark-limited integration time, from run /tmp/ci_b6fa577/build/signoff/pwm_pixel (/tmp/ci_b6fa577), commit b6fa577.
 
 ![Code error against crossing time](datasheet_code.png)
 
-Code error against crossing time, from run build/datasheet_run (/work/ci_run), commit ea0a292.
+Code error against crossing time, from run /tmp/ci_b6fa577/build/signoff/pwm_pixel (/tmp/ci_b6fa577), commit b6fa577.
 
 ![Retention droop](datasheet_retention.png)
 
-Retention droop, from run build/datasheet_run (/work/ci_run), commit ea0a292.
+Retention droop, from run /tmp/ci_b6fa577/build/signoff/pwm_pixel (/tmp/ci_b6fa577), commit b6fa577.
 
 ![Delay against overdrive](datasheet_delay.png)
 
-Delay against overdrive, from run build/datasheet_run (/work/ci_run), commit ea0a292.
+Delay against overdrive, from run /tmp/ci_b6fa577/build/signoff/pwm_pixel (/tmp/ci_b6fa577), commit b6fa577.
 
 ![Monte Carlo offset](datasheet_offset.png)
 
-Monte Carlo offset, from run build/datasheet_run (/work/ci_run), commit ea0a292.
+Monte Carlo offset, from run /tmp/ci_b6fa577/build/signoff/pwm_pixel (/tmp/ci_b6fa577), commit b6fa577.
 
 ## Layout
 
@@ -108,8 +108,8 @@ The pictures show the wells, diffusion, poly, local interconnect and metal 1 to 
 
 ![pwm_pixel](datasheet_pwm_pixel.png)
 
-Drawn `pwm_pixel`, the GDS that run build/datasheet_run (/work/ci_run), commit ea0a292 judged.
+Drawn `pwm_pixel`, the GDS that run /tmp/ci_b6fa577/build/signoff/pwm_pixel (/tmp/ci_b6fa577), commit b6fa577 judged.
 
 ![pwm_tile4](datasheet_pwm_tile4.png)
 
-Drawn `pwm_tile4`, the GDS that run build/datasheet_run (/work/ci_run), commit ea0a292 judged.
+Drawn `pwm_tile4`, the GDS that run /tmp/ci_b6fa577/build/signoff/pwm_pixel (/tmp/ci_b6fa577), commit b6fa577 judged.
