@@ -272,3 +272,21 @@ A crossing late in its step exposed a first-stage lag of 2.0 to 2.3 us on the sl
      - The ``current`` row and the stretch row ``current_low`` in ``signoff/pending``.
 
 The reviewer found no fault in the reset recovery of a fired pixel (COMP falls below 0.5 V 1.44 to 1.56 us before RST_B rises at tt, ss and ff and -40, 27 and 85 C), the 20 mV delay (0.294 to 0.397 us), the race between a bus edge and the WWL fall (no wrong word in 21 runs), or COMP after the fire. At the fire itself a pixel kicks VBN by +24 mV, against +60 mV before. The offset and retention benches, the supply and passive crossings and the extracted arrays were not run in the review. The figures above come from the review's own netlist, whose tail (12/2) and sink (4.2/2) differ from the sizing that was built (10.92/2 and 3.89/2).
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DC1
+     - low
+     - Readers took the ideal crossing as Q / I, and read the frame table as two scans of the last cycle.
+     - Documents state the dark current and one scan per cycle.
+     - README and datasheet.

@@ -286,6 +286,36 @@ def code_data(run):
     return data
 
 
+def nodark_data(run):
+    """Each corner's code error against the light alone (error_nodark_lsb), from the code bench's logs."""
+    data = {}
+    for folder in point_folders(run, "code"):
+        log = folder / "command.log"
+        if not log.is_file():
+            continue
+        for line_number, line in enumerate(log.read_text(errors="replace").splitlines(), start=1):
+            match = FIGURE.match(line)
+            if match and match.group(1) == "error_nodark_lsb":
+                data[folder.name] = number(match.group(2), f"{log}:{line_number}")
+    return data
+
+
+def dark_current_note(data, limit):
+    """The sentences under the specification table on the code row's ideal crossing."""
+    definition = ("The code row's ideal crossing counts the pixel's own dark current, t = Q / (I + I_dark), which is "
+                  "Equation 3.9 of the thesis \"CMOS Digital Pixel Sensors with In-Pixel Analog-to-Digital "
+                  "Conversion\" with Q the charge from VDD to VREF, as the code bench sets its lights.")
+    corners = [corner for corner in ("tt", "ss", "ff") if corner in data]
+    if not corners:
+        return definition
+    figures_text = ", ".join(f"{data[corner]:g}" for corner in corners[:-1])
+    figures_text = f"{figures_text} and {data[corners[-1]]:g}" if figures_text else f"{data[corners[-1]]:g}"
+    verdict = "not met" if max(data[corner] for corner in corners) > limit else "still met"
+    return (f"{definition} Against the light alone, t = Q / I, the row is {verdict} at 27 C: the same lights decode "
+            f"up to {figures_text} LSB early at {', '.join(corners[:-1])}"
+            f"{' and ' if len(corners) > 1 else ''}{corners[-1]} (the bench's `error_nodark_lsb`).")
+
+
 def retention_data(run):
     data = {}
     for folder in point_folders(run, "retention"):
@@ -495,7 +525,7 @@ def timing_table():
         ("Read-line precharge off after RMRE", stimulus.RELEASE_GUARD * 1e9, "ns",
          "HOLD_B returns this long after RMRE is fully low"),
         ("R0 scan after a cycle boundary", stimulus.SCAN_DELAY * 1e9, "ns", "row r follows at r x 15 us / H"),
-        ("Final R0 scan, 16 rows", final * 1e6, "us", "frame time"),
+        ("Scan of the last whole cycle, 16 rows", final * 1e6, "us", "frame time, and no other scan follows it"),
         ("Memory readout, 16 rows", schedule.readouts[0] * 1e6, "us", "row r follows r us later"),
         ("End of the frame, 16 rows", schedule.end * 1e6, "us", ""),
     ]
@@ -522,6 +552,7 @@ def write(run, out, limits, gds, commit=None, note=""):
     ports = netlist_ports(run)
     table = spec_table(rows, values, report)
     stretch = spec_table(rows, values, report, stretch=True)
+    nodark = nodark_data(run)
     print(f"datasheet: run {source.label()}, verdict {report['verdict']}", flush=True)
 
     # Plots from the benches' own output
@@ -563,13 +594,19 @@ def write(run, out, limits, gds, commit=None, note=""):
             missing.append(f"Layout of {cell}")
             print(f"{path} is not the GDS of this run: its layout is not in this run", flush=True)
 
-    text = document(source, report, table, stretch, ports, plots, layouts, missing, out.parent)
+    code_row = next((row for row in rows if row.name == "code"), None)
+    if code_row is None or code_row.high is None:
+        raise RhipsError(f"{limits} holds no code row with a largest error")
+    if not nodark:
+        missing.append("Code error against the light alone")
+    text = document(source, report, table, stretch, ports, plots, layouts, missing, out.parent,
+                    dark_current_note(nodark, code_row.high))
     write_atomic(out, text)
     print(f"wrote {out}", flush=True)
     return out
 
 
-def document(source, report, table, stretch, ports, plots, layouts, missing, folder):
+def document(source, report, table, stretch, ports, plots, layouts, missing, folder, code_note=""):
     def link(path):
         return Path(path).relative_to(folder).as_posix()
 
@@ -613,6 +650,7 @@ def document(source, report, table, stretch, ports, plots, layouts, missing, fol
         "",
         *table,
         "",
+        *([code_note, ""] if code_note else []),
         "### Stretch rows",
         "",
         "These rows are targets beyond the specification and gate nothing.",

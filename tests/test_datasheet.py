@@ -130,3 +130,51 @@ def test_a_plot_is_written_from_a_table(tmp_path):
     print(f"wrote {path.name}, {size} bytes, series {sorted(data)}", flush=True)
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert 1000 < size < datasheet.PLOT_LIMIT
+
+
+def code_log(run, corner, nodark):
+    folder = run / "spec" / "code" / corner
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(f"error_lsb = 1\nerror_nodark_lsb = {nodark}\n")
+
+
+def sheet_text(run, tmp_path):
+    out = tmp_path / "doc" / "datasheet.md"
+    datasheet.write(run, out, LIMITS, tmp_path / "no_gds", commit="0000000")
+    return out.read_text()
+
+
+def test_code_row_against_the_light_alone(tmp_path):
+    run = make_run(tmp_path / "run", [("code", "tt", "1")], {"code": "pass"})
+    for corner, nodark in (("tt", 19), ("ss", 17), ("ff", 22)):
+        code_log(run, corner, nodark)
+    text = sheet_text(run, tmp_path)
+    note = next(line for line in text.splitlines() if line.startswith("The code row's ideal crossing"))
+    print(note, flush=True)
+    assert "t = Q / (I + I_dark)" in note and "Equation 3.9" in note
+    assert "not met at 27 C" in note and "19, 17 and 22 LSB early at tt, ss and ff" in note
+
+
+@pytest.mark.parametrize("nodark, verdict", [(2, "still met"), (3, "not met")])
+def test_light_alone_just_inside_and_past_the_limit(tmp_path, nodark, verdict):
+    run = make_run(tmp_path / "run", [("code", "tt", "1")], {"code": "pass"})
+    code_log(run, "tt", nodark)
+    assert f"the row is {verdict} at 27 C" in sheet_text(run, tmp_path)
+
+
+def test_garbled_light_alone_is_refused(tmp_path):
+    run = make_run(tmp_path / "run", [("code", "tt", "1")], {"code": "pass"})
+    code_log(run, "tt", "garbled")
+    with pytest.raises(RhipsError, match="garbled"):
+        sheet_text(run, tmp_path)
+
+
+@pytest.mark.parametrize("content", [None, "error_lsb = 1\n"])
+def test_missing_light_alone_is_listed_as_not_in_the_run(tmp_path, content):
+    run = make_run(tmp_path / "run", [("code", "tt", "1")], {"code": "pass"})
+    if content is not None:
+        (run / "spec" / "code" / "tt").mkdir(parents=True)
+        (run / "spec" / "code" / "tt" / "command.log").write_text(content)
+    text = sheet_text(run, tmp_path)
+    assert "Against the light alone" not in text
+    assert "- Code error against the light alone" in text

@@ -176,14 +176,14 @@ Every edge but the reset's takes 20 ns. For an array of H rows and a frame of N 
 
 | Read | Start of the enable pulse |
 |---|---|
-| R0 scan that records cycle c, row r | 16 (c + 1) us + 100 ns + r x 15 us / H |
-| Final R0 scan, row r | N us + 100 ns + r x 15 us / H |
+| R0 scan that records cycle c, every whole cycle but the last, row r | 16 (c + 1) us + 100 ns + r x 15 us / H |
+| Scan of the last whole cycle, row r | N us + 100 ns + r x 15 us / H |
 | Memory readout, row r | T_read + r us + 300 ns |
 | End of the frame | T_read + H us |
 
-T_read is the first whole microsecond after the last RRRE pulse of the final scan is fully low. A full frame of 16 rows starts its final scan at 4096.1 us and its readout at 4111 us, and ends at 4127 us. A line is judged at the end of its enable pulse and reads 1 when it is below VDD/2.
+T_read is the first whole microsecond after the last RRRE pulse of the scan of the last whole cycle is fully low. A full frame of 16 rows starts that scan at 4096.1 us and its readout at 4111 us, and ends at 4127 us. A line is judged at the end of its enable pulse and reads 1 when it is below VDD/2.
 
-The final scan records the last whole cycle. R0 is written only by the CCLK pulse at the end of a whole cycle, so in a frame whose length is not a multiple of 16 steps a pixel that fires after the last whole cycle reads back as dark, and a frame shorter than 16 steps has no R0 scan.
+A frame has exactly one scan per whole cycle: the scan of the last whole cycle is moved to N us and no other scan follows it. R0 is written only by the CCLK pulse at the end of a whole cycle, so in a frame whose length is not a multiple of 16 steps a pixel that fires after the last whole cycle reads back as dark, and a frame shorter than 16 steps has no R0 scan.
 
 `frame_schedule(rows, steps)` in `rhips/stimulus.py` returns the same times as data, so that a testbench places its measures at the times that the file uses. It holds each scan with the cycle that it records and the RRRE start of every row, the RMRE start of every row, and the end of the frame.
 
@@ -425,8 +425,8 @@ The deck sets `reltol` to 1e-4, `chgtol` to 1e-15 and `gmin` to 1e-18, with a la
 
 | Figure | Meaning |
 |---|---|
-| `error_lsb` | largest distance of a decoded step from its target, judged by the row `code` |
-| `error_nodark_lsb` | the same against the step at which the light alone would cross, Q / I |
+| `error_lsb` | largest distance of a decoded step from its target, judged by the row `code`; the target's ideal crossing counts the pixel's own dark current, t = Q / (I + I_dark) (Equation 3.9 of the thesis) |
+| `error_nodark_lsb` | the same against the step at which the light alone would cross, t = Q / I, which the row does not judge |
 | `kick_mv` | PD minus VDD of a dark pixel 1.2 us after RST_B starts to rise |
 | `lag_us` | the longest time from PD crossing VREF to the WWL fall, over the targets; printed only when WWL fell in every run |
 | a line per target | the crossing of VREF and the WWL fall in frame time, the time between them, the R0 cycle and nibble read, the decoded step and its error |
@@ -438,6 +438,8 @@ The errors below come from the sign-off's code runs in `.ci/run` on a clean clon
 | tt 27 C | +0 | +0 | +0 | +1 | +1 | +1 | +1 | +0 | +1 | 1 | -0.399 | 265 |
 | ss 27 C | +0 | +0 | +1 | +1 | +1 | +1 | +1 | +0 | +1 | 1 | -0.442 | 260 |
 | ff 27 C | +0 | +0 | +0 | +1 | +1 | +1 | +1 | +0 | +1 | 1 | -0.354 | 262 |
+
+Against the light alone (t = Q / I) the row is not met at 27 C: `error_nodark_lsb` is 19, 17 and 22 LSB at tt, ss and ff in the same run, because the dark current of about 0.28 pA, which that reading leaves out, brings PD to VREF about 0.5 % early at the 4 ms target, and the error grows with the square of the crossing time.
 
 The step-3999 target's PD still crosses VREF 0.5 to 0.7 us before its ideal crossing (3998.937 us at tt), because the reset kick leaves PD about 0.4 mV below VDD, which is 0.5 mV/us of a 4 ms ramp. The bench's charge no longer adds to it (see "Dark crossing").
 

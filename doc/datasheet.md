@@ -45,7 +45,7 @@ The periphery must drive the pixel with these times, which the frame stimulus us
 | PRDY precharge before RRRE | 300 | ns | PCH_B low |
 | Read-line precharge off after RMRE | 30 | ns | HOLD_B returns this long after RMRE is fully low |
 | R0 scan after a cycle boundary | 100 | ns | row r follows at r x 15 us / H |
-| Final R0 scan, 16 rows | 4096.1 | us | frame time |
+| Scan of the last whole cycle, 16 rows | 4096.1 | us | frame time, and no other scan follows it |
 | Memory readout, 16 rows | 4111.3 | us | row r follows r us later |
 | End of the frame, 16 rows | 4127 | us |  |
 
@@ -67,6 +67,8 @@ Each corner's column gives the worst figure of the row over that corner's temper
 | `array_code` | worst code error of the 8x8 array's corner pixels, fired on both sides of a cycle boundary | <= 2 LSB | 0 | 0 | 0 | tt | +2 | met |
 | `array_dark` | dark pixels of the 8x8 array that report a fire | <= 0 pixels | 0 | 0 | 0 | tt | +0 | met |
 | `pattern` | bits of the extracted 4x4 tile that read back differently from the counter word at their write | <= 0 bits | 0 | 0 | 0 | tt | +0 | met |
+
+The code row's ideal crossing counts the pixel's own dark current, t = Q / (I + I_dark), which is Equation 3.9 of the thesis "CMOS Digital Pixel Sensors with In-Pixel Analog-to-Digital Conversion" with Q the charge from VDD to VREF, as the code bench sets its lights. Against the light alone, t = Q / I, the row is not met at 27 C: the same lights decode up to 19, 17 and 22 LSB early at tt, ss and ff (the bench's `error_nodark_lsb`).
 
 ### Stretch rows
 
