@@ -34,9 +34,8 @@ CURRENT_SHARE = 0.9
 OFFSET_SHARE = 0.8
 # The word is the count at the WWL fall, so a crossing a fraction f into its step decodes
 # floor(f + d) steps off, d being the fire's distance from the ideal crossing in steps. The
-# row then holds for a crossing anywhere in its step while -2 <= d < 2. The model's lag on the
-# faster ramps of the middle targets ran up to 0.4 us short of the code bench's, so the
-# sizer holds one step.
+# row then holds for a crossing anywhere in its step while -2 <= d < 2. The model put the
+# step-1350 target's fire 0.4 us earlier than the code bench did, so the sizer holds one step.
 CODE_TARGET = 1.0
 # A 16 x 16 array holds 1280 gain cells, and a write device 4.32 sigma leaky in one direction
 # leaves 99 % of such arrays with every cell inside the derating (array_yield)

@@ -114,7 +114,7 @@ The memory cell and the front end are sized apart, because no row of one reads t
 | `delay` | tt, ss, ff at -40, 27 and 85 C | 0.8 us at 20 mV with the stage-1 and COMP wiring scaled from the first-pass extraction by route length | leaves room for the extracted wiring |
 | `current` | as delay | 180 nA frame average | the model's 10 % |
 | `offset` | tt, ss, ff at 27 C | 8 mV | the spread of a 30-sample sigma, about 13 % |
-| `code` | tt, ss, ff at 27 C | fire time of every one of the eight targets within 1.0 LSB of its ideal crossing | the word is the count at the WWL fall, so a crossing a fraction f into its step decodes floor(f + d) steps off for a fire d steps after it, and the row holds anywhere in the step only while -2 <= d < 2; on the sizing before the three-finger tail the model's lag ran 0.4 us short of the code bench's at step 1350, so one step is kept |
+| `code` | tt, ss, ff at 27 C | fire time of every one of the eight targets within 1.0 LSB of its ideal crossing | the word is the count at the WWL fall, so a crossing a fraction f into its step decodes floor(f + d) steps off for a fire d steps after it, and the row holds anywhere in the step only while -2 <= d < 2; on the sizing before the three-finger tail the model put the step-1350 target's fire 0.4 us earlier than the code bench did, so one step is kept |
 | `area` | layout | 900 um2 | |
 | `fill_factor` | layout | 15 % | the only stretch row that is held, as the photodiode's lower bound, because area alone would shrink the photodiode to nothing |
 
