@@ -45,7 +45,7 @@ unit: cells stimulus
 signoff: cells stimulus tables-rebuilt sizing-rebuilt
 	signoff run $(CONFIG)
 
-test: unit size-verify signoff
+test: signoff unit size-verify
 
 lines: cells
 	signoff extract $(CONFIG) pwm_tile4 pwm_array8 pwm_array16

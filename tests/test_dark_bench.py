@@ -333,15 +333,21 @@ def node_charge(netlist, folder, step, pre_fire=True):
     return dark.charge(points if pre_fire else [point[:3] for point in dark.read_grid(log.read_text(), log)])
 
 
+@pytest.fixture(scope="module")
+def fine_charge(extracted_netlist, tmp_path_factory):
+    """The pre-fire charge on a 0.8 mV grid, run once for both cases."""
+    return node_charge(extracted_netlist, tmp_path_factory.mktemp("fine_grid"), 0.0008)
+
+
 @pytest.mark.parametrize("step, pre_fire, close", [(0.002, True, True), (0.05, False, False)])
-def test_grid_resolves_the_charge_at_vref(extracted_netlist, tmp_path, step, pre_fire, close):
+def test_grid_resolves_the_charge_at_vref(extracted_netlist, tmp_path, fine_charge, step, pre_fire, close):
     """The charge on a grid against the pre-fire charge on a 0.8 mV grid, at tt and 27 C.
 
     A 50 mV grid that counts the trip's Miller peak overstates the charge, and 0.003 % of
     it is 0.12 us of a 4 ms crossing.
     """
     found = node_charge(extracted_netlist, tmp_path, step, pre_fire)
-    reference = node_charge(extracted_netlist, tmp_path, 0.0008)
+    reference = fine_charge
     error = found / reference - 1
     print(f"\ncharge {found * 1e15:.4f} fC on a {step * 1e3:g} mV grid{'' if pre_fire else ' with the peak'}, "
           f"{reference * 1e15:.4f} fC on 0.8 mV: {100 * error:+.4f} %", flush=True)

@@ -11,9 +11,9 @@ On a fresh machine of the project's kind (`chip`), from the repository root:
 | Purpose | Command |
 |---|---|
 | Run the main job: draw the cells and run the whole sign-off | `python3 -m pip install -e . && make all` |
-| Pass the tests: unit tests and the whole sign-off | `python3 -m pip install -e ".[test]" && make -j2 test` |
+| Pass the tests: unit tests and the whole sign-off | `python3 -m pip install -e ".[test]" && make -j3 test` |
 
-`.ci/run` does the second, installs what is missing, and prints `signoff/pending` at the end. With `-j2` the unit tests, the prediction check and the rebuilt tables and sizing run two at a time, and the sign-off starts as soon as the tables and the sizing are rebuilt, which keeps both cores busy.
+`.ci/run` does the second, installs what is missing, and prints `signoff/pending` at the end. With `-j3` the rebuilt tables and sizing start first, the unit tests and the prediction check run beside them, and the sign-off starts as soon as the tables and the sizing are rebuilt. Three jobs on two cores keep both cores busy where the sign-off leaves one idle, such as the last bench of its spec check or its faults check.
 
 The commands need Python 3.11 or later with a pip that may install packages. Debian's own `/usr/bin/python3` refuses `pip install` as an externally managed environment. With that Python, create and activate a virtual environment first, and run these and every later command in the same shell:
 
@@ -646,7 +646,7 @@ The table lists the rows of the locked specification only. The project's own row
 
 ## Run times
 
-These were measured on 2026-12-24 in `.ci/run` on a clean clone of commit b6fa577 with an empty HOME, held to two cores by `taskset -c 0,1`, on an 8-core machine of the project's kind whose other cores ran the 16 x 16 array bench and the array's droop run at the same time. `make test` runs with two jobs, so the unit tests, the sizer's check and the sign-off's preparation overlap.
+These were measured on 2026-12-24 in `.ci/run` on a clean clone of commit b6fa577 with an empty HOME, held to two cores by `taskset -c 0,1`, on an 8-core machine of the project's kind whose other cores ran the 16 x 16 array bench and the array's droop run at the same time. `make test` ran with two jobs, so the unit tests, the sizer's check and the sign-off's preparation overlapped.
 
 | Step | Time |
 |---|---|
@@ -679,4 +679,4 @@ The spec check's benches took, as each printed its own run time (ngspice's elaps
 
 The command benches `fill`, `coupling` and `coupling_tile` ran once per corner and print no run time, because they read the drawn layout or the extraction and simulate nothing.
 
-The array bench is the longest at every corner (499 to 544 s on one core), and with the code, `code_late` and pattern benches it fills most of the spec check. The array and pattern runs took 20 to 35 % longer than in the run of commit 632e71d (array 358 to 408 s), while the code runs took the same time, and with the added `code_late` bench the spec check took 2391 s, so `.ci/run` ended 5 minutes inside its 60. The faults check does not repeat the code bench: its tail fault is caught by `tests/test_code_bench.py::test_short_targets_meet_the_row`, which runs two short targets at tt.
+The array bench is the longest at every corner (499 to 544 s on one core), and with the code, `code_late` and pattern benches it fills most of the spec check. The array and pattern runs took 20 to 35 % longer than in the run of commit 632e71d (array 358 to 408 s), while the code runs took the same time, and with the added `code_late` bench the spec check took 2391 s, so `.ci/run` ended 5 minutes inside its 60. The same `.ci/run` on a clean clone of commit 35b9094, alone on the machine, took 3728 s, over the 60 minutes: every step ran 10 to 20 % slower than in the run above (the spec check 2739 s, the sizing 473 s), and the sign-off started only once the unit tests had finished. The spec check's benches held 4847 s of one core against 5478 s of two cores' time, so a core stood idle for about a tenth of it. `make test` therefore runs with three jobs, with the sign-off's preparation first, so that the unit tests and the prediction check fill the cores that the sign-off leaves idle. The faults check does not repeat the code bench: its tail fault is caught by `tests/test_code_bench.py::test_short_targets_meet_the_row`, which runs two short targets at tt.
