@@ -57,14 +57,30 @@ class Target:
         return max(abs(math.floor(self.deviation)), abs(math.ceil(self.deviation)))
 
 
+@dataclass(frozen=True)
+class Swing:
+    """PD's capacitance and dark current on a grid from stop up to start."""
+    voltages: np.ndarray
+    capacitances: np.ndarray
+    dark_currents: np.ndarray
+
+    @classmethod
+    def of(cls, node, start, stop):
+        voltages = np.linspace(stop, start, 400)
+        return cls(voltages, np.array([node.capacitance(v) for v in voltages]),
+                   np.array([node.dark_current(v) for v in voltages]))
+
+    def time(self, photocurrent):
+        """Time for PD to fall over the swing under the photocurrent and its dark current."""
+        rates = photocurrent + self.dark_currents
+        if (rates <= 0).any():
+            return math.inf
+        return float(np.trapezoid(self.capacitances / rates, self.voltages))
+
+
 def crossing_time(node, photocurrent, start, stop):
     """Time for PD to fall from start to stop under the photocurrent and its dark current."""
-    voltages = np.linspace(stop, start, 400)
-    rates = np.array([photocurrent + node.dark_current(v) for v in voltages])
-    if (rates <= 0).any():
-        return math.inf
-    integrand = np.array([node.capacitance(v) for v in voltages]) / rates
-    return float(np.trapezoid(integrand, voltages))
+    return Swing.of(node, start, stop).time(photocurrent)
 
 
 def predict(tables, point, sizing, steps=None, coupling=0.0, model=None, kick=None):
@@ -87,6 +103,8 @@ def predict(tables, point, sizing, steps=None, coupling=0.0, model=None, kick=No
     charge = node.charge(point.vdd, VREF)
     dark_middle = node.dark_current((point.vdd + VREF) / 2)
 
+    # The swing is the same for every target, so its tables are read once
+    swing = Swing.of(node, point.vdd + kick, VREF + offset)
     targets = []
     for step in steps or target_steps():
         time = target_time(step)
@@ -94,7 +112,7 @@ def predict(tables, point, sizing, steps=None, coupling=0.0, model=None, kick=No
         if photocurrent <= 0:
             raise RhipsError(f"{point}: the dark current alone ({dark_middle * 1e12:.1f} pA) brings PD to "
                              f"VREF before step {step}, so no photocurrent can place a crossing there")
-        crossing = crossing_time(node, photocurrent, point.vdd + kick, VREF + offset)
+        crossing = swing.time(photocurrent)
         rate = (photocurrent + node.dark_current(VREF)) / node.capacitance(VREF)
         lag = model.ramp_lag(rate)
         targets.append(Target(step=step, photocurrent=photocurrent, crossing=crossing, lag=lag, kick=kick,
