@@ -290,3 +290,8 @@ Review of the documents
      - Readers took the ideal crossing as Q / I, and read the frame table as two scans of the last cycle.
      - Documents state the dark current and one scan per cycle.
      - README and datasheet.
+   * - DC2
+     - low
+     - The datasheet gave the code row's 1 LSB without its conditions, a VBN reference of the pixel's own and crossings in mid-step.
+     - Notes under the specification table state both, with the array cases.
+     - Datasheet.

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from rhips import stimulus
+from rhips.bench import BIAS_CURRENT, BIAS_LENGTH, BIAS_WIDTH
 from rhips.errors import RhipsError
 from rhips.files import write_atomic
 from rhips.gray import CYCLE_STEPS, FRAME_STEPS
@@ -21,6 +22,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 CODE_LINE = re.compile(r"^step (\d+): crossing ([-+0-9.eE]+) us, .* error ([-+]\d+)")
 STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed):")
 CD_LINE = re.compile(r"^cd (\S+?)/build/signoff/")
+INTO_STEP_OPTION = re.compile(r"--into-step[ =]([^\s'\"]+)")
+STEPS_OPTION = re.compile(r"--steps[ =]([^\s'\"]+)")
 PLOT_LIMIT = 60_000
 
 # Port descriptions, keyed by the names of the pixel's subcircuit
@@ -30,7 +33,8 @@ PORTS = {
     "RST_B": ("input", "row", "reset of PD, active low"),
     "RST": ("input", "row", "complement of RST_B"),
     "VREF": ("input", "row", "comparator threshold for PD"),
-    "VBN": ("input", "row", "bias of the comparator tail and stage-2 sink"),
+    "VBN": ("input", "row", "bias of the comparator tail and stage-2 sink, from a reference of the pixel's own "
+                            "for the code row's figures (see the notes under the specification table)"),
     "D0": ("input", "column", "counter bus, bit 0 of the Gray count"),
     "D1": ("input", "column", "counter bus, bit 1"),
     "D2": ("input", "column", "counter bus, bit 2"),
@@ -300,20 +304,94 @@ def nodark_data(run):
     return data
 
 
+def spoken_list(items):
+    items = [str(item) for item in items]
+    return f"{', '.join(items[:-1])} and {items[-1]}" if len(items) > 1 else "".join(items)
+
+
 def dark_current_note(data, limit):
     """The sentences under the specification table on the code row's ideal crossing."""
     definition = ("The code row's ideal crossing counts the pixel's own dark current, t = Q / (I + I_dark), which is "
                   "Equation 3.9 of the thesis \"CMOS Digital Pixel Sensors with In-Pixel Analog-to-Digital "
                   "Conversion\" with Q the charge from VDD to VREF, as the code bench sets its lights.")
-    corners = [corner for corner in ("tt", "ss", "ff") if corner in data]
+    corners = [corner for corner in CORNERS if corner in data]
     if not corners:
         return definition
-    figures_text = ", ".join(f"{data[corner]:g}" for corner in corners[:-1])
-    figures_text = f"{figures_text} and {data[corners[-1]]:g}" if figures_text else f"{data[corners[-1]]:g}"
     verdict = "not met" if max(data[corner] for corner in corners) > limit else "still met"
     return (f"{definition} Against the light alone, t = Q / I, the row is {verdict} at 27 C: the same lights decode "
-            f"up to {figures_text} LSB early at {', '.join(corners[:-1])}"
-            f"{' and ' if len(corners) > 1 else ''}{corners[-1]} (the bench's `error_nodark_lsb`).")
+            f"up to {spoken_list(f'{data[corner]:g}' for corner in corners)} LSB early at {spoken_list(corners)} "
+            f"(the bench's `error_nodark_lsb`).")
+
+
+def late_data(run, values):
+    """The code_late bench's targets, where in its step each ideal crossing lies, and each corner's worst error."""
+    points = values.get("code_late", [])
+    if not points:
+        return None
+    commands = sorted((Path(run) / "spec" / "code_late").glob("*/*.cmd"))
+    if not commands:
+        raise RhipsError(f"{run}: values.csv holds code_late figures but the run holds no code_late command")
+    settings = set()
+    for command in commands:
+        text = command.read_text(errors="replace")
+        into = INTO_STEP_OPTION.search(text)
+        steps = STEPS_OPTION.search(text)
+        if not into or not steps:
+            raise RhipsError(f"{command}: the code_late command names no --into-step or no --steps")
+        try:
+            targets = tuple(int(step) for step in steps.group(1).split(","))
+        except ValueError:
+            raise RhipsError(f"{command}: '{steps.group(1)}' is not a list of steps") from None
+        settings.add((number(into.group(1), str(command)), targets))
+    if len(settings) > 1:
+        raise RhipsError(f"{run}: the code_late commands set different targets")
+    into, targets = settings.pop()
+    corners = {}
+    for where, value, _ in points:
+        corner = corner_of(where)
+        if corner is None:
+            raise RhipsError(f"{run}: code_late figure at '{where}' names no corner")
+        corners[corner] = max(value, corners.get(corner, value))
+    return into, targets, corners
+
+
+def late_note(late, limit):
+    """The sentence on the code row's crossings in the middle of their steps against the code_late bench."""
+    into, targets, corners = late
+    order = [corner for corner in CORNERS if corner in corners]
+    worst_error = max(corners.values())
+    if worst_error > limit:
+        verdict = "is not met"
+    elif worst_error == limit:
+        verdict = "has no margin"
+    else:
+        verdict = f"keeps a margin of {limit - worst_error:g} LSB"
+    names = spoken_list(f"step-{step}" for step in targets)
+    return (f"The code row's figures are for the eight targets with their ideal crossings in the middle of their "
+            f"steps. With the ideal crossings of the {names} targets {into * stimulus.STEP * 1e6:g} us into their "
+            f"steps (the project row `code_late`), the worst error is "
+            f"{spoken_list(f'{corners[corner]:g}' for corner in order)} LSB at {spoken_list(order)}, so for a "
+            f"crossing anywhere in its step the row {verdict}.")
+
+
+# Figures of the design review's group decks (review of the faster comparator, LC1 and LC2), whose
+# netlist and decks are committed under doc/probes/review_lag
+ARRAY_VBN_NOTE = (
+    "On one 50 nA reference shared by a 16 x 16 array, which is how the array benches bias VBN, the row is not met "
+    "in two cases until the VBN driver that an array needs is specified. After the reset of a bright scene, a dim "
+    "pixel with its ideal crossing at 1350.5 us decoded +16 LSB at tt, +15 at ss and +17 at ff, and one at "
+    "3999.5 us decoded +44 at tt. On a dark array, a step-3999 target fired 2.01 to 2.19 us after its ideal "
+    "crossing at tt and ss, past the 2 us that a crossing anywhere in its step allows. These figures come from the "
+    "group decks of the design review's \"Review of the faster comparator\" (LC1 and LC2, decks committed under "
+    "`doc/probes/review_lag` in commit e22f154), whose netlist had a 12/2 tail and a 4.2/2 sink against the drawn "
+    "10.92/2 and 3.89/2. Both cases are listed in `signoff/pending`.")
+
+
+def vbn_note():
+    """The sentences on the VBN that the code row's figures assume."""
+    return (f"The code row's figures are for a pixel whose VBN comes from a {BIAS_CURRENT * 1e9:g} nA reference of "
+            f"its own into a diode-connected {BIAS_WIDTH:g}/{BIAS_LENGTH:g} thick-oxide NMOS, as the code bench "
+            f"biases it. {ARRAY_VBN_NOTE}")
 
 
 def retention_data(run):
@@ -599,14 +677,20 @@ def write(run, out, limits, gds, commit=None, note=""):
         raise RhipsError(f"{limits} holds no code row with a largest error")
     if not nodark:
         missing.append("Code error against the light alone")
-    text = document(source, report, table, stretch, ports, plots, layouts, missing, out.parent,
-                    dark_current_note(nodark, code_row.high))
+    notes = [dark_current_note(nodark, code_row.high)]
+    late = late_data(run, values)
+    if late:
+        notes.append(late_note(late, code_row.high))
+    else:
+        missing.append("Code error with the ideal crossings late in their steps")
+    notes.append(vbn_note())
+    text = document(source, report, table, stretch, ports, plots, layouts, missing, out.parent, notes)
     write_atomic(out, text)
     print(f"wrote {out}", flush=True)
     return out
 
 
-def document(source, report, table, stretch, ports, plots, layouts, missing, folder, code_note=""):
+def document(source, report, table, stretch, ports, plots, layouts, missing, folder, code_notes=()):
     def link(path):
         return Path(path).relative_to(folder).as_posix()
 
@@ -650,7 +734,7 @@ def document(source, report, table, stretch, ports, plots, layouts, missing, fol
         "",
         *table,
         "",
-        *([code_note, ""] if code_note else []),
+        *[line for note in code_notes for line in (note, "")],
         "### Stretch rows",
         "",
         "These rows are targets beyond the specification and gate nothing.",

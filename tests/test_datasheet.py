@@ -178,3 +178,93 @@ def test_missing_light_alone_is_listed_as_not_in_the_run(tmp_path, content):
     text = sheet_text(run, tmp_path)
     assert "Against the light alone" not in text
     assert "- Code error against the light alone" in text
+
+
+def late_run(tmp_path, figures, command="python3 -m rhips.measure.code --steps 1350,3999 --into-step 0.9"):
+    """A run whose code_late bench ran at each corner that figures names, with the given command."""
+    values = [("code", "tt", "1")] + [("code_late", where, str(value)) for where, value in figures]
+    run = make_run(tmp_path / "run", values, {"code": "pass", "code_late": "pass"})
+    for corner in sorted({where.split()[0] for where, _ in figures}):
+        folder = run / "spec" / "code_late" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log.cmd").write_text(f"cd {tmp_path} && bash -e -o pipefail -c '{command}'\n")
+    return run
+
+
+def note_line(text, opening):
+    return next(line for line in text.splitlines() if line.startswith(opening))
+
+
+def test_code_row_with_crossings_late_in_their_steps(tmp_path):
+    run = late_run(tmp_path, [("tt", 2), ("ss", 2), ("ff", 1)])
+    note = note_line(sheet_text(run, tmp_path), "The code row's figures are for the eight targets")
+    print(note, flush=True)
+    assert "step-1350 and step-3999 targets 0.9 us into their steps" in note
+    assert "2, 2 and 1 LSB at tt, ss and ff" in note and note.endswith("the row has no margin.")
+
+
+@pytest.mark.parametrize("late, verdict", [(1, "keeps a margin of 1 LSB"), (2, "has no margin"),
+                                           (3, "is not met")])
+def test_late_crossings_inside_at_and_past_the_limit(tmp_path, late, verdict):
+    run = late_run(tmp_path, [("tt", late)])
+    note = note_line(sheet_text(run, tmp_path), "The code row's figures are for the eight targets")
+    print(f"code_late {late}: {note[-40:]}", flush=True)
+    assert note.endswith(f"the row {verdict}.")
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_the_worst_late_figure_of_a_corner_is_picked_in_either_order(tmp_path, order):
+    run = late_run(tmp_path, [("tt temp=27", order[0]), ("tt temp=85", order[1]), ("ss temp=27", 0)])
+    note = note_line(sheet_text(run, tmp_path), "The code row's figures are for the eight targets")
+    print(f"order {order}: {note[note.index('the worst error'):]}", flush=True)
+    assert "the worst error is 2 and 0 LSB at tt and ss" in note
+
+
+@pytest.mark.parametrize("command, message", [
+    ("python3 -m rhips.measure.code --steps 1350,3999", "no --into-step"),
+    ("python3 -m rhips.measure.code --steps 1350,3999 --into-step late", "not a number"),
+    ("python3 -m rhips.measure.code --steps 1350,x --into-step 0.9", "not a list of steps"),
+])
+def test_a_garbled_late_command_is_refused(tmp_path, command, message):
+    run = late_run(tmp_path, [("tt", 2)], command)
+    with pytest.raises(RhipsError, match=message):
+        sheet_text(run, tmp_path)
+
+
+def test_late_figures_without_their_command_are_refused(tmp_path):
+    run = late_run(tmp_path, [("tt", 2)])
+    shutil.rmtree(run / "spec" / "code_late")
+    with pytest.raises(RhipsError, match="no code_late command"):
+        sheet_text(run, tmp_path)
+
+
+def test_missing_late_figures_are_listed_as_not_in_the_run(tmp_path):
+    run = make_run(tmp_path / "run", [("code", "tt", "1")], {"code": "pass"})
+    text = sheet_text(run, tmp_path)
+    assert "targets with their ideal crossings in the middle" not in text
+    assert "- Code error with the ideal crossings late in their steps" in text
+
+
+def test_the_vbn_note_names_the_code_bench_reference(tmp_path):
+    run = make_run(tmp_path / "run", [("code", "tt", "1")], {"code": "pass"})
+    text = sheet_text(run, tmp_path)
+    note = note_line(text, "The code row's figures are for a pixel whose VBN")
+    port = next(line for line in text.splitlines() if line.startswith("| VBN |"))
+    print(port, flush=True)
+    assert "50 nA reference of its own into a diode-connected 4.2/2" in note
+    assert "+16 LSB at tt, +15 at ss and +17 at ff" in note and "2.01 to 2.19 us" in note
+    assert "notes under the specification table" in port
+
+    # The code bench's deck must bias VBN as the note says
+    deck = (REPO / "benches" / "code.sp").read_text()
+    print("code bench: " + " / ".join(line for line in deck.splitlines() if "ibias" in line or "xbias" in line))
+    assert ".param vdd=3.3 vref=1.3 ibias=50n" in deck
+    assert "xbias VBN VBN 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4.2 l=2" in deck
+
+
+def test_a_late_figure_without_a_corner_is_refused(tmp_path):
+    run = late_run(tmp_path, [("tt", 2)])
+    with (run / "spec" / "values.csv").open("a", newline="") as handle:
+        csv.writer(handle).writerow(["code_late", "nowhere", "1", "LSB", "layout"])
+    with pytest.raises(RhipsError, match="names no corner"):
+        sheet_text(run, tmp_path)

@@ -636,13 +636,13 @@ Over the thesis's range of 100 ns to 1 ms, Equation 4.2 gives a step of 976.5, 4
 
 ## Datasheet
 
-`make datasheet` (`rhips datasheet RUN`) writes `doc/datasheet.md` and its plots (`doc/datasheet_*.png`, with matplotlib) from a finished sign-off run folder, `build/signoff/pwm_pixel` by default. It gives the pixel's function, its ports in the order of the run's netlist, the frame timing from `rhips/stimulus.py`, and every row of the specification with its limit, the worst figure at tt, ss and ff, the worst point and the margin. A row is printed as met only when the run's `report.json` passes it, a row without figures is printed as not measured, and a report that passes a figure outside its limit is refused (`tests/test_datasheet.py`). The plots of the dark crossing, code error, retention droop, delay and offset histogram are drawn from the benches' own logs in the run folder, and the pixel and tile are drawn with KLayout only when their GDS matches the one that the report recorded. Anything missing is listed as not in this run. The commit comes from `--commit` (make: `COMMIT=`) or from the git tree that the benches ran in, and a run that names no commit is refused.
+`make datasheet` (`rhips datasheet RUN`) writes `doc/datasheet.md` and its plots (`doc/datasheet_*.png`, with matplotlib) from a finished sign-off run folder, `build/signoff/pwm_pixel` by default. It gives the pixel's function, its ports in the order of the run's netlist, the frame timing from `rhips/stimulus.py`, and every row of the specification with its limit, the worst figure at tt, ss and ff, the worst point and the margin. A row is printed as met only when the run's `report.json` passes it, a row without figures is printed as not measured, and a report that passes a figure outside its limit is refused (`tests/test_datasheet.py`). The plots of the dark crossing, code error, retention droop, delay and offset histogram are drawn from the benches' own logs in the run folder, and the pixel and tile are drawn with KLayout only when their GDS matches the one that the report recorded. Under the table it writes three notes on the code row. The first sets its ideal crossing against the light alone, from the code bench's `error_nodark_lsb`. The second sets its crossings in the middle of their steps against the project row `code_late`, with the targets and their place in the step read from that bench's command in the run. The third names the VBN reference of the code bench and the two array cases of "Open cases of the comparator", whose figures come from the design review's group decks and are written into the generator. Anything missing is listed as not in this run. The commit comes from `--commit` (make: `COMMIT=`) or from the git tree that the benches ran in, and a run that names no commit is refused.
 
-The committed datasheet comes from the `.ci/run` of commit b6fa577 (SIGNOFF PASS), made from that run's folder and GDS in its clean clone:
+The committed datasheet comes from the `.ci/run` of commit 411f34a (SIGNOFF PASS), whose pixel is that of commit b6fa577 and whose specification table matches that run's figure for figure. It was made from that run's folder and GDS in its clean clone:
 
-    make datasheet DATASHEET_RUN=/tmp/ci_b6fa577/build/signoff/pwm_pixel GDS=/tmp/ci_b6fa577/build/gds COMMIT=b6fa577 NOTE="the CI run (.ci/run on a clean clone, SIGNOFF PASS)"
+    make datasheet DATASHEET_RUN=/tmp/ci_411f34a/build/signoff/pwm_pixel GDS=/tmp/ci_411f34a/build/gds COMMIT=411f34a NOTE="the CI run (.ci/run on a clean clone, SIGNOFF PASS)"
 
-The table lists the rows of the locked specification only. The project's own rows in `signoff/pwm_pixel.toml` (`bus_charge`, `offset_corners` and the others) are in the sign-off's `spec/table.md`, not in the datasheet.
+The table lists the rows of the locked specification only. The project's own rows in `signoff/pwm_pixel.toml` (`bus_charge`, `offset_corners` and the others) are in the sign-off's `spec/table.md`, and of them the datasheet quotes only `code_late`, in its note on where a crossing lies in its step.
 
 ## Run times
 

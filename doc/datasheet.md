@@ -2,7 +2,7 @@
 
 The pixel converts light into a 12-bit time code. RST_B resets the photodiode node PD to VDD, and the photocurrent then discharges it. When PD falls through VREF, a two-stage comparator sets the fire latch, and the falling write word line WWL stores the low nibble of the Gray counter on D0 to D3 in four gain cells (SN0 to SN3). The CCLK pulse at the end of the cycle then sets R0, the fifth gain cell. The periphery reads R0 through PRDY at each cycle's scan, which gives the high eight bits, and reads the nibble through RBL0 to RBL3 after the frame. A pixel that never fires reads back as step 4095. Every device is a SKY130 thick-oxide (g5v0d10v5) transistor at 3.3 V.
 
-Every figure, table and picture below comes from the sign-off run `/tmp/ci_b6fa577/build/signoff/pwm_pixel`, whose benches ran in `/tmp/ci_b6fa577` at commit b6fa577, the CI run (.ci/run on a clean clone, SIGNOFF PASS). Its verdict is SIGNOFF PASS.
+Every figure, table and picture below comes from the sign-off run `/tmp/ci_411f34a/build/signoff/pwm_pixel`, whose benches ran in `/tmp/ci_411f34a` at commit 411f34a, the CI run (.ci/run on a clean clone, SIGNOFF PASS). Its verdict is SIGNOFF PASS.
 
 ## Ports
 
@@ -15,7 +15,7 @@ Ports are listed in the order of the pixel's subcircuit.
 | RST_B | input | row | reset of PD, active low |
 | RST | input | row | complement of RST_B |
 | VREF | input | row | comparator threshold for PD |
-| VBN | input | row | bias of the comparator tail and stage-2 sink |
+| VBN | input | row | bias of the comparator tail and stage-2 sink, from a reference of the pixel's own for the code row's figures (see the notes under the specification table) |
 | D0 | input | column | counter bus, bit 0 of the Gray count |
 | D1 | input | column | counter bus, bit 1 |
 | D2 | input | column | counter bus, bit 2 |
@@ -70,6 +70,10 @@ Each corner's column gives the worst figure of the row over that corner's temper
 
 The code row's ideal crossing counts the pixel's own dark current, t = Q / (I + I_dark), which is Equation 3.9 of the thesis "CMOS Digital Pixel Sensors with In-Pixel Analog-to-Digital Conversion" with Q the charge from VDD to VREF, as the code bench sets its lights. Against the light alone, t = Q / I, the row is not met at 27 C: the same lights decode up to 19, 17 and 22 LSB early at tt, ss and ff (the bench's `error_nodark_lsb`).
 
+The code row's figures are for the eight targets with their ideal crossings in the middle of their steps. With the ideal crossings of the step-1350 and step-3999 targets 0.9 us into their steps (the project row `code_late`), the worst error is 2, 2 and 1 LSB at tt, ss and ff, so for a crossing anywhere in its step the row has no margin.
+
+The code row's figures are for a pixel whose VBN comes from a 50 nA reference of its own into a diode-connected 4.2/2 thick-oxide NMOS, as the code bench biases it. On one 50 nA reference shared by a 16 x 16 array, which is how the array benches bias VBN, the row is not met in two cases until the VBN driver that an array needs is specified. After the reset of a bright scene, a dim pixel with its ideal crossing at 1350.5 us decoded +16 LSB at tt, +15 at ss and +17 at ff, and one at 3999.5 us decoded +44 at tt. On a dark array, a step-3999 target fired 2.01 to 2.19 us after its ideal crossing at tt and ss, past the 2 us that a crossing anywhere in its step allows. These figures come from the group decks of the design review's "Review of the faster comparator" (LC1 and LC2, decks committed under `doc/probes/review_lag` in commit e22f154), whose netlist had a 12/2 tail and a 4.2/2 sink against the drawn 10.92/2 and 3.89/2. Both cases are listed in `signoff/pending`.
+
 ### Stretch rows
 
 These rows are targets beyond the specification and gate nothing.
@@ -86,23 +90,23 @@ These rows are targets beyond the specification and gate nothing.
 
 ![Dark-limited integration time](datasheet_dark.png)
 
-Dark-limited integration time, from run /tmp/ci_b6fa577/build/signoff/pwm_pixel (/tmp/ci_b6fa577), commit b6fa577.
+Dark-limited integration time, from run /tmp/ci_411f34a/build/signoff/pwm_pixel (/tmp/ci_411f34a), commit 411f34a.
 
 ![Code error against crossing time](datasheet_code.png)
 
-Code error against crossing time, from run /tmp/ci_b6fa577/build/signoff/pwm_pixel (/tmp/ci_b6fa577), commit b6fa577.
+Code error against crossing time, from run /tmp/ci_411f34a/build/signoff/pwm_pixel (/tmp/ci_411f34a), commit 411f34a.
 
 ![Retention droop](datasheet_retention.png)
 
-Retention droop, from run /tmp/ci_b6fa577/build/signoff/pwm_pixel (/tmp/ci_b6fa577), commit b6fa577.
+Retention droop, from run /tmp/ci_411f34a/build/signoff/pwm_pixel (/tmp/ci_411f34a), commit 411f34a.
 
 ![Delay against overdrive](datasheet_delay.png)
 
-Delay against overdrive, from run /tmp/ci_b6fa577/build/signoff/pwm_pixel (/tmp/ci_b6fa577), commit b6fa577.
+Delay against overdrive, from run /tmp/ci_411f34a/build/signoff/pwm_pixel (/tmp/ci_411f34a), commit 411f34a.
 
 ![Monte Carlo offset](datasheet_offset.png)
 
-Monte Carlo offset, from run /tmp/ci_b6fa577/build/signoff/pwm_pixel (/tmp/ci_b6fa577), commit b6fa577.
+Monte Carlo offset, from run /tmp/ci_411f34a/build/signoff/pwm_pixel (/tmp/ci_411f34a), commit 411f34a.
 
 ## Layout
 
@@ -110,8 +114,8 @@ The pictures show the wells, diffusion, poly, local interconnect and metal 1 to 
 
 ![pwm_pixel](datasheet_pwm_pixel.png)
 
-Drawn `pwm_pixel`, the GDS that run /tmp/ci_b6fa577/build/signoff/pwm_pixel (/tmp/ci_b6fa577), commit b6fa577 judged.
+Drawn `pwm_pixel`, the GDS that run /tmp/ci_411f34a/build/signoff/pwm_pixel (/tmp/ci_411f34a), commit 411f34a judged.
 
 ![pwm_tile4](datasheet_pwm_tile4.png)
 
-Drawn `pwm_tile4`, the GDS that run /tmp/ci_b6fa577/build/signoff/pwm_pixel (/tmp/ci_b6fa577), commit b6fa577 judged.
+Drawn `pwm_tile4`, the GDS that run /tmp/ci_411f34a/build/signoff/pwm_pixel (/tmp/ci_411f34a), commit 411f34a judged.
