@@ -679,4 +679,4 @@ The spec check's benches took, as each printed its own run time (ngspice's elaps
 
 The command benches `fill`, `coupling` and `coupling_tile` ran once per corner and print no run time, because they read the drawn layout or the extraction and simulate nothing.
 
-The array bench is the longest at every corner (499 to 544 s on one core), and with the code, `code_late` and pattern benches it fills most of the spec check. The array and pattern runs took 20 to 35 % longer than in the run of commit 632e71d (array 358 to 408 s), while the code runs took the same time, and with the added `code_late` bench the spec check took 2391 s, so `.ci/run` ended 5 minutes inside its 60. The same `.ci/run` on a clean clone of commit 35b9094, alone on the machine, took 3728 s, over the 60 minutes: every step ran 10 to 20 % slower than in the run above (the spec check 2739 s, the sizing 473 s), and the sign-off started only once the unit tests had finished. The spec check's benches held 4847 s of one core against 5478 s of two cores' time, so a core stood idle for about a tenth of it. `make test` therefore runs with three jobs, with the sign-off's preparation first, so that the unit tests and the prediction check fill the cores that the sign-off leaves idle. The faults check does not repeat the code bench: its tail fault is caught by `tests/test_code_bench.py::test_short_targets_meet_the_row`, which runs two short targets at tt.
+The array bench is the longest at every corner (499 to 544 s on one core), and with the code, `code_late` and pattern benches it fills most of the spec check. The array and pattern runs took 20 to 35 % longer than in the run of commit 632e71d (array 358 to 408 s), while the code runs took the same time, and with the added `code_late` bench the spec check took 2391 s, so `.ci/run` ended 5 minutes inside its 60. The same `.ci/run` on a clean clone of commit 35b9094, alone on the machine, took 3728 s, over the 60 minutes: every step ran 10 to 20 % slower than in the run above (the spec check 2739 s, the sizing 473 s), and the sign-off started only once the unit tests had finished. The spec check's benches held 4847 s of one core against 5478 s of two cores' time, so a core stood idle for about a tenth of it. `make test` therefore runs with three jobs, with the sign-off's preparation first, so that the unit tests and the prediction check fill the cores that the sign-off leaves idle. With three jobs, `.ci/run` on a clean clone, alone on the machine, took 3068 s at commit 411f34a and 2828 s at commit 52de4c2 (spec check 2013 s). The faults check does not repeat the code bench: its tail fault is caught by `tests/test_code_bench.py::test_short_targets_meet_the_row`, which runs two short targets at tt.
